@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 
-.PHONY: all test unit loop-tt line-tt signoff pending clean
+.PHONY: all test unit loop-tt loop-swaps line-tt signoff pending clean
 
 all: measure logic
 
@@ -22,6 +22,10 @@ signoff: all
 # The closed transistor loop at the typical corner.
 loop-tt: all
 	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt
+
+# Bring-up record: the tt loop with bench stand-ins, one block swapped in a run (after loop-tt).
+loop-swaps: all
+	bash benches/swaps.sh
 
 line-tt: all
 	$(SIGNOFF) sim signoff/mdll.toml line --corner tt

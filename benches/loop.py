@@ -228,7 +228,8 @@ def find_code(corner, behavioural, vdd, target_mhz=F_REF * 8 / 1e6):
 
 # --- closed loop ---------------------------------------------------------------------
 
-PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.sel)", "v(clk_div)",
+PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.s4)", "v(xmdll.sel)", "v(xmdll.selb)",
+          "v(clk_div)",
           "v(early)", "v(injected)", "v(parked)", "v(locked)"] + [f"v(ph{k})" for k in range(8)] + ["i(vdd)"]
 
 
@@ -383,6 +384,17 @@ def main():
                     *[f"v(ph{k})" for k in range(8)])["tie_pp_ps"]
     power = lpmeasure("power", data, "--current", "i(vdd)", "--vdd", vdd,
                       "--from", window_from, "--to", window_to)["power_mw"]
+    # selgen's window against the own edge at the mux, and the reference pair at the mux,
+    # over the same cycles
+    span = ["--vdd", vdd, "--from", window_from, "--to", window_to]
+    opening = lpmeasure("pairs", data, *span, "--a", "v(xmdll.sel)", "--b", "v(xmdll.s4b)")
+    closing = lpmeasure("pairs", data, *span, "--a", "v(xmdll.sel)", "--a-falling",
+                        "--b", "v(xmdll.s4b)")
+    skew_rise = lpmeasure("pairs", data, *span, "--a", "v(xmdll.refp)", "--b", "v(xmdll.refn)",
+                          "--b-falling")
+    skew_fall = lpmeasure("pairs", data, *span, "--a", "v(xmdll.refp)", "--a-falling",
+                          "--b", "v(xmdll.refn)")
+    e_window = lpmeasure("deterr", data, *span, "--ref", "v(xmdll.refp)", "--own", "v(xmdll.s4b)")
     f_lock = table[-1][5] if table else f_start
     print(f"locked = {int(locked)}")
     print(f"tie_pp_ps = {tie:.3f}")
@@ -390,6 +402,15 @@ def main():
     print(f"f_lock = {f_lock}")
     print(f"f_step = {f_start - f_lock}")
     print(f"band = {band}")
+    print(f"f_predicted = {f_lock_pred}")
+    print(f"e_mean_ps = {e_window['e_mean_ps']:.2f}")
+    print(f"win_open_ps = {opening['d_mean_ps']:.2f}")
+    print(f"win_open_min_ps = {opening['d_min_ps']:.2f}")
+    print(f"win_open_max_ps = {opening['d_max_ps']:.2f}")
+    print(f"win_close_ps = {-closing['d_mean_ps']:.2f}")
+    print(f"win_close_max_ps = {-closing['d_min_ps']:.2f}")
+    print(f"ref_skew_rise_ps = {skew_rise['d_mean_ps']:.2f}")
+    print(f"ref_skew_fall_ps = {skew_fall['d_mean_ps']:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
 

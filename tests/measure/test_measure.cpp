@@ -277,6 +277,92 @@ void test_detector() {
     check_figure(window, "e_mean_ps", 21, 1e-3, "deterr window keeps reference edges 2 and 3");
 }
 
+// A complementary pair at 80 MHz: b falls skew_rise[k] after a rises, and rises
+// skew_fall after a falls (a is high 6 ns).
+std::string pair_file(const std::vector<double>& skew_rise, double skew_fall) {
+    std::vector<Crossing> a, b;
+    for (std::size_t k = 0; k < skew_rise.size(); ++k) {
+        const double t = 1 * ns + k * ref_period;
+        a.push_back({t, true});
+        a.push_back({t + 6 * ns, false});
+        b.push_back({t + skew_rise[k], false});
+        b.push_back({t + 6 * ns + skew_fall, true});
+    }
+    Wave w = grid(skew_rise.size() * ref_period + 2 * ns);
+    w.add("v(refp)", a);
+    w.add("v(refn)", b);
+    return write("pair.txt", w.text());
+}
+
+// A window (sel) opening open[k] before an own edge of a 640 MHz ring and closing close
+// after it; eight own edges a reference cycle, 781.25 ps high.
+std::string window_file(const std::vector<double>& open, double close) {
+    std::vector<Crossing> sel;
+    std::vector<double> own;
+    for (std::size_t k = 0; k < open.size(); ++k) {
+        const double t_own = 2 * ns + k * ref_period;
+        sel.push_back({t_own - open[k], true});
+        sel.push_back({t_own + close, false});
+        for (int j = 0; j < 8; ++j) own.push_back(t_own + j * period);
+    }
+    Wave w = grid(open.size() * ref_period + 2 * ns);
+    w.add("v(sel)", sel);
+    w.add("v(s4b)", clock(own, 781.25 * ps));
+    return write("window.txt", w.text());
+}
+
+void test_pairs() {
+    const auto pairs = [](const std::string& file, std::vector<std::string> extra) {
+        std::vector<std::string> a = {"pairs", file, "--vdd", "1.8"};
+        a.insert(a.end(), extra.begin(), extra.end());
+        return run(a);
+    };
+    const std::vector<std::string> rise_pair = {"--a", "refp", "--b", "refn", "--b-falling"};
+    const Run up = pairs(pair_file({3 * ps, 9 * ps, -4 * ps}, 2 * ps), rise_pair);
+    check_figure(up, "d_mean_ps", 8.0 / 3, 1e-3, "rising pair skew: mean of 3, 9, -4 ps");
+    check_figure(up, "d_min_ps", -4, 1e-3, "smallest skew, last");
+    check_figure(up, "d_max_ps", 9, 1e-3, "largest skew, in the middle");
+    check_figure(up, "d_count", 3, 0, "one pair a rising edge of a");
+    const Run down = pairs(pair_file({-4 * ps, 9 * ps, 3 * ps}, 2 * ps), rise_pair);
+    check_figure(down, "d_min_ps", -4, 1e-3, "smallest skew, first");
+    check_figure(down, "d_max_ps", 9, 1e-3, "largest skew, same place in reverse order");
+    const Run fall = pairs(pair_file({3 * ps, 9 * ps, -4 * ps}, 2 * ps),
+                           {"--a", "refp", "--a-falling", "--b", "refn"});
+    check_figure(fall, "d_mean_ps", 2, 1e-3, "falling pair skew 2 ps, apart from the rising pair");
+    const Run wrong = pairs(pair_file({3 * ps, 9 * ps, -4 * ps}, 2 * ps),
+                            {"--a", "refp", "--b", "refn"});
+    check_figure(wrong, "d_mean_ps", 6002, 1e-3, "refn's rising edge is 6 ns away, not a skew");
+    const std::string csv = scratch + "/pairs.csv";
+    const Run window = pairs(pair_file({3 * ps, 9 * ps, -4 * ps, 5 * ps}, 2 * ps),
+                             {"--a", "refp", "--b", "refn", "--b-falling", "--from", "10n",
+                              "--to", "30n", "--csv", csv});
+    check_figure(window, "d_mean_ps", 2.5, 1e-3, "pairs window keeps edges 2 and 3 of a");
+    std::ifstream rows(csv);
+    std::string header, first;
+    std::getline(rows, header);
+    std::getline(rows, first);
+    check(header == "t_a_ns,d_ps" && first.rfind("13.500000,9.0000", 0) == 0,
+          "pairs CSV rows t_a_ns,d_ps");
+
+    const std::string win = window_file({120 * ps, 135 * ps, 110 * ps}, 400 * ps);
+    const Run open = pairs(win, {"--a", "sel", "--b", "s4b"});
+    check_figure(open, "d_min_ps", 110, 1e-3, "window opens 110 ps before the own edge at least");
+    check_figure(open, "d_max_ps", 135, 1e-3, "window opens 135 ps before the own edge at most");
+    const Run close = pairs(win, {"--a", "sel", "--a-falling", "--b", "s4b"});
+    check_figure(close, "d_mean_ps", -400, 1e-3, "window closes 400 ps after the own edge");
+    const Run own_falling = pairs(win, {"--a", "sel", "--b", "s4b", "--b-falling"});
+    check_figure(own_falling, "d_min_ps", 110 - 781.25, 1e-3,
+                 "the own falling edge is another pair");
+
+    check_fails(pairs(win, {"--a", "sel", "--b", "s4"}), "pairs missing column fails");
+    check_fails(run({"pairs", win, "--vdd", "4.0", "--a", "sel", "--b", "s4b"}),
+                "pairs with no crossing fails");
+    check_fails(pairs(scratch + "/absent.txt", {"--a", "sel", "--b", "s4b"}),
+                "pairs missing file fails");
+    const Run no_b = pairs(win, {"--a", "sel"});
+    check(no_b.status == 2 && no_b.out.empty(), "pairs without --b is a usage error");
+}
+
 void test_power() {
     // Linear draw 2 -> 4 mA over 10 ns, samples dense in the first half only:
     // trapezoids give 3 mA (5.4 mW); a plain sample mean would give about 2.6 mA.
@@ -493,7 +579,7 @@ int main(int argc, char** argv) {
     scratch = argv[2];
     const std::pair<const char*, void (*)()> groups[] = {
         {"frequency", test_frequency}, {"edges", test_edges},       {"tie", test_tie},
-        {"detector", test_detector},   {"power", test_power},       {"cycles", test_cycles},
+        {"detector", test_detector},   {"pairs", test_pairs},         {"power", test_power},       {"cycles", test_cycles},
         {"tuning", test_tuning},       {"lockcheck", test_lockcheck},
         {"ngspice file", test_real_ngspice_file}, {"bad inputs", test_bad_inputs},
         {"parsing", test_parsing}};

@@ -35,6 +35,11 @@ const char* const usage =
     "      e = t_own - t_ref for each reference rising edge in the window, t_own the\n"
     "      nearest own rising edge (e > 0: own edge late): e_last_ps, e_mean_ps, e_count;\n"
     "      CSV rows t_ref_ns,e_ps\n"
+    "  pairs FILE --vdd V --a SIG --b SIG [--a-falling] [--b-falling] [--from S] [--to S]\n"
+    "        [--csv CSV]\n"
+    "      d = t_b - t_a for each edge of a in the window (rising, or falling with\n"
+    "      --a-falling), t_b the nearest edge of b (rising, or falling with --b-falling):\n"
+    "      d_mean_ps, d_min_ps, d_max_ps, d_count; CSV rows t_a_ns,d_ps\n"
     "  power FILE --current NAME --vdd V --from S --to S\n"
     "      power_mw = V * mean(-I) over the window (trapezoids); the current of a source\n"
     "      supplying the circuit is negative\n"
@@ -206,6 +211,29 @@ Figures deterr_command(const Command& c) {
             {"e_count", static_cast<double>(samples.size())}};
 }
 
+Figures pairs_command(const Command& c) {
+    want_positional(c, 1, "FILE");
+    const Table wave = read_wrdata(c.positional[0]);
+    const Edge edge_a = c.flags.count("--a-falling") ? Edge::falling : Edge::rising;
+    const Edge edge_b = c.flags.count("--b-falling") ? Edge::falling : Edge::rising;
+    const auto a = edges_of(wave, c.text("--a"), c.vdd(), edge_a, c.window());
+    const auto b = edges_of(wave, c.text("--b"), c.vdd(), edge_b, Window{});
+    const auto pairs = nearest_delays(a, b);
+    double sum = 0, low = pairs.front().d, high = low;
+    std::vector<std::pair<double, double>> rows;
+    for (const auto& p : pairs) {
+        sum += p.d;
+        low = std::min(low, p.d);
+        high = std::max(high, p.d);
+        rows.emplace_back(p.t_a * 1e9, p.d * 1e12);
+    }
+    if (c.has("--csv")) write_csv(c.text("--csv"), "t_a_ns,d_ps", rows);
+    return {{"d_mean_ps", sum / static_cast<double>(pairs.size()) * 1e12},
+            {"d_min_ps", low * 1e12},
+            {"d_max_ps", high * 1e12},
+            {"d_count", static_cast<double>(pairs.size())}};
+}
+
 Figures power_command(const Command& c) {
     want_positional(c, 1, "FILE");
     if (!c.has("--from") || !c.has("--to")) throw UsageError("power needs --from and --to");
@@ -307,6 +335,8 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
         {"freq", {freq_command, {"--vdd", "--from", "--to"}, {}}},
         {"tie", {tie_command, {"--vdd", "--period", "--from", "--to"}, {}}},
         {"deterr", {deterr_command, {"--vdd", "--ref", "--own", "--from", "--to", "--out"}, {}}},
+        {"pairs", {pairs_command, {"--vdd", "--a", "--b", "--from", "--to", "--csv"},
+                   {"--a-falling", "--b-falling"}}},
         {"power", {power_command, {"--current", "--vdd", "--from", "--to"}, {}}},
         {"cycles", {cycles_command, {"--vdd", "--ref", "--out", "--from", "--to", "--csv"}, {}}},
         {"tuning", {tuning_command, {}, {}}},

@@ -64,22 +64,30 @@ double peak_to_peak(const std::vector<double>& x) {
     return *high - *low;
 }
 
+std::vector<EdgePair> nearest_delays(const std::vector<double>& a, const std::vector<double>& b) {
+    if (a.empty()) throw Failure("too few edges: no edge of the first signal");
+    if (b.empty()) throw Failure("too few edges: no edge of the second signal");
+    std::vector<EdgePair> pairs;
+    for (const double t_a : a) {
+        const auto after = std::lower_bound(b.begin(), b.end(), t_a);
+        double t_b;
+        if (after == b.end())
+            t_b = b.back();
+        else if (after == b.begin())
+            t_b = *after;
+        else
+            t_b = t_a - *(after - 1) < *after - t_a ? *(after - 1) : *after;
+        pairs.push_back({t_a, t_b - t_a});
+    }
+    return pairs;
+}
+
 std::vector<DetectorSample> detector_error(const std::vector<double>& ref,
                                            const std::vector<double>& own) {
     if (ref.empty()) throw Failure("too few edges: no reference edge");
     if (own.empty()) throw Failure("too few edges: no own edge");
     std::vector<DetectorSample> samples;
-    for (const double t_ref : ref) {
-        const auto after = std::lower_bound(own.begin(), own.end(), t_ref);
-        double t_own;
-        if (after == own.end())
-            t_own = own.back();
-        else if (after == own.begin())
-            t_own = *after;
-        else
-            t_own = t_ref - *(after - 1) < *after - t_ref ? *(after - 1) : *after;
-        samples.push_back({t_ref, t_own - t_ref});
-    }
+    for (const auto& p : nearest_delays(ref, own)) samples.push_back({p.t_a, p.d});
     return samples;
 }
 

@@ -27,6 +27,13 @@ double mean_period(const std::vector<double>& rising);
 std::vector<double> time_interval_error(const std::vector<double>& rising, double period);
 double peak_to_peak(const std::vector<double>& x);
 
+// d = t_b - t_a for each edge a, t_b the edge of b nearest to it (the later on a tie).
+struct EdgePair {
+    double t_a;
+    double d;
+};
+std::vector<EdgePair> nearest_delays(const std::vector<double>& a, const std::vector<double>& b);
+
 // e = t_own - t_ref, t_own the own edge nearest each reference edge.
 struct DetectorSample {
     double t_ref;
