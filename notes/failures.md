@@ -215,3 +215,26 @@ balanced at -18 ps before the change and balances at -63 ps after it, so it is f
 by the logic but fails the bench's phase check: a fixed delay cannot hold the detector's zero on
 the mux's over the corners. A detector clocked through a replica of the mux's reference path
 would track them; it is not built yet.
+
+**The bench stand-ins no longer close the loop with today's blocks.** The loop was first closed
+on stand-ins (benches/behav/) and then on transistors, but the swaps were not recorded at the
+time, so the chain was run again at tt on commit 82402f0 (`make loop-tt`, then
+`make loop-swaps`), each run with the stand-ins named and every other block as transistors:
+
+| run | stand-ins | result |
+|---|---|---|
+| 0 | every block | not locked: the window opens about 650 ps before the nearest own edge and closes 128 ps before it, and refp rises about 5 ns after the window, so no reference edge is injected; F drifts from 401 to 349 |
+| 1 | dstage, selgen, div8, bbpd (buffers swapped in) | bench failed: no window in the last 20 reference cycles; 24 of 96 reference cycles injected, and some hold 48 output cycles |
+| 2 | dstage, selgen, bbpd (div8 swapped in) | not locked: injected, with e averaging -95 ps over the last 20 reference cycles and the window still opening about 650 ps early |
+| 3 | dstage, selgen (bbpd swapped in) | not locked: e averaging -139 ps over the last 20 reference cycles, and some reference cycles hold 40 to 80 output cycles |
+| 4 | dstage (selgen swapped in) | bench failed: the stand-in ring stops 65 ns after unpark (the last s4b edge at 419 ns) |
+| 5 | none | locked at tt (the loop bench, `make loop-tt`) |
+
+Cause, as far as these runs show: the stand-ins were written for the first wiring, in which
+selgen's window came from t3b through a tap buffer and the detector had no data delay, and
+were not updated with the blocks. In run 0 the behavioural selgen opens two windows a
+reference cycle, one ring period apart, both about 5 ns before the reference edge;
+its div8 preset (500 ps after unpark) is the likely reason, not checked by a run of its own.
+Why the stand-in ring stops in run 4 was not traced. Fix: none yet. The stand-ins serve only
+bring-up; a stand-in ring fitted to the line bench at each corner is what the specification's
+two-run split needs, and they will be refitted then.
