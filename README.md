@@ -35,9 +35,8 @@ integrates the detector's decisions into the fine code.
 
 Every figure is from the schematic (hand-written netlists with junction areas and estimated
 wire loads); no block is drawn and the loop model is not built, so there are no extracted or
-model figures yet. Each was printed by `signoff sim signoff/mdll.toml BENCH --corner C` on
-2026-12-22 with the sources of this commit, and CI's `signoff run` prints them again. Corners:
-tt 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
+model figures yet. Each was printed by CI's run of commit 57e7e3f (`bash .ci/run` on a clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-22). Corners: tt 1.80 V 25 C, ss 1.71 V 125 C,
+ff 1.89 V -40 C.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -46,7 +45,7 @@ tt 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
 | band_overlap | at least 3 % | 4.24 % | 6.16 % | 1.8 %, missed (bands 0 and 1) | line |
 | fine_step (project row) | at most 1.5 mean steps | 1.06 | 1.07 | 1.70, missed | line |
 | lock_tt | 1 at tt | 1: locked from park, F settled at 113 | | | loop |
-| lock | 1 | 1 | 0: no band reaches 640 MHz (501.7 MHz at band 0, F 0) | 0: flagged LOCKED by the logic at F 162, but e sits near -63 ps, outside the bench's 30 ps | loop |
+| lock | 1 | 1 | 0: no band reaches 640 MHz (501.7 MHz at band 0, F 0) | 0: flagged LOCKED by the logic at F 162, but mean e is -64.7 ps, outside the bench's 30 ps | loop |
 | det_jitter | at most 25 ps | 66.7 ps, missed | not run | 83.6 ps, missed | loop |
 | power | at most 12 mW at tt | 6.70 mW | | | loop |
 | window_open (project row) | 100 to 150 ps | 65.7 ps, missed | 48.6 ps, missed | 90.8 ps, missed | selgen |
@@ -54,8 +53,6 @@ tt 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
-The ff figures of the line bench's carry sweep are from CI's run of 2026-12-22 on the same
-circuit and bench sources.
 The deterministic jitter of the loop run is a noiseless transient's time-interval error; it is
 not random jitter. The run's 50 steps a cycle also scatter ring periods by a few picoseconds, so
 the figure holds that numerical scatter. `signoff/pending` lists every open row with its

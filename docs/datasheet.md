@@ -11,8 +11,7 @@ is not built yet, so there are no model figures. Corners: tt (tt, 1.80 V, 25 C),
 
 ## Rows of the specification
 
-From the benches named, on the schematic, 2026-12-22 (`signoff sim signoff/mdll.toml BENCH --corner C`).
-The ff figures of the line bench's carry sweep are from CI's run of 2026-12-22 on the same circuit and bench sources.
+From the benches named, on the schematic, in CI's run of commit 57e7e3f (`bash .ci/run` on a clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-22).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -21,7 +20,7 @@ The ff figures of the line bench's carry sweep are from CI's run of 2026-12-22 o
 | band_overlap | at least 3 % | 4.24 % | 6.16 % | 1.8 %, missed (bands 0 and 1) | line |
 | fine_step (project row) | at most 1.5 mean steps | 1.06 | 1.07 | 1.70, missed | line |
 | lock_tt | 1 at tt | 1: locked from park, F settled at 113 | | | loop |
-| lock | 1 | 1 | 0: no band reaches 640 MHz (501.7 MHz at band 0, F 0) | 0: flagged LOCKED by the logic at F 162, but e sits near -63 ps, outside the bench's 30 ps | loop |
+| lock | 1 | 1 | 0: no band reaches 640 MHz (501.7 MHz at band 0, F 0) | 0: flagged LOCKED by the logic at F 162, but mean e is -64.7 ps, outside the bench's 30 ps | loop |
 | det_jitter | at most 25 ps | 66.7 ps, missed | not run | 83.6 ps, missed | loop |
 | power | at most 12 mW at tt | 6.70 mW | | | loop |
 | window_open (project row) | 100 to 150 ps | 65.7 ps, missed | 48.6 ps, missed | 90.8 ps, missed | selgen |
@@ -30,6 +29,11 @@ The ff figures of the line bench's carry sweep are from CI's run of 2026-12-22 o
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
 ## Block figures
+
+The dstage, line, selgen and loop lines below come from the same CI run. CI runs no row of
+the div8, bbpd and bufs benches, so their lines were printed by
+`signoff sim signoff/mdll.toml BENCH --corner tt` on commit 82402f0, whose block sources are
+those of 57e7e3f.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -51,7 +55,11 @@ The ff figures of the line bench's carry sweep are from CI's run of 2026-12-22 o
 | phbuf | delay rise / fall, power with four lane samplers and 50 fF | 115.5 / 137.2 ps, 0.245 mW | | | bufs |
 | refbuf | delay rise / fall, power | 68.1 / 78.1 ps, 0.007 mW | | | bufs |
 | loop | 640 MHz code from the ring search / locked code | band 0, F 99 / F 113 | no band | band 8, F 182 / F 162 | loop |
-| loop | unpark / LOCKED flag / run time | 354 ns / 1260 ns / 31.8 min | | 354 ns / 1298 ns / 44.6 min | loop |
+| loop | unpark / LOCKED flag | 354 ns / 1260 ns | | 354 ns / 1298 ns | loop |
+| loop | run time in CI | 30.0 min | 0.3 min (no band, loop not run) | 36.2 min | loop |
+| loop | mean e over the last 20 reference cycles (the detector's zero against the mux's) | -17.3 ps | | -64.7 ps | loop |
+| loop | window in lock: opens before / closes after the own edge at the mux | 145.8 / 371.5 ps | | 114.1 / 290.1 ps | loop |
+| loop | reference pair in lock: refn falling less refp rising / refn rising less refp falling | -14.5 / +7.2 ps | | -13.2 / +5.0 ps | loop |
 
 The ss and ff columns of div8, bbpd and the buffers are empty because those benches were run at
 tt only for this datasheet; their benches take any corner.
