@@ -91,6 +91,16 @@ void check_fails(const Run& r, const std::string& what) {
     check(ok, what);
 }
 
+// A CSV's header line, and the start of its first row.
+void check_csv_start(const std::string& path, const std::string& header_want,
+                     const std::string& first_want, const std::string& what) {
+    std::ifstream rows(path);
+    std::string header, first;
+    std::getline(rows, header);
+    std::getline(rows, first);
+    check(header == header_want && first.rfind(first_want, 0) == 0, what);
+}
+
 // A logic signal: 50 ps linear edges centred on the given crossing times.
 struct Crossing {
     double t;
@@ -267,12 +277,7 @@ void test_detector() {
     const Run varied = det({20 * ps, 12 * ps, 30 * ps, 8 * ps}, {"--out", csv});
     check_figure(varied, "e_last_ps", 8, 1e-3, "e_last is the last cycle");
     check_figure(varied, "e_mean_ps", 17.5, 1e-3, "e_mean over the cycles");
-    std::ifstream rows(csv);
-    std::string header, first;
-    std::getline(rows, header);
-    std::getline(rows, first);
-    check(header == "t_ref_ns,e_ps" && first.rfind("1.000000,20.0000", 0) == 0,
-          "deterr CSV rows t_ref_ns,e_ps");
+    check_csv_start(csv, "t_ref_ns,e_ps", "1.000000,20.0000", "deterr CSV rows t_ref_ns,e_ps");
     const Run window = det({20 * ps, 12 * ps, 30 * ps, 8 * ps}, {"--from", "10n", "--to", "30n"});
     check_figure(window, "e_mean_ps", 21, 1e-3, "deterr window keeps reference edges 2 and 3");
 }
@@ -337,12 +342,7 @@ void test_pairs() {
                              {"--a", "refp", "--b", "refn", "--b-falling", "--from", "10n",
                               "--to", "30n", "--csv", csv});
     check_figure(window, "d_mean_ps", 2.5, 1e-3, "pairs window keeps edges 2 and 3 of a");
-    std::ifstream rows(csv);
-    std::string header, first;
-    std::getline(rows, header);
-    std::getline(rows, first);
-    check(header == "t_a_ns,d_ps" && first.rfind("13.500000,9.0000", 0) == 0,
-          "pairs CSV rows t_a_ns,d_ps");
+    check_csv_start(csv, "t_a_ns,d_ps", "13.500000,9.0000", "pairs CSV rows t_a_ns,d_ps");
 
     const std::string win = window_file({120 * ps, 135 * ps, 110 * ps}, 400 * ps);
     const Run open = pairs(win, {"--a", "sel", "--b", "s4b"});
