@@ -56,6 +56,7 @@ def code_levels(band, f):
 
 def line_ports():
     ports = ['refp', 'refn', 'sel', 'selb', 's1', 's2', 's3', 's4', 's1b', 's2b', 's3b', 's4b']
+    ports += ['t1', 't2', 't3', 't4', 't1b', 't2b', 't3b', 't4b', 'topen']
     ports += ['c%d' % k for k in range(4)] + ['cb%d' % k for k in range(4)]
     for i in range(STAGES):
         ports += ['fn%d_%d' % (i, k) for k in range(4)]
@@ -113,13 +114,10 @@ def netlist(vdd):
 
     out.append('xline ' + ' '.join(line_ports()) + ' line')
 
-    # tap buffers, phase buffers, wire and four lane samplers on every phase
-    taps = ['s1', 's2', 's3', 's4', 's1b', 's2b', 's3b', 's4b']
-    for k, tap in enumerate(taps):
-        t = 't' + tap[1:]
-        out.append('xtap_%s %s %s vdd vss tapbuf' % (tap, tap, t))
+    # phase buffers, wire and four lane samplers on every phase
+    taps = ['t1', 't2', 't3', 't4', 't1b', 't2b', 't3b', 't4b']
+    for k, t in enumerate(taps):
         out.append('xph%d %s ph%d vdd vss phbuf' % (k, t, k))
-        out.append('xwin_%s %s wd_%s vdd vss wintap' % (tap, tap, tap))
         out.append('xwire%d ph%d lane%d vss wire50f' % (k, k, k))
         for lane in range(4):
             out.append('xsampler%d_%d lane%d vdd vss lanesampler' % (k, lane, k))

@@ -174,11 +174,10 @@ def ring_frequency(band, f_code, behavioural, vdd):
              "xkn kick 0 0 vlog vlog refn sky130_fd_sc_hd__inv_1",
              "xks selsrc 0 0 vlog vlog sel sky130_fd_sc_hd__buf_1",
              "xksb selsrc 0 0 vlog vlog selb sky130_fd_sc_hd__inv_1",
-             "xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b " + " ".join(CODE_PORTS) + " vdd 0 line"]
+             "xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen "
+             + " ".join(CODE_PORTS) + " vdd 0 line"]
     for tap, phase in zip(["1", "2", "3", "4", "1b", "2b", "3b", "4b"], range(8)):
-        lines.append(f"xtap{tap} s{tap} t{tap} vdd 0 tapbuf")
         lines.append(f"xph{phase} t{tap} ph{phase} vdd 0 phbuf")
-        lines.append(f"xwin{tap} s{tap} wd{tap} vdd 0 wintap")
     lines += lane_loads()
     lines += static_codes(code_levels(band, f_code))
     lines += [".option klu", ".control", "set num_threads=1", "save v(ph0)",

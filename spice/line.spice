@@ -1,5 +1,5 @@
 * lanephase delay line
-.subckt line refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b c0 c1 c2 c3 cb0 cb1 cb2 cb3 fn0_0 fn0_1 fn0_2 fn0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 ftb0_0 ftb0_1 ftb0_2 ftb0_3 ftb0_4 ftb0_5 ftb0_6 fn1_0 fn1_1 fn1_2 fn1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6 fn2_0 fn2_1 fn2_2 fn2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6 fn3_0 fn3_1 fn3_2 fn3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 ftb3_0 ftb3_1 ftb3_2 ftb3_3 ftb3_4 ftb3_5 ftb3_6 vdd vss
+.subckt line refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen c0 c1 c2 c3 cb0 cb1 cb2 cb3 fn0_0 fn0_1 fn0_2 fn0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 ftb0_0 ftb0_1 ftb0_2 ftb0_3 ftb0_4 ftb0_5 ftb0_6 fn1_0 fn1_1 fn1_2 fn1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6 fn2_0 fn2_1 fn2_2 fn2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6 fn3_0 fn3_1 fn3_2 fn3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 ftb3_0 ftb3_1 ftb3_2 ftb3_3 ftb3_4 ftb3_5 ftb3_6 vdd vss
 * injecting stage, polarity swap on the feedback
 xstage0 s4b s4 refp refn sel selb s1 s1b c0 c1 c2 c3 cb0 cb1 cb2 cb3 fn0_0 fn0_1 fn0_2 fn0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 ftb0_0 ftb0_1 ftb0_2 ftb0_3 ftb0_4 ftb0_5 ftb0_6 vdd vss dstage
 * matched dummy muxes, select tied to feedback
@@ -15,4 +15,22 @@ xwire_s3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xwire_s3b s3b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xwire_s4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xwire_s4b s4b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* tap buffers, one on every stage output
+xtap1 s1 t1 vdd vss tapbuf
+xtap2 s2 t2 vdd vss tapbuf
+xtap3 s3 t3 vdd vss tapbuf
+xtap4 s4 t4 vdd vss tapbuf
+xtap1b s1b t1b vdd vss tapbuf
+xtap2b s2b t2b vdd vss tapbuf
+xtap3b s3b t3b vdd vss tapbuf
+xtap4b s4b t4b vdd vss tapbuf
+* window tap on s3 for selgen, a dummy on every other stage output
+xwin3 s3 topen vdd vss wintap
+xwin1 s1 wd1 vdd vss wintap
+xwin2 s2 wd2 vdd vss wintap
+xwin4 s4 wd4 vdd vss wintap
+xwin1b s1b wd1b vdd vss wintap
+xwin2b s2b wd2b vdd vss wintap
+xwin3b s3b wd3b vdd vss wintap
+xwin4b s4b wd4b vdd vss wintap
 .ends line
