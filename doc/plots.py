@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders of the line and loop benches.
 
-    python3 docs/plots.py tuning RUN_DIR/tuning.csv docs/tuning_tt.png
-    python3 docs/plots.py lock RUN_DIR docs/lock_tt.png
+    python3 doc/plots.py tuning RUN_DIR/tuning.csv doc/tuning_tt.png
+    python3 doc/plots.py lock RUN_DIR doc/lock_tt.png
 """
 
 import csv

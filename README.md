@@ -56,7 +56,7 @@ ff 1.89 V -40 C.
 The deterministic jitter of the loop run is a noiseless transient's time-interval error; it is
 not random jitter. The run's 50 steps a cycle also scatter ring periods by a few picoseconds, so
 the figure holds that numerical scatter. `signoff/pending` lists every open row with its
-reason, and `docs/datasheet.md` gives the block figures, the plots and the runs behind them.
+reason, and `doc/datasheet.md` gives the block figures, the plots and the runs behind them.
 
 ## Commands
 
@@ -86,5 +86,5 @@ python3, with the SKY130 kit under `$PDK_ROOT`.
 | tools/measure/ | the C++ measurement code (`lpmeasure`) |
 | tests/ | tests of the measurement code and their cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | datasheet and design-review coverage |
+| doc/ | datasheet and design-review coverage |
 | notes/ | design failures and their fixes |

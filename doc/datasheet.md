@@ -66,8 +66,8 @@ tt only for this datasheet; their benches take any corner.
 
 ## Plots
 
-- `docs/tuning_tt.png`: the line's tuning curves at tt (line bench, schematic).
-- `docs/lock_tt.png`: the closed loop from park to lock at tt (loop bench, schematic).
+- `doc/tuning_tt.png`: the line's tuning curves at tt (line bench, schematic).
+- `doc/lock_tt.png`: the closed loop from park to lock at tt (loop bench, schematic).
 
 ## Ports
 
