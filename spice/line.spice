@@ -24,13 +24,14 @@ xtap1b s1b t1b vdd vss tapbuf
 xtap2b s2b t2b vdd vss tapbuf
 xtap3b s3b t3b vdd vss tapbuf
 xtap4b s4b t4b vdd vss tapbuf
-* window tap on s3 for selgen, a dummy on every other stage output
-xwin3 s3 topen vdd vss wintap
+* window tap on s3b for selgen (topen falls one stage before s4b rises), a dummy on every
+* other stage output
+xwin3b s3b topen vdd vss wintap
 xwin1 s1 wd1 vdd vss wintap
 xwin2 s2 wd2 vdd vss wintap
+xwin3 s3 wd3 vdd vss wintap
 xwin4 s4 wd4 vdd vss wintap
 xwin1b s1b wd1b vdd vss wintap
 xwin2b s2b wd2b vdd vss wintap
-xwin3b s3b wd3b vdd vss wintap
 xwin4b s4b wd4b vdd vss wintap
 .ends line

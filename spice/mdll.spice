@@ -9,7 +9,11 @@
 
 * reference path
 xrefbuf ref_in ref vdd vss refbuf
-xselgen ref st7 topen t4b t4 park inj rstb refp refn sel selb injected parked late pre vdd vss selgen
+* window from topen (s3b's window tap); close, unpark and the edge latch's clear from s2; timeout from t4b
+xselgen ref st7 topen s2 t4b park inj rstb refp refn sel selb injected parked late pre vdd vss selgen
+* est. wire: selgen sits beside dstage0, ~20 um to its select inputs
+xwsel sel vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xwselb selb vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 * ring
 xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen c0 c1 c2 c3 cb0 cb1 cb2 cb3
@@ -22,7 +26,23 @@ xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b
 * divider and detector
 
 xdiv8 t1 pre st7 clk_div vdd vss div8
-xbbpd refp t4b t4 early vdd vss bbpd
+xbbpd refp refn s4b early vdd vss bbpd
+
+* every stage output carries what s4b gives the bbpd and s2 gives selgen
+xdpass1 s1 dp1 dy1 vdd vss bbpd_pass
+xdpass2 s2 dp2 dy2 vdd vss bbpd_pass
+xdpass3 s3 dp3 dy3 vdd vss bbpd_pass
+xdpass4 s4 dp4 dy4 vdd vss bbpd_pass
+xdpass1b s1b dp1b dy1b vdd vss bbpd_pass
+xdpass2b s2b dp2b dy2b vdd vss bbpd_pass
+xdpass3b s3b dp3b dy3b vdd vss bbpd_pass
+xdsel1 s1 vdd vss selgen_tap
+xdsel3 s3 vdd vss selgen_tap
+xdsel4 s4 vdd vss selgen_tap
+xdsel1b s1b vdd vss selgen_tap
+xdsel2b s2b vdd vss selgen_tap
+xdsel3b s3b vdd vss selgen_tap
+xdsel4b s4b vdd vss selgen_tap
 
 * phase buffers
 xph0 t1 ph0 vdd vss phbuf
