@@ -46,16 +46,3 @@ xpb2 lateq early pb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xnl lated lateq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpl lated lateq vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends bbpd
-
-* replica of one pass of the mux into a copy of the stage input, both at half the stage's widths:
-* the same RC, so the same delay and slope response, for half the load on the tap
-.subckt bbpd_pass in out y vdd vss
-xpn in vdd out vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ pass, on: the mux's 2.5 um nfet
-xpp in vss out vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pass, on: the mux's 3 um pfet
-xon vss vss out vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ the other pass, off
-xop vdd vdd out vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xl1 pl out vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ the stage input: ma_p1, ma_p2 (7 um)
-xl2 y out pl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xl3 y out nl vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ ma_n2, ma_n1 (4.5 um)
-xl4 nl out vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-.ends bbpd_pass

@@ -5,12 +5,12 @@
 + fn1_0 fn1_1 fn1_2 fn1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6
 + fn2_0 fn2_1 fn2_2 fn2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6
 + fn3_0 fn3_1 fn3_2 fn3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 ftb3_0 ftb3_1 ftb3_2 ftb3_3 ftb3_4 ftb3_5 ftb3_6
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late vdd vss
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late vpwr vss
 
 * reference path
-xrefbuf ref_in ref vdd vss refbuf
+xrefbuf ref_in ref vpwr vss refbuf
 * window from topen (s3b's window tap); close, unpark and the edge latch's clear from s2; timeout from t4b
-xselgen ref st7 topen s2 t4b park inj rstb refp refn sel selb injected parked late pre vdd vss selgen
+xselgen ref st7 topen s2 t4b park inj rstb refp refn sel selb injected parked late pre vpwr vss selgen
 * est. wire: selgen sits beside dstage0, ~20 um to its select inputs
 xwsel sel vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 xwselb selb vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
@@ -21,37 +21,21 @@ xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b
 + fn1_0 fn1_1 fn1_2 fn1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6
 + fn2_0 fn2_1 fn2_2 fn2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6
 + fn3_0 fn3_1 fn3_2 fn3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 ftb3_0 ftb3_1 ftb3_2 ftb3_3 ftb3_4 ftb3_5 ftb3_6
-+ vdd vss line
++ vpwr vss line
 
 * divider and detector
 
-xdiv8 t1 pre st7 clk_div vdd vss div8
-xbbpd refp refn s4b early vdd vss bbpd
-
-* every stage output carries what s4b gives the bbpd and s2 gives selgen
-xdpass1 s1 dp1 dy1 vdd vss bbpd_pass
-xdpass2 s2 dp2 dy2 vdd vss bbpd_pass
-xdpass3 s3 dp3 dy3 vdd vss bbpd_pass
-xdpass4 s4 dp4 dy4 vdd vss bbpd_pass
-xdpass1b s1b dp1b dy1b vdd vss bbpd_pass
-xdpass2b s2b dp2b dy2b vdd vss bbpd_pass
-xdpass3b s3b dp3b dy3b vdd vss bbpd_pass
-xdsel1 s1 vdd vss selgen_tap
-xdsel3 s3 vdd vss selgen_tap
-xdsel4 s4 vdd vss selgen_tap
-xdsel1b s1b vdd vss selgen_tap
-xdsel2b s2b vdd vss selgen_tap
-xdsel3b s3b vdd vss selgen_tap
-xdsel4b s4b vdd vss selgen_tap
+xdiv8 t1 pre st7 clk_div vpwr vss div8
+xbbpd refp refn s4b early vpwr vss bbpd
 
 * phase buffers
-xph0 t1 ph0 vdd vss phbuf
-xph1 t2 ph1 vdd vss phbuf
-xph2 t3 ph2 vdd vss phbuf
-xph3 t4 ph3 vdd vss phbuf
-xph4 t1b ph4 vdd vss phbuf
-xph5 t2b ph5 vdd vss phbuf
-xph6 t3b ph6 vdd vss phbuf
-xph7 t4b ph7 vdd vss phbuf
+xph0 t1 ph0 vpwr vss phbuf
+xph1 t2 ph1 vpwr vss phbuf
+xph2 t3 ph2 vpwr vss phbuf
+xph3 t4 ph3 vpwr vss phbuf
+xph4 t1b ph4 vpwr vss phbuf
+xph5 t2b ph5 vpwr vss phbuf
+xph6 t3b ph6 vpwr vss phbuf
+xph7 t4b ph7 vpwr vss phbuf
 
 .ends mdll
