@@ -22,8 +22,8 @@ F_MAX_CODE = 508
 LOCKED_WINDOW = 22 * T_REF
 STAGE_MAX_CODE = 127
 
-# First guess of the coarse band for 640 MHz, from the line bench at each corner.
-BAND_GUESS = {"tt": 0, "ss": 0, "ff": 8}
+BANDS = 16
+F_MID = F_MAX_CODE // 2
 
 # Step off the predicted lock code, by corner, so both signs are run.
 F_STEP = {"tt": 8, "ss": -8, "ff": -8}
@@ -56,6 +56,19 @@ def stage_code(f_code, stage):
     return min(STAGE_MAX_CODE, (f_code + stage) // 4)
 
 
+# Code ports of mdll/line and their polarity: the one place the port map lives. The logic's
+# outputs leave the wrapper in this order (benches/cosim/mdll_logic_cosim.sv). A port listed
+# in ACTIVE_LOW gets the inverse of the logic's bit.
+FINE_BINARY = "fn"
+ACTIVE_LOW = set()
+CODE_PORTS = (["c0", "c1", "c2", "c3", "cb0", "cb1", "cb2", "cb3"]
+              + [f"{kind}{stage}_{bit}" for stage in range(4)
+                 for kind, bits in ((FINE_BINARY, 4), ("ft", 7), ("ftb", 7))
+                 for bit in range(bits)])
+LOGIC_OUTPUTS = ["park", "inj"] + CODE_PORTS + ["locked"]
+LOGIC_INPUTS = ["clk_div", "early", "injected", "parked", "late"]
+
+
 def code_levels(band, f_code):
     """Levels of every code port of mdll/line, as 0/1, by port name."""
     levels = {}
@@ -65,18 +78,12 @@ def code_levels(band, f_code):
     for stage in range(4):
         code = stage_code(f_code, stage)
         for bit in range(4):
-            levels[f"fn{stage}_{bit}"] = (code >> (3 + bit)) & 1
+            levels[f"{FINE_BINARY}{stage}_{bit}"] = (code >> (3 + bit)) & 1
         for unit in range(7):
             on = 1 if (code & 7) > unit else 0
             levels[f"ft{stage}_{unit}"] = on
             levels[f"ftb{stage}_{unit}"] = 1 - on
-    return levels
-
-
-CODE_PORTS = (["c0", "c1", "c2", "c3", "cb0", "cb1", "cb2", "cb3"]
-              + [f"{kind}{stage}_{bit}" for stage in range(4)
-                 for kind, bits in (("fn", 4), ("ft", 7), ("ftb", 7))
-                 for bit in range(bits)])
+    return {port: (1 - level if port in ACTIVE_LOW else level) for port, level in levels.items()}
 
 
 def filtered_netlist(behavioural):
@@ -110,12 +117,17 @@ def includes(behavioural):
     return lines
 
 
+# The supply node is vpwr: on a subckt call as long as line's (103 nodes), ngspice 45 turns a
+# node named like a parameter (the header sets vdd) into a new node named {vdd}, left floating.
+SUPPLY = "vpwr"
+
+
 def lane_loads():
     lines = ["* lane loads: 50 fF of wire and four sampler clock inputs on every phase"]
     for phase in range(8):
         lines.append(f"xwire{phase} ph{phase} phf{phase} 0 wire50f")
         for lane in range(4):
-            lines.append(f"xlane{phase}_{lane} phf{phase} vdd 0 lanesampler")
+            lines.append(f"xlane{phase}_{lane} phf{phase} {SUPPLY} 0 lanesampler")
     return lines
 
 
@@ -128,19 +140,36 @@ def static_codes(levels):
     return lines
 
 
+CPU_SECONDS = 0.0
+
+
 def run_ngspice(deck_name, lines, timeout_s):
+    """Runs one deck; adds the run's user + sys time to CPU_SECONDS."""
+    global CPU_SECONDS
     path = os.path.join(RUN_DIR, deck_name + ".sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     started = time.time()
     with open(os.path.join(RUN_DIR, deck_name + ".log"), "w") as out:
-        result = subprocess.run(["ngspice", "-b", path], cwd=RUN_DIR, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout_s)
+        child = subprocess.Popen(["ngspice", "-b", path], cwd=RUN_DIR, stdout=out,
+                                 stderr=subprocess.STDOUT)
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid == child.pid:
+                break
+            if time.time() - started > timeout_s:
+                child.kill()
+                _, status, usage = os.wait4(child.pid, 0)
+                CPU_SECONDS += usage.ru_utime + usage.ru_stime
+                raise BenchError(f"ngspice timed out on {deck_name} after {timeout_s} s")
+            time.sleep(0.5)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS += usage.ru_utime + usage.ru_stime
     elapsed = time.time() - started
     text = open(os.path.join(RUN_DIR, deck_name + ".log")).read()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M) or "simulation(s) aborted" in text:
+    if child.returncode != 0 or re.search(r"^\s*Error", text, re.M) or "simulation(s) aborted" in text:
         raise BenchError(f"ngspice failed on {deck_name}; see {deck_name}.log")
-    log(f"{deck_name}: {elapsed:.1f} s")
+    log(f"{deck_name}: {elapsed:.1f} s wall, {usage.ru_utime + usage.ru_stime:.1f} s CPU")
     return elapsed
 
 
@@ -166,7 +195,7 @@ def ring_frequency(band, f_code, behavioural, vdd):
     stop = 14e-9
     lines = [f"* ring at band {band}, F {f_code}", *includes(behavioural),
              f".param vdd={vdd}",
-             "vdd vdd 0 {vdd}", "vlog vlog 0 {vdd}",
+             f"vsupply {SUPPLY} 0 {{vdd}}", "vlog vlog 0 {vdd}",
              "* a reference pulse pair through kit buffers starts the ring differentially",
              "vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd})",
              "vsel selsrc 0 pwl(0 {vdd} 2.5n {vdd} 2.55n 0)",
@@ -175,41 +204,65 @@ def ring_frequency(band, f_code, behavioural, vdd):
              "xks selsrc 0 0 vlog vlog sel sky130_fd_sc_hd__buf_1",
              "xksb selsrc 0 0 vlog vlog selb sky130_fd_sc_hd__inv_1",
              "xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen "
-             + " ".join(CODE_PORTS) + " vdd 0 line"]
+             + " ".join(CODE_PORTS) + f" {SUPPLY} 0 line"]
     for tap, phase in zip(["1", "2", "3", "4", "1b", "2b", "3b", "4b"], range(8)):
-        lines.append(f"xph{phase} t{tap} ph{phase} vdd 0 phbuf")
+        lines.append(f"xph{phase} t{tap} ph{phase} {SUPPLY} 0 phbuf")
     lines += lane_loads()
     lines += static_codes(code_levels(band, f_code))
     lines += [".option klu", ".control", "set num_threads=1", "save v(ph0)",
               f"tran 10p {stop} 0 {T_OUT / 50:.4g} uic",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat v(ph0)", ".endc", ".end"]
+    global RING_RUNS
+    RING_RUNS += 1
     run_ngspice(name, lines, 900)
-    figures = lpmeasure("freq", os.path.join(RUN_DIR, name + ".dat"), "v(ph0)",
-                        "--vdd", vdd, "--from", 6e-9, "--to", stop)
-    freq = figures["freq_mhz"]
+    data = os.path.join(RUN_DIR, name + ".dat")
+    freq = lpmeasure("freq", data, "v(ph0)", "--vdd", vdd, "--from", 6e-9, "--to", stop)["freq_mhz"]
+    # a ring that stops is a dead loop: its last edge must be within 1.5 periods of the end
+    edges = lpmeasure("edges", data, "v(ph0)", "--vdd", vdd, "--from", 6e-9, "--to", stop)
+    last_ps = max(value for key, value in edges.items() if key.startswith("edge_ps_"))
+    if stop * 1e12 - last_ps > 1.5e6 / freq:
+        raise BenchError(f"the ring stopped at band {band}, F {f_code}: last edge at "
+                         f"{last_ps:.0f} ps of {stop * 1e12:.0f}")
     log(f"ring band {band} F {f_code}: {freq:.2f} MHz")
     return freq
 
 
-def find_code(corner, behavioural, vdd, target_mhz=F_REF * 8 / 1e6):
-    """Coarse band whose fine range holds the target, then F by interpolating the period."""
-    band = BAND_GUESS.get(corner, 7)
-    tried = set()
-    while True:
-        if band in tried or not 0 <= band <= 15:
-            raise OutOfRange(f"no coarse band holds {target_mhz} MHz")
-        tried.add(band)
-        f_fast = ring_frequency(band, 0, behavioural, vdd)
-        f_slow = ring_frequency(band, F_MAX_CODE, behavioural, vdd)
-        margin = 0.1 * (f_fast - f_slow)
-        if f_slow + margin <= target_mhz <= f_fast - margin:
-            break
-        span_mhz = max(f_fast - f_slow, 1.0)
-        move = (f_slow - target_mhz) / span_mhz if target_mhz < f_slow else (f_fast - target_mhz) / span_mhz
-        band += max(1, round(abs(move))) * (1 if target_mhz < f_slow + margin else -1)
-    points = [(0, 1e6 / f_fast), (F_MAX_CODE, 1e6 / f_slow)]
+RING_RUNS = 0
+
+
+def find_code(behavioural, vdd, target_mhz=F_REF * 8 / 1e6):
+    """Band from the line's measured curve at this corner, then F by interpolating the period.
+    Bands are spaced about equally in percent, so the period at mid F is taken log-linear in the
+    band between the fastest and slowest band; each guess is checked at its band's two ends."""
     target_ps = 1e6 / target_mhz
+    fast_ps = 1e6 / ring_frequency(0, F_MID, behavioural, vdd)
+    slow_ps = 1e6 / ring_frequency(BANDS - 1, F_MID, behavioural, vdd)
+    if not fast_ps < slow_ps:
+        raise BenchError(f"band {BANDS - 1} is not slower than band 0 at mid F")
+    ratio = math.log(slow_ps / fast_ps) / (BANDS - 1)
+    # past either end, the end band's own fine range may still reach the target
+    band = min(max(round(math.log(target_ps / fast_ps) / ratio), 0), BANDS - 1)
+    tried = set()
+    reach = ""
+    while True:
+        if band in tried or not 0 <= band < BANDS:
+            raise OutOfRange(f"no coarse band holds {target_mhz} MHz{reach}")
+        tried.add(band)
+        low_ps = 1e6 / ring_frequency(band, 0, behavioural, vdd)
+        high_ps = 1e6 / ring_frequency(band, F_MAX_CODE, behavioural, vdd)
+        reach = f" (band {band}: {1e6 / high_ps:.1f} to {1e6 / low_ps:.1f} MHz)"
+        margin = 0.1 * (high_ps - low_ps)
+        if low_ps + margin <= target_ps <= high_ps - margin:
+            break
+        # outside: move by the bands the measured step says, at least one
+        edge_ps = high_ps if target_ps > high_ps - margin else low_ps
+        move = max(1, math.ceil(abs(math.log(target_ps / edge_ps)) / ratio))
+        following = band + (move if target_ps > high_ps - margin else -move)
+        if following in tried and low_ps <= target_ps <= high_ps:
+            break
+        band = following
+    points = [(0, low_ps), (F_MAX_CODE, high_ps)]
     for _ in range(2):
         points.sort()
         lower = max((p for p in points if p[1] <= target_ps), key=lambda p: p[0])
@@ -229,12 +282,29 @@ def find_code(corner, behavioural, vdd, target_mhz=F_REF * 8 / 1e6):
 
 PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.s4)", "v(xmdll.sel)", "v(xmdll.selb)",
           "v(clk_div)",
-          "v(early)", "v(injected)", "v(parked)", "v(locked)"] + [f"v(ph{k})" for k in range(8)] + ["i(vdd)"]
+          "v(early)", "v(injected)", "v(parked)", "v(locked)"] + [f"v(ph{k})" for k in range(8)] + ["i(vsupply)"]
+
+
+# Estimated route between the logic and an analog block: a few hundred um of met2/met3 across
+# the macro, about 20 fF, as one MIM cap at the analog end.
+PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
+
+# Time steps: 50 an output cycle while settling, 200 over the locked window. Once the lock flag
+# is up, a sine on a bench-only node with a kit cap sets the step through the truncation error
+# of its charge: ngspice 45 can't lower tmax on a resume, and code-model breakpoints (triangle)
+# cut the step to 2.7 ps and cost 3.4x the CPU of tmax at T/200 on the free ring, where this
+# costs 1.05x. At 26 GHz the step peaked at 7.70 ps at tt but 8.36 ps at ff (cap low), so 32 GHz;
+# the log checks it.
+# At 50 steps the free ring runs 12 ps a cycle slower than at 200 (band 0, F 99, tt), so the
+# own edge moves about 90 ps at the fall and the loop must settle again inside the window.
+STEP_SETTLE = T_OUT / 50
+STEP_LOCKED = T_OUT / 200
+STEP_SINE_HZ = 32e9
 
 
 def loop_deck(band, f_start, behavioural, vdd, stop, kisel):
     lines = ["* closed loop from park", *includes(behavioural), f".param vdd={vdd}",
-             "vdd vdd 0 pwl(0 0 1n {vdd})",
+             f"vsupply {SUPPLY} 0 pwl(0 0 1n {{vdd}})",
              "vlog vlog 0 pwl(0 0 1n {vdd})",
              "vdrv vdrv 0 pwl(0 0 1n {vdd})",
              "* 80 MHz reference, 150 ps edges, through a kit buffer",
@@ -244,14 +314,17 @@ def loop_deck(band, f_start, behavioural, vdd, stop, kisel):
              "vrst rstsrc 0 pwl(0 0 6n 0 6.1n {vdd})",
              "xrstb rstsrc 0 0 vlog vlog rstb sky130_fd_sc_hd__buf_1",
              "xmdll ref_in rstb park inj " + " ".join(CODE_PORTS)
-             + " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late vdd 0 mdll"]
+             + f" ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late {SUPPLY} 0 mdll"]
     lines += lane_loads()
     lines += logic_lines(band, f_start, kisel)
+    lines += ["* step limit over the locked window, on a node of its own",
+              f"bstep stepclock 0 v = sin({2 * math.pi * STEP_SINE_HZ:.8g} * time) * v(locked) / {vdd:.4g}",
+              "xstepcap stepclock 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2"]
     # xtrtol keeps the default trtol: XSPICE would otherwise lower it to 1 for the whole deck
     # The run ends LOCKED_WINDOW after the lock flag rises, or at stop.
     lines += [".option klu", ".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(PROBES),
               f"stop when v(locked) > {0.8 * vdd:.4g} when time > 50n",
-              f"tran 10p {stop:.4g} 0 {T_OUT / 50:.4g} uic",
+              f"tran 10p {stop:.4g} 0 {STEP_SETTLE:.4g} uic",
               "let t_last = time[length(time)-1]",
               f"if t_last < {stop - 1e-9:.4g}",
               "  delete all",
@@ -265,30 +338,38 @@ def loop_deck(band, f_start, behavioural, vdd, stop, kisel):
 
 
 def logic_lines(band, f_start, kisel):
-    """The logic in d_cosim: bridges in, constant presets, bridges out through kit buffers."""
+    """The logic in d_cosim. Every pin as in the macro: the analog outputs it reads cross a
+    wire into a kit buffer before the bridge; its outputs leave through kit inverters and cross
+    a wire to the analog blocks."""
     presets = [(band >> bit) & 1 for bit in range(4)] + [(f_start >> bit) & 1 for bit in range(9)] \
         + [(kisel >> bit) & 1 for bit in range(2)]
     inputs = ["d_clk", "d_rstn", "d_early", "d_inj", "d_parked", "d_late"] + \
         [("d_one" if bit else "d_zero") for bit in presets]
-    outputs = [f"dq{k}" for k in range(83)]
-    analog_out = ["park", "inj"] + CODE_PORTS + ["locked"]
-    lines = ["* logic: analog to digital at VDD/2",
-             ".model lg_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)",
-             ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)",
-             ".model lg_one d_pullup", ".model lg_zero d_pulldown",
-             "alg_one d_one lg_one", "alg_zero d_zero lg_zero",
-             "aadc [clk_div rstb early injected parked late] [d_clk d_rstn d_early d_inj d_parked d_late] lg_adc",
-             f".model lg_cosim d_cosim(simulation=\"ivlng\" delay=200p sim_args=[\"{os.path.join(COSIM, 'mdll_logic_cosim.vvp')}\" \"+log+mdll_logic.log\"])",
-             "acosim [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lg_cosim",
-             "* logic outputs reach the analog blocks through kit inverters, so the bridge",
-             "* takes each bit inverted in the digital domain",
-             ".model lg_inv d_inverter(rise_delay=10p fall_delay=10p)"]
-    for index, name in enumerate(analog_out):
-        lines.append(f"ainv_{name} {outputs[index]} dn_{name} lg_inv")
-    lines.append("adac [" + " ".join("dn_" + n for n in analog_out) + "] ["
-                 + " ".join("lq_" + n for n in analog_out) + "] lg_dac")
-    for name in analog_out:
+    outputs = [f"dq{k}" for k in range(len(LOGIC_OUTPUTS))]
+    lines = ["* logic inputs: wire, kit buffer, then analog to digital at VDD/2"]
+    for name in LOGIC_INPUTS:
+        lines.append(f"xlw_{name} {name} 0 {PIN_WIRE}")
+        lines.append(f"xli_{name} {name} 0 0 vlog vlog li_{name} sky130_fd_sc_hd__buf_1")
+    lines += [".model lg_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)",
+              ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)",
+              ".model lg_one d_pullup", ".model lg_zero d_pulldown",
+              "alg_one d_one lg_one", "alg_zero d_zero lg_zero",
+              "aadc [rstb " + " ".join("li_" + n for n in LOGIC_INPUTS) + "] "
+              "[d_rstn d_clk d_early d_inj d_parked d_late] lg_adc",
+              f".model lg_cosim d_cosim(simulation=\"ivlng\" delay=200p sim_args=[\"{os.path.join(COSIM, 'mdll_logic_cosim.vvp')}\" \"+log+mdll_logic.log\"])",
+              "acosim [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lg_cosim",
+              "* logic outputs reach the analog blocks through kit inverters, so the bridge",
+              "* takes each bit inverted in the digital domain (kept as is for an active-low port)",
+              ".model lg_inv d_inverter(rise_delay=10p fall_delay=10p)",
+              ".model lg_buf d_buffer(rise_delay=10p fall_delay=10p)"]
+    for index, name in enumerate(LOGIC_OUTPUTS):
+        gate = "lg_buf" if name in ACTIVE_LOW else "lg_inv"
+        lines.append(f"ainv_{name} {outputs[index]} dn_{name} {gate}")
+    lines.append("adac [" + " ".join("dn_" + n for n in LOGIC_OUTPUTS) + "] ["
+                 + " ".join("lq_" + n for n in LOGIC_OUTPUTS) + "] lg_dac")
+    for name in LOGIC_OUTPUTS:
         lines.append(f"xlb_{name} lq_{name} 0 0 vlog vlog {name} sky130_fd_sc_hd__inv_1")
+        lines.append(f"xlw_{name} {name} 0 {PIN_WIRE}")
     return lines
 
 
@@ -316,6 +397,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=2.4)
     parser.add_argument("--kisel", type=int, default=1)
     parser.add_argument("--code", default="", help="BAND,F: skip the code search (bring-up only)")
+    parser.add_argument("--search-only", action="store_true", help="the code search alone (bring-up only)")
     args = parser.parse_args()
     RUN_DIR = os.environ["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -330,14 +412,25 @@ def main():
         if args.code:
             band, f_lock_pred = (int(x) for x in args.code.split(","))
         else:
-            band, f_lock_pred = find_code(corner, behavioural, vdd)
+            band, f_lock_pred = find_code(behavioural, vdd)
     except OutOfRange as error:
         # The loop can't lock here: say so, and leave the figures of a lock unmeasured.
         log(f"{error}: the loop is not run")
         print("locked = 0")
+        print(f"ring_runs = {RING_RUNS}")
+        print(f"cpu_minutes = {CPU_SECONDS / 60:.2f}")
+        print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+        return
+    log(f"code search: {RING_RUNS} ring runs, {CPU_SECONDS / 60:.2f} CPU-min")
+    if args.search_only:
+        print(f"band = {band}")
+        print(f"f_predicted = {f_lock_pred}")
+        print(f"ring_runs = {RING_RUNS}")
+        print(f"cpu_minutes = {CPU_SECONDS / 60:.2f}")
         print(f"run_minutes = {(time.time() - started) / 60:.2f}")
         return
     f_start = min(max(f_lock_pred + F_STEP.get(corner, 8), 0), F_MAX_CODE)
+    f_step = f_start - f_lock_pred
     log(f"640 MHz code: band {band}, F {f_lock_pred}; start F {f_start}")
 
     stop = args.stop_us * 1e-6
@@ -367,21 +460,45 @@ def main():
         if not sample or index >= len(out_cycles):
             continue
         row = sample[-1]
-        table.append((index, row["injected"], out_cycles[index], row["locked"], errors[index], row["f"]))
+        table.append((index, row["injected"], out_cycles[index], row["locked"], row["early"],
+                      row["f"], errors[index]))
     lock_csv = os.path.join(RUN_DIR, "lock_table.csv")
     with open(lock_csv, "w") as handle:
-        handle.write("cycle,injected,out_cycles,lock_flag,e_ps\n")
-        for cycle, injected, count, locked, error, _ in table:
-            handle.write(f"{cycle},{injected},{count},{locked},{error:.3f}\n")
-    for cycle, injected, count, locked, error, f_code in table:
-        log(f"cycle {cycle}: F {f_code} e {error:+.1f} ps injected {injected} out {count} locked {locked}")
+        handle.write("cycle,injected,out_cycles,lock_flag,early,f,e_ps\n")
+        for cycle, injected, count, locked, early, f_code, error in table:
+            handle.write(f"{cycle},{injected},{count},{locked},{early},{f_code},{error:.3f}\n")
+    for cycle, injected, count, locked, early, f_code, error in table:
+        log(f"cycle {cycle}: F {f_code} e {error:+.1f} ps early {early} injected {injected} "
+            f"out {count} locked {locked}")
 
-    locked = lpmeasure("lockcheck", lock_csv, "--last", 20, "--max-e", 30)["locked"]
+    lock = lpmeasure("lockcheck", lock_csv, "--last", 20, "--f-start", f_start, "--f-step", f_step,
+                     "--back-min", 6, "--early-min", 30, "--early-max", 70, "--max-dev", 15)
     window_from = ref_edges[-21] * 1e-9 if len(ref_edges) > 21 else 0.0
     window_to = ref_edges[-1] * 1e-9
+    t_end = last_time(data)
+    phases = [f"v(ph{k})" for k in range(8)]
+
+    # every phase runs to the end of the run
+    for phase in phases:
+        tail = lpmeasure("edges", data, phase, "--vdd", vdd, "--from", t_end - 2 * T_OUT, "--to", t_end)
+        if tail["edge_count"] < 1:
+            raise BenchError(f"{phase} stopped before the end of the run")
+
+    # the step really fell over the locked window
+    settle = lpmeasure("steps", data, "--from", 60e-9, "--to", max(window_from - T_REF, 61e-9))
+    locked_steps = lpmeasure("steps", data, "--from", window_from, "--to", window_to)
+    flag_rose = any(row[3] for row in table)
+    log(f"time steps: settling max {settle['step_max_ps']:.2f} ps, locked window max "
+        f"{locked_steps['step_max_ps']:.2f} ps, {locked_steps['step_count']:.0f} steps")
+    if flag_rose and locked_steps["step_max_ps"] > STEP_LOCKED * 1e12 * 1.001:
+        raise BenchError(f"the locked window ran at steps up to {locked_steps['step_max_ps']:.2f} ps, "
+                         f"not {STEP_LOCKED * 1e12:.3f}")
+
     tie = lpmeasure("tie", data, "--vdd", vdd, "--period", T_OUT, "--from", window_from, "--to", window_to,
-                    *[f"v(ph{k})" for k in range(8)])["tie_pp_ps"]
-    power = lpmeasure("power", data, "--current", "i(vdd)", "--vdd", vdd,
+                    *phases)["tie_pp_ps"]
+    spacing = lpmeasure("spacing", data, "--vdd", vdd, "--period", T_OUT, "--from", window_from,
+                        "--to", window_to, *phases)
+    power = lpmeasure("power", data, "--current", "i(vsupply)", "--vdd", vdd,
                       "--from", window_from, "--to", window_to)["power_mw"]
     # selgen's window against the own edge at the mux, and the reference pair at the mux,
     # over the same cycles
@@ -393,16 +510,20 @@ def main():
                           "--b-falling")
     skew_fall = lpmeasure("pairs", data, *span, "--a", "v(xmdll.refp)", "--a-falling",
                           "--b", "v(xmdll.refn)")
-    e_window = lpmeasure("deterr", data, *span, "--ref", "v(xmdll.refp)", "--own", "v(xmdll.s4b)")
     f_lock = table[-1][5] if table else f_start
-    print(f"locked = {int(locked)}")
+    print(f"locked = {int(lock['locked'])}")
     print(f"tie_pp_ps = {tie:.3f}")
     print(f"power_mw = {power:.4f}")
+    print(f"spacing_err_ps = {spacing['spacing_err_ps']:.2f}")
+    print(f"spacing_err_cycle_ps = {spacing['spacing_err_cycle_ps']:.2f}")
     print(f"f_lock = {f_lock}")
     print(f"f_step = {f_start - f_lock}")
+    print(f"f_back_min_lsb = {lock['f_back_min_lsb']:.0f}")
     print(f"band = {band}")
     print(f"f_predicted = {f_lock_pred}")
-    print(f"e_mean_ps = {e_window['e_mean_ps']:.2f}")
+    print(f"e_mean_ps = {lock['e_mean_ps']:.2f}")
+    print(f"e_dev_max_ps = {lock['e_dev_max_ps']:.2f}")
+    print(f"early_pct = {lock['early_pct']:.0f}")
     print(f"win_open_ps = {opening['d_mean_ps']:.2f}")
     print(f"win_open_min_ps = {opening['d_min_ps']:.2f}")
     print(f"win_open_max_ps = {opening['d_max_ps']:.2f}")
@@ -410,7 +531,20 @@ def main():
     print(f"win_close_max_ps = {-closing['d_min_ps']:.2f}")
     print(f"ref_skew_rise_ps = {skew_rise['d_mean_ps']:.2f}")
     print(f"ref_skew_fall_ps = {skew_fall['d_mean_ps']:.2f}")
+    print(f"step_settle_max_ps = {settle['step_max_ps']:.2f}")
+    print(f"step_locked_max_ps = {locked_steps['step_max_ps']:.2f}")
+    print(f"ring_runs = {RING_RUNS}")
+    print(f"cpu_minutes = {CPU_SECONDS / 60:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+
+
+def last_time(path):
+    """Time of the last row of a wrdata file."""
+    with open(path, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        lines = [line for line in handle.read().decode().splitlines() if line.strip()]
+    return float(lines[-1].split()[0])
 
 
 if __name__ == "__main__":

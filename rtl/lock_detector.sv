@@ -1,9 +1,11 @@
 // Counts consecutive injected cycles with the integer F in_window +-4 LSB of
 // an anchor. The anchor is reloaded with F whenever the count restarts; the
-// 64th qualifying cycle in a row raises lock_hit.
+// LOCK_CYCLES-th qualifying cycle in a row raises lock_hit.
 module lock_detector
   import mdll_pkg::*;
-(
+#(
+  parameter int unsigned LOCK_CYCLES = 64   // 2 to 64
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,

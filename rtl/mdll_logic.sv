@@ -5,7 +5,9 @@
 // Every output is a flop, so the enables reach the line glitch-free.
 module mdll_logic
   import mdll_pkg::*;
-(
+#(
+  parameter int unsigned LOCK_CYCLES = 64   // injected cycles in the window before LOCKED
+) (
   input  logic            clk_div,
   input  logic            rst_n,
   input  logic            early,
@@ -71,7 +73,7 @@ module mdll_logic
     .code_next (code_next)
   );
 
-  lock_detector u_lock (
+  lock_detector #(.LOCK_CYCLES(LOCK_CYCLES)) u_lock (
     .clk      (clk_div),
     .rst_n    (rst_sync_n),
     .enable   (count_lock),

@@ -5,7 +5,6 @@ package mdll_pkg;
   localparam int unsigned F_MAX     = 508;       // 4 stages x 127, floor((F+3)/4) <= 127
   localparam int unsigned F_MID     = 254;
   localparam logic [3:0]  COARSE_MID = 4'd8;
-  localparam int unsigned LOCK_CYCLES = 64;
   localparam int unsigned LOCK_WINDOW = 4;       // LSB either side of the anchor
 
   typedef enum logic [1:0] {

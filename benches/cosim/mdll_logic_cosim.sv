@@ -15,7 +15,8 @@ module mdll_logic_cosim (
   logic [3:0][6:0]  ft, ftb;
   logic             park, inj, locked;
 
-  mdll_logic u_logic (
+  // a transistor run counts 16 cycles to lock, as the plan allows, to stay short
+  mdll_logic #(.LOCK_CYCLES(16)) u_logic (
     .clk_div       (din[0]),
     .rst_n         (din[1]),
     .early         (din[2]),

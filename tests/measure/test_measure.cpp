@@ -471,25 +471,177 @@ void test_tuning() {
                 "garbled tuning number fails");
 }
 
-std::string lock_csv(int bad_row, const std::string& bad) {
-    std::string csv = "cycle,injected,out_cycles,lock_flag,e_ps\n";
-    for (int k = 0; k < 10; ++k)
-        csv += std::to_string(k) + "," + (k == bad_row ? bad : "1,8,1,-25") + "\n";
-    return write("lock.csv", csv);
+// 24 cycles, started at F 300 with the predicted code 292; the last 20 are judged. Good
+// rows alternate early and late with F 293/292 (back 7 and 8) and e = 10 -+ 5 ps.
+struct LockTable {
+    std::vector<std::string> rows;
+    LockTable() {
+        for (int k = 0; k < 24; ++k) {
+            const bool early = k % 2 == 0;
+            rows.push_back(std::to_string(k) + ",1,8,1," + (early ? "1,293,5" : "0,292,15"));
+        }
+    }
+    // cycle k's fields after the cycle number
+    LockTable& set(int k, const std::string& fields) {
+        rows[k] = std::to_string(k) + "," + fields;
+        return *this;
+    }
+    std::string file() const {
+        std::string csv = "cycle,injected,out_cycles,lock_flag,early,f,e_ps\n";
+        for (const auto& r : rows) csv += r + "\n";
+        return write("lock.csv", csv);
+    }
+};
+
+Run lockcheck(const std::string& file, const std::string& step = "8",
+              const std::string& start = "300", const std::string& last = "20") {
+    return run({"lockcheck", file, "--last", last, "--f-start", start, "--f-step", step,
+                "--back-min", "6", "--early-min", "30", "--early-max", "70", "--max-dev", "15"});
 }
 
 void test_lockcheck() {
-    const auto lock = [](int bad_row, const std::string& bad, const std::string& last = "5") {
-        return run({"lockcheck", lock_csv(bad_row, bad), "--last", last, "--max-e", "25"});
+    const Run good = lockcheck(LockTable().file());
+    check_figure(good, "locked", 1, 0, "balanced, steady, F back 7 is locked");
+    check_figure(good, "e_mean_ps", 10, 1e-9, "mean e over the last 20");
+    check_figure(good, "e_dev_max_ps", 5, 1e-9, "e 5 ps either side of its mean");
+    check_figure(good, "early_pct", 50, 1e-9, "half the decisions early");
+    check_figure(good, "f_back_min_lsb", 7, 0, "least come-back is 7");
+    check_figure(lockcheck(LockTable().set(2, "0,5,0,0,400,900").file()), "locked", 1, 0,
+                 "a bad row before the last 20 is ignored");
+
+    check_figure(lockcheck(LockTable().set(23, "0,8,1,0,292,15").file()), "locked", 0, 0,
+                 "a missed injection is not locked");
+    check_figure(lockcheck(LockTable().set(23, "1,7,1,0,292,15").file()), "locked", 0, 0,
+                 "seven output cycles is not locked");
+    check_figure(lockcheck(LockTable().set(4, "1,9,1,1,293,5").file()), "locked", 0, 0,
+                 "nine output cycles, first row of the window, is not locked");
+    check_figure(lockcheck(LockTable().set(23, "1,8,0,0,292,15").file()), "locked", 0, 0,
+                 "lock flag low is not locked");
+
+    // F come-back: 6 of 8 passes, 5 fails, from above and from below
+    check_figure(lockcheck(LockTable().set(10, "1,8,1,1,294,5").file()), "locked", 1, 0,
+                 "F back 6 of 8 is locked");
+    const Run short_back = lockcheck(LockTable().set(10, "1,8,1,1,295,5").file());
+    check_figure(short_back, "locked", 0, 0, "F back 5 of 8 is not locked");
+    check_figure(short_back, "f_back_min_lsb", 5, 0, "least come-back found in mid window");
+    LockTable below;
+    for (int k = 0; k < 24; ++k) below.set(k, k % 2 ? "1,8,1,0,306,15" : "1,8,1,1,307,5");
+    check_figure(lockcheck(below.file(), "-8", "300"), "locked", 1, 0,
+                 "started 8 below: F 306..307 is back 6");
+    check_figure(lockcheck(below.set(21, "1,8,1,0,305,15").file(), "-8", "300"), "locked", 0, 0,
+                 "started 8 below: F 305 is back 5");
+    check_figure(lockcheck(LockTable().file(), "-8", "300"), "locked", 0, 0,
+                 "F moved away from the prediction is not locked");
+
+    // early share: 6 and 14 of 20 pass, 5 and 15 fail
+    const auto early_count = [](int count) {
+        LockTable t;
+        for (int k = 4; k < 24; ++k)
+            t.set(k, (k - 4) < count ? "1,8,1,1,293,10" : "1,8,1,0,292,10");
+        return lockcheck(t.file());
     };
-    check_figure(lock(-1, ""), "locked", 1, 0, "|e| at the limit is locked");
-    check_figure(lock(9, "1,8,1,-30"), "locked", 0, 0, "e = -30 ps is outside 25");
-    check_figure(lock(5, "1,8,1,30"), "locked", 0, 0, "e = +30 ps is outside 25");
-    check_figure(lock(4, "1,8,1,300"), "locked", 1, 0, "a bad row before the last N is ignored");
-    check_figure(lock(9, "0,8,1,0"), "locked", 0, 0, "a missed injection is not locked");
-    check_figure(lock(9, "1,7,1,0"), "locked", 0, 0, "seven output cycles is not locked");
-    check_figure(lock(9, "1,8,0,0"), "locked", 0, 0, "lock flag low is not locked");
-    check_fails(lock(-1, "", "11"), "fewer rows than --last fails");
+    check_figure(early_count(6), "locked", 1, 0, "30 % early is locked");
+    check_figure(early_count(5), "locked", 0, 0, "25 % early is not locked");
+    check_figure(early_count(5), "early_pct", 25, 1e-9, "5 of 20 is 25 %");
+    check_figure(early_count(14), "locked", 1, 0, "70 % early is locked");
+    check_figure(early_count(15), "locked", 0, 0, "75 % early is not locked");
+
+    // |e - mean e|: a static offset passes; 15 ps off the mean passes, 16 fails, either sign
+    const auto offset = [](double e_hi, double e_lo) {
+        LockTable t;
+        for (int k = 0; k < 24; ++k) t.set(k, k % 2 ? "1,8,1,0,292,40" : "1,8,1,1,293,40");
+        char a[64], b[64];
+        std::snprintf(a, sizeof a, "1,8,1,1,293,%g", e_hi);
+        std::snprintf(b, sizeof b, "1,8,1,0,292,%g", e_lo);
+        return lockcheck(t.set(8, a).set(9, b).file());
+    };
+    const Run offset_only = offset(40, 40);
+    check_figure(offset_only, "locked", 1, 0, "a 40 ps static offset alone is locked");
+    check_figure(offset_only, "e_mean_ps", 40, 1e-9, "the offset is printed as mean e");
+    check_figure(offset(55, 25), "locked", 1, 0, "e 15 ps either side of the mean is locked");
+    check_figure(offset(56, 24), "locked", 0, 0, "e 16 ps either side of the mean is not locked");
+    check_figure(offset(56, 24), "e_dev_max_ps", 16, 1e-9, "largest deviation 16 ps");
+    check_figure(offset(24, 56), "locked", 0, 0, "the same deviation in the other order");
+
+    check_fails(lockcheck(LockTable().file(), "8", "300", "25"), "fewer rows than --last fails");
+    check_fails(lockcheck(LockTable().set(20, "1,8,1,2,292,15").file()),
+                "an early value of 2 fails");
+    check_fails(lockcheck(LockTable().set(20, "1,8,1,1,29x,15").file()), "a garbled F fails");
+    check_fails(lockcheck(LockTable().set(20, "1,8,1,1,292").file()), "a short row fails");
+    check_fails(lockcheck(write("no_early.csv", "cycle,injected,out_cycles,lock_flag,f,e_ps\n"
+                                                "0,1,8,1,292,0\n"),
+                          "8", "300", "1"),
+                "a table without early fails");
+    const Run no_step = run({"lockcheck", LockTable().file(), "--last", "20", "--f-start", "300",
+                             "--back-min", "6", "--early-min", "30", "--early-max", "70",
+                             "--max-dev", "15"});
+    check(no_step.status == 2 && no_step.out.empty(), "lockcheck without --f-step is refused");
+    check(lockcheck(LockTable().file(), "0").status == 2, "a zero --f-step is refused");
+}
+
+// Eight phases of 640 MHz, phase k at k*T/8 plus its own offset.
+std::string phases_file(const std::vector<double>& offset_ps) {
+    Wave w = grid(12 * period, 2 * ps);
+    for (int k = 0; k < 8; ++k)
+        w.add("v(ph" + std::to_string(k) + ")",
+              clock(ring_edges(300 * ps + k * period / 8 + offset_ps[k] * ps, 11), period / 2));
+    return write("phases.txt", w.text());
+}
+
+Run spacing(const std::string& file) {
+    std::vector<std::string> args = {"spacing", file, "--vdd", "1.8", "--period", "1.5625n",
+                                     "--from", "0", "--to", "20n"};
+    for (int k = 0; k < 8; ++k) args.push_back("ph" + std::to_string(k));
+    return run(args);
+}
+
+void test_spacing() {
+    check_figure(spacing(phases_file({0, 0, 0, 0, 0, 0, 0, 0})), "spacing_err_ps", 0, 0.01,
+                 "even phases have no spacing error");
+    // ph3 6 ps late: interval 2-3 is 6 ps long, 3-4 6 ps short
+    const Run late = spacing(phases_file({0, 0, 0, 6, 0, 0, 0, 0}));
+    check_figure(late, "spacing_err_ps", 6, 0.01, "one phase 6 ps late");
+    check_figure(late, "spacing_cycles", 10, 0, "ten whole cycles in the file");
+    // ph6 10 ps early and ph7 4 ps late: interval 6-7 is 14 ps long
+    check_figure(spacing(phases_file({0, 0, 0, 0, 0, 0, -10, 4})), "spacing_err_ps", 14, 0.01,
+                 "the worst interval, late then early");
+    check_figure(spacing(phases_file({0, 4, -10, 0, 0, 0, 0, 0})), "spacing_err_ps", 14, 0.01,
+                 "the worst interval, early then late");
+    // ph0 3 ps early: the wrap interval 7 -> 0 is 3 ps short
+    check_figure(spacing(phases_file({-3, 0, 0, 0, 0, 0, 0, 0})), "spacing_err_ps", 3, 0.01,
+                 "the wrap from the last phase to the first");
+    // swapped phases: ph1 and ph2 exchanged gives intervals of 2T/8 and ~0 ps
+    std::vector<std::string> swapped = {"spacing", phases_file({0, 0, 0, 0, 0, 0, 0, 0}),
+                                        "--vdd", "1.8", "--period", "1.5625n", "--from", "0",
+                                        "--to", "20n", "ph0", "ph2", "ph1", "ph3", "ph4", "ph5",
+                                        "ph6", "ph7"};
+    const Run swap = run(swapped);
+    check(swap.status == 0 && swap.figure("spacing_err_ps") > 190, "swapped phases are caught");
+    check_fails(run({"spacing", phases_file({0, 0, 0, 0, 0, 0, 0, 0}), "--vdd", "1.8",
+                     "--period", "1.5625n", "--from", "0", "--to", "20n", "ph0", "ph9"}),
+                "a missing phase fails");
+    Wave w = grid(12 * period, 2 * ps);
+    w.add("v(ph0)", clock(ring_edges(300 * ps, 11), period / 2));
+    w.add("v(ph1)", clock(ring_edges(300 * ps + period / 8, 3), period / 2));
+    check_fails(run({"spacing", write("stopped.txt", w.text()), "--vdd", "1.8", "--period",
+                     "1.5625n", "--from", "0", "--to", "20n", "ph0", "ph1"}),
+                "a phase that stops fails");
+}
+
+void test_steps() {
+    const std::string file = write("steps.txt", " time v(a)\n 0 0\n 1e-12 0\n 3e-12 0\n"
+                                                " 10e-12 0\n 12e-12 0\n 20e-12 0\n");
+    const Run all = run({"steps", file});
+    check_figure(all, "step_max_ps", 8, 1e-9, "largest step 8 ps, last");
+    check_figure(all, "step_count", 5, 0, "five steps");
+    check_figure(run({"steps", file, "--from", "0", "--to", "12p"}), "step_max_ps", 7, 1e-9,
+                 "largest step inside the window, mid file");
+    check_figure(run({"steps", file, "--from", "10p", "--to", "20p"}), "step_max_ps", 8, 1e-9,
+                 "a small step before a large one");
+    check_fails(run({"steps", file, "--from", "4p", "--to", "9p"}),
+                "a window with no step in it fails");
+    check_fails(run({"steps", write("steps_bad.txt", " time v(a)\n 0 0\n 1e-12 x\n")}),
+                "a garbled file fails");
 }
 
 void test_real_ngspice_file() {
@@ -547,7 +699,7 @@ void test_bad_inputs() {
     const Run option = run({"freq", write("good.txt", good), "ph0", "--vdd", "1.8", "--falling"});
     check(option.status == 2 && option.out.empty(), "an option of another command is refused");
     const Run help = run({"--help"});
-    check(help.status == 0 && help.out.find("lockcheck CSV --last N --max-e PS") !=
+    check(help.status == 0 && help.out.find("lockcheck CSV --last N --f-start F") !=
                                   std::string::npos,
           "help lists the commands");
 }
@@ -581,6 +733,7 @@ int main(int argc, char** argv) {
         {"frequency", test_frequency}, {"edges", test_edges},       {"tie", test_tie},
         {"detector", test_detector},   {"pairs", test_pairs},         {"power", test_power},       {"cycles", test_cycles},
         {"tuning", test_tuning},       {"lockcheck", test_lockcheck},
+        {"spacing", test_spacing},     {"steps", test_steps},
         {"ngspice file", test_real_ngspice_file}, {"bad inputs", test_bad_inputs},
         {"parsing", test_parsing}};
     for (const auto& [name, group] : groups) {

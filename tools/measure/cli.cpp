@@ -51,9 +51,20 @@ const char* const usage =
     "      f_min_mhz, f_max_mhz, overlap_min_pct (adjacent bands, negative = gap),\n"
     "      linearity_band (the band with most fine points, lowest on a tie), t_f_ps,\n"
     "      dnl_min_lsb, dnl_max_lsb, step_max_lsb (the largest fine step in mean steps)\n"
-    "  lockcheck CSV --last N --max-e PS\n"
-    "      CSV header cycle,injected,out_cycles,lock_flag,e_ps: locked = 1 if each of the\n"
-    "      last N rows has injected 1, out_cycles 8, lock_flag 1 and |e_ps| <= PS\n"
+    "  lockcheck CSV --last N --f-start F --f-step S --back-min LSB --early-min PCT\n"
+    "        --early-max PCT --max-dev PS\n"
+    "      CSV header cycle,injected,out_cycles,lock_flag,early,f,e_ps (early: 1 if that\n"
+    "      cycle's decision was early; f: integer F after it). Over the last N rows:\n"
+    "      locked = 1 if every row has injected 1, out_cycles 8, lock_flag 1 and F back at\n"
+    "      least LSB from F toward the predicted code (f_start - f_step), early decisions\n"
+    "      are PCT to PCT of the rows, and |e_ps - mean| <= PS every row; also\n"
+    "      e_mean_ps, e_dev_max_ps, early_pct, f_back_min_lsb\n"
+    "  spacing FILE --vdd V --period S --from S --to S SIGNAL...\n"
+    "      phases in order, the last followed by the first a period on: spacing_err_ps =\n"
+    "      largest |mean interval - period/n| over the window, spacing_err_cycle_ps the\n"
+    "      same for single intervals, spacing_cycles\n"
+    "  steps FILE [--from S] [--to S]\n"
+    "      simulator time steps inside the window: step_max_ps, step_count\n"
     "\n"
     "Exit status: 0 figures printed, 1 measurement failed (message on stderr, no\n"
     "figures), 2 bad command line.\n";
@@ -273,12 +284,49 @@ Figures tuning_command(const Command& c) {
 
 Figures lockcheck_command(const Command& c) {
     want_positional(c, 1, "CSV");
-    const double last = c.number("--last");
-    if (last != std::floor(last) || last < 1) throw UsageError("--last must be a whole number >= 1");
-    const double max_e = c.number("--max-e");
-    if (max_e < 0) throw UsageError("--max-e must not be negative");
-    const auto rows = lock_rows(read_csv(c.positional[0]));
-    return {{"locked", locked(rows, static_cast<int>(last), max_e) ? 1.0 : 0.0}};
+    const auto integer = [&](const std::string& option) {
+        const double x = c.number(option);
+        if (x != std::floor(x) || std::fabs(x) > 1e6)
+            throw UsageError(option + " must be a whole number");
+        return static_cast<int>(x);
+    };
+    LockLimits limits{integer("--last"),          integer("--f-start"),
+                      integer("--f-step"),        integer("--back-min"),
+                      c.number("--early-min"),    c.number("--early-max"),
+                      c.number("--max-dev")};
+    if (limits.last < 1) throw UsageError("--last must be at least 1");
+    if (limits.f_step == 0) throw UsageError("--f-step must not be zero");
+    if (!(limits.early_min_pct <= limits.early_max_pct))
+        throw UsageError("--early-min must not exceed --early-max");
+    if (limits.max_dev_ps < 0) throw UsageError("--max-dev must not be negative");
+    const auto f = lock_check(lock_rows(read_csv(c.positional[0])), limits);
+    return {{"locked", f.locked ? 1.0 : 0.0},
+            {"e_mean_ps", f.e_mean_ps},
+            {"e_dev_max_ps", f.e_dev_max_ps},
+            {"early_pct", f.early_pct},
+            {"f_back_min_lsb", static_cast<double>(f.f_back_min_lsb)}};
+}
+
+Figures spacing_command(const Command& c) {
+    if (c.positional.size() < 3) throw UsageError("expected FILE SIGNAL SIGNAL...");
+    if (!c.has("--from") || !c.has("--to")) throw UsageError("spacing needs --from and --to");
+    const double period = c.number("--period");
+    if (!(period > 0)) throw UsageError("--period must be positive");
+    const Table wave = read_wrdata(c.positional[0]);
+    std::vector<std::vector<double>> phases;
+    for (std::size_t k = 1; k < c.positional.size(); ++k)
+        phases.push_back(rising(wave, c.positional[k], c.vdd(), c.window()));
+    const auto s = phase_spacing(phases, period);
+    return {{"spacing_err_ps", s.err_ps},
+            {"spacing_err_cycle_ps", s.err_cycle_ps},
+            {"spacing_cycles", static_cast<double>(s.cycles)}};
+}
+
+Figures steps_command(const Command& c) {
+    want_positional(c, 1, "FILE");
+    const Table wave = read_wrdata(c.positional[0]);
+    const auto s = time_steps(wave.columns[0], c.window());
+    return {{"step_max_ps", s.max_s * 1e12}, {"step_count", static_cast<double>(s.count)}};
 }
 
 void print(std::ostream& out, const Figures& figures) {
@@ -340,7 +388,10 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
         {"power", {power_command, {"--current", "--vdd", "--from", "--to"}, {}}},
         {"cycles", {cycles_command, {"--vdd", "--ref", "--out", "--from", "--to", "--csv"}, {}}},
         {"tuning", {tuning_command, {}, {}}},
-        {"lockcheck", {lockcheck_command, {"--last", "--max-e"}, {}}},
+        {"lockcheck", {lockcheck_command, {"--last", "--f-start", "--f-step", "--back-min",
+                                           "--early-min", "--early-max", "--max-dev"}, {}}},
+        {"spacing", {spacing_command, {"--vdd", "--period", "--from", "--to"}, {}}},
+        {"steps", {steps_command, {"--from", "--to"}, {}}},
     };
     const auto command = commands.find(args[0]);
     try {

@@ -191,26 +191,104 @@ std::vector<LockRow> lock_rows(const Table& csv) {
     const auto& injected = csv.column("injected");
     const auto& out_cycles = csv.column("out_cycles");
     const auto& lock_flag = csv.column("lock_flag");
+    const auto& early = csv.column("early");
+    const auto& f = csv.column("f");
     const auto& e = csv.column("e_ps");
+    const auto bit = [](double x, const std::string& what) {
+        const int b = whole(x, what);
+        if (b != 0 && b != 1) throw Failure(what + " is not 0 or 1");
+        return b;
+    };
     std::vector<LockRow> rows;
     for (std::size_t r = 0; r < csv.rows(); ++r) {
         const std::string row = csv.source + " row " + std::to_string(r + 1);
-        rows.push_back({whole(cycle[r], row + " cycle"), whole(injected[r], row + " injected"),
+        rows.push_back({whole(cycle[r], row + " cycle"), bit(injected[r], row + " injected"),
                         whole(out_cycles[r], row + " out_cycles"),
-                        whole(lock_flag[r], row + " lock_flag"), e[r]});
+                        bit(lock_flag[r], row + " lock_flag"), bit(early[r], row + " early"),
+                        whole(f[r], row + " f"), e[r]});
     }
     return rows;
 }
 
-bool locked(const std::vector<LockRow>& rows, int last, double max_e_ps) {
-    if (last < 1) throw Failure("--last must be at least 1");
-    if (rows.size() < static_cast<std::size_t>(last))
-        throw Failure("lock check needs " + std::to_string(last) + " rows, has " +
+LockFigures lock_check(const std::vector<LockRow>& rows, const LockLimits& limits) {
+    if (limits.last < 1) throw Failure("--last must be at least 1");
+    if (limits.f_step == 0) throw Failure("--f-step must not be zero");
+    if (rows.size() < static_cast<std::size_t>(limits.last))
+        throw Failure("lock check needs " + std::to_string(limits.last) + " rows, has " +
                       std::to_string(rows.size()));
-    return std::all_of(rows.end() - last, rows.end(), [&](const LockRow& r) {
-        return r.injected == 1 && r.out_cycles == 8 && r.lock_flag == 1 &&
-               std::fabs(r.e_ps) <= max_e_ps;
-    });
+    const auto first = rows.end() - limits.last;
+    double sum = 0;
+    int early = 0;
+    for (auto r = first; r != rows.end(); ++r) {
+        sum += r->e_ps;
+        early += r->early;
+    }
+    LockFigures fig{true, sum / limits.last, 0, 100.0 * early / limits.last, 0};
+    const int toward = limits.f_step > 0 ? 1 : -1;
+    bool any = false;
+    for (auto r = first; r != rows.end(); ++r) {
+        const int back = (limits.f_start - r->f) * toward;
+        fig.f_back_min_lsb = any ? std::min(fig.f_back_min_lsb, back) : back;
+        any = true;
+        fig.e_dev_max_ps = std::max(fig.e_dev_max_ps, std::fabs(r->e_ps - fig.e_mean_ps));
+        if (r->injected != 1 || r->out_cycles != 8 || r->lock_flag != 1) fig.locked = false;
+    }
+    if (fig.f_back_min_lsb < limits.back_min) fig.locked = false;
+    if (fig.early_pct < limits.early_min_pct || fig.early_pct > limits.early_max_pct)
+        fig.locked = false;
+    if (fig.e_dev_max_ps > limits.max_dev_ps) fig.locked = false;
+    return fig;
+}
+
+Spacing phase_spacing(const std::vector<std::vector<double>>& rising, double period) {
+    const std::size_t n = rising.size();
+    if (n < 2) throw Failure("spacing needs at least two phases");
+    if (!(period > 0)) throw Failure("spacing needs a positive period");
+    const double ideal = period / static_cast<double>(n);
+    std::size_t most = 0;
+    for (const auto& edges : rising) most = std::max(most, edges.size());
+    for (std::size_t k = 0; k < n; ++k)
+        if (rising[k].size() + 1 < most)
+            throw Failure("phase " + std::to_string(k) + " has " +
+                          std::to_string(rising[k].size()) + " edges against " +
+                          std::to_string(most) + ": it stopped");
+    std::vector<double> sum(n, 0);
+    std::vector<int> count(n, 0);
+    Spacing s{0, 0, 0};
+    // each edge of ph[k] is paired with the first edge of ph[k+1] after it
+    for (std::size_t k = 0; k < n; ++k) {
+        const auto& a = rising[k];
+        const auto& b = rising[(k + 1) % n];
+        for (const double t : a) {
+            const auto next = std::upper_bound(b.begin(), b.end(), t);
+            if (next == b.end()) break;
+            const double d = *next - t;
+            if (d > period) throw Failure("phase " + std::to_string((k + 1) % n) +
+                                          " has no edge within a period of phase " +
+                                          std::to_string(k));
+            sum[k] += d;
+            ++count[k];
+            s.err_cycle_ps = std::max(s.err_cycle_ps, std::fabs(d - ideal) * 1e12);
+        }
+    }
+    s.cycles = count[0];
+    for (std::size_t k = 0; k < n; ++k) {
+        if (count[k] < 2) throw Failure("too few edges: phase " + std::to_string(k));
+        s.cycles = std::min(s.cycles, count[k]);
+        s.err_ps = std::max(s.err_ps, std::fabs(sum[k] / count[k] - ideal) * 1e12);
+    }
+    return s;
+}
+
+Steps time_steps(const std::vector<double>& time, Window window) {
+    Steps s{0, 0};
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        if (!window.holds(time[k]) || !window.holds(time[k - 1])) continue;
+        s.max_s = std::max(s.max_s, time[k] - time[k - 1]);
+        ++s.count;
+    }
+    if (s.count == 0) throw Failure("no time step inside the window");
+    return s;
 }
 
 }  // namespace lanephase::measure

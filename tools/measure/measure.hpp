@@ -72,15 +72,50 @@ struct TuningFigures {
 std::vector<TuningPoint> tuning_points(const Table& csv);
 TuningFigures tuning(const std::vector<TuningPoint>& points);
 
-// Lock: each of the last rows injected, 8 output cycles, flagged, |e| within limit.
+// Lock over the last rows (architecture, section 6): every row injected, 8 output cycles,
+// flagged; F back toward the predicted lock code; early decisions balanced; e steady.
 struct LockRow {
     int cycle;
     int injected;
     int out_cycles;
     int lock_flag;
+    int early;
+    int f;
     double e_ps;
 };
+struct LockLimits {
+    int last;            // rows judged, counted from the end
+    int f_start;         // F at the unpark
+    int f_step;          // F_start less the predicted lock code, signed
+    int back_min;        // LSB F must have come back, every row
+    double early_min_pct;
+    double early_max_pct;
+    double max_dev_ps;   // |e - mean e|, every row
+};
+struct LockFigures {
+    bool locked;
+    double e_mean_ps;
+    double e_dev_max_ps;
+    double early_pct;
+    int f_back_min_lsb;  // least come-back over the rows
+};
 std::vector<LockRow> lock_rows(const Table& csv);
-bool locked(const std::vector<LockRow>& rows, int last, double max_e_ps);
+LockFigures lock_check(const std::vector<LockRow>& rows, const LockLimits& limits);
+
+// Eight phases in order: mean of each interval ph[k] -> ph[k+1] (ph7 -> ph0 one cycle
+// later) over the window; the largest |mean - period/8|, and the largest of any single one.
+struct Spacing {
+    double err_ps;
+    double err_cycle_ps;
+    int cycles;
+};
+Spacing phase_spacing(const std::vector<std::vector<double>>& rising, double period);
+
+// Simulator time steps with an end inside the window.
+struct Steps {
+    double max_s;
+    int count;
+};
+Steps time_steps(const std::vector<double>& time, Window window);
 
 }  // namespace lanephase::measure
