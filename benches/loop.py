@@ -289,17 +289,18 @@ PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.s4)", "v(xm
 # the macro, about 20 fF, as one MIM cap at the analog end.
 PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 
-# Time steps: 50 an output cycle while settling, 200 over the locked window. Once the lock flag
-# is up, a sine on a bench-only node with a kit cap sets the step through the truncation error
-# of its charge: ngspice 45 can't lower tmax on a resume, and code-model breakpoints (triangle)
-# cut the step to 2.7 ps and cost 3.4x the CPU of tmax at T/200 on the free ring, where this
-# costs 1.05x. At 26 GHz the step peaked at 7.70 ps at tt but 8.36 ps at ff (cap low), so 32 GHz;
-# the log checks it.
-# At 50 steps the free ring runs 12 ps a cycle slower than at 200 (band 0, F 99, tt), so the
-# own edge moves about 90 ps at the fall and the loop must settle again inside the window.
-STEP_SETTLE = T_OUT / 50
-STEP_LOCKED = T_OUT / 200
-STEP_SINE_HZ = 32e9
+# Time steps: coarse while parked, then 100 an output cycle from unpark to the end of the run.
+# A sine on a bench-only node with a kit cap, on while the line is not parked, sets the step
+# through the truncation error of its charge: ngspice 45 can't lower tmax on a resume, and
+# code-model breakpoints (triangle) cut the step to 2.7 ps and cost 3.4x the CPU of a plain tmax.
+# The step stays the same from unpark on because the ring's period depends on it: at 50 steps
+# the free ring ran 12 ps a cycle slower than at 200 (band 0, F 99, tt), so a step that fell at
+# lock moved the own edge about 90 ps and the loop lost its balance inside the locked window.
+# 200 steps from unpark on would take about twice the loop's 25 CPU-minutes a corner.
+# The log checks the largest step.
+STEP_PARKED = T_OUT / 25
+STEP_TRACK = T_OUT / 100
+STEP_SINE_HZ = 14e9
 
 
 def loop_deck(band, f_start, behavioural, vdd, stop, kisel):
@@ -317,14 +318,14 @@ def loop_deck(band, f_start, behavioural, vdd, stop, kisel):
              + f" ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late {SUPPLY} 0 mdll"]
     lines += lane_loads()
     lines += logic_lines(band, f_start, kisel)
-    lines += ["* step limit over the locked window, on a node of its own",
-              f"bstep stepclock 0 v = sin({2 * math.pi * STEP_SINE_HZ:.8g} * time) * v(locked) / {vdd:.4g}",
+    lines += ["* step limit from unpark on, on a node of its own",
+              f"bstep stepclock 0 v = sin({2 * math.pi * STEP_SINE_HZ:.8g} * time) * (1 - v(parked) / {vdd:.4g})",
               "xstepcap stepclock 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2"]
     # xtrtol keeps the default trtol: XSPICE would otherwise lower it to 1 for the whole deck
     # The run ends LOCKED_WINDOW after the lock flag rises, or at stop.
     lines += [".option klu", ".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(PROBES),
               f"stop when v(locked) > {0.8 * vdd:.4g} when time > 50n",
-              f"tran 10p {stop:.4g} 0 {STEP_SETTLE:.4g} uic",
+              f"tran 10p {stop:.4g} 0 {STEP_PARKED:.4g} uic",
               "let t_last = time[length(time)-1]",
               f"if t_last < {stop - 1e-9:.4g}",
               "  delete all",
@@ -484,15 +485,19 @@ def main():
         if tail["edge_count"] < 1:
             raise BenchError(f"{phase} stopped before the end of the run")
 
-    # the step really fell over the locked window
-    settle = lpmeasure("steps", data, "--from", 60e-9, "--to", max(window_from - T_REF, 61e-9))
+    # the step held from unpark to the end of the run
+    unpark_rows = [row for row in rows if row["state"] != rows[0]["state"]]
+    if not unpark_rows:
+        raise BenchError("the logic never left its first state")
+    track_from = unpark_rows[0]["time_ns"] * 1e-9 + T_REF
+    settle = lpmeasure("steps", data, "--from", track_from, "--to", max(window_from, track_from + T_OUT))
     locked_steps = lpmeasure("steps", data, "--from", window_from, "--to", window_to)
-    flag_rose = any(row[3] for row in table)
     log(f"time steps: settling max {settle['step_max_ps']:.2f} ps, locked window max "
         f"{locked_steps['step_max_ps']:.2f} ps, {locked_steps['step_count']:.0f} steps")
-    if flag_rose and locked_steps["step_max_ps"] > STEP_LOCKED * 1e12 * 1.001:
-        raise BenchError(f"the locked window ran at steps up to {locked_steps['step_max_ps']:.2f} ps, "
-                         f"not {STEP_LOCKED * 1e12:.3f}")
+    for name, steps in (("settling", settle), ("locked window", locked_steps)):
+        if steps["step_max_ps"] > STEP_TRACK * 1e12 * 1.001:
+            raise BenchError(f"the {name} ran at steps up to {steps['step_max_ps']:.2f} ps, "
+                             f"not {STEP_TRACK * 1e12:.3f}")
 
     tie = lpmeasure("tie", data, "--vdd", vdd, "--period", T_OUT, "--from", window_from, "--to", window_to,
                     *phases)["tie_pp_ps"]
