@@ -1,30 +1,42 @@
 #!/usr/bin/env python3
-"""Line tuning bench: the four-stage ring with its tap and phase buffers and lane loads."""
+"""Line tuning bench: the four-stage ring with its tap buffers and window taps."""
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# f_max_mhz at tt (band 0, F = 0) of this bench on the 144-device stage with the tri-state
-# units' nfet input at the output and a window tap on every stage output, signoff sim at tt,
-# whole case list (2026-12-22)
-F_MAX_TT_MHZ = 663.1
-
 STAGES = 4
 FINE_MAX = 127
 F_MAX = 4 * FINE_MAX
 CARRIES = (8, 16, 32, 64)
 SWEEP_BAND = 7
+# select falls at 200 to 250 ps: the ring runs from there
+RELEASE = 0.25e-9
+# rising edges of t1 skipped as settling before the measured cycles
+SETTLE_EDGES = 1
+# band cases: 50 steps a period, at least this many whole cycles
 STEPS_PER_PERIOD = 50
-PERIODS_MEASURED = 4
-# carry sweep: the fixed run of every case, in periods, and its steps a period
-PRECISE_PERIODS = 7
-PRECISE_STEPS = 200
-PRECISE_FIRST_EDGE = 1
+CYCLES = 4
+# carry sweep: steps of a tenth of a picosecond, the same cycles in every case; its figures
+# move by less than 0.04 LSB from 2 to 4 cycles at tt (a single step by up to 0.15)
+CARRY_STEPS = 200
+CARRY_CYCLES = 2
+# run length over the predicted period: band cases, carry sweep (interpolated in its band)
+MARGIN = 1.05
+CARRY_MARGIN = 1.02
+# the first case only, before any period is known: eight of the slowest stage at tt
+FIRST_GUESS = 8 * 340e-12
+# band 0's fine range, before its slow end is known
+FIRST_RANGE = 1.5
+# reference-driven start: select falls at 4.45 ns; the free start reads from 3 ns on
+START_FROM = 4.45e-9
+DEAD_FROM = 3e-9
+DEAD_EDGES = 3
 
 
 def stage_code(f, stage):
@@ -38,18 +50,19 @@ def fine_bits(code):
 
 
 def code_levels(band, f):
-    """DC level (0/1) of every code input of the line."""
+    """DC level (0/1) of every code input of the line, in the line's port order."""
     levels = {}
     for k in range(4):
-        bit = (band >> k) & 1
-        levels['c%d' % k] = bit
-        levels['cb%d' % k] = 1 - bit
+        levels['c%d' % k] = (band >> k) & 1
+    for k in range(4):
+        levels['cb%d' % k] = 1 - ((band >> k) & 1)
     for i in range(STAGES):
         fn, ft = fine_bits(stage_code(f, i))
         for k in range(4):
             levels['fn%d_%d' % (i, k)] = fn[k]
         for j in range(7):
             levels['ft%d_%d' % (i, j)] = ft[j]
+        for j in range(7):
             levels['ftb%d_%d' % (i, j)] = 1 - ft[j]
     return levels
 
@@ -57,12 +70,7 @@ def code_levels(band, f):
 def line_ports():
     ports = ['refp', 'refn', 'sel', 'selb', 's1', 's2', 's3', 's4', 's1b', 's2b', 's3b', 's4b']
     ports += ['t1', 't2', 't3', 't4', 't1b', 't2b', 't3b', 't4b', 'topen']
-    ports += ['c%d' % k for k in range(4)] + ['cb%d' % k for k in range(4)]
-    for i in range(STAGES):
-        ports += ['fn%d_%d' % (i, k) for k in range(4)]
-        ports += ['ft%d_%d' % (i, j) for j in range(7)]
-        ports += ['ftb%d_%d' % (i, j) for j in range(7)]
-    return ports + ['vdd', 'vss']
+    return ports + list(code_levels(0, 0)) + ['supply', 'vss']
 
 
 def count_devices(netlist):
@@ -85,43 +93,51 @@ def count_devices(netlist):
     return count
 
 
-def netlist(vdd):
-    """The ring and its loads; every case alters the code and start sources."""
+def netlist(vdd, lanes=False):
+    """The ring in its line level; every case alters the code and start sources.
+    The phase buffers, their wire and the lane samplers load the tap buffer outputs, two
+    inverters from the ring: they are left out (lanes=False) and the period is read on tap
+    buffer t1. The sweep band's two ends run again with them to show what they move."""
     out = []
     out.append('* lanephase line tuning')
     out.append('.include %s' % os.environ['SIGNOFF_HEADER'])
     out.append('.include %s' % os.environ['SIGNOFF_NETLIST'])
     out.append('.include %s' % os.path.join(ROOT, 'spice', 'line.spice'))
-    out.append('.include %s' % os.path.join(ROOT, 'benches', 'parts', 'wire50f.spice'))
-    out.append('.include %s' % os.path.join(ROOT, 'benches', 'parts', 'lanesampler.spice'))
-    out.append('vsupply vdd 0 pwl(0 %g 1 %g)' % (vdd, vdd))
+    if lanes:
+        out.append('.include %s' % os.path.join(ROOT, 'benches', 'parts', 'wire50f.spice'))
+        out.append('.include %s' % os.path.join(ROOT, 'benches', 'parts', 'lanesampler.spice'))
+    # not vdd: ngspice 45 takes a node of an instance line of over 100 nodes that has the
+    # name of a parameter (the header's vdd) for that parameter, and the line floats
+    out.append('vsupply supply 0 pwl(0 %g 1 %g)' % (vdd, vdd))
     out.append('vground vss 0 0')
 
     # select and reference pair through kit buffers, 50 ps edges
     out.append('vselsrc selsrc 0 pwl(0 %g 200p %g 250p 0)' % (vdd, vdd))
     out.append('vrefsrc refsrc 0 pwl(0 0 1 0)')
-    out.append('xselinv selsrc vss vss vdd vdd selbsrc sky130_fd_sc_hd__inv_1')
-    out.append('xrefinv refsrc vss vss vdd vdd refnsrc sky130_fd_sc_hd__inv_1')
-    out.append('xbufsel selsrc vss vss vdd vdd sel sky130_fd_sc_hd__buf_2')
-    out.append('xbufselb selbsrc vss vss vdd vdd selb sky130_fd_sc_hd__buf_2')
-    out.append('xbufrefp refsrc vss vss vdd vdd refp sky130_fd_sc_hd__buf_2')
-    out.append('xbufrefn refnsrc vss vss vdd vdd refn sky130_fd_sc_hd__buf_2')
+    out.append('xselinv selsrc vss vss supply supply selbsrc sky130_fd_sc_hd__inv_1')
+    out.append('xrefinv refsrc vss vss supply supply refnsrc sky130_fd_sc_hd__inv_1')
+    out.append('xbufsel selsrc vss vss supply supply sel sky130_fd_sc_hd__buf_2')
+    out.append('xbufselb selbsrc vss vss supply supply selb sky130_fd_sc_hd__buf_2')
+    out.append('xbufrefp refsrc vss vss supply supply refp sky130_fd_sc_hd__buf_2')
+    out.append('xbufrefn refnsrc vss vss supply supply refn sky130_fd_sc_hd__buf_2')
 
     # code inputs: DC levels through kit inverters, as the logic drives them
     for net in code_levels(0, 0):
         out.append('vcode_%s code_%s 0 0' % (net, net))
-        out.append('xcode_%s code_%s vss vss vdd vdd %s sky130_fd_sc_hd__inv_1' % (net, net, net))
+        out.append('xcode_%s code_%s vss vss supply supply %s sky130_fd_sc_hd__inv_1' % (net, net, net))
 
     out.append('xline ' + ' '.join(line_ports()) + ' line')
 
-    # phase buffers, wire and four lane samplers on every phase
-    taps = ['t1', 't2', 't3', 't4', 't1b', 't2b', 't3b', 't4b']
-    for k, t in enumerate(taps):
-        out.append('xph%d %s ph%d vdd vss phbuf' % (k, t, k))
-        out.append('xwire%d ph%d lane%d vss wire50f' % (k, k, k))
-        for lane in range(4):
-            out.append('xsampler%d_%d lane%d vdd vss lanesampler' % (k, lane, k))
-    out.append('.option method=trap')
+    if lanes:
+        # phase buffers, wire and four lane samplers on every phase
+        taps = ['t1', 't2', 't3', 't4', 't1b', 't2b', 't3b', 't4b']
+        for k, t in enumerate(taps):
+            out.append('xph%d %s ph%d supply vss phbuf' % (k, t, k))
+            out.append('xwire%d ph%d lane%d vss wire50f' % (k, k, k))
+            for lane in range(4):
+                out.append('xsampler%d_%d lane%d supply vss lanesampler' % (k, lane, k))
+    # Newton alone finds the operating point of each case; gmin stepping took 1 s a case
+    out.append('.option method=trap itl1=500')
     return out
 
 
@@ -129,89 +145,117 @@ def set_codes(band, f, vdd):
     return ['alter vcode_%s dc=%g' % (net, vdd * (1 - bit)) for net, bit in code_levels(band, f).items()]
 
 
-def run_cases(tag, cases, vdd, guess, extra=(), precise=False):
-    """One ngspice run for a list of (name, band, f, ratio to the last period).
-    The control script carries its period estimate from case to case, so each
-    run lasts about 1.3 settling and PERIODS_MEASURED measured periods.
-    A precise run (the carry sweep) resolves steps of a tenth of a picosecond: every case
-    runs the same fixed time, so its measured periods have the same index and the same
-    settling, at 200 steps a period and a relative tolerance of 1e-4."""
+def control_head(vdd):
+    return ['.control', 'set num_threads=1', 'set wr_singlescale', 'set wr_vecnames',
+            'let half = %g' % (vdd / 2), 'set half = "$&half"']
+
+
+# CPU seconds of the ngspice runs of this bench
+cpu_seconds = [0.0]
+
+
+def simulate(tag, lines):
+    """Writes and runs one deck; any ngspice error fails the bench."""
     d = os.environ['SIGNOFF_DIR']
-    out = netlist(vdd)
-    if precise:
-        out.append('.option reltol=1e-4')
-    out.append('.control')
-    out.append('set num_threads=1')
-    out.append('set wr_singlescale')
-    out.append('set wr_vecnames')
-    out.append('let half = %g' % (vdd / 2))
-    out.append('set half = "$&half"')
-    out.append('let guess = %g' % guess)
-    out.append('set guess = "$&guess"')
-    # the estimate is kept in a variable because destroy all clears vectors
-    for name, band, f, ratio in cases:
-        out += set_codes(band, f, vdd)
-        if precise:
-            out.append('let tstop = 0.3e-9 + %g*%g' % (PRECISE_PERIODS + 0.5, guess))
-            out.append('let tmax = %g/%d' % (guess, PRECISE_STEPS))
-        else:
-            out.append('let guess = $guess*%g' % ratio)
-            out.append('let tstop = 0.3e-9 + %g*guess' % (PERIODS_MEASURED + 2.0))
-            out.append('let tmax = 0.9*guess/%d' % STEPS_PER_PERIOD)
-        out.append('let tstep = tmax/2')
-        out.append('tran $&tstep $&tstop 0 $&tmax')
-        out.append('wrdata %s v(ph0)' % os.path.join(d, name + '.txt'))
-        out.append('let ta = 0')
-        out.append('let tb = 0')
-        out.append('meas tran ta when v(ph0)=$half rise=3')
-        out.append('meas tran tb when v(ph0)=$half rise=4')
-        out.append('if tb > ta')
-        out.append('  if ta > 0')
-        out.append('    let guess = 1.1*(tb - ta)')
-        out.append('    set guess = "$&guess"')
-        out.append('  end')
-        out.append('end')
-        out.append('destroy all')
-    out += list(extra)
-    out.append('quit')
-    out.append('.endc')
-    out.append('.end')
     path = os.path.join(d, tag + '.sp')
     with open(path, 'w') as handle:
-        handle.write('\n'.join(out) + '\n')
+        handle.write('\n'.join(lines + ['quit', '.endc', '.end']) + '\n')
     log = os.path.join(d, tag + '.log')
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, 'w') as handle:
         result = subprocess.run(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=d)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds[0] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise RuntimeError('ngspice failed on %s (see %s)' % (tag, log))
     with open(log) as handle:
         text = handle.read()
+    # a band case's measure that finds too few edges only leaves its guess: the edges are read after
+    text = re.sub(r'^Error: measure .*$', '', text, flags=re.M)
     if re.search(r'^Error|simulation interrupted|aborted|timestep too small', text, re.M | re.I):
         raise RuntimeError('ngspice error in %s (see %s)' % (tag, log))
 
 
-def start_cases(vdd):
-    """Supply ramp from all nodes at 0 V: the reference-driven start (two
-    reference pulses with select high, then select low) and the free start."""
+def band_run(cases, vdd):
+    """Free-running cases, (name, band, f, guess): guess is a period in seconds, or a
+    (scale, case, case, case) product scale * p1 * p2 / p3 of periods of earlier cases of
+    this run. Each case runs to the predicted end of its last measured cycle, and every
+    whole cycle it has is read."""
+    d = os.environ['SIGNOFF_DIR']
+    out = netlist(vdd) + control_head(vdd)
+    # from release to the first edge, in periods; the control script learns it case by case
+    out.append('set lag = 1')
+    for name, band, f, guess in cases:
+        out += set_codes(band, f, vdd)
+        if isinstance(guess, tuple):
+            scale, a, b, c = guess
+            out.append('let guess = %g*$p_%s*$p_%s/$p_%s' % (MARGIN * scale, a, b, c))
+        else:
+            out.append('let guess = %g' % (MARGIN * guess))
+        out.append('let tstop = %g + ($lag + %d)*guess' % (RELEASE, SETTLE_EDGES + CYCLES))
+        out.append('let tmax = guess/%d' % STEPS_PER_PERIOD)
+        out.append('let tstep = tmax/2')
+        out.append('tran $&tstep $&tstop 0 $&tmax')
+        out.append('wrdata %s v(t1)' % os.path.join(d, name + '.txt'))
+        # this case's period and lag, or the guess where it has too few edges
+        out.append('let ta = 0')
+        out.append('let tb = 0')
+        out.append('meas tran ta when v(t1)=$half rise=%d' % (SETTLE_EDGES + 1))
+        out.append('meas tran tb when v(t1)=$half rise=%d' % (SETTLE_EDGES + 2))
+        out.append('let p = guess/%g' % MARGIN)
+        out.append('if tb > ta')
+        out.append('  if ta > 0')
+        out.append('    let p = tb - ta')
+        out.append('    let lag = (ta - %g)/p - %d' % (RELEASE, SETTLE_EDGES))
+        out.append('    set lag = "$&lag"')
+        out.append('  end')
+        out.append('end')
+        out.append('set p_%s = "$&p"' % name)
+        out.append('destroy all')
+    return out
+
+
+def start_cases(vdd, name):
+    """Supply ramp from all nodes at 0 V, band SWEEP_BAND at F = 0, run after the band
+    case name: the reference-driven start (two reference pulses with select high, then
+    select low) and the free start, which no edge of the ring starts."""
     d = os.environ['SIGNOFF_DIR']
     out = set_codes(SWEEP_BAND, 0, vdd)
     out.append('alter @vsupply[pwl] = [ 0 0 1e-9 %g 1 %g ]' % (vdd, vdd))
     out.append('alter @vselsrc[pwl] = [ 0 0 1e-9 %g 4.4e-9 %g 4.45e-9 0 1 0 ]' % (vdd, vdd))
     out.append('alter @vrefsrc[pwl] = [ 0 0 1.5e-9 0 1.55e-9 %g 2.3e-9 %g 2.35e-9 0 3.1e-9 0 '
                '3.15e-9 %g 3.9e-9 %g 3.95e-9 0 1 0 ]' % (vdd, vdd, vdd, vdd))
-    out.append('let guess = $guess')
-    out.append('let tmax = 0.9*guess/%d' % STEPS_PER_PERIOD)
-    out.append('let tstop = 4.6e-9 + %g*guess' % (PERIODS_MEASURED + 2.0))
+    out.append('let guess = %g*$p_%s' % (MARGIN, name))
+    out.append('let tmax = guess/%d' % STEPS_PER_PERIOD)
+    out.append('let tstop = %g + %g*guess' % (START_FROM, CYCLES + 1.5))
     out.append('tran $&tmax $&tstop 0 $&tmax uic')
-    out.append('wrdata %s v(ph0)' % os.path.join(d, 'start_ramp.txt'))
+    out.append('wrdata %s v(t1)' % os.path.join(d, 'start_ramp.txt'))
     out.append('destroy all')
     out.append('alter @vselsrc[pwl] = [ 0 0 1 0 ]')
     out.append('alter @vrefsrc[pwl] = [ 0 0 1 0 ]')
-    out.append('let guess = $guess')
-    out.append('let tmax = 0.9*guess/%d' % STEPS_PER_PERIOD)
-    out.append('let tstop = 4.6e-9 + %g*guess' % (PERIODS_MEASURED + 2.0))
+    out.append('let guess = %g*$p_%s' % (MARGIN, name))
+    out.append('let tmax = guess/%d' % STEPS_PER_PERIOD)
+    out.append('let tstop = %g + %g*guess' % (DEAD_FROM, DEAD_EDGES + 0.5))
     out.append('tran $&tmax $&tstop 0 $&tmax uic')
-    out.append('wrdata %s v(ph0)' % os.path.join(d, 'start_dead.txt'))
+    out.append('wrdata %s v(t1)' % os.path.join(d, 'start_dead.txt'))
+    return out
+
+
+def carry_run(cases, vdd, lanes=False):
+    """Cases (name, band, f, period, lag) of steps of a tenth of a picosecond: each runs at
+    CARRY_STEPS a period and reltol 1e-4 to just past its rising edge SETTLE_EDGES +
+    CARRY_CYCLES, the last it reads, from its predicted period and lag."""
+    d = os.environ['SIGNOFF_DIR']
+    out = netlist(vdd, lanes)
+    out.append('.option reltol=1e-4')
+    out += control_head(vdd)
+    for name, band, f, period, lag in cases:
+        out += set_codes(band, f, vdd)
+        tstop = RELEASE + (lag + SETTLE_EDGES + CARRY_CYCLES + 0.2) * CARRY_MARGIN * period
+        tmax = period / CARRY_STEPS
+        out.append('tran %g %g 0 %g' % (tmax / 2, tstop, tmax))
+        out.append('wrdata %s v(t1)' % os.path.join(d, name + '.txt'))
+        out.append('destroy all')
     return out
 
 
@@ -223,68 +267,108 @@ def lpmeasure(*args):
     figures = {}
     for line in result.stdout.splitlines():
         match = re.match(r'\s*(\w+)\s*=\s*([-+\d.eE]+)\s*$', line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+        if not match:
+            raise RuntimeError('lpmeasure %s: unparsed line %r' % (args[0], line))
+        figures[match.group(1)] = float(match.group(2))
     return figures
 
 
-def rising_edges(path, vdd):
-    """Rising crossings of VDD/2 in seconds; none if the ring never crossed."""
-    result = subprocess.run([os.path.join(ROOT, 'build', 'bin', 'lpmeasure'), 'edges', path, 'v(ph0)',
-                             '--vdd', str(vdd)], capture_output=True, text=True)
+def crossings(path, vdd, falling=False):
+    """Crossings of VDD/2 in seconds, rising or falling; none if the ring never crossed."""
+    tool = os.path.join(ROOT, 'build', 'bin', 'lpmeasure')
+    args = [tool, 'edges', path, 'v(t1)', '--vdd', str(vdd)] + (['--falling'] if falling else [])
+    result = subprocess.run(args, capture_output=True, text=True)
     if result.returncode != 0:
-        if 'edge' in result.stderr:
+        if 'edge' in result.stderr and os.path.exists(path):
             return []
         raise RuntimeError('lpmeasure edges failed: ' + result.stderr.strip())
     edges = []
+    count = None
     for line in result.stdout.splitlines():
         match = re.match(r'\s*edge_ps_\d+\s*=\s*([-+\d.eE]+)\s*$', line)
         if match:
             edges.append(float(match.group(1)) * 1e-12)
+        elif re.match(r'\s*edge_count\s*=\s*(\d+)\s*$', line):
+            count = int(line.split('=')[1])
+        else:
+            raise RuntimeError('lpmeasure edges: unparsed line %r' % line)
+    if count != len(edges):
+        raise RuntimeError('lpmeasure edges: %s edges listed, edge_count %s' % (len(edges), count))
     return edges
 
 
-def case_period(name, vdd, first=None):
-    """Mean period of the last PERIODS_MEASURED cycles, from the second cycle on; or, with
-    first, of the PERIODS_MEASURED cycles from that rising edge on (the same cycles in every
-    case of a precise run)."""
-    path = os.path.join(os.environ['SIGNOFF_DIR'], name + '.txt')
-    edges = rising_edges(path, vdd)
-    if first is not None:
-        if len(edges) < first + PERIODS_MEASURED + 1:
+def end_time(path):
+    """Last time point of a wrdata file."""
+    last = None
+    with open(path) as handle:
+        for line in handle:
+            if line.strip():
+                last = line
+    try:
+        return float(last.split()[0])
+    except (AttributeError, ValueError, IndexError):
+        raise RuntimeError('no time points in ' + path)
+
+
+class Case:
+    """The rising edges of one case, and whether its ring still ran at the end: a crossing
+    either way within 3/4 of a period of the end (a running ring has one within a half)."""
+
+    def __init__(self, name, vdd, start=0.0):
+        path = os.path.join(os.environ['SIGNOFF_DIR'], name + '.txt')
+        self.name = name
+        self.rising = [t for t in crossings(path, vdd) if t > start]
+        falling = [t for t in crossings(path, vdd, falling=True) if t > start]
+        self.end = end_time(path)
+        self.period = None
+        if len(self.rising) >= SETTLE_EDGES + 2:
+            self.period = (self.rising[-1] - self.rising[SETTLE_EDGES]) / (len(self.rising) - 1 - SETTLE_EDGES)
+        last = max(self.rising[-1:] + falling[-1:]) if self.rising or falling else None
+        self.running = self.period is not None and self.end - last <= 0.75 * self.period
+        self.cycles = max(0, len(self.rising) - 1 - SETTLE_EDGES)
+        self.lag = (self.rising[0] - RELEASE) / self.period if self.period else None
+
+    def stopped(self):
+        """Edges that stop before the end fail the case."""
+        if self.rising and not self.running:
+            raise RuntimeError('case %s: the ring stopped (last edge %.3g ns, end %.3g ns)'
+                               % (self.name, 1e9 * self.rising[-1], 1e9 * self.end))
+        return not self.rising
+
+    def mean_period(self, cycles):
+        """Mean of the cycles from rising edge SETTLE_EDGES on: cycles of them, or every
+        whole cycle with cycles=None (at least CYCLES)."""
+        if self.stopped():
+            raise RuntimeError('case %s: the ring never ran' % self.name)
+        want = CYCLES if cycles is None else cycles
+        if self.cycles < want:
             return None
-        return (edges[first + PERIODS_MEASURED] - edges[first]) / PERIODS_MEASURED
-    if len(edges) < PERIODS_MEASURED + 2:
-        return None
-    start = edges[-(PERIODS_MEASURED + 1)] - 1e-12
-    return lpmeasure('freq', path, 'v(ph0)', '--vdd', vdd, '--from', start)['period_ps'] * 1e-12
+        last = len(self.rising) - 1 if cycles is None else SETTLE_EDGES + cycles
+        return (self.rising[last] - self.rising[SETTLE_EDGES]) / (last - SETTLE_EDGES)
 
 
-def stage_figures(vdd):
-    """The one-stage bench (benches/stage.sp) at this corner: fastest-band stage delay and
-    the bank's fixed part, in a deck of its own."""
-    d = os.environ['SIGNOFF_DIR']
-    body = open(os.path.join(ROOT, 'benches', 'stage.sp')).read().splitlines()[1:]
-    deck = ['* one stage at this corner',
-            '.include %s' % os.environ['SIGNOFF_HEADER'],
-            '.include %s' % os.environ['SIGNOFF_NETLIST'],
-            '.param vdd=%g' % vdd] + body
-    path = os.path.join(d, 'stage.sp')
-    with open(path, 'w') as handle:
-        handle.write('\n'.join(deck) + '\n')
-    log = os.path.join(d, 'stage.log')
-    with open(log, 'w') as handle:
-        result = subprocess.run(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=d)
-    text = open(log).read()
-    if result.returncode != 0 or re.search(r'^Error', text, re.M):
-        raise RuntimeError('ngspice failed on the stage deck (see %s)' % log)
-    figures = {}
-    for key in ('stage_fast_ps', 'bank_fixed_ps', 'stage_slow_ps'):
-        match = re.search(r'^%s = ([-+\d.eE]+)\s*$' % key, text, re.M)
-        if not match:
-            raise RuntimeError('the stage deck printed no ' + key)
-        figures[key] = float(match.group(1))
-    return figures
+def band_cases():
+    """Every band at both ends of F, in order, each guessed from the cases before it: F = 0
+    from the last band's slow end, the slow end from the last band's fine range."""
+    cases = []
+    for band in range(16):
+        fast = 'band%02d_f%03d' % (band, 0)
+        slow = 'band%02d_f%03d' % (band, F_MAX)
+        if band == 0:
+            cases.append((fast, band, 0, FIRST_GUESS))
+            cases.append((slow, band, F_MAX, (FIRST_RANGE, fast, fast, fast)))
+        else:
+            last_fast = 'band%02d_f%03d' % (band - 1, 0)
+            last_slow = 'band%02d_f%03d' % (band - 1, F_MAX)
+            cases.append((fast, band, 0, (1, last_slow, last_slow, last_slow)))
+            cases.append((slow, band, F_MAX, (1, fast, last_slow, last_fast)))
+    return cases
+
+
+def sweep_codes():
+    """The sweep band's ends and its carries: stage i carries into code c at F = 4c - i, so
+    F = 4c - 4 ... 4c holds all four carry steps."""
+    return sorted(set([0, F_MAX] + [f for carry in CARRIES for f in range(4 * carry - 4, 4 * carry + 1)]))
 
 
 def main():
@@ -292,100 +376,103 @@ def main():
         if key not in os.environ:
             raise RuntimeError('missing ' + key)
     vdd = float(os.environ['SIGNOFF_VDD'])
-    corner = os.environ['SIGNOFF_CORNER']
     d = os.environ['SIGNOFF_DIR']
     began = time.time()
 
     devices = count_devices(os.environ['SIGNOFF_NETLIST'])
 
-    # every band at both ends of F, then the carry sweep of one middle band
-    cases = []
-    for band in range(16):
-        cases.append(('band%02d_f%03d' % (band, 0), band, 0, 1.0 if band == 0 else 0.9))
-        cases.append(('band%02d_f%03d' % (band, F_MAX), band, F_MAX, 1.3))
-    # the precise run: the sweep band's ends, its carries, and the ends of its neighbours that
-    # meet it, so that its DNL and its two overlaps compare runs of the same accuracy. Stage i
-    # carries into code c at F = 4c - i, so F = 4c - 4 ... 4c holds all four carry steps
-    sweep = sorted(set([0, F_MAX] + [f for carry in CARRIES for f in range(4 * carry - 4, 4 * carry + 1)]))
-    sweep_cases = [('precise%02d_f%03d' % (SWEEP_BAND - 1, F_MAX), SWEEP_BAND - 1, F_MAX, 1.0),
-                   ('precise%02d_f%03d' % (SWEEP_BAND + 1, 0), SWEEP_BAND + 1, 0, 1.0)]
-    sweep_cases += [('precise%02d_f%03d' % (SWEEP_BAND, f), SWEEP_BAND, f, 1.0) for f in sweep]
+    cases = band_cases()
+    names = {(band, f): name for name, band, f, _ in cases}
+    simulate('tuning', band_run(cases, vdd) + start_cases(vdd, names[(SWEEP_BAND, 0)]))
 
-    guess = {'tt': 2.4e-9, 'ss': 3.6e-9, 'ff': 1.7e-9}.get(corner, 2.4e-9)
-    run_cases('tuning', cases, vdd, guess, extra=start_cases(vdd))
-    # the sweep's fixed run time from the slowest code of its band, which the bands run measured
-    slow_end = case_period('band%02d_f%03d' % (SWEEP_BAND, F_MAX), vdd)
-    if slow_end is None:
-        raise RuntimeError('band %d at its largest fine code did not oscillate' % SWEEP_BAND)
-    run_cases('carries', sweep_cases, vdd, slow_end, precise=True)
-    precise = {}
-    for name, band, f, _ in sweep_cases:
-        period = case_period(name, vdd, first=PRECISE_FIRST_EDGE)
-        if period is None:
-            raise RuntimeError('precise case %s: too few cycles' % name)
-        precise[(band, f)] = 1e-6 / period
-
-    # cases cut short by a low period estimate run again with a long one
-    rows = [(band, f, freq) for (band, f), freq in precise.items()]
-    missing = []
+    # a case cut short by a low guess, with its ring still running at the end, runs again longer
+    periods = {}
+    lags = {}
+    short = []
     for name, band, f, _ in cases:
-        if (band, f) in precise:
-            continue
-        period = case_period(name, vdd)
+        case = Case(name, vdd)
+        period = case.mean_period(None)
         if period is None:
-            missing.append((name, band, f))
+            guess = case.period or 2 * (case.end - RELEASE) / (1 + SETTLE_EDGES + CYCLES)
+            short.append((name, band, f, guess))
         else:
-            rows.append((band, f, 1e-6 / period))
-    if missing:
-        longest = max(1e-6 / r[2] for r in rows) if rows else guess
-        run_cases('tuning_again', [(n, b, f, 1.0) for n, b, f in missing], vdd, 2.0 * longest)
-        for name, band, f in missing:
-            period = case_period(name, vdd)
+            periods[(band, f)] = period
+            lags[(band, f)] = case.lag
+    if short:
+        simulate('tuning_again', band_run(short, vdd))
+        for name, band, f, _ in short:
+            case = Case(name, vdd)
+            period = case.mean_period(None)
             if period is None:
-                raise RuntimeError('case %s: no steady oscillation' % name)
-            rows.append((band, f, 1e-6 / period))
+                raise RuntimeError('case %s: %d cycles, %d wanted' % (name, case.cycles, CYCLES))
+            periods[(band, f)] = period
+            lags[(band, f)] = case.lag
+
+    # the carry sweep and the ends of the sweep band's neighbours that meet it, so that its DNL
+    # and its two overlaps compare runs of the same accuracy
+    lag = lags[(SWEEP_BAND, 0)]
+    fast = periods[(SWEEP_BAND, 0)]
+    slow = periods[(SWEEP_BAND, F_MAX)]
+    precise = [('precise%02d_f%03d' % (SWEEP_BAND - 1, F_MAX), SWEEP_BAND - 1, F_MAX,
+                periods[(SWEEP_BAND - 1, F_MAX)], lag),
+               ('precise%02d_f%03d' % (SWEEP_BAND + 1, 0), SWEEP_BAND + 1, 0,
+                periods[(SWEEP_BAND + 1, 0)], lag)]
+    precise += [('precise%02d_f%03d' % (SWEEP_BAND, f), SWEEP_BAND, f, fast + (slow - fast) * f / F_MAX, lag)
+                for f in sweep_codes()]
+    # the sweep band's ends again with the phase buffers, wire and lane samplers
+    loaded = [('loaded%02d_f%03d' % (SWEEP_BAND, f), SWEEP_BAND, f, period, lag)
+              for f, period in ((0, fast), (F_MAX, slow))]
+    simulate('carries', carry_run(precise, vdd))
+    simulate('loaded', carry_run(loaded, vdd, lanes=True))
+    for name, band, f, _, _ in precise:
+        period = Case(name, vdd).mean_period(CARRY_CYCLES)
+        if period is None:
+            raise RuntimeError('case %s: fewer than %d cycles' % (name, CARRY_CYCLES))
+        periods[(band, f)] = period
+    lanes = {}
+    for name, band, f, _, _ in loaded:
+        lanes[f] = Case(name, vdd).mean_period(CARRY_CYCLES)
+        if lanes[f] is None:
+            raise RuntimeError('case %s: fewer than %d cycles' % (name, CARRY_CYCLES))
 
     csv_path = os.path.join(d, 'tuning.csv')
     with open(csv_path, 'w', newline='') as handle:
         writer = csv.writer(handle)
         writer.writerow(['band', 'fine', 'freq_mhz'])
-        for band, f, freq in sorted(rows):
-            writer.writerow([band, f, '%.4f' % freq])
-
-    tool = os.path.join(ROOT, 'build', 'bin', 'lpmeasure')
-    result = subprocess.run([tool, 'tuning', csv_path], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError('lpmeasure tuning failed: ' + result.stdout + result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r'\s*(\w+)\s*=\s*([-+\d.eE]+)\s*$', line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+        for (band, f), period in sorted(periods.items()):
+            writer.writerow([band, f, '%.6f' % (1e-6 / period)])
+    figures = lpmeasure('tuning', csv_path)
     for key in ('f_min_mhz', 'f_max_mhz', 'overlap_min_pct', 't_f_ps', 'dnl_min_lsb', 'step_max_lsb'):
         if key not in figures:
             raise RuntimeError('lpmeasure tuning gave no ' + key)
 
-    # reference-driven start must run; the free start is reported either way
-    ramp = rising_edges(os.path.join(d, 'start_ramp.txt'), vdd)
-    startup_ok = 1 if len([t for t in ramp if t > 4.6e-9]) >= PERIODS_MEASURED + 1 else 0
-    dead = rising_edges(os.path.join(d, 'start_dead.txt'), vdd)
-    dead_start = 0 if len([t for t in dead if t > 3e-9]) >= 3 else 1
+    # the reference-driven start must run to the end; the free start is its own figure
+    ramp = Case('start_ramp', vdd, start=START_FROM)
+    startup_ok = 0 if ramp.stopped() or len(ramp.rising) < CYCLES + 1 else 1
+    dead = crossings(os.path.join(d, 'start_dead.txt'), vdd)
+    dead_start = 0 if len([t for t in dead if t > DEAD_FROM]) >= DEAD_EDGES else 1
 
-    with open(os.path.join(d, 'line_runtime.txt'), 'w') as handle:
-        handle.write('%.1f s\n' % (time.time() - began))
+    print('note: phase buffers, wire and lane samplers left out, period read on tap buffer t1')
+    for f in sorted(lanes):
+        bare = periods[(SWEEP_BAND, f)]
+        print('note: band %d F %d with them %.3f ps, without %.3f ps (%+.1f ppm)'
+              % (SWEEP_BAND, f, 1e12 * lanes[f], 1e12 * bare, 1e6 * (lanes[f] / bare - 1)))
+    span = periods[(SWEEP_BAND, F_MAX)] - periods[(SWEEP_BAND, 0)]
     for key in ('f_min_mhz', 'f_max_mhz', 'overlap_min_pct', 't_f_ps', 'dnl_min_lsb'):
         print('%s = %.4g' % (key, figures[key]))
     # largest fine step of the carry sweep, in mean steps (a limit cycle across it sets the DJ)
     print('fine_step_max_lsb = %.4g' % figures['step_max_lsb'])
-    print('fastest_stage_ps = %.4g' % (1e6 / (8 * figures['f_max_mhz'])))
-    print('speed_ratio = %.4g' % (figures['f_max_mhz'] / F_MAX_TT_MHZ))
-    stage = stage_figures(vdd)
-    print('stage_fast_ps = %.4g' % stage['stage_fast_ps'])
-    print('bank_fixed_ps = %.4g' % stage['bank_fixed_ps'])
+    # a period is two passes of the four stages
+    print('fastest_stage_ps = %.4g' % (1e6 / (2 * STAGES * figures['f_max_mhz'])))
+    print('slowest_stage_ps = %.4g' % (1e6 / (2 * STAGES * figures['f_min_mhz'])))
+    # what the loads move: the period, and the band's fine span (t_f)
+    print('lanes_period_ppm = %.3g' % max(1e6 * abs(lanes[f] / periods[(SWEEP_BAND, f)] - 1) for f in lanes))
+    print('lanes_t_f_pct = %.3g' % (100 * ((lanes[F_MAX] - lanes[0]) / span - 1)))
     print('devices = %d' % devices)
     print('startup_ok = %d' % startup_ok)
     print('dead_start = %d' % dead_start)
     print('run_minutes = %.2f' % ((time.time() - began) / 60))
+    print('cpu_minutes = %.2f' % (cpu_seconds[0] / 60))
 
 
 if __name__ == '__main__':

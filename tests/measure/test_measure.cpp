@@ -447,8 +447,8 @@ void test_tuning() {
     const Run bump = run({"tuning", tuning_csv({1000, 1200, 1440}, 1.0)});
     check_figure(bump, "dnl_min_lsb", -0.5, 1e-5, "a half-size step gives DNL -0.5");
     check_figure(bump, "t_f_ps", 0.25, 1e-6, "t_f from the band's end codes");
-    check_figure(bump, "dnl_max_lsb", 0.5, 1e-5, "a step of 1.5 after the short one gives DNL +0.5");
     check_figure(bump, "step_max_lsb", 1.5, 1e-5, "largest step in mean steps, large step last");
+    check(bump.figures.count("dnl_max_lsb") == 0, "the largest step is printed once, as step_max_lsb");
     check_figure(a, "step_max_lsb", 1, 1e-5, "uniform steps are one mean step");
     const Run dip = run({"tuning", tuning_csv({1000, 1200, 1440}, -2.0)});
     check_figure(dip, "step_max_lsb", 2, 1e-5, "a double step before the zero step, large step first");

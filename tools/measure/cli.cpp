@@ -50,7 +50,7 @@ const char* const usage =
     "      CSV header band,fine,freq_mhz (band 0..15, higher slower; fine 0..508):\n"
     "      f_min_mhz, f_max_mhz, overlap_min_pct (adjacent bands, negative = gap),\n"
     "      linearity_band (the band with most fine points, lowest on a tie), t_f_ps,\n"
-    "      dnl_min_lsb, dnl_max_lsb, step_max_lsb (the largest fine step in mean steps)\n"
+    "      dnl_min_lsb, step_max_lsb (the largest fine step in mean steps, 1 + DNL max)\n"
     "  lockcheck CSV --last N --max-e PS\n"
     "      CSV header cycle,injected,out_cycles,lock_flag,e_ps: locked = 1 if each of the\n"
     "      last N rows has injected 1, out_cycles 8, lock_flag 1 and |e_ps| <= PS\n"
@@ -268,7 +268,7 @@ Figures tuning_command(const Command& c) {
     return {{"f_min_mhz", t.f_min_mhz},           {"f_max_mhz", t.f_max_mhz},
             {"overlap_min_pct", t.overlap_min_pct}, {"linearity_band", t.linearity_band},
             {"t_f_ps", t.t_f_ps},                   {"dnl_min_lsb", t.dnl_min_lsb},
-            {"dnl_max_lsb", t.dnl_max_lsb},           {"step_max_lsb", 1 + t.dnl_max_lsb}};
+            {"step_max_lsb", t.step_max_lsb}};
 }
 
 Figures lockcheck_command(const Command& c) {

@@ -178,9 +178,9 @@ TuningFigures tuning(const std::vector<TuningPoint>& points) {
     for (auto k = std::next(fines.begin()); k != fines.end(); ++k) {
         const auto j = std::prev(k);
         const double step = period_ps(k->second) - period_ps(j->second);
-        const double dnl = step / (2 * f.t_f_ps * (k->first - j->first)) - 1;
-        f.dnl_min_lsb = first ? dnl : std::min(f.dnl_min_lsb, dnl);
-        f.dnl_max_lsb = first ? dnl : std::max(f.dnl_max_lsb, dnl);
+        const double lsb = step / (2 * f.t_f_ps * (k->first - j->first));
+        f.dnl_min_lsb = first ? lsb - 1 : std::min(f.dnl_min_lsb, lsb - 1);
+        f.step_max_lsb = first ? lsb : std::max(f.step_max_lsb, lsb);
         first = false;
     }
     return f;

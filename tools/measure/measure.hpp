@@ -67,7 +67,7 @@ struct TuningFigures {
     int linearity_band;
     double t_f_ps;
     double dnl_min_lsb;
-    double dnl_max_lsb;   // largest step per code against the mean, less one
+    double step_max_lsb;  // largest step per code against the mean
 };
 std::vector<TuningPoint> tuning_points(const Table& csv);
 TuningFigures tuning(const std::vector<TuningPoint>& points);
