@@ -205,9 +205,9 @@ def ring_frequency(band, f_code, behavioural, vdd):
              "xksb selsrc 0 0 vlog vlog selb sky130_fd_sc_hd__inv_1",
              "xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen "
              + " ".join(CODE_PORTS) + f" {SUPPLY} 0 line",
-             "* the detector's input on s4b and selgen's on s2, as at the top",
+             "* the detector's input on s4b and selgen's on s1, as at the top",
              f"xs4bload s4b s4bpass s4by {SUPPLY} 0 bbpd_pass",
-             f"xs2load s2 {SUPPLY} 0 selgen_tap"]
+             f"xs1load s1 {SUPPLY} 0 selgen_tap"]
     for tap, phase in zip(["1", "2", "3", "4", "1b", "2b", "3b", "4b"], range(8)):
         lines.append(f"xph{phase} t{tap} ph{phase} {SUPPLY} 0 phbuf")
     lines += lane_loads()

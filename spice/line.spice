@@ -34,7 +34,7 @@ xwin4 s4 wd4 vdd vss wintap
 xwin1b s1b wd1b vdd vss wintap
 xwin2b s2b wd2b vdd vss wintap
 xwin4b s4b wd4b vdd vss wintap
-* the detector takes s4b and selgen s2 at the top: every other stage output carries a copy of
+* the detector takes s4b and selgen s1 at the top: every other stage output carries a copy of
 * each load, so the eight taps match
 xdpass1 s1 dp1 dy1 vdd vss bbpd_pass
 xdpass2 s2 dp2 dy2 vdd vss bbpd_pass
@@ -43,7 +43,7 @@ xdpass4 s4 dp4 dy4 vdd vss bbpd_pass
 xdpass1b s1b dp1b dy1b vdd vss bbpd_pass
 xdpass2b s2b dp2b dy2b vdd vss bbpd_pass
 xdpass3b s3b dp3b dy3b vdd vss bbpd_pass
-xdsel1 s1 vdd vss selgen_tap
+xdsel2 s2 vdd vss selgen_tap
 xdsel3 s3 vdd vss selgen_tap
 xdsel4 s4 vdd vss selgen_tap
 xdsel1b s1b vdd vss selgen_tap

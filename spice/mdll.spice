@@ -9,8 +9,8 @@
 
 * reference path
 xrefbuf ref_in ref vpwr vss refbuf
-* window from topen (s3b's window tap); close, unpark and the edge latch's clear from s2; timeout from t4b
-xselgen ref st7 topen s2 t4b park inj rstb refp refn sel selb injected parked late pre vpwr vss selgen
+* window from topen (s3b's window tap); close, unpark and the edge latch's clear from s1 and a delay; timeout from t4b
+xselgen ref st7 topen s1 t4b park inj rstb refp refn sel selb injected parked late pre vpwr vss selgen
 * est. wire: selgen sits beside dstage0, ~20 um to its select inputs
 xwsel sel vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 xwselb selb vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4

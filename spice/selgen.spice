@@ -1,5 +1,5 @@
 * selgen: select-pulse generator (edge latch, window, park, unpark)
-.subckt selgen ref st7 wtap s2 town park inj rstb refp refn sel selb injected parked late pre vdd vss
+.subckt selgen ref st7 wtap s1 town park inj rstb refp refn sel selb injected parked late pre vdd vss
 
 * --- reference edge latch: set by ref rising, cleared by s2 rising (the edge two stages on,
 * so refp is about T/2 wide in lock, and stays high until the window has closed) ---
@@ -165,7 +165,19 @@ xmon3 opens2 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmop1 openb topen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmop2 openb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmop3 openb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* s2 from the ring: one small gate for the latches and unpark
+* s2 from s1: four inverters after the ring's s1, so a small gate loads the tap. Closing one
+* stage plus about 70 ps after the own edge (about 300 ps in lock) keeps the close inside
+* 250 to 450 ps at every corner, where s2 itself (390 ps) and the close gate reached 472 at ss
+xmsd1n sd1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsd1p sd1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsd2n sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsd2p sd2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsd3n sd3 sd2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsd3p sd3 sd2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* drives the close device, the hold device and s2n
+xmsd4n s2 sd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsd4p s2 sd3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* s2: one small gate for the latches and unpark
 xms2n s2n s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xms2p s2n s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * window latch: window = nand(openb, windowb), windowb = nand(s2n, tqb, window, parkedb)

@@ -1,0 +1,70 @@
+"""Shared text for the selgen and bbpd benches: a chain of loaded stages (generator of benches/selgen.sp and benches/bbpd.sp)."""
+CORNER_CODES = {"tt": (0, 113), "ss": (0, 0), "ff": (8, 162)}
+
+def stage_code(f, i):
+    return min(127, (f + i) // 4)
+
+def levels(band, f):
+    lv = {}
+    for b in range(4):
+        lv[f"c{b}"] = (band >> b) & 1
+        lv[f"cb{b}"] = 1 - lv[f"c{b}"]
+    for i in range(4):
+        code = stage_code(f, i)
+        for k in range(4):
+            lv[f"fn{i}_{k}"] = (code >> (3 + k)) & 1
+        for j in range(7):
+            on = 1 if (code & 7) > j else 0
+            lv[f"ft{i}_{j}"] = on
+            lv[f"ftb{i}_{j}"] = 1 - on
+    return lv
+
+def code_ports(i):
+    return (" ".join(f"c{b}" for b in range(4)) + " " + " ".join(f"cb{b}" for b in range(4)) + " "
+            + " ".join(f"fn{i}_{k}" for k in range(4)) + " "
+            + " ".join(f"ft{i}_{j}" for j in range(7)) + " "
+            + " ".join(f"ftb{i}_{j}" for j in range(7)))
+
+def codes():
+    tt, ss, ff = (levels(*CORNER_CODES[c]) for c in ("tt", "ss", "ff"))
+    out = ["* codes through kit inverters as the logic holds them: the first loop's 640 MHz codes,",
+           "* tt band 0 F 113 and ff band 8 F 162, and at ss the fastest, band 0 F 0 (this stage",
+           "* reaches ~500 MHz there); the corner is read from the supply. The stage delay the chain",
+           "* runs at is printed (stage_ps): the figures that follow it are read against it",
+           ".param isss = {vdd < 1.75}",
+           ".param isff = {vdd > 1.85}"]
+    for net in tt:
+        expr = f"{ss[net]}*isss+{ff[net]}*isff+{tt[net]}*(1-isss-isff)"
+        out.append(f"vk_{net} k_{net} 0 {{vdd*(1-({expr}))}}")
+        out.append(f"xk_{net} k_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
+    return out
+
+def tap(net, bbpd_dummy=True, selgen_dummy=True, wintap_out=None):
+    """Loads on one stage output as the line and the top give them."""
+    t = "t" + net[1:]
+    out = [f"xwire_{net} {net} 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ est. wire, as in the line",
+           f"xtap_{net} {net} {t} vdd 0 tapbuf",
+           f"xph_{net} {t} ph_{net} vdd 0 phbuf",
+           f"xwin_{net} {net} {wintap_out or 'wd_' + net} vdd 0 wintap"]
+    if bbpd_dummy:
+        out.append(f"xdpass_{net} {net} dp_{net} dy_{net} vdd 0 bbpd_pass")
+    if selgen_dummy:
+        out.append(f"xdsel_{net} {net} vdd 0 selgen_tap")
+    return out
+
+def chain(sel="sel", selb="selb"):
+    out = ["* the line's stages 2, 3, 0 and 1 in a chain, dstage0 with the real mux; a fifth",
+           "* stage loads s2 as stage 2 would in the ring (its outputs, two stages on, carry wire only)",
+           f"xstage2 c2 c2b 0 vdd 0 vdd s3 s3b {code_ports(2)} vdd 0 dstage",
+           f"xstage3 s3 s3b 0 vdd 0 vdd s4 s4b {code_ports(3)} vdd 0 dstage",
+           f"xstage0 s4b s4 refp refn {sel} {selb} s1 s1b {code_ports(0)} vdd 0 dstage",
+           f"xstage1 s1 s1b 0 vdd 0 vdd s2 s2b {code_ports(1)} vdd 0 dstage",
+           f"xstagel s2 s2b 0 vdd 0 vdd s3l s3bl {code_ports(2)} vdd 0 dstage",
+           "xwire_s3l s3l 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ est. wire",
+           "xwire_s3bl s3bl 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ est. wire",
+           "* every stage output: wire, tap buffer into its phase buffer (lane loads left out: two",
+           "* stages from the ring, they can't move these figures), window tap, and the top's dummies"]
+    for net in ("s1", "s2", "s3", "s4", "s1b", "s2b", "s3b", "s4b"):
+        out += tap(net, bbpd_dummy=(net != "s4b"), selgen_dummy=(net != "s1"),
+                   wintap_out=("topen" if net == "s3b" else None))
+    return out
