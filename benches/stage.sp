@@ -301,15 +301,24 @@ while n < length(codes)
   let n = n + 1
 end
 * stage delay T/8; f = 1/(8 t)
+setplot const
 let stage = period/8*1e12
-echo "fast_ps = $&stage[0]"
-echo "fast_fmax_ps = $&stage[1]"
-echo "band7_ps = $&stage[2]"
-echo "band7_fmax_ps = $&stage[3]"
-echo "band8_ps = $&stage[4]"
-echo "band8_fmax_ps = $&stage[5]"
-echo "slow_f0_ps = $&stage[6]"
-echo "slow_ps = $&stage[7]"
+let value = stage[0]
+echo "fast_ps = $&value"
+let value = stage[1]
+echo "fast_fmax_ps = $&value"
+let value = stage[2]
+echo "band7_ps = $&value"
+let value = stage[3]
+echo "band7_fmax_ps = $&value"
+let value = stage[4]
+echo "band8_ps = $&value"
+let value = stage[5]
+echo "band8_fmax_ps = $&value"
+let value = stage[6]
+echo "slow_f0_ps = $&value"
+let value = stage[7]
+echo "slow_ps = $&value"
 let fmax_mhz = 1e6/(8*stage[0])
 let fmin_mhz = 1e6/(8*stage[7])
 echo "f_max_mhz = $&fmax_mhz"

@@ -1,5 +1,5 @@
 """Shared text for the selgen and bbpd benches: a chain of loaded stages (generator of benches/selgen.sp and benches/bbpd.sp)."""
-CORNER_CODES = {"tt": (0, 113), "ss": (0, 0), "ff": (8, 162)}
+CORNER_CODES = {"tt": (7, 366), "ss": (0, 208), "ff": (11, 404)}
 
 def stage_code(f, i):
     return min(127, (f + i) // 4)
@@ -27,10 +27,9 @@ def code_ports(i):
 
 def codes():
     tt, ss, ff = (levels(*CORNER_CODES[c]) for c in ("tt", "ss", "ff"))
-    out = ["* codes through kit inverters as the logic holds them: the first loop's 640 MHz codes,",
-           "* tt band 0 F 113 and ff band 8 F 162, and at ss the fastest, band 0 F 0 (this stage",
-           "* reaches ~500 MHz there); the corner is read from the supply. The stage delay the chain",
-           "* runs at is printed (stage_ps): the figures that follow it are read against it",
+    out = ["* codes through kit inverters as the logic holds them: the loop bench's 640 MHz codes,",
+           "* tt band 7 F 366, ss band 0 F 208, ff band 11 F 404; the corner is read from the supply.",
+           "* The stage delay the chain runs at is printed (stage_ps): the figures are read against it",
            ".param isss = {vdd < 1.75}",
            ".param isff = {vdd > 1.85}"]
     for net in tt:
