@@ -238,3 +238,93 @@ its div8 preset (500 ps after unpark) is the likely reason, not checked by a run
 Why the stand-in ring stops in run 4 was not traced. Fix: none yet. The stand-ins serve only
 bring-up; a stand-in ring fitted to the line bench at each corner is what the specification's
 two-run split needs, and they will be refitted then.
+
+## Revision 2: stage, selgen, detector and benches
+
+**The Schmitt stack cost the fast band about 1.4x.** The first cut's stage (a two-high Schmitt
+stack with feedback on its midpoints, then an output inverter) gave 188.5 ps a stage in the
+fastest band at tt, so no band reached 640 MHz at ss (504 MHz at most). The stage is now a
+latch-type Schmitt cell: an input inverter and an output inverter with lvt nfets, and gated
+keepers from the output back onto the input inverter's node as the hysteresis segments.
+
+**One side latched in the ring study.** With the n keepers at half the p keepers' width, band 15
+and then band 8 stopped at tt: one side's inner node never rose and both outputs sat high. The
+nfet is about three times stronger, so the n keeper beat the input pfet first. The n keepers
+are now about a quarter of the p width.
+
+**Band 0 died at tt.** With the inverters at 6/3 and 9/4.5 um and a 1/0.5 um cross pair, the
+high pulses shrank on every trip until the ring stopped: the lvt nfets made falls faster than
+rises and the weak cross pair could not restore the duty cycle. Both inverters now have p/n of
+about 2.3 and the cross pair is 1.2/0.6 um.
+
+**Long n keepers slowed the fast band.** Keepers at L = 0.6 um put about 15 fF of gate on the
+output, and wide keepers put junction on the inner node: the fastest band at tt went from 119
+to 139 ps. The n keepers are now narrow at L = 0.15 um, with the c/cb gate device beside the
+inner node, so that node sees one junction a segment.
+
+**The keepers cap the slow end at ff.** At ff the keepers latch first (keepers 1.43 times the
+first sizing, with a 5/2.5 um input inverter, latched from band 11 at ff while ss still ran at
+band 14), and the first sizing that held at ff gave a slowest band of 188.5 ps at ff (663 MHz),
+short of 640 MHz. The keepers were scaled by 1.25 (ring study at ff: 1.15 gave 224.8 ps, 1.25
+gave 256.0 ps, 1.4 gave 301.6 ps and 1.5 latched in band 15), which reaches 640 MHz at ff but
+slows the fast band at ss by about 4 %. The cell gives about 2x of delay from its keepers before
+the latch point, against the 2.5x that 540 to 740 MHz needs at every corner.
+
+**A tri-state unit with its nfet input beside the output stepped twice its share.** It gave
+0.146 ps against an 8-LSB unit's 0.073 ps a LSB, so the carry from 7 to 8 stepped -0.28 ps. The
+pfet input now sits beside the unit's output and the binary units are 0.45 to 3.6 um wide.
+
+**NOR DCVs gave no step.** A NOR DCV of the same devices moved the stage by -0.3 ps for 64 LSB
+(its held output keeps the channel formed) and added 12 ps of fixed load, against +6 ps for the
+NAND form. The stage keeps the NAND form (ring study at tt, band 0).
+
+**The line's supply floated in every deck.** ngspice 45 reads a node of an instance line with
+more than 100 nodes as a parameter when it has a parameter's name, so the header's `.param vdd`
+turned the line's `vdd` node into a new, undriven node `{vdd}` once the tap buffers and window
+taps moved into the line (103 ports): inner highs sat at 1.33 V and the ring never ran. The top
+level and the benches now name the supply net `vpwr` or `supply` on the line's instance.
+
+**The window opening took 101 ps at tt.** Two series pfets into about 50 fF of mux gates took
+68 ps. They are now 24 um wide and the window tap is a 10 um low-threshold nfet: 68 ps at tt,
+92 ps at ss in the selgen bench.
+
+**A 400 ps early reference still opened the window.** Disarming went through three gates, about
+250 ps. The select gate is now armed by nand(arm, refn), so a reference that reached the mux
+before the opening keeps the window shut.
+
+**The window closed before the injected edge was through.** With the latch set gated by the
+edge latch's output, an on-time reference left no latched window and sel fell 240 ps after the
+own edge. The window latch now records that sel itself rose.
+
+**A closed sel was bumped to 0.27 V.** The opening stack's inner node shared charge with sel and
+the window tap's pfet coupled into it. The window tap's pfet now sits on the rail side.
+
+**Closing from s2 missed 450 ps at ss.** The close on s2 itself (390 ps after the own edge in
+lock) plus a one-gate close path reached 472 ps at ss, and the close device was a 6 um gate on
+the tap, copied onto all eight taps, which slowed the ring by 7 to 9 %. Four inverters after s1
+made the close 475 ps at ss. The close now takes s1 through two inverters: 330, 406 and 277 ps
+after the own edge at tt, ss and ff (selgen bench), with a 0.84/1.68 um inverter on the tap.
+
+**The reference pair's skew grew to 24 and 31 ps.** Sizing selgen's output pair like the new
+stage's output inverter (10/4.2 um lvt) undid the trim of its splitter, which had been set for
+an 8/5 um pair. The 8/5 pair is back: -1.6 and +2.4 ps at tt, but -15.6 and +15.2 ps at ss.
+
+**The timeout took 1.2 ns.** Six long inverters; now four, two of them at L = 0.2 um.
+
+**The edge latch cleared from t4 held refp for 1.27 ns.** It now clears from selgen's s2 (s1
+through two inverters).
+
+**A pfet-pair StrongARM on the replicas never decided.** Both replica nodes rise to VDD and turn
+the pair off. The detector compares the slow rising replica nodes with an nfet pair; an nfet
+pair on the falling copies had called an own edge 400 ps late "early" through Cgd kickback.
+
+**The loop's ring ran 0.78 % slow at 50 steps a cycle.** At 50 time steps an output cycle the
+free ring's period read 12 ps longer than at 200 (band 0, F 99, tt), so when the step fell at
+lock the own edge moved about 90 ps at the detector and the loop had to settle again, 28 LSB
+away. The loop run now keeps one step, 100 an output cycle, from unpark to its end.
+
+**A ring run's band estimate fell below band 0.** At tt, 640 MHz was faster than band 0 at mid F
+and the log-linear estimate went negative. It is clamped to 0..15 and the band's two ends decide.
+
+**The line bench's operating points took most of its time at ff.** Every case's operating point
+failed dynamic gmin stepping at ff and fell back to true gmin stepping, 4 to 6 s each, 58 times.
