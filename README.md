@@ -8,12 +8,12 @@ temperature range is -40 to 125 C. Circuits are hand-written SPICE on the SKY130
 logic is SystemVerilog, and the measurement code is C++.
 
 ```
- REF_IN -> refbuf -ref-> selgen: edge latch -refp/refn-+-------------------> bbpd clock
-                         window, park, unpark          v       (window opened by wintap on s3)
+ REF_IN -> refbuf -ref-> selgen: edge latch -refp/refn-+----------> bbpd clock (replica of the mux's reference pass)
+                         window, timeout, park, unpark |     window opened from s3b (window tap), closed from s1
                              sel/selb -> [mux in dstage0] -> s1 -> s2 -> s3 -> s4 -+
                                               ^  feedback (s4b, s4), crossed       |
-                              tap buffers on s1..s4, s1b..s4b  <-------------------+
-                div8 (TSPC, preset) <- t1     t4b, t4 -> selgen        t4b, t4 -> bbpd data
+                     tap buffers and window taps on s1..s4, s1b..s4b  <------------+
+                div8 (TSPC, preset) <- t1        s4b -> bbpd data (replica of the mux's feedback pass)
                    | clk_div                                phase buffers -> PH[7:0]
                    v                                        (4 lane samplers + 50 fF each)
   logic (SystemVerilog) <- early, injected, late, parked
@@ -25,8 +25,11 @@ first stage that swaps the polarity, so one trip round the ring is half an outpu
 the four taps with their complements give the eight phases. Each stage is a pair of
 Schmitt-trigger hysteresis delay cells joined by weak cross-coupling inverters, following
 "An ultra low-power digitally controlled oscillator using novel Schmitt-trigger based
-hysteresis delay cells" (Section 3). Coarse steps switch binary segments of each cell's
-hysteresis feedback, and fine steps switch NOR and tri-state capacitive loads. Once every
+hysteresis delay cells" (Section 3). Each cell is latch-type: an input inverter, an output
+inverter, and keepers gated by the coarse code from the output back onto the input inverter's
+node, so the input must overpower the keepers enabled. Fine steps switch binary NAND-form and
+tri-state capacitive loads on the outputs; a NOR-form load of the same devices measured no
+step here (notes/failures.md). Once every
 reference cycle the select-pulse generator opens the multiplexer so that the reference edge
 replaces the ring's own edge, and a bang-bang detector compares the two edges. The logic
 integrates the detector's decisions into the fine code.

@@ -328,3 +328,19 @@ and the log-linear estimate went negative. It is clamped to 0..15 and the band's
 
 **The line bench's operating points took most of its time at ff.** Every case's operating point
 failed dynamic gmin stepping at ff and fell back to true gmin stepping, 4 to 6 s each, 58 times.
+
+**Range, overlap and fine step: three attempts.** The specification's 540 to 740 MHz at every
+corner needs the stage to span about 2.5x at ff, from the fastest band at ss (at most 169 ps)
+to the slowest at ff (at least 231 ps). Attempt 1, the first cut (Schmitt stack): 504 MHz at ss,
+no band at 640 MHz there. Attempt 2, the latch-type cell with the first keeper sizing, in a ring
+study without the top's tap loads: 743 MHz at ss, but 663 MHz at the slowest band at ff, short of
+640 MHz. Attempt 3, keepers scaled by 1.25 and every tap carrying the detector's and selgen's
+input copies (line bench, schematic): 302 to 644 MHz at ss, 373 to 875 MHz at tt; 640 MHz is
+reached at every corner, but range_high misses at ss, and the fine range (about 7.5 % of the
+stage) no longer covers the band steps (up to 9 % near the keepers' latch point), so bands
+gap or barely overlap (-0.2 % at ss, 0.13 % at tt); the largest carry step is 2.5 mean steps,
+the binary units outweighing the tri-state units. A study of binary units at L = 1 um (ring at
+tt and ss) widened the fine range 1.77 times but slowed the fastest band at ss by 2.3 %, which
+would take 640 MHz out of reach at ss. The cell's keeper range (about 2x before the latch point)
+is short of the 2.5x the limits need; a band load switched by a coarse bit, or lighter tap
+loads, are the next steps.
