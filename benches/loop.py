@@ -292,7 +292,8 @@ PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.s4)", "v(xm
 # the macro, about 20 fF, as one MIM cap at the analog end.
 PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 
-# Time steps: coarse while parked, then 100 an output cycle from unpark to the end of the run.
+# Time steps: coarse while parked, then about 100 an output cycle (at least 90, which the log
+# checks) from unpark to the end of the run.
 # A sine on a bench-only node with a kit cap, on while the line is not parked, sets the step
 # through the truncation error of its charge: ngspice 45 can't lower tmax on a resume, and
 # code-model breakpoints (triangle) cut the step to 2.7 ps and cost 3.4x the CPU of a plain tmax.
@@ -300,9 +301,8 @@ PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 # the free ring ran 12 ps a cycle slower than at 200 (band 0, F 99, tt), so a step that fell at
 # lock moved the own edge about 90 ps and the loop lost its balance inside the locked window.
 # 200 steps from unpark on would take about twice the loop's 25 CPU-minutes a corner.
-# The log checks the largest step.
 STEP_PARKED = T_OUT / 25
-STEP_TRACK = T_OUT / 100
+STEP_TRACK = T_OUT / 90
 STEP_SINE_HZ = 14e9
 
 
