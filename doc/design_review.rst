@@ -28,7 +28,8 @@ schematics with estimated wire loads; each names the run that printed it.
        line bench: frequency falls with code across every carry
      - ``update_sign`` passes. In CI's run of 57e7e3f the tt loop started at F 107, 6 LSB
        below where it settled (113), and the ff loop at F 174, 12 LSB above where it settled
-       (162); both moved the right way
+       (162); both moved the right way. In CI's run of d52bbd1 the tt loop started at F 222 and
+       settled at 218, and the ff loop started at F 256 and settled at 267
    * - O2 injection enabled at a random divider slot
      - high
      - TRACK only through park and unpark, which presets div8
@@ -40,12 +41,12 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - reset forces park; the parked line is driven by the reference pair
      - line bench start cases from 0 V; loop run from 0 V with a supply ramp
-     - RESULT_O3
+     - the line bench starts from 0 V at tt, ss and ff (startup_ok = 1) and the free start stays dead (dead_start = 1), so the reference-driven start is needed; the loop runs start from 0 V with a supply ramp (CI's run of d52bbd1)
    * - O4 single-ended reference into the mux
      - medium
      - selgen's edge latch gives the matched pair refp/refn
      - selgen bench prints the rising and falling pair skew; the loop run prints the pair in lock
-     - RESULT_O4
+     - open (ref_pair_skew): -1.6 and +2.4 ps at tt, -15.6 and +15.2 ps at ss, +7.4 and -3.2 ps at ff (selgen bench, rising and falling pair, CI's run of d52bbd1), against 2 ps; in lock +1.1 and -4.0 ps at tt, -6.0 and +3.0 ps at ff (loop bench)
    * - O5 step agreement measured the model's calibration
      - medium
      - the step is F_start - F_lock of the transistor run, repeated from the model's own lock
@@ -56,18 +57,18 @@ schematics with estimated wire loads; each names the run that printed it.
      - window opens 100 to 150 ps before the own edge
      - row window_open on the selgen bench at every corner; the loop run prints the window in
        lock; the 20 ps reference sweep belongs to the model
-     - RESULT_L1
+     - met: the window opens 130.4, 105.1 and 145.7 ps before the own edge at tt, ss and ff (selgen bench, CI's run of d52bbd1); in lock 127.1 ps at tt and 145.5 ps at ff (loop bench)
    * - L2 a stopped reference stalled the ring or never parked
      - high
      - self-timed window close; park at a window opening; div8 keeps its state
      - div8 bench stops the clock 1 us high and low; row window_timeout on the selgen bench;
        longer stops belong to the model and the logic bench
-     - RESULT_L2
+     - met: a window with no reference edge closes 470.1, 621.0 and 367.0 ps after the own edge at tt, ss and ff (selgen bench, CI's run of d52bbd1); the div8 bench was not rerun for this revision (div8 is unchanged)
    * - L3 a cut reference pulse passed the window
      - medium
      - the edge latch makes one clean pulse per edge
      - selgen bench case with a 50 ps reference pulse (cut_ok)
-     - RESULT_L3
+     - cut_ok = 1 at tt and ff, 0 at ss, where a 50 ps pulse never brings refp to 90 % of the supply (listed as selgen_checks)
    * - L4 the logic's only clock is the ring
      - high
      - asynchronous reset into park, release synchronised to clk_div; flow timed at 5 ns
@@ -83,7 +84,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - binary DCVs over seven tri-state units
      - line bench prints the stage's device count and the carry sweep
-     - RESULT_B1
+     - 140 devices a stage; the largest carry step is 2.54, 2.52 and 1.37 mean steps at tt, ss and ff, worst DNL -0.58, -0.25 and -3.93 LSB (line bench, CI's run of d52bbd1): row fine_step missed at tt and ss, listed
    * - B2 limit cycle, bandwidth and lock rule
      - medium
      - one fixed update edge, gear shift, lock from F's window and injection
@@ -94,12 +95,12 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - latch-type cell, lvt nfets, leaner bank (revision 2)
      - row range_high on the line bench at every corner
-     - RESULT_B3
+     - the fastest band runs 142.9, 194.1 and 107.5 ps a stage at tt, ss and ff (line bench): 874.5 MHz at tt, 644.0 MHz at ss, so range_high misses at ss only, after three recorded attempts (listed)
    * - B4 CI time of the transistor loop
      - medium
      - start 8 LSB from lock, gear shift, 50 steps a cycle while settling
      - CI prints its wall and CPU time and each bench run's time
-     - RESULT_B4
+     - CI's run of d52bbd1: 3107 s of wall time and 10880 s (181.3 CPU-minutes) of CPU time, 1.3 over the 180 CPU-minutes; line 10.1, 10.3 and 26.6 min at tt, ss and ff, loop 36.3, 49.9 and 39.2 min, selgen 1.5, 1.4 and 2.0 min. The ss and ff loop runs and the ff line run overrun their budgets
    * - B5 phase spacing budgeted at tt and mid code
      - medium
      - phases bench at each corner's 640 MHz code, 16 samples
@@ -121,7 +122,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - park only at a window opening with the edge latch idle
      - selgen bench case with the reference high at park (park_ok); row min_pulse in the model
-     - RESULT_C3
+     - park_ok = 1 at tt, ss and ff (selgen bench, CI's run of d52bbd1); the model's min_pulse row is not built
    * - C4 window opens only 40 ps early
      - high
      - rows window_open (100 to 150 ps) and window_close
@@ -136,7 +137,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - project row fine_step: every step of the carry sweep at most 1.5 mean steps
      - line bench carry sweep at every corner; under mismatch in the phases bench
-     - RESULT_C6
+     - as B1
    * - R1 a clamped F after loss of lock loops forever
      - high
      - a clamp in TRACK or LOCKED moves one band toward it with a fresh step, or recounts
@@ -147,7 +148,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - close and unpark when the injected edge reaches s2; a gate timeout of 250 to 650 ps
        for a window with no reference edge
      - rows window_close and window_timeout on the selgen bench at every corner
-     - RESULT_R2
+     - met on the selgen bench: the window closes 330.0, 405.8 and 280.9 ps after the own edge (from s1 through two inverters, 195 ps plus the gates in lock) and times out at 470.1, 621.0 and 367.0 ps at tt, ss and ff (CI's run of d52bbd1); in lock it closes 329.8 ps after at tt and 282.5 at ff (loop bench)
    * - R3 a one-in-eight band-hop trial multiplies the error by seven
      - high
      - trials of 1, 2, 4 and 8 cycles in eight, F held during trials
@@ -158,7 +159,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - lock judged on movement and balance; mean e printed as the static offset, its cost in
        det_jitter
      - row lock at every corner, mean e printed
-     - RESULT_R4
+     - row lock missed: the loop bench prints mean e 0.18 ps at tt and -6.26 ps at ff with every |e - mean e| within 1.2 and 3.2 ps, but at tt F came back 4 of its 8 LSB and at ff 75 % of the decisions were early; at ss the loop found no balance: F ran from 40 to 111 with every decision early and mean e -218 ps, the window opening 34 ps after the own edge (CI's run of d52bbd1)
    * - R5 the CPU budget did not hold
      - medium
      - 180 CPU-minutes, split by bench; lane samplers left out where they can't move a figure

@@ -38,28 +38,34 @@ integrates the detector's decisions into the fine code.
 
 Every figure is from the schematic (hand-written netlists with junction areas and estimated
 wire loads); no block is drawn and the loop model is not built, so there are no extracted or
-model figures yet. Each was printed by CI's run of commit 57e7e3f (`bash .ci/run` on a clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-22). Corners: tt 1.80 V 25 C, ss 1.71 V 125 C,
-ff 1.89 V -40 C.
+model figures yet. Each was printed by CI's run of commit d52bbd1 (`bash .ci/run` on a clean
+clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-22). Corners: tt
+1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 394.9 MHz | 334.3 MHz | 479.0 MHz | line |
-| range_high | at least 740 MHz | 663.1 MHz, missed | 504.2 MHz, missed | 911.2 MHz | line |
-| band_overlap | at least 3 % | 4.24 % | 6.16 % | 1.8 %, missed (bands 0 and 1) | line |
-| fine_step (project row) | at most 1.5 mean steps | 1.06 | 1.07 | 1.70, missed | line |
-| lock_tt | 1 at tt | 1: locked from park, F settled at 113 | | | loop |
-| lock | 1 | 1 | 0: no band reaches 640 MHz (501.7 MHz at band 0, F 0) | 0: flagged LOCKED by the logic at F 162, but mean e is -64.7 ps, outside the bench's 30 ps | loop |
-| det_jitter | at most 25 ps | 66.7 ps, missed | not run | 83.6 ps, missed | loop |
-| power | at most 12 mW at tt | 6.70 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 65.7 ps, missed | 48.6 ps, missed | 90.8 ps, missed | selgen |
-| window_close (project row) | 250 to 450 ps | 418.2 ps | 592.9 ps, missed | 287.4 ps | selgen |
+| range_low | at most 540 MHz | 372.6 MHz | 302.3 MHz | 437.9 MHz | line |
+| range_high | at least 740 MHz | 874.5 MHz | 644.0 MHz, missed | 1163 MHz | line |
+| band_overlap | at least 3 % | 0.13 %, missed | -0.20 %, missed | -0.14 %, missed | line |
+| fine_step (project row) | at most 1.5 mean steps | 2.54, missed | 2.52, missed | 1.37 | line |
+| lock_tt | 1 at tt | 0, missed | | | loop |
+| lock | 1 | 0, missed | 0, missed (no balance: F ran from 40 to 111, every decision early) | 0, missed | loop |
+| det_jitter | at most 25 ps | 54.2 ps, missed | 239.0 ps, missed | 27.7 ps, missed | loop |
+| power | at most 12 mW at tt | 8.23 mW | | | loop |
+| window_open (project row) | 100 to 150 ps | 130.4 ps | 105.1 ps | 145.7 ps | selgen |
+| window_close (project row) | 250 to 450 ps | 330.0 ps | 405.8 ps | 280.9 ps | selgen |
+| window_timeout (project row) | 250 to 650 ps | 470.1 ps | 621.0 ps | 367.0 ps | selgen |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
-The deterministic jitter of the loop run is a noiseless transient's time-interval error; it is
-not random jitter. The run's 50 steps a cycle also scatter ring periods by a few picoseconds, so
-the figure holds that numerical scatter. `signoff/pending` lists every open row with its
-reason, and `doc/datasheet.md` gives the block figures, the plots and the runs behind them.
+At tt and ff the logic flags lock and the detector holds e within a few picoseconds of its
+mean, but the loop bench's lock test still fails: at tt F came back 4 of its 8 LSB (the free
+ring search predicts a code 4 LSB off the closed loop's balance), at ff 75 % of the last 20
+decisions were early. At ss the loop found no balance within the run: F ran from 40 to 111
+with every decision early. CI's run took 3107 s of wall time and 181.3 CPU-minutes. The deterministic jitter of the loop run is a noiseless transient's
+time-interval error; it is not random jitter. `signoff/pending` lists every open row with its
+reason, and `doc/datasheet.md` gives the block figures, the plots and the runs behind them;
+`doc/design_review.rst` keeps the review's cases and what covers them.
 
 ## Commands
 
