@@ -328,6 +328,8 @@ and the log-linear estimate went negative. It is clamped to 0..15 and the band's
 
 **The line bench's operating points took most of its time at ff.** Every case's operating point
 failed dynamic gmin stepping at ff and fell back to true gmin stepping, 4 to 6 s each, 58 times.
+Not fixed yet: the ff line run took 26.6 CPU-minutes in CI's run of d52bbd1 against its 10. One
+operating point a deck, with the codes stepped inside one transient, is the next attempt.
 
 **Range, overlap and fine step: three attempts.** The specification's 540 to 740 MHz at every
 corner needs the stage to span about 2.5x at ff, from the fastest band at ss (at most 169 ps)
@@ -344,3 +346,15 @@ tt and ss) widened the fine range 1.77 times but slowed the fastest band at ss b
 would take 640 MHz out of reach at ss. The cell's keeper range (about 2x before the latch point)
 is short of the 2.5x the limits need; a band load switched by a coarse bit, or lighter tap
 loads, are the next steps.
+
+**The loop's cycle after an injection runs 50 ps long.** In the tt loop run the detector holds e
+at 0.2 ps, but the injected edge reaches ph0 8 ps later than an own edge and the ring's period
+after each injection reads 1606, 1568 and 1559 ps before it settles at 1555 ps, so the free ring
+runs 7 ps a cycle fast and the phases carry 54 ps of TIE. Not fixed yet: the source of the long
+cycle (the injected edge's slope, the pair's skew, or the duty cycle the injection leaves) is not
+yet split.
+
+**At ss the loop found no balance.** Started at F 40 from the search's F 48 (band 0), the ss loop
+decided early every cycle and walked F to 111 by the end of its 1.3 us run, with mean e -218 ps
+and the window opening 34 ps after the own edge. Not fixed yet: the free ring of the search and
+the closed loop disagree far more at ss than at tt (4 LSB), and the cause is not found.
