@@ -18,7 +18,8 @@ xma_inp ya ma vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=
 xma_inn ya ma vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ lvt n; p/n 2.3, equal edges
 xma_outp out ya vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output inverter: bank, next mux, taps
 xma_outn out ya vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ lvt n
-* side a: hysteresis segments, gated keepers from out onto y
+* side a: hysteresis segments, gated keepers from out onto y; widths 1.25 times the first
+* sizing, so the slowest band reaches 640 MHz at ff (the first sizing stopped at 663 MHz)
 xma_k0_p kpa0 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.650 l=0.15 ad=0.1885 as=0.1885 pd=1.880 ps=1.880 $ keeper, weight 1
 xma_k0_pg ya cb0 kpa0 vdd sky130_fd_pr__pfet_01v8 w=0.650 l=0.15 ad=0.1885 as=0.1885 pd=1.880 ps=1.880 $ cb gate beside y: one junction on y
 xma_k0_n kna0 out vss vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.8 ad=0.1522 as=0.1522 pd=1.630 ps=1.630 $ long: a quarter of the p
