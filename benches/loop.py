@@ -213,7 +213,7 @@ def ring_frequency(band, f_code, behavioural, vdd):
     lines += lane_loads()
     lines += static_codes(code_levels(band, f_code))
     lines += [".option klu", ".control", "set num_threads=1", "save v(ph0)",
-              f"tran 10p {stop} 0 {T_OUT / 50:.4g} uic",
+              f"tran 10p {stop} 0 {RING_STEP:.4g} uic",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat v(ph0)", ".endc", ".end"]
     global RING_RUNS
@@ -232,6 +232,11 @@ def ring_frequency(band, f_code, behavioural, vdd):
 
 
 RING_RUNS = 0
+
+# The search's rings take about the closed loop's step (which holds at most T/90 and runs
+# near T/98): at T/50 the free ring read 12 ps a cycle slow, and the search's code sat 4 LSB
+# (tt) to about 140 LSB (ss) from the loop's balance.
+RING_STEP = T_OUT / 100
 
 
 def find_code(behavioural, vdd, target_mhz=F_REF * 8 / 1e6):

@@ -7,6 +7,12 @@
 * nfet is about three times stronger), so both edges slow alike and neither side latches first.
 * Binary DCVs are the NAND form: a NOR DCV of the same devices moved the stage -0.3 ps for
 * 64 LSB (its held output keeps the channel) against +6 ps for the NAND form, and added 12 ps.
+* The ring is one loop of eight non-inverting stages carrying a rising and a falling edge, held
+* half a loop apart only by the cross pairs; a stage whose falling edge is faster lets the two
+* sides drift apart (120 ps in the free ring with the first output inverter), and each
+* injection, which lines the sides up again, then leaves a long cycle behind it. Free-ring
+* skew between the sides, this sizing: -9..+39 ps at tt, +12..-145 at ss, -6..+115 at ff from
+* band 0 to band 15 (study rings of the line at F 214).
 .subckt dstage in inb refp refn sel selb out outb c0 c1 c2 c3 cb0 cb1 cb2 cb3 fn0 fn1 fn2 fn3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ftb0 ftb1 ftb2 ftb3 ftb4 ftb5 ftb6 vdd vss
 * side a: mux
 xma_tg_in_n in selb ma vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ feedback pass; lvt n
@@ -16,7 +22,7 @@ xma_tg_ref_p refp selb ma vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 * side a: input and output inverters
 xma_inp ya ma vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ input inverter
 xma_inn ya ma vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ lvt n; p/n 2.3, equal edges
-xma_outp out ya vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output inverter: bank, next mux, taps
+xma_outp out ya vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ output inverter: p/n 3.1 sets equal rising and falling edges (at 10 the falling edge gained 30 ps a stage)
 xma_outn out ya vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ lvt n
 * side a: hysteresis segments, gated keepers from out onto y; widths 1.25 times the first
 * sizing, so the slowest band reaches 640 MHz at ff (the first sizing stopped at 663 MHz)
@@ -30,11 +36,11 @@ xma_k1_n kna1 out vss vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.19 ad=0.1522 as=0.
 xma_k1_ng ya c1 kna1 vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1522 as=0.1522 pd=1.630 ps=1.630
 xma_k2_p kpa2 out vdd vdd sky130_fd_pr__pfet_01v8 w=3.675 l=0.15 ad=1.0657 as=1.0657 pd=7.930 ps=7.930 $ weight 4
 xma_k2_pg ya cb2 kpa2 vdd sky130_fd_pr__pfet_01v8 w=3.675 l=0.15 ad=1.0657 as=1.0657 pd=7.930 ps=7.930
-xma_k2_n kna2 out vss vss sky130_fd_pr__nfet_01v8 w=0.912 l=0.15 ad=0.2645 as=0.2645 pd=2.404 ps=2.404
+xma_k2_n kna2 out vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ n keepers 0.85 and 1.6: the upper bands' edges equal at tt
 xma_k2_ng ya c2 kna2 vss sky130_fd_pr__nfet_01v8 w=0.912 l=0.15 ad=0.2645 as=0.2645 pd=2.404 ps=2.404
 xma_k3_p kpa3 out vdd vdd sky130_fd_pr__pfet_01v8 w=7.350 l=0.15 ad=2.1315 as=2.1315 pd=15.280 ps=15.280 $ weight 8
 xma_k3_pg ya cb3 kpa3 vdd sky130_fd_pr__pfet_01v8 w=7.350 l=0.15 ad=2.1315 as=2.1315 pd=15.280 ps=15.280
-xma_k3_n kna3 out vss vss sky130_fd_pr__nfet_01v8 w=1.837 l=0.15 ad=0.5327 as=0.5327 pd=4.254 ps=4.254
+xma_k3_n kna3 out vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xma_k3_ng ya c3 kna3 vss sky130_fd_pr__nfet_01v8 w=1.837 l=0.15 ad=0.5327 as=0.5327 pd=4.254 ps=4.254
 * side a: binary DCVs
 xma_dn0_pi da0 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 LSB: fixed load only
@@ -92,7 +98,7 @@ xmb_tg_ref_p refn selb mb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 * side b: input and output inverters
 xmb_inp yb mb vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xmb_inn yb mb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmb_outp outb yb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmb_outp outb yb vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xmb_outn outb yb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * side b: hysteresis segments, gated keepers from out onto y
 xmb_k0_p kpb0 outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.650 l=0.15 ad=0.1885 as=0.1885 pd=1.880 ps=1.880
@@ -105,11 +111,11 @@ xmb_k1_n knb1 outb vss vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.19 ad=0.1522 as=0
 xmb_k1_ng yb c1 knb1 vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1522 as=0.1522 pd=1.630 ps=1.630
 xmb_k2_p kpb2 outb vdd vdd sky130_fd_pr__pfet_01v8 w=3.675 l=0.15 ad=1.0657 as=1.0657 pd=7.930 ps=7.930
 xmb_k2_pg yb cb2 kpb2 vdd sky130_fd_pr__pfet_01v8 w=3.675 l=0.15 ad=1.0657 as=1.0657 pd=7.930 ps=7.930
-xmb_k2_n knb2 outb vss vss sky130_fd_pr__nfet_01v8 w=0.912 l=0.15 ad=0.2645 as=0.2645 pd=2.404 ps=2.404
+xmb_k2_n knb2 outb vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 xmb_k2_ng yb c2 knb2 vss sky130_fd_pr__nfet_01v8 w=0.912 l=0.15 ad=0.2645 as=0.2645 pd=2.404 ps=2.404
 xmb_k3_p kpb3 outb vdd vdd sky130_fd_pr__pfet_01v8 w=7.350 l=0.15 ad=2.1315 as=2.1315 pd=15.280 ps=15.280
 xmb_k3_pg yb cb3 kpb3 vdd sky130_fd_pr__pfet_01v8 w=7.350 l=0.15 ad=2.1315 as=2.1315 pd=15.280 ps=15.280
-xmb_k3_n knb3 outb vss vss sky130_fd_pr__nfet_01v8 w=1.837 l=0.15 ad=0.5327 as=0.5327 pd=4.254 ps=4.254
+xmb_k3_n knb3 outb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmb_k3_ng yb c3 knb3 vss sky130_fd_pr__nfet_01v8 w=1.837 l=0.15 ad=0.5327 as=0.5327 pd=4.254 ps=4.254
 * side b: binary DCVs
 xmb_dn0_pi db0 outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,8 +165,9 @@ xmb_dt6_ni tnb6 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xmb_dt6_ne tb6 ft6 tnb6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=0.5 l=0.5
 xcob outb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xxa_p outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ cross pair, weak: holds the sides complementary
-xxa_n outb out vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xxb_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xxb_n out outb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xxa_p outb out vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ cross pair: holds the sides complementary; at 1.2/0.6 the rails
+* ran 120 ps apart and band 15 fell to all nodes high at ff; 2.4/1.2 costs 2 % of speed
+xxa_n outb out vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xxb_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xxb_n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends dstage
