@@ -166,7 +166,7 @@ xmb_dt6_ne tb6 ft6 tnb6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=0.5 l=0.5
 xcob outb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xxa_p outb out vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ cross pair: holds the sides complementary; at 1.2/0.6 the rails
-* ran 120 ps apart and band 15 fell to all nodes high at ff; 2.4/1.2 costs 2 % of speed
+* ran 120 ps apart and band 15 fell to all nodes high at ff; 2.4/1.2 costs about 2 % of speed
 xxa_n outb out vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xxb_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xxb_n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

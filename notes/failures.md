@@ -350,9 +350,18 @@ loads, are the next steps.
 **The loop's cycle after an injection runs 50 ps long.** In the tt loop run the detector holds e
 at 0.2 ps, but the injected edge reaches ph0 8 ps later than an own edge and the ring's period
 after each injection reads 1606, 1568 and 1559 ps before it settles at 1555 ps, so the free ring
-runs 7 ps a cycle fast and the phases carry 54 ps of TIE. Not fixed yet: the source of the long
-cycle (the injected edge's slope, the pair's skew, or the duty cycle the injection leaves) is not
-yet split.
+runs 7 ps a cycle fast and the phases carry 54 ps of TIE. Cause: the ring is one loop of eight
+non-inverting stages carrying a rising and a falling edge, held half a loop apart only by the
+cross pairs, and the stage's falling edge was faster (output inverter p/n 10/4.2 with an lvt
+nfet). In the free ring the falling side ran 118 ps ahead of the rising side (study ring of the
+line, band 7, F 214, tt; 141 ps at band 0, 126 ps at ss band 0) and ph0's duty cycle was 42 %;
+each injection lines the two sides up again (refp and refn within 1.2 ps), and the skew grew
+back over three cycles (ph0's high time 761, 705, 693, 689 ps after an injection). Two sizings
+that moved one side alone collapsed the ring to all nodes high (output p 14 at band 0, and band
+15 at ff with p 13 and the 1.2/0.6 cross pair). Fix: output p 13 (p/n 3.1), cross pair 2.4/1.2,
+n keepers of weights 4 and 8 at 0.85 and 1.6 um; free-ring skew -9 to +39 ps at tt, +12 to -145
+at ss, -6 to +115 at ff from band 0 to band 15 (bands 0, 7, 11 and 15 at F 214 run at every
+corner in the study rings); band 0 at tt runs 847 MHz against 854 before.
 
 **At ss the loop found no balance.** Started at F 40 from the search's F 48 (band 0), the ss loop
 decided early every cycle and walked F to 111 by the end of its 1.3 us run, with mean e -218 ps
