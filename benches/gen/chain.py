@@ -1,5 +1,5 @@
 """Shared text for the selgen and bbpd benches: a chain of loaded stages (generator of benches/selgen.sp and benches/bbpd.sp)."""
-CORNER_CODES = {"tt": (7, 366), "ss": (0, 208), "ff": (11, 404)}
+CORNER_CODES = {"tt": (7, 307), "ss": (0, 200), "ff": (12, 141)}
 
 def stage_code(f, i):
     return min(127, (f + i) // 4)
@@ -28,7 +28,7 @@ def code_ports(i):
 def codes():
     tt, ss, ff = (levels(*CORNER_CODES[c]) for c in ("tt", "ss", "ff"))
     out = ["* codes through kit inverters as the logic holds them: the loop bench's 640 MHz codes,",
-           "* tt band 7 F 366, ss band 0 F 208, ff band 11 F 404; the corner is read from the supply.",
+           "* tt band 7 F 307, ss band 0 F 200, ff band 12 F 141; the corner is read from the supply.",
            "* The stage delay the chain runs at is printed (stage_ps): the figures are read against it",
            ".param isss = {vdd < 1.75}",
            ".param isff = {vdd > 1.85}"]
