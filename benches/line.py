@@ -8,10 +8,11 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from codes import STAGES, STAGE_MAX_CODE as FINE_MAX, code_levels  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-STAGES = 4
-FINE_MAX = 127
 F_MAX = 4 * FINE_MAX
 CARRIES = (8, 16, 32, 64)
 SWEEP_BAND = 7
@@ -37,34 +38,6 @@ FIRST_RANGE = 1.5
 START_FROM = 4.45e-9
 DEAD_FROM = 3e-9
 DEAD_EDGES = 3
-
-
-def stage_code(f, stage):
-    return min(FINE_MAX, (f + stage) // 4)
-
-
-def fine_bits(code):
-    fn = [(code >> 3 >> k) & 1 for k in range(4)]
-    ft = [1 if (code & 7) > j else 0 for j in range(7)]
-    return fn, ft
-
-
-def code_levels(band, f):
-    """DC level (0/1) of every code input of the line, in the line's port order."""
-    levels = {}
-    for k in range(4):
-        levels['c%d' % k] = (band >> k) & 1
-    for k in range(4):
-        levels['cb%d' % k] = 1 - ((band >> k) & 1)
-    for i in range(STAGES):
-        fn, ft = fine_bits(stage_code(f, i))
-        for k in range(4):
-            levels['fn%d_%d' % (i, k)] = fn[k]
-        for j in range(7):
-            levels['ft%d_%d' % (i, j)] = ft[j]
-        for j in range(7):
-            levels['ftb%d_%d' % (i, j)] = 1 - ft[j]
-    return levels
 
 
 def line_ports():

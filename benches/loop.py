@@ -11,6 +11,10 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
+from codes import CODE_PORTS, STAGE_MAX_CODE  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LPMEASURE = os.path.join(ROOT, "build", "bin", "lpmeasure")
 COSIM = os.path.join(ROOT, "build", "cosim")
@@ -18,9 +22,8 @@ COSIM = os.path.join(ROOT, "build", "cosim")
 F_REF = 80e6
 T_REF = 1.0 / F_REF
 T_OUT = T_REF / 8
-F_MAX_CODE = 508
+F_MAX_CODE = codes.F_MAX_CODE
 LOCKED_WINDOW = 22 * T_REF
-STAGE_MAX_CODE = 127
 
 BANDS = 16
 F_MID = F_MAX_CODE // 2
@@ -52,37 +55,16 @@ def log(message):
         handle.write(message + "\n")
 
 
-def stage_code(f_code, stage):
-    return min(STAGE_MAX_CODE, (f_code + stage) // 4)
-
-
-# Code ports of mdll/line and their polarity: the one place the port map lives. The logic's
-# outputs leave the wrapper in this order (benches/cosim/mdll_logic_cosim.sv). A port listed
-# in ACTIVE_LOW gets the inverse of the logic's bit.
-FINE_BINARY = "fn"
+# Polarity at the pins: a port listed in ACTIVE_LOW gets the inverse of the logic's bit. The
+# logic's outputs leave the wrapper in CODE_PORTS order (benches/cosim/mdll_logic_cosim.sv).
 ACTIVE_LOW = set()
-CODE_PORTS = (["c0", "c1", "c2", "c3", "cb0", "cb1", "cb2", "cb3"]
-              + [f"{kind}{stage}_{bit}" for stage in range(4)
-                 for kind, bits in ((FINE_BINARY, 4), ("ft", 7), ("ftb", 7))
-                 for bit in range(bits)])
 LOGIC_OUTPUTS = ["park", "inj"] + CODE_PORTS + ["locked"]
 LOGIC_INPUTS = ["clk_div", "early", "injected", "parked", "late"]
 
 
 def code_levels(band, f_code):
     """Levels of every code port of mdll/line, as 0/1, by port name."""
-    levels = {}
-    for bit in range(4):
-        levels[f"c{bit}"] = (band >> bit) & 1
-        levels[f"cb{bit}"] = 1 - levels[f"c{bit}"]
-    for stage in range(4):
-        code = stage_code(f_code, stage)
-        for bit in range(4):
-            levels[f"{FINE_BINARY}{stage}_{bit}"] = (code >> (3 + bit)) & 1
-        for unit in range(7):
-            on = 1 if (code & 7) > unit else 0
-            levels[f"ft{stage}_{unit}"] = on
-            levels[f"ftb{stage}_{unit}"] = 1 - on
+    levels = codes.code_levels(band, f_code)
     return {port: (1 - level if port in ACTIVE_LOW else level) for port, level in levels.items()}
 
 

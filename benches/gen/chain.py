@@ -1,23 +1,13 @@
 """Shared text for the selgen and bbpd benches: a chain of loaded stages (generator of benches/selgen.sp and benches/bbpd.sp)."""
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import codes as codes_map  # noqa: E402
+
 CORNER_CODES = {"tt": (7, 307), "ss": (0, 200), "ff": (12, 141)}
 
-def stage_code(f, i):
-    return min(127, (f + i) // 4)
-
 def levels(band, f):
-    lv = {}
-    for b in range(4):
-        lv[f"c{b}"] = (band >> b) & 1
-        lv[f"cb{b}"] = 1 - lv[f"c{b}"]
-    for i in range(4):
-        code = stage_code(f, i)
-        for k in range(4):
-            lv[f"fn{i}_{k}"] = (code >> (3 + k)) & 1
-        for j in range(7):
-            on = 1 if (code & 7) > j else 0
-            lv[f"ft{i}_{j}"] = on
-            lv[f"ftb{i}_{j}"] = 1 - on
-    return lv
+    return codes_map.code_levels(band, f)
 
 def code_ports(i):
     return (" ".join(f"c{b}" for b in range(4)) + " " + " ".join(f"cb{b}" for b in range(4)) + " "
