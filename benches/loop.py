@@ -7,6 +7,7 @@ import csv
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -332,6 +333,9 @@ def logic_lines(band, f_start, kisel):
     """The logic in d_cosim. Every pin as in the macro: the analog outputs it reads cross a
     wire into a kit buffer before the bridge; its outputs leave through kit inverters and cross
     a wire to the analog blocks."""
+    # ngspice lowercases the model line, so the logic's image sits in the run folder and is
+    # named without a path (a run under a folder with capitals found no file)
+    shutil.copy(os.path.join(COSIM, "mdll_logic_cosim.vvp"), RUN_DIR)
     presets = [(band >> bit) & 1 for bit in range(4)] + [(f_start >> bit) & 1 for bit in range(9)] \
         + [(kisel >> bit) & 1 for bit in range(2)]
     inputs = ["d_clk", "d_rstn", "d_early", "d_inj", "d_parked", "d_late"] + \
@@ -347,7 +351,7 @@ def logic_lines(band, f_start, kisel):
               "alg_one d_one lg_one", "alg_zero d_zero lg_zero",
               "aadc [rstb " + " ".join("li_" + n for n in LOGIC_INPUTS) + "] "
               "[d_rstn d_clk d_early d_inj d_parked d_late] lg_adc",
-              f".model lg_cosim d_cosim(simulation=\"ivlng\" delay=200p sim_args=[\"{os.path.join(COSIM, 'mdll_logic_cosim.vvp')}\" \"+log+mdll_logic.log\"])",
+              f".model lg_cosim d_cosim(simulation=\"ivlng\" delay=200p sim_args=[\"mdll_logic_cosim.vvp\" \"+log+mdll_logic.log\"])",
               "acosim [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lg_cosim",
               "* logic outputs reach the analog blocks through kit inverters, so the bridge",
               "* takes each bit inverted in the digital domain (kept as is for an active-low port)",
@@ -367,7 +371,7 @@ def logic_lines(band, f_start, kisel):
 def read_logic_log():
     path = os.path.join(RUN_DIR, "mdll_logic.log")
     if not os.path.exists(path):
-        raise BenchError("the logic wrote no loop_logic.log")
+        raise BenchError("the logic wrote no mdll_logic.log")
     rows = []
     for line in open(path):
         words = line.split()
@@ -377,7 +381,7 @@ def read_logic_log():
                      "frac": int(words[3]), "early": int(words[4]), "injected": int(words[5]),
                      "late": int(words[6]), "locked": int(words[7])})
     if not rows:
-        raise BenchError("loop_logic.log is empty")
+        raise BenchError("mdll_logic.log is empty")
     return rows
 
 
