@@ -367,3 +367,14 @@ corner in the study rings); band 0 at tt runs 847 MHz against 854 before.
 decided early every cycle and walked F to 111 by the end of its 1.3 us run, with mean e -218 ps
 and the window opening 34 ps after the own edge. Not fixed yet: the free ring of the search and
 the closed loop disagree far more at ss than at tt (4 LSB), and the cause is not found.
+
+**The loop bench found no logic in a folder with capitals.** ngspice lowercases the model line,
+so d_cosim looked for the logic's image under a lowercased path, ran the deck with no logic and
+left no logic log (the bench failed on that). The image is now copied into the run folder and
+named without a path.
+
+**The line bench's ff run took 33 CPU-minutes.** At ff (-40 C) a band case's transient takes
+about 12 Newton iterations a time point against 5 at tt, with a quarter of its points rejected
+(one case: 58 s at ff, 12.6 s at tt); the operating points' gmin stepping is a smaller share.
+Gear integration cut one case to 37 s but changes the integration the figures rest on; not
+taken. Not fixed.
