@@ -1,21 +1,10 @@
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chain import codes, chain
+from chain import codes, chain, chain_input, src_pwl, wrap
 
 T2 = 0.78125
 W0, W1, W2, W3 = 1.5, 4.0, 7.0, 9.5
-
-def src_pwl(edges, start_high=False):
-    lo, hi = "0", "{vdd}"
-    pts = [f"0 {hi if start_high else lo}"]
-    for t, rising in edges:
-        a, b = (lo, hi) if rising else (hi, lo)
-        pts.append(f"{{{t}-25p}} {a} {{{t}+25p}} {b}")
-    return pts
-
-def wrap(name, pts):
-    return [f"{name} pwl("] + ["+ " + p for p in pts] + ["+ )"]
 
 bursts = [f"{W0 + 0.4}n-dc", f"{W1}n-dc+dtps*1p", f"{W3}n-dc"]
 c2b = []
@@ -39,11 +28,7 @@ L = ["* bbpd bench: the detector's zero against the mux's, on a chain of loaded 
      ".param dc=540p lr=380p dtps=0",
      ""]
 L += codes()
-L += ["", "* chain input: stage 2's inputs through strong kit buffers"]
-L += wrap("vc2b c2bsrc 0", src_pwl(c2b))
-L += wrap("vc2 c2src 0", src_pwl(c2, start_high=True))
-L += ["xbc2b c2bsrc 0 0 vdd vdd c2b sky130_fd_sc_hd__buf_8",
-      "xbc2 c2src 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_8", ""]
+L += chain_input(c2, c2b)
 L += chain()
 L += ["", "* reference and logic levels through kit buffers: reset, then parked until the first run unparks"]
 L += wrap("vref refsrc 0", src_pwl(ref))

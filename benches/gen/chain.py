@@ -57,3 +57,26 @@ def chain(sel="sel", selb="selb"):
         out += tap(net, bbpd_dummy=(net != "s4b"), selgen_dummy=(net != "s1"),
                    wintap_out=("topen" if net == "s3b" else None))
     return out
+
+
+def src_pwl(edges, start_high=False):
+    """edges: list of (t_expr, rising) at the source's mid-crossing, 50 ps ramps."""
+    lo, hi = "0", "{vdd}"
+    pts = [f"0 {hi if start_high else lo}"]
+    for t, rising in edges:
+        a, b = (lo, hi) if rising else (hi, lo)
+        pts.append(f"{{{t}-25p}} {a} {{{t}+25p}} {b}")
+    return pts
+
+
+def wrap(name, pts):
+    return [f"{name} pwl("] + ["+ " + p for p in pts] + ["+ )"]
+
+
+def chain_input(c2_edges, c2b_edges):
+    """Stage 2's inputs through strong kit buffers, as stage 1's outputs drive them."""
+    return (["", "* chain input: stage 2's inputs through strong kit buffers, as stage 1's outputs drive them"]
+            + wrap("vc2b c2bsrc 0", src_pwl(c2b_edges))
+            + wrap("vc2 c2src 0", src_pwl(c2_edges, start_high=True))
+            + ["xbc2b c2bsrc 0 0 vdd vdd c2b sky130_fd_sc_hd__buf_8",
+               "xbc2 c2src 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_8", ""])

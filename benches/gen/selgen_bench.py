@@ -1,27 +1,11 @@
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chain import codes, chain
+from chain import codes, chain, chain_input, src_pwl, wrap
 
 P = 6.25   # ns between cases
 T2 = 0.78125  # ns, half the 640 MHz period
 def W(k): return 3.0 + k * P
-
-def src_pwl(edges, start_high=False):
-    """edges: list of (t_expr, rising) at the source's mid-crossing, 50 ps ramps."""
-    lo, hi = "0", "{vdd}"
-    pts = [f"0 {hi if start_high else lo}"]
-    for t, rising in edges:
-        a, b = (lo, hi) if rising else (hi, lo)
-        pts.append(f"{{{t}-25p}} {a} {{{t}+25p}} {b}")
-    return pts
-
-def wrap(name, pts):
-    out = [f"{name} pwl("]
-    for p in pts:
-        out.append("+ " + p)
-    out.append("+ )")
-    return out
 
 bursts = [f"{W(k):.4f}n-dc" for k in range(12)] + [f"{W(8) + P / 2:.4f}n-dc"]
 bursts.sort(key=lambda s: float(s.split('n')[0]))
@@ -76,11 +60,7 @@ L += ["* selgen bench: window, edge latch, park, unpark and reset, on a chain of
       ".param dc=450p lr=300p",
       ""]
 L += codes()
-L += ["", "* chain input: stage 2's inputs through strong kit buffers, as stage 1's outputs drive them"]
-L += wrap("vc2b c2bsrc 0", src_pwl(c2b_edges))
-L += wrap("vc2 c2src 0", src_pwl(c2_edges, start_high=True))
-L += ["xbc2b c2bsrc 0 0 vdd vdd c2b sky130_fd_sc_hd__buf_8",
-      "xbc2 c2src 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_8", ""]
+L += chain_input(c2_edges, c2b_edges)
 L += chain()
 L += ["", "* reference through a kit buffer"]
 L += wrap("vref refsrc 0", src_pwl(ref_edges))
