@@ -365,8 +365,15 @@ corner in the study rings); band 0 at tt runs 847 MHz against 854 before.
 
 **At ss the loop found no balance.** Started at F 40 from the search's F 48 (band 0), the ss loop
 decided early every cycle and walked F to 111 by the end of its 1.3 us run, with mean e -218 ps
-and the window opening 34 ps after the own edge. Not fixed yet: the free ring of the search and
-the closed loop disagree far more at ss than at tt (4 LSB), and the cause is not found.
+and the window opening 34 ps after the own edge. With the matched-edge stage (loop bench,
+`signoff sim signoff/mdll.toml loop --corner ss` on 8357271) the search's code is F 200 and the
+loop, started at F 192, swings F between 177 and 216 while e runs from +143 to -249 and back to
++322 ps: e changes like an accumulated phase, its rate zero near F 196 to 200, the search's
+code, so the reference is not replacing the ring's edge. sel stays below 0.1 V through most
+windows (never above 0.08 V from 380 to 450 ns) while the injected status stays high. Not fixed
+yet: the selgen bench, which opens the window at ss, times div8's state 7 from a source, while
+in the loop div8 runs from the ring; enable and arming against the window tap's edge at ss are
+the next probes, and a real div8 in the selgen bench the test that would catch it.
 
 **The loop bench found no logic in a folder with capitals.** ngspice lowercases the model line,
 so d_cosim looked for the logic's image under a lowercased path, ran the deck with no logic and
