@@ -370,10 +370,16 @@ and the window opening 34 ps after the own edge. With the matched-edge stage (lo
 loop, started at F 192, swings F between 177 and 216 while e runs from +143 to -249 and back to
 +322 ps: e changes like an accumulated phase, its rate zero near F 196 to 200, the search's
 code, so the reference is not replacing the ring's edge. sel stays below 0.1 V through most
-windows (never above 0.08 V from 380 to 450 ns) while the injected status stays high. Not fixed
-yet: the selgen bench, which opens the window at ss, times div8's state 7 from a source, while
-in the loop div8 runs from the ring; enable and arming against the window tap's edge at ss are
-the next probes, and a real div8 in the selgen bench the test that would catch it.
+windows (never above 0.08 V from 380 to 450 ns) while the injected status stays high. Cause, from a
+probe run of the same deck to 460 ns with selgen's internal nodes saved: div8's state 7 rises
+632 ps before the reference edge and selgen's enable 471 ps before it, but topen (the window
+tap's edge) has already risen 552 ps before it, so arm = enable & topendb waits for the end of
+that topen pulse and rises 177 ps after the reference edge; armqb never falls and sel never
+opens. In the selgen bench state 7 is a timed source placed ahead of the window, so the race
+between div8 and the window tap is not exercised there. Not fixed yet: enable must be settled
+before the topen pulse that opens the window at every corner (state 7 taken half a cycle
+earlier, or enable sampled on the edge before), and the selgen bench must clock state 7 from a
+real div8 on the chain.
 
 **The loop bench found no logic in a folder with capitals.** ngspice lowercases the model line,
 so d_cosim looked for the logic's image under a lowercased path, ran the deck with no logic and
