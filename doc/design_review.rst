@@ -5,6 +5,7 @@ The plan of the MDLL was reviewed twice: once before any circuit existed, and ag
 first closed loop, when the stage, the detector's clocking, selgen's timing and the CPU budget
 changed. Each fault found was fixed in the plan. The table keeps each case with its severity,
 the fix (or the reason for none), the test or run that covers it, and where that test stands.
+Cases P1 and P2 were found in the loop runs of the second revision, not in a review.
 
 Severity is *high* where the case stops the loop or misses a row of the specification, and
 *medium* where it costs margin or a figure. "Loop run" is the ``loop`` bench of
@@ -28,8 +29,8 @@ schematics with estimated wire loads; each names the run that printed it.
        line bench: frequency falls with code across every carry
      - ``update_sign`` passes. In CI's run of 57e7e3f the tt loop started at F 107, 6 LSB
        below where it settled (113), and the ff loop at F 174, 12 LSB above where it settled
-       (162); both moved the right way. In CI's run of d52bbd1 the tt loop started at F 222 and
-       settled at 218, and the ff loop started at F 256 and settled at 267
+       (162); both moved the right way. In CI's run of 24217e6 the tt loop started at F 315 and
+       settled at 312, and the ff loop started at F 133 and settled at 143
    * - O2 injection enabled at a random divider slot
      - high
      - TRACK only through park and unpark, which presets div8
@@ -41,12 +42,12 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - reset forces park; the parked line is driven by the reference pair
      - line bench start cases from 0 V; loop run from 0 V with a supply ramp
-     - the line bench starts from 0 V at tt, ss and ff (startup_ok = 1) and the free start stays dead (dead_start = 1), so the reference-driven start is needed; the loop runs start from 0 V with a supply ramp (CI's run of d52bbd1)
+     - the line bench starts from 0 V at tt, ss and ff (startup_ok = 1) and the free start stays dead (dead_start = 1), so the reference-driven start is needed; the loop runs start from 0 V with a supply ramp (CI's run of 24217e6). With the first cross pair (1.2/0.6) and the output inverter at p 13 the ring fell to all nodes high at band 15 at ff in a study ring; the cross pair is 2.4/1.2 now (P1)
    * - O4 single-ended reference into the mux
      - medium
      - selgen's edge latch gives the matched pair refp/refn
      - selgen bench prints the rising and falling pair skew; the loop run prints the pair in lock
-     - open (ref_pair_skew): -1.6 and +2.4 ps at tt, -15.6 and +15.2 ps at ss, +7.4 and -3.2 ps at ff (selgen bench, rising and falling pair, CI's run of d52bbd1), against 2 ps; in lock +1.1 and -4.0 ps at tt, -6.0 and +3.0 ps at ff (loop bench)
+     - open (ref_pair_skew): -0.8 and +3.5 ps at tt, -14.6 and +14.8 ps at ss, +7.9 and -3.7 ps at ff (selgen bench, rising and falling pair, CI's run of 24217e6), against 2 ps; in lock +1.1 and -4.0 ps at tt, -6.1 and +3.1 ps at ff (loop bench)
    * - O5 step agreement measured the model's calibration
      - medium
      - the step is F_start - F_lock of the transistor run, repeated from the model's own lock
@@ -57,13 +58,13 @@ schematics with estimated wire loads; each names the run that printed it.
      - window opens 100 to 150 ps before the own edge
      - row window_open on the selgen bench at every corner; the loop run prints the window in
        lock; the 20 ps reference sweep belongs to the model
-     - met: the window opens 130.4, 105.1 and 145.7 ps before the own edge at tt, ss and ff (selgen bench, CI's run of d52bbd1); in lock 127.1 ps at tt and 145.5 ps at ff (loop bench)
+     - met at tt and ff, missed at ss: the window opens 116.4, 96.5 and 124.1 ps before the own edge at tt, ss and ff (selgen bench, CI's run of 24217e6); in lock 69.8 ps at tt and 146.9 ps at ff (loop bench); at ss the loop's window does not open (P2)
    * - L2 a stopped reference stalled the ring or never parked
      - high
      - self-timed window close; park at a window opening; div8 keeps its state
      - div8 bench stops the clock 1 us high and low; row window_timeout on the selgen bench;
        longer stops belong to the model and the logic bench
-     - met: a window with no reference edge closes 470.1, 621.0 and 367.0 ps after the own edge at tt, ss and ff (selgen bench, CI's run of d52bbd1); the div8 bench was not rerun for this revision (div8 is unchanged)
+     - met: a window with no reference edge closes 463.8, 615.4 and 357.2 ps after the own edge at tt, ss and ff (selgen bench, CI's run of 24217e6); the div8 bench was not rerun for this revision (div8 is unchanged)
    * - L3 a cut reference pulse passed the window
      - medium
      - the edge latch makes one clean pulse per edge
@@ -84,7 +85,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - binary DCVs over seven tri-state units
      - line bench prints the stage's device count and the carry sweep
-     - 140 devices a stage; the largest carry step is 2.54, 2.52 and 1.37 mean steps at tt, ss and ff, worst DNL -0.58, -0.25 and -3.93 LSB (line bench, CI's run of d52bbd1): row fine_step missed at tt and ss, listed
+     - 140 devices a stage; the largest carry step is 2.01, 2.88 and 1.41 mean steps at tt, ss and ff, worst DNL -0.80, -0.17 and -4.06 LSB (line bench, CI's run of 24217e6): row fine_step missed at tt and ss, listed
    * - B2 limit cycle, bandwidth and lock rule
      - medium
      - one fixed update edge, gear shift, lock from F's window and injection
@@ -100,7 +101,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - start 8 LSB from lock, gear shift, 50 steps a cycle while settling
      - CI prints its wall and CPU time and each bench run's time
-     - CI's run of d52bbd1: 3107 s of wall time and 10880 s (181.3 CPU-minutes) of CPU time, 1.3 over the 180 CPU-minutes; line 10.1, 10.3 and 26.6 min at tt, ss and ff, loop 36.3, 49.9 and 39.2 min, selgen 1.5, 1.4 and 2.0 min. The ss and ff loop runs and the ff line run overrun their budgets
+     - CI's run of 24217e6: 3336 s of wall time and 11113 s (185.2 CPU-minutes) of CPU time, 5.2 over the 180 CPU-minutes; line 10.7, 11.0 and 27.6 min at tt, ss and ff, loop 34.3, 53.3 and 38.1 min, selgen 1.3, 1.5 and 2.3 min. The loop runs and the ff line run overrun their budgets
    * - B5 phase spacing budgeted at tt and mid code
      - medium
      - phases bench at each corner's 640 MHz code, 16 samples
@@ -122,7 +123,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - park only at a window opening with the edge latch idle
      - selgen bench case with the reference high at park (park_ok); row min_pulse in the model
-     - park_ok = 1 at tt, ss and ff (selgen bench, CI's run of d52bbd1); the model's min_pulse row is not built
+     - park_ok = 1 at tt, ss and ff (selgen bench, CI's run of 24217e6); the model's min_pulse row is not built
    * - C4 window opens only 40 ps early
      - high
      - rows window_open (100 to 150 ps) and window_close
@@ -148,7 +149,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - close and unpark when the injected edge reaches s2; a gate timeout of 250 to 650 ps
        for a window with no reference edge
      - rows window_close and window_timeout on the selgen bench at every corner
-     - met on the selgen bench: the window closes 330.0, 405.8 and 280.9 ps after the own edge (from s1 through two inverters, 195 ps plus the gates in lock) and times out at 470.1, 621.0 and 367.0 ps at tt, ss and ff (CI's run of d52bbd1); in lock it closes 329.8 ps after at tt and 282.5 at ff (loop bench)
+     - met on the selgen bench: the window closes 318.1, 407.8 and 265.9 ps after the own edge (from s1 through two inverters, 195 ps plus the gates in lock) and times out at 463.8, 615.4 and 357.2 ps at tt, ss and ff (CI's run of 24217e6); in lock it closes 318.7 ps after at tt and 276.3 at ff (loop bench)
    * - R3 a one-in-eight band-hop trial multiplies the error by seven
      - high
      - trials of 1, 2, 4 and 8 cycles in eight, F held during trials
@@ -159,9 +160,27 @@ schematics with estimated wire loads; each names the run that printed it.
      - lock judged on movement and balance; mean e printed as the static offset, its cost in
        det_jitter
      - row lock at every corner, mean e printed
-     - row lock missed: the loop bench prints mean e 0.18 ps at tt and -6.26 ps at ff with every |e - mean e| within 1.2 and 3.2 ps, but at tt F came back 4 of its 8 LSB and at ff 75 % of the decisions were early; at ss the loop found no balance: F ran from 40 to 111 with every decision early and mean e -218 ps, the window opening 34 ps after the own edge (CI's run of d52bbd1)
+     - row lock met at ff, missed at tt and ss: the loop bench prints mean e +5.25 ps at tt and -1.06 ps at ff with every |e - mean e| within 1.38 and 1.59 ps and 60 and 55 % early decisions, but at tt F came back 3 of its 8 LSB (the search's code sits 5 LSB below the balance); at ss the window does not open (P2) (CI's run of 24217e6)
    * - R5 the CPU budget did not hold
      - medium
      - 180 CPU-minutes, split by bench; lane samplers left out where they can't move a figure
      - CI prints its CPU time and each bench its own
      - as B4
+   * - P1 the ring's two sides drifted apart (found in the tt loop run)
+     - high
+     - output inverter sized for equal rising and falling edges (p 13 against n 4.2 lvt), cross
+       pair 2.4/1.2, n keepers of weights 4 and 8 trimmed to 0.85 and 1.6 um
+     - study rings of the line at tt, ss and ff (skew between the sides, bands 0, 7, 11 and 15);
+       the loop bench's TIE
+     - free-ring skew -9 to +39 ps at tt, +12 to -145 ps at ss, -6 to +115 ps at ff from band 0
+       to band 15 (118 ps at tt band 7 before); TIE 13.4 ps at tt (54.2 before) and 32.8 ps at
+       ff (CI's run of 24217e6)
+   * - P2 div8's state 7 arms the window after the window tap's edge (found in the ss loop run)
+     - high
+     - not fixed yet: enable must settle before the topen pulse that opens the window at every
+       corner
+     - a probe run of the ss loop deck with selgen's nodes saved; the selgen bench, whose state 7
+       is a timed source, does not exercise it
+     - open: at ss arm rises 177 ps after the reference edge and sel stays below 0.1 V, so no
+       reference edge is injected and the loop does not lock there (loop bench, CI's run of
+       24217e6; probe on 8357271)

@@ -23,11 +23,13 @@ logic is SystemVerilog, and the measurement code is C++.
 The line is a ring of four pseudo-differential stages, closed through a multiplexer in the
 first stage that swaps the polarity, so one trip round the ring is half an output period and
 the four taps with their complements give the eight phases. Each stage is a pair of
-Schmitt-trigger hysteresis delay cells joined by weak cross-coupling inverters, following
+Schmitt-trigger hysteresis delay cells joined by cross-coupling inverters, following
 "An ultra low-power digitally controlled oscillator using novel Schmitt-trigger based
 hysteresis delay cells" (Section 3). Each cell is latch-type: an input inverter, an output
 inverter, and keepers gated by the coarse code from the output back onto the input inverter's
-node, so the input must overpower the keepers enabled. Fine steps switch binary NAND-form and
+node, so the input must overpower the keepers enabled. The ring is one loop of eight
+non-inverting cells carrying a rising and a falling edge that only the cross-coupling holds
+half a loop apart, so the output inverter is sized for equal rising and falling edges. Fine steps switch binary NAND-form and
 tri-state capacitive loads on the outputs; a NOR-form load of the same devices measured no
 step here (notes/failures.md). Once every
 reference cycle the select-pulse generator opens the multiplexer so that the reference edge
@@ -38,31 +40,32 @@ integrates the detector's decisions into the fine code.
 
 Every figure is from the schematic (hand-written netlists with junction areas and estimated
 wire loads); no block is drawn and the loop model is not built, so there are no extracted or
-model figures yet. Each was printed by CI's run of commit d52bbd1 (`bash .ci/run` on a clean
+model figures yet. Each was printed by CI's run of commit 24217e6 (`bash .ci/run` on a clean
 clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-22). Corners: tt
 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 372.6 MHz | 302.3 MHz | 437.9 MHz | line |
-| range_high | at least 740 MHz | 874.5 MHz | 644.0 MHz, missed | 1163 MHz | line |
-| band_overlap | at least 3 % | 0.13 %, missed | -0.20 %, missed | -0.14 %, missed | line |
-| fine_step (project row) | at most 1.5 mean steps | 2.54, missed | 2.52, missed | 1.37 | line |
-| lock_tt | 1 at tt | 0, missed | | | loop |
-| lock | 1 | 0, missed | 0, missed (no balance: F ran from 40 to 111, every decision early) | 0, missed | loop |
-| det_jitter | at most 25 ps | 54.2 ps, missed | 239.0 ps, missed | 27.7 ps, missed | loop |
-| power | at most 12 mW at tt | 8.23 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 130.4 ps | 105.1 ps | 145.7 ps | selgen |
-| window_close (project row) | 250 to 450 ps | 330.0 ps | 405.8 ps | 280.9 ps | selgen |
-| window_timeout (project row) | 250 to 650 ps | 470.1 ps | 621.0 ps | 367.0 ps | selgen |
+| range_low | at most 540 MHz | 394.9 MHz | 305.3 MHz | 474.3 MHz | line |
+| range_high | at least 740 MHz | 865 MHz | 648.8 MHz, missed | 1146 MHz | line |
+| band_overlap | at least 3 % | -0.34 %, missed | -0.32 %, missed | -0.68 %, missed | line |
+| fine_step (project row) | at most 1.5 mean steps | 2.01, missed | 2.88, missed | 1.41 | line |
+| lock_tt | 1 at tt | 0, missed (F came back 3 of its 8 LSB) | | | loop |
+| lock | 1 | 0, missed | not measured: no window opens in the last 20 reference cycles (F swings from 177 to 216), listed | 1 | loop |
+| det_jitter | at most 25 ps | 13.4 ps | not measured (no window opens), listed | 32.8 ps, missed | loop |
+| power | at most 12 mW at tt | 8.44 mW | | | loop |
+| window_open (project row) | 100 to 150 ps | 116.4 ps | 96.5 ps, missed | 124.1 ps | selgen |
+| window_close (project row) | 250 to 450 ps | 318.1 ps | 407.8 ps | 265.9 ps | selgen |
+| window_timeout (project row) | 250 to 650 ps | 463.8 ps | 615.4 ps | 357.2 ps | selgen |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
-At tt and ff the logic flags lock and the detector holds e within a few picoseconds of its
-mean, but the loop bench's lock test still fails: at tt F came back 4 of its 8 LSB (the free
-ring search predicts a code 4 LSB off the closed loop's balance), at ff 75 % of the last 20
-decisions were early. At ss the loop found no balance within the run: F ran from 40 to 111
-with every decision early. CI's run took 3107 s of wall time and 181.3 CPU-minutes. The deterministic jitter of the loop run is a noiseless transient's
+The loop locks at ff. At tt the logic flags lock and the detector holds e within 1.4 ps of its
+mean (+5.3 ps, near the 6.4 ps offset the bbpd bench reads between the detector's zero and the
+mux's at tt), but F came back only 3 of the 8 LSB it started from: the
+free-ring search predicts a code 5 LSB below the closed loop's balance. At ss selgen's window
+does not open in the loop: div8's state 7 arms the window after the window tap's edge has
+passed (notes/failures.md). CI's run took 3336 s of wall time and 185.2 CPU-minutes. The deterministic jitter of the loop run is a noiseless transient's
 time-interval error; it is not random jitter. `signoff/pending` lists every open row with its
 reason, and `doc/datasheet.md` gives the block figures, the plots and the runs behind them;
 `doc/design_review.rst` keeps the review's cases and what covers them.
