@@ -14,7 +14,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
-from codes import CODE_PORTS, STAGE_MAX_CODE  # noqa: E402
+from codes import CODE_PORTS  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LPMEASURE = os.path.join(ROOT, "build", "bin", "lpmeasure")
@@ -217,8 +217,7 @@ def ring_frequency(band, f_code, behavioural, vdd):
 RING_RUNS = 0
 
 # The search's rings take about the closed loop's step (which holds at most T/90 and runs
-# near T/98): at T/50 the free ring read 12 ps a cycle slow, and the search's code sat 4 LSB
-# (tt) to about 140 LSB (ss) from the loop's balance.
+# near T/98): at T/50 the free ring read 12 ps a cycle slower than at 200 (band 0, F 99, tt).
 RING_STEP = T_OUT / 100
 
 
