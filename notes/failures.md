@@ -391,3 +391,11 @@ about 12 Newton iterations a time point against 5 at tt, with a quarter of its p
 (one case: 58 s at ff, 12.6 s at tt); the operating points' gmin stepping is a smaller share.
 Gear integration cut one case to 37 s but changes the integration the figures rest on; not
 taken. Not fixed.
+
+**The tt loop came back 3 of its 8 LSB.** With the search's rings at the loop's step, the search
+picked F 307 (639.80 MHz; 640.24 MHz at F 304) and the tt loop, started at 315, balanced at 312
+with mean e +5.25 ps (CI's run of 24217e6). About 2 LSB of that is the detector's zero (the bbpd
+bench reads a 6.4 ps offset at tt); the rest is a closed-loop ring about 11 ps per eight cycles
+faster than the free ring at the same code. Not fixed yet: the search must run with injection
+(the closed-loop deck at fixed codes, e aimed at the detector's measured zero) for its code to
+be the loop's balance.
