@@ -9,7 +9,7 @@
 * 64 LSB (its held output keeps the channel) against +6 ps for the NAND form, and added 12 ps.
 * The ring is one loop of eight non-inverting stages carrying a rising and a falling edge, held
 * half a loop apart only by the cross pairs; a stage whose falling edge is faster lets the two
-* sides drift apart (120 ps in the free ring with the first output inverter), and each
+* sides drift apart (118 ps in the free ring at tt band 7 with the first output inverter), and each
 * injection, which lines the sides up again, then leaves a long cycle behind it. Free-ring
 * skew between the sides, this sizing: -9..+39 ps at tt, +12..-145 at ss, -6..+115 at ff from
 * band 0 to band 15 (study rings of the line at F 214).
@@ -22,7 +22,7 @@ xma_tg_ref_p refp selb ma vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 * side a: input and output inverters
 xma_inp ya ma vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ input inverter
 xma_inn ya ma vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ lvt n; p/n 2.3, equal edges
-xma_outp out ya vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ output inverter: p/n 3.1 sets equal rising and falling edges (at 10 the falling edge gained 30 ps a stage)
+xma_outp out ya vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ output inverter: p/n 3.1 matches rising and falling edges (at p 10 the falling side ran 118 ps ahead in the free ring, tt band 7)
 xma_outn out ya vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ lvt n
 * side a: hysteresis segments, gated keepers from out onto y; widths 1.25 times the first
 * sizing, so the slowest band reaches 640 MHz at ff (the first sizing stopped at 663 MHz)
@@ -36,7 +36,7 @@ xma_k1_n kna1 out vss vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.19 ad=0.1522 as=0.
 xma_k1_ng ya c1 kna1 vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1522 as=0.1522 pd=1.630 ps=1.630
 xma_k2_p kpa2 out vdd vdd sky130_fd_pr__pfet_01v8 w=3.675 l=0.15 ad=1.0657 as=1.0657 pd=7.930 ps=7.930 $ weight 4
 xma_k2_pg ya cb2 kpa2 vdd sky130_fd_pr__pfet_01v8 w=3.675 l=0.15 ad=1.0657 as=1.0657 pd=7.930 ps=7.930
-xma_k2_n kna2 out vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ n keepers 0.85 and 1.6: the upper bands' edges equal at tt
+xma_k2_n kna2 out vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ n keepers of weights 4 and 8 trimmed from 0.912 and 1.837: band 15's skew +69 -> +39 ps at tt, +146 -> +115 at ff, -124 -> -145 at ss
 xma_k2_ng ya c2 kna2 vss sky130_fd_pr__nfet_01v8 w=0.912 l=0.15 ad=0.2645 as=0.2645 pd=2.404 ps=2.404
 xma_k3_p kpa3 out vdd vdd sky130_fd_pr__pfet_01v8 w=7.350 l=0.15 ad=2.1315 as=2.1315 pd=15.280 ps=15.280 $ weight 8
 xma_k3_pg ya cb3 kpa3 vdd sky130_fd_pr__pfet_01v8 w=7.350 l=0.15 ad=2.1315 as=2.1315 pd=15.280 ps=15.280
