@@ -255,7 +255,9 @@ are now about a quarter of the p width.
 **Band 0 died at tt.** With the inverters at 6/3 and 9/4.5 um and a 1/0.5 um cross pair, the
 high pulses shrank on every trip until the ring stopped: the lvt nfets made falls faster than
 rises and the weak cross pair could not restore the duty cycle. Both inverters now have p/n of
-about 2.3 and the cross pair is 1.2/0.6 um.
+about 2.3 and the cross pair is 1.2/0.6 um. That sizing still let the falling side run 118 ps ahead
+(the loop's cycle after an injection, below); the output inverter is now p/n 3.1 and the cross
+pair 2.4/1.2 um.
 
 **Long n keepers slowed the fast band.** Keepers at L = 0.6 um put about 15 fF of gate on the
 output, and wide keepers put junction on the inner node: the fastest band at tt went from 119
