@@ -96,7 +96,7 @@ xrnw refn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ est. wire, the stage's an
 
 * --- window: opened by wtap falling (s3b rising, one stage before the own edge), closed by s2 rising ---
 * topen: the window tap's edge for the untimed side logic, one small gate on wtap
-xmtin topen wtap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtin topen wtap vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; wide n: topen falls early on wtap's slow rise, so the arm returns sooner
 xmtip topen wtap vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmod1n topend1 topen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmod1p topend1 topen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -145,19 +145,26 @@ xmenp2 enableb idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xmenp3 enableb either vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmein enable enableb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmeip enable enableb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* arm = enable & topendb: high until the topen pulse ends; armb arms the select gate's
-* pull-down, and drives its wide devices
-xmarn1 armb enable ars1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmarn2 ars1 topendb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fresh = nand(topen, topend2): falls two gates into topen's high phase and rises one gate
+* after topen falls. topen stays high until wtap's slow rise, about half a cycle, so arming
+* from the end of the delayed pulse (topendb) came 28 ps after s3b rose at ss and no window
+* opened; fresh frees the arm as soon as topen falls
+xmfrn1 fresh topen frs1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmfrn2 frs1 topend2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmfrp1 fresh topen vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; rising edge times the arm
+xmfrp2 fresh topend2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* arm = enable & fresh: from topen's fall until just after the opening
+xmarn1 armb enable ars1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmarn2 ars1 fresh vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmarp1 armb enable vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmarp2 armb topendb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmain arm armb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmaip arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmarp2 armb fresh vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmain arm armb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives armqb's nand and openb
+xmaip arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * armqb = nand(arm, refn): the select gate's arming, dropped one gate after refp reaches the
 * mux, so a reference that came before the window keeps it shut and one after it does not
-xmaqn1 armqb arm aqs1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmaqn1 armqb arm aqs1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; drives the 32 um pull-up and the close device
 xmaqn2 aqs1 refn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaqp1 armqb arm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmaqp1 armqb arm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmaqp2 armqb refn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * openb = nand(topen, arm, sel): the window latch records that sel did open
 xmon1 openb topen opens1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -172,8 +179,8 @@ xmop3 openb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xmsd1n sd1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsd1p sd1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * drives the close device, the hold device and s2n
-xmsd4n s2 sd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsd4p s2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsd4n s2 sd1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; the close device is 10 um
+xmsd4p s2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * s2: one small gate for the latches and unpark
 xms2n s2n s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xms2p s2n s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -192,21 +199,23 @@ xmvp3 windowb window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmvp4 windowb parkedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * sel: opened by wtap falling while armqb is low, held while the window is set and s2 low, closed
 * by s2 rising or windowb (timeout), held high by holdb while parked. Two gates from s3b, one
-* from s2. The pull-down arms with armb, which falls back later than armqb: a reference edge
-* that blocks the opening leaves sel where it is until the window latch or armb takes over.
+* from s2. The pull-down arms when armqb rises (the arm ended or the reference edge came), so
+* it never fights the pull-up; a reference edge that blocks the opening leaves sel where it is
+* until the window latch or s2 takes over. Arming the pull-down from armb waited for the arm's
+* end, 460 ps after the opening at ss, and held the close 60 ps past s2.
 * opening: armqb is low before wtap falls and its pfet is on; wtap's pfet sits on the rail side,
 * so wtap's edges, every cycle, neither couple into sel nor share charge with it
-xmlp1 sel armqb slp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmlp2 slp1 wtap vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmlp1 sel armqb slp1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; 32 um: the window opens 105 ps before the own edge at ss (100 ps at 24 um)
+xmlp2 slp1 wtap vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * hold: only holds
 xmlp3 sel s2 slp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp4 slp2 windowb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp5 sel holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * closing: s2 on top, the devices below it already on; low-threshold nfets, so the close
 * starts early on s2's slow edge
-xmln1 sel s2 sln1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln1 sel s2 sln1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmln2 sel windowb sln1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmln3 sln1 armb sln2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln3 sln1 armqb sln2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; on armqb: armed one gate after the reference edge
 xmln4 sln1 wtap sln2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmln5 sln2 holdb vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmsbn selb sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
