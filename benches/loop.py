@@ -29,8 +29,12 @@ LOCKED_WINDOW = 22 * T_REF
 BANDS = 16
 F_MID = F_MAX_CODE // 2
 
-# Step off the predicted lock code, by corner, so both signs are run.
-F_STEP = {"tt": 8, "ss": -8, "ff": -8}
+# The run starts 16 LSB on the fast side of the predicted code at every corner: the open
+# window holds a fast ring's own edge for the reference up to its timeout, while a slow ring's
+# reference can come before the window opens and be skipped. F must then travel at least
+# 8 LSB to its balance.
+F_STEP = -16
+TRAVEL_MIN = 8
 
 BEHAVIOURAL_PARTS = {
     "dstage": "benches/behav/dstage.spice",
@@ -126,8 +130,9 @@ def static_codes(levels):
 CPU_SECONDS = 0.0
 
 
-def run_ngspice(deck_name, lines, timeout_s):
-    """Runs one deck; adds the run's user + sys time to CPU_SECONDS."""
+def run_ngspice(deck_name, lines):
+    """Runs one deck; adds the run's user + sys time to CPU_SECONDS. Every deck ends at its
+    own simulated stop time, so no wall-clock limit is set here."""
     global CPU_SECONDS
     path = os.path.join(RUN_DIR, deck_name + ".sp")
     with open(path, "w") as handle:
@@ -136,16 +141,7 @@ def run_ngspice(deck_name, lines, timeout_s):
     with open(os.path.join(RUN_DIR, deck_name + ".log"), "w") as out:
         child = subprocess.Popen(["ngspice", "-b", path], cwd=RUN_DIR, stdout=out,
                                  stderr=subprocess.STDOUT)
-        while True:
-            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
-            if pid == child.pid:
-                break
-            if time.time() - started > timeout_s:
-                child.kill()
-                _, status, usage = os.wait4(child.pid, 0)
-                CPU_SECONDS += usage.ru_utime + usage.ru_stime
-                raise BenchError(f"ngspice timed out on {deck_name} after {timeout_s} s")
-            time.sleep(0.5)
+        _, status, usage = os.wait4(child.pid, 0)
     child.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS += usage.ru_utime + usage.ru_stime
     elapsed = time.time() - started
@@ -201,7 +197,7 @@ def ring_frequency(band, f_code, behavioural, vdd):
               f"wrdata {name}.dat v(ph0)", ".endc", ".end"]
     global RING_RUNS
     RING_RUNS += 1
-    run_ngspice(name, lines, 900)
+    run_ngspice(name, lines)
     data = os.path.join(RUN_DIR, name + ".dat")
     freq = lpmeasure("freq", data, "v(ph0)", "--vdd", vdd, "--from", 6e-9, "--to", stop)["freq_mhz"]
     # a ring that stops is a dead loop: its last edge must be within 1.5 periods of the end
@@ -215,10 +211,6 @@ def ring_frequency(band, f_code, behavioural, vdd):
 
 
 RING_RUNS = 0
-
-# The search's rings take about the closed loop's step (which holds at most T/90 and runs
-# near T/98): at T/50 the free ring read 12 ps a cycle slower than at 200 (band 0, F 99, tt).
-RING_STEP = T_OUT / 100
 
 
 def find_code(behavioural, vdd, target_mhz=F_REF * 8 / 1e6):
@@ -279,18 +271,16 @@ PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.s4)", "v(xm
 # the macro, about 20 fF, as one MIM cap at the analog end.
 PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 
-# Time steps: coarse while parked, then about 100 an output cycle (at least 90, which the log
-# checks) from unpark to the end of the run.
-# A sine on a bench-only node with a kit cap, on while the line is not parked, sets the step
-# through the truncation error of its charge: ngspice 45 can't lower tmax on a resume, and
-# code-model breakpoints (triangle) cut the step to 2.7 ps and cost 3.4x the CPU of a plain tmax.
-# The step stays the same from unpark on because the ring's period depends on it: at 50 steps
-# the free ring ran 12 ps a cycle slower than at 200 (band 0, F 99, tt), so a step that fell at
-# lock moved the own edge about 90 ps and the loop lost its balance inside the locked window.
-# 200 steps from unpark on would take about twice the loop's 25 CPU-minutes a corner.
-STEP_PARKED = T_OUT / 25
+# One step limit, at least 90 steps an output cycle (which the log checks), for the whole run:
+# the ring's period depends on the step (at 50 steps the free ring ran 12 ps a cycle slower than
+# at 200, band 0, F 99, tt), and ngspice 45 can't change tmax on a resume. A sine on a node of
+# its own, on from unpark, held the step before; its truncation error cut the step to about
+# T/160 and a third of the time points were rejected, so tracking took 1.9 times the Newton
+# iterations of a plain tmax (tt deck, 450 to 550 ns). 200 steps a cycle would take about twice
+# the loop's 25 CPU-minutes a corner.
 STEP_TRACK = T_OUT / 90
-STEP_SINE_HZ = 14e9
+# the search's rings take the closed loop's step
+RING_STEP = STEP_TRACK
 
 
 def loop_deck(band, f_start, behavioural, vdd, stop, kisel):
@@ -308,14 +298,11 @@ def loop_deck(band, f_start, behavioural, vdd, stop, kisel):
              + f" ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late {SUPPLY} 0 mdll"]
     lines += lane_loads()
     lines += logic_lines(band, f_start, kisel)
-    lines += ["* step limit from unpark on, on a node of its own",
-              f"bstep stepclock 0 v = sin({2 * math.pi * STEP_SINE_HZ:.8g} * time) * (1 - v(parked) / {vdd:.4g})",
-              "xstepcap stepclock 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2"]
     # xtrtol keeps the default trtol: XSPICE would otherwise lower it to 1 for the whole deck
     # The run ends LOCKED_WINDOW after the lock flag rises, or at stop.
     lines += [".option klu", ".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(PROBES),
               f"stop when v(locked) > {0.8 * vdd:.4g} when time > 50n",
-              f"tran 10p {stop:.4g} 0 {STEP_PARKED:.4g} uic",
+              f"tran 10p {stop:.4g} 0 {STEP_TRACK:.4g} uic",
               "let t_last = time[length(time)-1]",
               f"if t_last < {stop - 1e-9:.4g}",
               "  delete all",
@@ -423,12 +410,12 @@ def main():
         print(f"cpu_minutes = {CPU_SECONDS / 60:.2f}")
         print(f"run_minutes = {(time.time() - started) / 60:.2f}")
         return
-    f_start = min(max(f_lock_pred + F_STEP.get(corner, 8), 0), F_MAX_CODE)
+    f_start = min(max(f_lock_pred + F_STEP, 0), F_MAX_CODE)
     f_step = f_start - f_lock_pred
     log(f"640 MHz code: band {band}, F {f_lock_pred}; start F {f_start}")
 
     stop = args.stop_us * 1e-6
-    run_ngspice("closedloop", loop_deck(band, f_start, behavioural, vdd, stop, args.kisel), 3600)
+    run_ngspice("closedloop", loop_deck(band, f_start, behavioural, vdd, stop, args.kisel))
     data = os.path.join(RUN_DIR, "closedloop.dat")
 
     rows = read_logic_log()
@@ -466,7 +453,7 @@ def main():
             f"out {count} locked {locked}")
 
     lock = lpmeasure("lockcheck", lock_csv, "--last", 20, "--f-start", f_start, "--f-step", f_step,
-                     "--back-min", 6, "--early-min", 30, "--early-max", 70, "--max-dev", 15)
+                     "--back-min", TRAVEL_MIN, "--early-min", 30, "--early-max", 70, "--max-dev", 15)
     window_from = ref_edges[-21] * 1e-9 if len(ref_edges) > 21 else 0.0
     window_to = ref_edges[-1] * 1e-9
     t_end = last_time(data)
@@ -483,6 +470,12 @@ def main():
     if not unpark_rows:
         raise BenchError("the logic never left its first state")
     track_from = unpark_rows[0]["time_ns"] * 1e-9 + T_REF
+    # the windows from unpark on: the first one's error, and every window skipped
+    tracked = [row for row in table if ref_edges[row[0]] * 1e-9 > track_from]
+    if not tracked:
+        raise BenchError("no reference cycle after unpark")
+    e_first = tracked[0][6]
+    skipped = sum(1 for row in tracked if row[1] != 1)
     settle = lpmeasure("steps", data, "--from", track_from, "--to", max(window_from, track_from + T_OUT))
     locked_steps = lpmeasure("steps", data, "--from", window_from, "--to", window_to)
     log(f"time steps: settling max {settle['step_max_ps']:.2f} ps, locked window max "
@@ -516,9 +509,13 @@ def main():
     print(f"spacing_err_cycle_ps = {spacing['spacing_err_cycle_ps']:.2f}")
     print(f"f_lock = {f_lock}")
     print(f"f_step = {f_start - f_lock}")
-    print(f"f_back_min_lsb = {lock['f_back_min_lsb']:.0f}")
     print(f"band = {band}")
     print(f"f_predicted = {f_lock_pred}")
+    print(f"e_first_ps = {e_first:.2f}")
+    print(f"skipped_windows = {skipped}")
+    print(f"f_start = {f_start}")
+    print(f"f_travel_lsb = {lock['f_back_min_lsb']:.0f}")
+    print(f"f_balance = {sum(row[5] for row in table[-20:]) / len(table[-20:]):.2f}")
     print(f"e_mean_ps = {lock['e_mean_ps']:.2f}")
     print(f"e_dev_max_ps = {lock['e_dev_max_ps']:.2f}")
     print(f"early_pct = {lock['early_pct']:.0f}")

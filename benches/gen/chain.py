@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import codes as codes_map  # noqa: E402
 
-CORNER_CODES = {"tt": (7, 307), "ss": (0, 200), "ff": (12, 141)}
+CORNER_CODES = {"tt": (7, 315), "ss": (0, 207), "ff": (12, 144)}
 
 def levels(band, f):
     return codes_map.code_levels(band, f)
@@ -17,8 +17,8 @@ def code_ports(i):
 
 def codes():
     tt, ss, ff = (levels(*CORNER_CODES[c]) for c in ("tt", "ss", "ff"))
-    out = ["* codes through kit inverters as the logic holds them: the loop bench's 640 MHz codes,",
-           "* tt band 7 F 307, ss band 0 F 200, ff band 12 F 141; the corner is read from the supply.",
+    out = ["* codes through kit inverters as the logic holds them: the closed loop's balance at each",
+           "* corner, tt band 7 F 315, ss band 0 F 207, ff band 12 F 144; the corner is read from the supply.",
            "* The stage delay the chain runs at is printed (stage_ps): the figures are read against it",
            ".param isss = {vdd < 1.75}",
            ".param isff = {vdd > 1.85}"]

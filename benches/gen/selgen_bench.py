@@ -1,139 +1,211 @@
+"""Generator of benches/selgen.sp: selgen in the analog core's own ring, with div8 and the detector."""
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chain import codes, chain, chain_input, src_pwl, wrap
+from chain import codes, wrap
 
-P = 6.25   # ns between cases
-T2 = 0.78125  # ns, half the 640 MHz period
-def W(k): return 3.0 + k * P
+P = 12500.0   # ps, reference period: one case a reference cycle
+STEP = P / 8 / 90  # ps, the loop run's step
+HALF = P / 2
 
-bursts = [f"{W(k):.4f}n-dc" for k in range(12)] + [f"{W(8) + P / 2:.4f}n-dc"]
-bursts.sort(key=lambda s: float(s.split('n')[0]))
-c2b_edges = []
-for b in bursts:
-    c2b_edges += [(b, True), (b + f"+{T2}n", False)]
-c2_edges = [(t, not r) for t, r in c2b_edges]
 
-# reference: (rise, fall) by case; lead = refp before the own edge
-def ref_at(k, lead_ps):
-    sign = "-" if lead_ps >= 0 else "+"
-    return f"{W(k):.4f}n{sign}{abs(lead_ps)}p-lr"
+# The ring's eight cycles from an injected reference edge at the mux to its next own edge, less
+# the reference period, at each corner's code (lead_on_time_ps of a run with every edge a period
+# after the one before); every case's edge is placed by it.
+RING_OFFSET = {"tt": 14.0, "ss": 66.0, "ff": -39.0}
+
+
+class At:
+    """A time at the reference source: ps + count * E, E the ring's eight cycles."""
+
+    def __init__(self, ps, count=0):
+        self.ps, self.count = ps, count
+
+    def __add__(self, ps):
+        return At(self.ps + ps, self.count)
+
+    def ring(self, count=1):
+        return At(self.ps, self.count + count)
+
+    def netlist(self):
+        return f"{{{self.ps:g}p+{self.count}*E}}"
+
+    def control(self):
+        return f"{self.ps:g}e-12+{self.count}*ering"
+
+    def order(self):
+        return self.ps + self.count * P
+
+
+# One window between unpark and case 2. After a park the ring's first own edge comes about
+# 100 ps later than in lock at ss (10 to 20 ps at tt and ff), so that window's reference is
+# placed 100 ps late, inside the window at every corner; the first injection settles the ring.
+ref = {0: At(3000), 1: At(3000 + P)}
+warm = At(3000 + 2 * P + 100)
+# own[k]: where a reference edge at the source is on time for case k; each injection re-phases
+# the ring, so case k is placed by the edge before it
+own = {2: warm.ring()}
+ref[2] = own[2]                        # on time
+own[3] = ref[2].ring()
+ref[3] = own[3] + 100                  # late 100 ps: injected
+own[4] = ref[3].ring()
+ref[4] = own[4] + -40                  # early 40 ps: injected
+own[5] = ref[4].ring()
+ref[5] = own[5] + -400                 # early 400 ps: before the window, skipped
+own[6] = own[5].ring()                 # the ring ran free through case 5
+ref[6] = own[6]                        # on time with injection off: not injected
+own[7] = own[6].ring()
+ref[7] = own[7]                        # cut to 70 ps at the source, on time; no case after it
+own[8] = own[7].ring()                 # needs its edge placed: case 8 has none near its window
+own[9] = own[8].ring()
+ref_mid8 = own[8] + P / 4              # the reference rises mid-gap and stays high,
+ref_fall9 = own[9] + P / 4             # so the park at case 9 is taken with it high
+ref[10] = own[9] + P                   # parked pulse
+ref[11] = ref[10] + P                  # unpark, then rstb
+STOP = ref[11] + 5200
+
 ref_edges = []
-for k, lead in [(0, 0), (1, 0), (2, 0), (3, -100), (4, 40), (5, 400)]:
-    r = ref_at(k, lead)
-    ref_edges += [(r, True), (r + f"+{P / 2}n", False)]
-# k = 6: cut to ~50 ps
-r = ref_at(6, 0)
-ref_edges += [(r, True), (r + "+70p", False)]
-# k = 7: inj off, on time
-r = ref_at(7, 0)
-ref_edges += [(r, True), (r + f"+{P / 2}n", False)]
-# k = 8: stopped low, rises mid-gap and stays high through k = 9
-ref_edges += [(f"{W(8) + P / 4:.4f}n", True), (f"{W(9) + P / 2:.4f}n", False)]
-# k = 10 parked pulse, k = 11 unpark
-for k in (10, 11):
-    r = ref_at(k, 0)
-    ref_edges += [(r, True), (r + f"+{P / 2}n", False)]
+for at in [ref[0], ref[1], warm] + [ref[k] for k in (2, 3, 4, 5, 6, 10, 11)]:
+    ref_edges += [(at, True), (at + HALF, False)]
+ref_edges += [(ref[7], True), (ref[7] + 70, False), (ref_mid8, True), (ref_fall9, False)]
+# the logic's levels change mid-cycle, as at its clk_div edge
+rstb_edges = [(At(1000), True), (ref[11] + 3000, False), (ref[11] + 4600, True)]
+park_edges = [(ref[0] + HALF, False), (own[8] + HALF, True), (ref[10] + HALF, False)]
+inj_edges = [(ref[0] + HALF, True), (own[5] + HALF, False), (own[6] + HALF, True), (own[8] + HALF, False)]
 
-st7_edges = []
-for k in range(2, 10):
-    st7_edges += [(f"{W(k) - 1.2:.4f}n", True), (f"{W(k) + 0.36:.4f}n", False)]
-rstb_edges = [("1n", True), (f"{W(11) + 2:.4f}n", False), (f"{W(11) + 3.6:.4f}n", True)]
-park_edges = [(f"{W(0) + P / 2:.4f}n", False), (f"{W(8) + P / 2 + 1:.4f}n", True), (f"{W(10) + P / 2:.4f}n", False)]
-inj_edges = [(f"{W(1) + P / 2:.4f}n", True), (f"{W(6) + P / 2:.4f}n", False), (f"{W(7) + P / 2:.4f}n", True),
-             (f"{W(8) + P / 2:.4f}n", False)]
-STOP = W(11) + 4.2
 
-L = []
-L += ["* selgen bench: window, edge latch, park, unpark and reset, on a chain of loaded stages",
-      "* generated by benches/gen/selgen_bench.py: edit the generator, not this deck",
-      f"* One case every {P} ns; the own edge (s4b rising at the mux) of case k at W(k) = 3 ns + k {P} ns.",
-      "* Cases: 0 parked pulse (after reset), 1 unpark, 2 on time, 3 late 100 ps, 4 early 40 ps,",
-      "* 5 early 400 ps (skipped), 6 cut to 50 ps, 7 inj off, 8 stopped low (timeout; the reference",
-      "* then rises mid-gap and stays high), 9 park taken with the reference high, 10 parked pulse,",
-      "* 11 unpark, then rstb. The chain only switches around each case (an own edge and, T/2",
-      "* later, its complement), so it idles between them; a first short run measures the chain's",
-      "* delay (dc) and the edge latch's (lr), and the main run places every edge by them.",
-      "",
-      "vdd vdd 0 {vdd}",
-      "vdds vdds 0 {vdd}",
-      ".param dc=450p lr=300p",
-      ""]
+def pwl(edges, start_high=False):
+    """Source points for edges at their mid-crossing, 50 ps ramps."""
+    low, high = "0", "{vdd}"
+    points = [f"0 {high if start_high else low}"]
+    for at, rising in sorted(edges, key=lambda edge: edge[0].order()):
+        a, b = (low, high) if rising else (high, low)
+        points.append(f"{(at + -25).netlist()} {a} {(at + 25).netlist()} {b}")
+    return points
+
+
+L = ["* selgen bench: window, arming, edge latch, park, unpark and reset, in the analog core's own ring",
+     "* generated by benches/gen/selgen_bench.py: edit the generator, not this deck",
+     "* The analog core (reference buffer, selgen, the line with its tap buffers and window taps,",
+     "* div8 on t1, the detector, phase buffers) runs as in the loop, at the loop's 640 MHz code,",
+     "* with the logic's pins held by kit buffers from sources, so every window is armed by div8's",
+     "* own state 7. One case a reference cycle: 0 parked pulse (after reset), 1 unpark, 2 on time,",
+     "* 3 late 100 ps, 4 early 40 ps, 5 early 400 ps (skipped), 6 injection off, 7 cut to 70 ps at",
+     "* the source, 8 stopped low (timeout; the reference then rises mid-gap and stays high),",
+     "* 9 park taken with the reference high, 10 parked pulse, 11 unpark, then rstb.",
+     "* One window comes between unpark and case 2, its reference 100 ps late: after a park the",
+     "* ring's first own edge comes about 100 ps later than in lock at ss. Each injection re-phases",
+     "* the ring, so a case's edge is placed by the one before it and E, the ring's eight cycles",
+     "* at its code (typed in by corner), and the lead it meets is printed. The time step is the",
+     "* loop run's (T/90): the ring's period moves with the step. The lane samplers behind the",
+     "* phase buffers are left out: they can't move selgen's timing.",
+     "",
+     "vsupply vpwr 0 {vdd}",
+     "vdd vdd 0 {vdd}",
+     ""]
 L += codes()
-L += chain_input(c2_edges, c2b_edges)
-L += chain()
+L += [f".param E = {{12.5n + {RING_OFFSET['ss']:g}p*isss + {RING_OFFSET['ff']:g}p*isff + {RING_OFFSET['tt']:g}p*(1-isss-isff)}}"]
 L += ["", "* reference through a kit buffer"]
-L += wrap("vref refsrc 0", src_pwl(ref_edges))
-L += ["xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2", "",
-      "* div8 state 7 around cases 2 to 9, and the logic's levels, through kit buffers"]
-L += wrap("vst7 st7src 0", src_pwl(st7_edges))
-L += wrap("vrstb rstbsrc 0", src_pwl(rstb_edges))
-L += wrap("vpark parksrc 0", src_pwl(park_edges, start_high=True))
-L += wrap("vinj injsrc 0", src_pwl(inj_edges))
-L += ["xbst7 st7src 0 0 vdd vdd st7 sky130_fd_sc_hd__buf_2",
-      "xbrstb rstbsrc 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2",
+L += wrap("vref refsrc 0", pwl(ref_edges))
+L += ["xbref refsrc 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_2", "",
+      "* the logic's levels through kit buffers"]
+L += wrap("vrstb rstbsrc 0", pwl(rstb_edges))
+L += wrap("vpark parksrc 0", pwl(park_edges, start_high=True))
+L += wrap("vinj injsrc 0", pwl(inj_edges))
+L += ["xbrstb rstbsrc 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2",
       "xbpark parksrc 0 0 vdd vdd park sky130_fd_sc_hd__buf_2",
       "xbinj injsrc 0 0 vdd vdd inj sky130_fd_sc_hd__buf_2", "",
-      "xdut ref st7 topen s1 t4b park inj rstb refp refn sel selb injected parked late pre vdds 0 selgen",
-      "* the detector on the pair and s4b, as in the top; kit buffers on the logic outputs",
-      "xbbpd refp refn s4b early vdd 0 bbpd",
-      "xlinj injected 0 0 vdd vdd linj sky130_fd_sc_hd__buf_2",
+      "* the analog core; its supply is vpwr (on an instance this long ngspice 45 takes a node",
+      "* named vdd for the parameter)",
+      ".include $ROOT/spice/line.spice",
+      ".include $ROOT/spice/mdll.spice",
+      ".include $ROOT/benches/parts/wire50f.spice",
+      "xmdll ref_in rstb park inj c0 c1 c2 c3 cb0 cb1 cb2 cb3"]
+for stage in range(4):
+    L.append("+ " + " ".join(f"fn{stage}_{b}" for b in range(4)) + " "
+             + " ".join(f"ft{stage}_{j}" for j in range(7)) + " " + " ".join(f"ftb{stage}_{j}" for j in range(7)))
+L += ["+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late vpwr 0 mdll",
+      "* phase wires; the logic's inputs through kit buffers"]
+for phase in range(8):
+    L.append(f"xwire{phase} ph{phase} phf{phase} 0 wire50f")
+L += ["xlinj injected 0 0 vdd vdd linj sky130_fd_sc_hd__buf_2",
       "xllate late 0 0 vdd vdd llate sky130_fd_sc_hd__buf_2",
       "xlpark parked 0 0 vdd vdd lpark sky130_fd_sc_hd__buf_2",
       "xlearly early 0 0 vdd vdd learly sky130_fd_sc_hd__buf_2",
-      "xlpre pre 0 0 vdd vdd lpre sky130_fd_sc_hd__buf_2",
-      "* selgen sits beside dstage0: ~20 um of wire on each select and reference net",
-      "xwsel sel 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ est. wire, 4 fF",
-      "xwselb selb 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ est. wire, 4 fF",
-      "xwrefp refp 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ est. wire, 4 fF",
-      "xwrefn refn 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ est. wire, 4 fF",
+      "xlclk clk_div 0 0 vdd vdd lclk sky130_fd_sc_hd__buf_2",
       "", ".options method=trap", ".option klu"]
 
-def w(k, d=0.0):
-    return f"{W(k) + d:.4f}n"
+SEL, REFP, REFN, OWN = "v(xmdll.sel)", "v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)"
+S2, S3B, S1, WTAP = "v(xmdll.xselgen.s2)", "v(xmdll.s3b)", "v(xmdll.s1)", "v(xmdll.topen)"
+ARMQB, PRE = "v(xmdll.xselgen.armqb)", "v(xmdll.pre)"
 
-C = [".control", "set num_threads=1"]
-C += ["* calibration: cases 0 and 1 (the chain's first burst starts from its operating point,",
-      "* so the second one is measured)",
-      f"tran 2p {W(1) + 0.5:.4f}n 0 20p",
-      "let h = 0.5*v(vdd)[0]",
-      "meas tran cref when v(refp)=$&h rise=1 from=1n to=4.5n",
-      f"meas tran cown when v(s4b)=$&h rise=1 from={W(1) - 0.5:.4f}n to={W(1) + 0.5:.4f}n",
-      f"let lrv = cref - ({W(0):.4f}n - 0 - 300p)",
-      f"let dcv = cown - ({W(1):.4f}n - 450p)",
-      "set lrs = \"$&lrv\"",
-      "set dcs = \"$&dcv\"",
-      "destroy all",
-      "alterparam lr = $lrs",
-      "alterparam dc = $dcs",
-      "reset",
-      f"tran 2p {STOP:.4f}n 0 20p",
-      "let vd = v(vdd)[0]",
-      "let h = 0.5*vd",
-      "let hi = 0.9*vd",
-      "let lo = 0.1*vd",
-      "let lrv = $lrs*1e12",
-      "let dcv = $dcs*1e12"]
-# own edges and sel edges per case
-for k in range(12):
-    C.append(f"meas tran own{k} when v(s4b)=$&h rise=1 from={w(k, -0.4)} to={w(k, 0.4)}")
-# on time window (k = 2)
-C += [f"meas tran open2 when v(sel)=$&h rise=1 from={w(2, -0.6)} to={w(2, 0.2)}",
-      f"meas tran close2 when v(sel)=$&h fall=1 from={w(2)} to={w(2, 1.5)}",
-      f"meas tran s3b2 when v(s3b)=$&h rise=1 from={w(2, -0.6)} to={w(2)}",
-      f"meas tran s22 when v(xdut.s2)=$&h rise=1 from={w(2)} to={w(2, 1.5)}",
-      f"meas tran s12 when v(s1)=$&h rise=1 from={w(2)} to={w(2, 1)}",
-      f"meas tran refp2 when v(refp)=$&h rise=1 from={w(2, -0.6)} to={w(2, 0.6)}",
-      f"meas tran refn2 when v(refn)=$&h fall=1 from={w(2, -0.6)} to={w(2, 0.6)}",
-      f"meas tran refpf2 when v(refp)=$&h fall=1 from={w(2, 0.3)} to={w(2, 2.5)}",
-      f"meas tran refnr2 when v(refn)=$&h rise=1 from={w(2, 0.3)} to={w(2, 2.5)}",
-      "let lo2 = 0.2*vd",
-      "let hi2 = 0.8*vd",
-      f"meas tran rp20 when v(refp)=$&lo2 rise=1 from={w(2, -0.6)} to={w(2, 0.6)}",
-      f"meas tran rp80 when v(refp)=$&hi2 rise=1 from={w(2, -0.6)} to={w(2, 0.6)}",
-      f"meas tran ow20 when v(s4b)=$&lo2 rise=1 from={w(2, -0.4)} to={w(2, 0.4)}",
-      f"meas tran ow80 when v(s4b)=$&hi2 rise=1 from={w(2, -0.4)} to={w(2, 0.4)}",
-      f"meas tran e2 integ i(vdds) from={w(2, -1.5)} to={w(2, 4.5)}",
+C = [".control", "set num_threads=1",
+     f"tran 2p {STOP.ps + STOP.count * (P + max(RING_OFFSET.values())):g}p 0 {STEP:g}p",
+     "let vd = v(vpwr)[0]",
+     f"let ering = 12.5n + {RING_OFFSET['tt']:g}p",
+     "if vd lt 1.75",
+     f"  let ering = 12.5n + {RING_OFFSET['ss']:g}p",
+     "end",
+     "if vd gt 1.85",
+     f"  let ering = 12.5n + {RING_OFFSET['ff']:g}p",
+     "end",
+     "let h = 0.5*vd",
+     "let hi = 0.9*vd",
+     "let lo = 0.1*vd",
+     "let lo2 = 0.2*vd",
+     "let hi2 = 0.8*vd"]
+
+# Anchors: refp's rising edge at the mux of each case with a reference edge, found after its
+# edge at the source (the way to the mux is 300 to 550 ps), and each case's own edge, found
+# around where its lead puts it or a reference period after the case before (later by the
+# timeout when that window saw no reference edge: the open window holds the own edge).
+LEAD = {2: 0, 3: -100, 4: 40, 5: 400}
+
+
+marks = set()
+
+
+def at_src(at, offset_ps=0.0):
+    """A time at the source as a control vector."""
+    name = f"a{len(marks)}"
+    marks.add(name)
+    C.append(f"let {name} = {(at + offset_ps).control()}")
+    return f"$&{name}"
+
+
+def src_span(at, before_ps, after_ps):
+    """A measuring window around a time at the source."""
+    return f"from={at_src(at, before_ps)} to={at_src(at, after_ps)}"
+
+
+def span(name, anchor, before_ps, after_ps):
+    """A measuring window from before_ps to after_ps around an anchor's vector."""
+    C.extend([f"let {name}a = {anchor} + {before_ps:g}e-12", f"let {name}b = {anchor} + {after_ps:g}e-12"])
+    return f"from=$&{name}a to=$&{name}b"
+
+
+for k in (2, 3, 4, 5, 6):
+    C.append(f"meas tran refp{k} when {REFP}=$&h rise=1 from={at_src(ref[k] + 100)} to={at_src(ref[k] + 1100)}")
+for k in (2, 3, 4, 5):
+    C.append(f"meas tran own{k} when {OWN}=$&h rise=1 {span(f'o{k}', f'refp{k}', LEAD[k] - 700, LEAD[k] + 700)}")
+for k in (6, 7, 8, 9):
+    C.append(f"meas tran own{k} when {OWN}=$&h rise=1 {span(f'o{k}', f'own{k - 1}', P - 700, P + 1400)}")
+# on time (case 2)
+C += [f"meas tran open2 when {SEL}=$&h rise=1 {span('m2', 'own2', -600, 200)}",
+      f"meas tran close2 when {SEL}=$&h fall=1 {span('p2', 'own2', 0, 1500)}",
+      f"meas tran s3b2 when {S3B}=$&h rise=1 {span('n2', 'own2', -600, 0)}",
+      f"meas tran s3bf2 when {S3B}=$&h fall=1 {span('q2', 'own2', -1600, -300)}",
+      f"meas tran wtap2 when {WTAP}=$&h fall=1 {span('w2', 'own2', -600, 0)}",
+      f"meas tran armqb2 when {ARMQB}=$&h fall=1 {span('a2', 'own2', -1600, 0)}",
+      f"meas tran s22 when {S2}=$&h rise=1 {span('c2', 'own2', 0, 1500)}",
+      f"meas tran s12 when {S1}=$&h rise=1 {span('s2', 'refp2', 0, 1000)}",
+      f"meas tran refn2 when {REFN}=$&h fall=1 {span('r2', 'refp2', -500, 500)}",
+      f"meas tran refpf2 when {REFP}=$&h fall=1 {span('f2', 'refp2', 300, 2500)}",
+      f"meas tran refnr2 when {REFN}=$&h rise=1 {span('g2', 'refp2', 300, 2500)}",
+      f"meas tran rp20 when {REFP}=$&lo2 rise=1 {span('h2', 'refp2', -300, 0)}",
+      f"meas tran rp80 when {REFP}=$&hi2 rise=1 {span('i2', 'refp2', 0, 300)}",
+      f"meas tran ow20 when {OWN}=$&lo2 rise=1 {span('j2', 'own2', -300, 0)}",
+      f"meas tran ow80 when {OWN}=$&hi2 rise=1 {span('k2', 'own2', 0, 300)}",
       "let win_open = (own2 - open2)*1e12",
       "let win_close = (close2 - own2)*1e12",
       "let open_path = (open2 - s3b2)*1e12",
@@ -144,42 +216,42 @@ C += [f"meas tran open2 when v(sel)=$&h rise=1 from={w(2, -0.6)} to={w(2, 0.2)}"
       "let refp_edge = (rp80 - rp20)*1e12",
       "let own_edge = (ow80 - ow20)*1e12",
       "let lead2 = (own2 - refp2)*1e12",
-      "let window_fj = -e2*vd*1e15",
-      "let s1_after_ref = (s12 - refp2)*1e12"]
-# late 100 (k = 3): injected means s1 follows refp
-C += [f"meas tran refp3 when v(refp)=$&h rise=1 from={w(3, -0.6)} to={w(3, 0.6)}",
-      f"meas tran s13 when v(s1)=$&h rise=1 from={w(3)} to={w(3, 1)}",
+      f"let latch_delay = (refp2 - ({ref[2].control()}))*1e12",
+      "let s1_after_ref = (s12 - refp2)*1e12",
+      "* arming: the select gate armed (armqb low) before the window tap's edge (wtap falling);",
+      "* the window still arms while s3b's low time, four stage delays, shrinks by less than that",
+      "let arm_lead = (wtap2 - armqb2)*1e12",
+      "let arm_room = 100*(wtap2 - armqb2)/(s3b2 - s3bf2)"]
+# late 100 (case 3): injected means s1 follows refp by the on-time case's delay
+C += [f"meas tran s13 when {S1}=$&h rise=1 {span('s3', 'refp3', 0, 1000)}",
       "let lead3 = (own3 - refp3)*1e12",
       "let s1_after_ref3 = (s13 - refp3)*1e12",
-      f"meas tran refp4 when v(refp)=$&h rise=1 from={w(4, -0.6)} to={w(4, 0.6)}",
       "let lead4 = (own4 - refp4)*1e12",
-      f"meas tran refp5 when v(refp)=$&h rise=1 from={w(5, -1)} to={w(5, 0.6)}",
       "let lead5 = (own5 - refp5)*1e12"]
-# timeout (k = 8)
-C += [f"meas tran open8 when v(sel)=$&h rise=1 from={w(8, -0.6)} to={w(8, 0.2)}",
-      f"meas tran close8 when v(sel)=$&h fall=1 from={w(8)} to={w(8, 1.5)}",
+# timeout (case 8)
+C += [f"meas tran close8 when {SEL}=$&h fall=1 {span('p8', 'own8', 0, 1500)}",
       "let win_timeout = (close8 - own8)*1e12"]
-# unpark at k = 1 and k = 11
-C += [f"meas tran s21 when v(xdut.s2)=$&h rise=1 from={w(1)} to={w(1, 1.5)}",
-      f"meas tran unp1 when v(sel)=$&h fall=1 from={w(1)} to={w(1, 1.5)}",
+# unpark at cases 1 and 11
+C += [f"meas tran s21 when {S2}=$&h rise=1 {src_span(ref[1], 0, 2500)}",
+      f"meas tran unp1 when {SEL}=$&h fall=1 {src_span(ref[1], 0, 2500)}",
       "let unpark = (unp1 - s21)*1e12",
-      f"meas tran prer1 when v(pre)=$&h rise=1 from={w(1)} to={w(1, 2)}",
-      f"meas tran pref1 when v(pre)=$&h fall=1 from={w(1)} to={w(1, 3)}",
+      f"meas tran prer1 when {PRE}=$&h rise=1 {src_span(ref[1], 0, 3000)}",
+      f"meas tran pref1 when {PRE}=$&h fall=1 {src_span(ref[1], 0, 4000)}",
       "let pre_width = (pref1 - prer1)*1e12",
       "let unp11 = 0",
-      f"meas tran unp11 when v(sel)=$&h fall=1 from={w(11)} to={w(11, 1.5)}",
+      f"meas tran unp11 when {SEL}=$&h fall=1 {src_span(ref[11], 0, 2500)}",
       "let unpark2_found = unp11 gt 0"]
-# status after each case
+# status after each case, read between 2 and 2.5 ns after its own edge
 C += ["let inj_ok = 1"]
-expect = {2: ("inj", True), 3: ("inj", True), 4: ("inj", True), 5: ("late", False), 6: ("inj", True),
-          7: ("none", False), 8: ("inj", True), 9: ("late", None)}
+expect = {2: ("inj", True), 3: ("inj", True), 4: ("inj", True), 5: ("late", False), 6: ("none", False),
+          7: ("inj", True), 8: ("inj", True), 9: ("late", None)}
 for k, (what, selrose) in expect.items():
-    a, b = w(k, 2.0), w(k, 2.5)
-    C += [f"meas tran inj{k} min v(injected) from={a} to={b}",
-          f"meas tran injx{k} max v(injected) from={a} to={b}",
-          f"meas tran late{k} min v(late) from={a} to={b}",
-          f"meas tran latex{k} max v(late) from={a} to={b}",
-          f"meas tran sel{k} max v(sel) from={w(k, -0.6)} to={w(k, 0.6)}"]
+    window = span(f"t{k}", f"own{k}", 2000, 2500)
+    C += [f"meas tran inj{k} min v(injected) {window}",
+          f"meas tran injx{k} max v(injected) {window}",
+          f"meas tran late{k} min v(late) {window}",
+          f"meas tran latex{k} max v(late) {window}",
+          f"meas tran sel{k} max {SEL} {span(f'e{k}', f'own{k}', -600, 600)}"]
     if what == "inj":
         C += [f"if (inj{k} lt hi) or (latex{k} gt lo)", "  let inj_ok = 0", "end"]
     elif what == "late":
@@ -190,30 +262,33 @@ for k, (what, selrose) in expect.items():
         C += [f"if sel{k} lt hi", "  let inj_ok = 0", "end"]
     elif selrose is False:
         C += [f"if sel{k} gt lo", "  let inj_ok = 0", "end"]
-# the late reference was injected: s1 follows it by a stage, not the own edge
-C += ["if abs(s1_after_ref3 - s1_after_ref) gt 30", "  let inj_ok = 0", "end"]
+# the late reference was injected: s1 follows it by the on-time delay, not the own edge
+C += ["if abs(s1_after_ref3 - s1_after_ref) gt 30", "  let inj_ok = 0", "end",
+      "* the window opened from the window tap, armed in time",
+      "if arm_lead lt 0", "  let inj_ok = 0", "end"]
 
-# park
+# park: reset, the parked pulse, unpark, park at case 9 with the reference high, parked pulse,
+# unpark, reset
 C += ["let park_ok = 1",
-      "meas tran r0sel min v(sel) from=0.4n to=0.9n",
-      "meas tran r0refp max v(refp) from=0.4n to=0.9n",
-      "meas tran r0refn min v(refn) from=0.4n to=0.9n",
+      f"meas tran r0sel min {SEL} from=0.4n to=0.9n",
+      f"meas tran r0refp max {REFP} from=0.4n to=0.9n",
+      f"meas tran r0refn min {REFN} from=0.4n to=0.9n",
       "meas tran r0park min v(parked) from=0.4n to=0.9n",
-      f"meas tran p0sel min v(sel) from=1.2n to={w(1)}",
-      f"meas tran p0park min v(parked) from=1.2n to={w(1)}",
-      f"meas tran p0refp max v(refp) from={w(0, -0.3)} to={w(0, 0.6)}",
-      f"meas tran p0refpend max v(refp) from={w(0, 2.5)} to={w(1, -1)}",
-      f"meas tran u1park max v(parked) from={w(1, 2)} to={w(2, -1.5)}",
-      f"meas tran p9take when v(sel)=$&h rise=1 from={w(9, -0.6)} to={w(9, 0.3)}",
-      f"meas tran p9sel min v(sel) from={w(9, 0.2)} to={w(11)}",
-      f"meas tran p9park min v(parked) from={w(9, 0.6)} to={w(11)}",
-      f"meas tran p10refp max v(refp) from={w(10, -0.3)} to={w(10, 0.6)}",
-      f"meas tran p10refpend max v(refp) from={w(10, 2.5)} to={w(11, -1)}",
-      f"meas tran u11park max v(parked) from={w(11, 1.2)} to={w(11, 1.9)}",
-      f"meas tran r11sel min v(sel) from={w(11, 3.0)} to={w(11, 3.5)}",
-      f"meas tran r11refp max v(refp) from={w(11, 3.0)} to={w(11, 3.5)}",
-      f"meas tran r11refn min v(refn) from={w(11, 3.0)} to={w(11, 3.5)}",
-      f"meas tran r11park min v(parked) from={w(11, 3.0)} to={w(11, 3.5)}",
+      f"meas tran p0sel min {SEL} from=1.2n to={at_src(ref[1])}",
+      f"meas tran p0park min v(parked) from=1.2n to={at_src(ref[1])}",
+      f"meas tran p0refp max {REFP} {src_span(ref[0], 0, 1000)}",
+      f"meas tran p0refpend max {REFP} {src_span(ref[0], 2500, P - 1000)}",
+      f"meas tran u1park max v(parked) {src_span(ref[1], 3000, P - 1500)}",
+      f"meas tran p9take when {SEL}=$&h rise=1 {span('k9', 'own9', -600, 300)}",
+      f"meas tran p9sel min {SEL} {span('k9e', 'own9', 200, 1.5 * P)}",
+      f"meas tran p9park min v(parked) {span('k9p', 'own9', 600, 1.5 * P)}",
+      f"meas tran p10refp max {REFP} {src_span(ref[10], 0, 1000)}",
+      f"meas tran p10refpend max {REFP} {src_span(ref[10], 2500, P - 1000)}",
+      f"meas tran u11park max v(parked) {src_span(ref[11], 2200, 2900)}",
+      f"meas tran r11sel min {SEL} {src_span(ref[11], 4000, 4500)}",
+      f"meas tran r11refp max {REFP} {src_span(ref[11], 4000, 4500)}",
+      f"meas tran r11refn min {REFN} {src_span(ref[11], 4000, 4500)}",
+      f"meas tran r11park min v(parked) {src_span(ref[11], 4000, 4500)}",
       "let park_take = (own9 - p9take)*1e12",
       "let checks = (r0sel gt hi) + (r0refp lt lo) + (r0refn gt hi) + (r0park gt hi)",
       "let checks = checks + (p0sel gt hi) + (p0park gt hi) + (p0refp gt hi) + (p0refpend lt lo) + (u1park lt lo)",
@@ -223,46 +298,33 @@ C += ["let park_ok = 1",
       "if checks lt 20", "  let park_ok = 0", "end"]
 # cut
 C += ["let cut_ok = 1", "let cutr = 0", "let cutf = 0", "let cut90 = 0", "let cutt = 0", "let cutmin = 0",
-      f"meas tran cutr when v(refp)=$&h rise=1 from={w(6, -0.6)} to={w(6, 0.6)}",
-      f"meas tran cut90 when v(refp)=$&hi rise=1 from={w(6, -0.6)} to={w(6, 0.8)}",
-      f"meas tran cutf when v(refp)=$&h fall=1 from={w(6)} to={w(6, 2.5)}",
-      f"meas tran cutt when v(xdut.s2)=$&h rise=1 from={w(6)} to={w(6, 1.5)}",
-      f"meas tran cutsel when v(sel)=$&h fall=1 from={w(6)} to={w(6, 1.5)}",
+      f"meas tran cutr when {REFP}=$&h rise=1 {span('c7', 'own7', -600, 600)}",
+      f"meas tran cut90 when {REFP}=$&hi rise=1 {span('c7h', 'own7', -600, 800)}",
+      f"meas tran cutf when {REFP}=$&h fall=1 {span('c7f', 'own7', 0, 2500)}",
+      f"meas tran cutt when {S2}=$&h rise=1 {span('c7s', 'own7', 0, 1500)}",
+      f"meas tran cutsel when {SEL}=$&h fall=1 {span('c7s', 'own7', 0, 1500)}",
       "let tin = cut90",
       "let tout = cutt",
-      "meas tran cutmin min v(refp) from=$&tin to=$&tout",
-      f"meas tran cutlate max v(refp) from={w(6, 2.5)} to={w(7, -1)}",
+      f"meas tran cutmin min {REFP} from=$&tin to=$&tout",
+      f"meas tran cutlate max {REFP} {span('c7l', 'own7', 2500, P - 1000)}",
       "let cut_hold = (cutf - cutt)*1e12",
       "let cut_width = (cutf - cutr)*1e12",
       "let cut_after_close = (cutf - cutsel)*1e12",
       "if (cutr eq 0) or (cutf eq 0) or (cut90 eq 0) or (cutt eq 0) or (cutmin lt hi) or (cutlate gt lo) or (cut_hold lt 0) or (cut_after_close lt 0)",
-      "  let cut_ok = 0", "end"]
-C += ['echo "win_open_ps = $&win_open"',
-      'echo "win_close_ps = $&win_close"',
-      'echo "win_timeout_ps = $&win_timeout"',
-      'echo "skew_rise_ps = $&skew_rise"',
-      'echo "skew_fall_ps = $&skew_fall"',
-      'echo "inj_ok = $&inj_ok"',
-      'echo "park_ok = $&park_ok"',
-      'echo "cut_ok = $&cut_ok"',
-      'echo "open_path_ps = $&open_path"',
-      'echo "stage_ps = $&stage"',
-      'echo "close_path_ps = $&close_path"',
-      'echo "refp_edge_ps = $&refp_edge"',
-      'echo "own_edge_ps = $&own_edge"',
-      'echo "unpark_ps = $&unpark"',
-      'echo "unpark2_found = $&unpark2_found"',
-      'echo "pre_width_ps = $&pre_width"',
-      'echo "park_take_ps = $&park_take"',
-      'echo "lead_on_time_ps = $&lead2"',
-      'echo "lead_late_ps = $&lead3"',
-      'echo "lead_early40_ps = $&lead4"',
-      'echo "lead_early400_ps = $&lead5"',
-      'echo "ref_to_s1_ps = $&s1_after_ref"',
-      'echo "ref_to_s1_late_ps = $&s1_after_ref3"',
-      'echo "window_energy_fj = $&window_fj"',
-      'echo "chain_delay_ps = $&dcv"',
-      'echo "latch_delay_ps = $&lrv"',
-      "if (cutr ne 0) and (cutf ne 0)", '  echo "cut_hold_ps = $&cut_hold"', '  echo "cut_width_ps = $&cut_width"', "end",
+      "  let cut_ok = 0", "end",
+      ]
+for name in ["win_open_ps = $&win_open", "win_close_ps = $&win_close", "win_timeout_ps = $&win_timeout",
+             "skew_rise_ps = $&skew_rise", "skew_fall_ps = $&skew_fall", "inj_ok = $&inj_ok",
+             "park_ok = $&park_ok", "cut_ok = $&cut_ok", "arm_lead_ps = $&arm_lead",
+             "arm_room_pct = $&arm_room", "open_path_ps = $&open_path", "stage_ps = $&stage",
+             "close_path_ps = $&close_path", "refp_edge_ps = $&refp_edge", "own_edge_ps = $&own_edge",
+             "unpark_ps = $&unpark", "unpark2_found = $&unpark2_found", "pre_width_ps = $&pre_width",
+             "park_take_ps = $&park_take", "latch_delay_ps = $&latch_delay", "lead_on_time_ps = $&lead2", "lead_late_ps = $&lead3",
+             "lead_early40_ps = $&lead4", "lead_early400_ps = $&lead5", "ref_to_s1_ps = $&s1_after_ref",
+             "ref_to_s1_late_ps = $&s1_after_ref3"]:
+    C.append(f'echo "{name}"')
+C += ["if (cutr ne 0) and (cutf ne 0)", '  echo "cut_hold_ps = $&cut_hold"', '  echo "cut_width_ps = $&cut_width"', "end",
       ".endc", ".end"]
-open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'selgen.sp'), 'w').write("\n".join(L + [""] + C) + "\n")
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+with open(os.path.join(root, "selgen.sp"), "w") as handle:
+    handle.write("\n".join(L + [""] + C) + "\n")

@@ -401,3 +401,71 @@ bench reads a 6.4 ps offset at tt); the rest is a closed-loop ring about 11 ps p
 faster than the free ring at the same code. Not fixed yet: the search must run with injection
 (the closed-loop deck at fixed codes, e aimed at the detector's measured zero) for its code to
 be the loop's balance.
+
+**The ss loop's windows never opened: the arm waited for topen's long high phase.** Found in a
+ring study of the analog core at ss (band 0, F 200, injection on): the window tap's output wtap
+falls fast on s3b's rise (a 10 um lvt nfet) but rises slowly on s3b's fall (a 1.5 um pfet into
+selgen's 24 um opening pfet), 268 ps at ss, so selgen's topen stays high for about 1100 of the
+1563 ps cycle. arm = enable & topendb could only rise three long inverters (405 ps at ss) after
+topen fell, which came 28 ps before the next s3b rise; the arm then came after the window tap's
+edge and no window opened. Fix: arm = enable & fresh, fresh = nand(topen, topend2), which rises
+one gate after topen falls and falls two gates into the next high phase; topen's inverter got a
+wider nfet, so it falls early on wtap's slow rise. The select gate is now armed 146 ps before
+the window tap's edge at ss, 279 ps at tt and 325 ps at ff (selgen bench, row window_arming).
+
+**The loop's window lead was not the selgen bench's.** The old selgen in the same ring study
+(tt band 7 F 307, ff band 12 F 141): at tt armqb fell 61 ps after wtap, so the window opened on
+the arm and led the own edge by 69 ps, as the tt loop's 69.8 ps; at ff armqb fell 61 ps before
+wtap, so the tap opened it, 147 ps ahead, as the loop's 146.9. The chain bench missed both: its
+chain idled between cases, so topen's high phase of the cycle before never delayed the arm, and
+at ff its chain ran 171.2 ps a stage at the search's code against 195.3 ps in lock, which took
+22 ps off the lead (124.1 ps). Fix: the selgen bench now runs the analog core's own ring (the
+top's blocks, div8 clocked by t1, the detector) at each corner's balance code and at the loop
+run's step, so state 7 is div8's own and every load is the loop's.
+
+**The close waited for the arm's end at ss.** In the ring the injected edge reached selgen's s2
+341 ps after refp at ss, but the pull-down's second device was gated by armb, which rose only
+at 396 ps (the arm ends two long inverters into topen's high phase), so sel fell 458 ps after
+the own edge (450 is the bound). The pull-down's arming device is now gated by armqb, which
+rises one gate after the reference edge: 392 ps at ss in the selgen bench. With that gate at
+8 um the timeout reached 645 ps at ss; one of its two long inverters is now at L = 0.15 um and
+the timeout's pull-down 4 um wide: 624 ps.
+
+**The chain bench's leads did not hold in the ring.** With every reference edge a period after
+the one before, the on-time case met leads of +14, +66 and -39 ps at tt, ss and ff at the
+loop's balance codes, although the loop balanced at +5.0, +12.2 and -0.3 ps of mean e there
+(loop runs of the revision with the new arming, `signoff sim signoff/mdll.toml loop`). The
+bench's ring, with static codes and no logic, runs those offsets per eight cycles; their
+source was not found. The bench places its edges by them (typed in by corner) and prints the
+lead each case met.
+
+**The first window after a park comes about 100 ps late at ss.** After unpark at ss the ring's
+first own edge came 134 to 178 ps after the on-time reference edge (10 to 20 ps at tt and ff),
+and the ring settles after the first injection. The ss loop started 16 LSB fast still injected
+its first window (e = +123 ps, inside the 106 ps lead plus the injected edge's hold). Not fixed:
+a relock after a long park at ss must be checked in the model.
+
+**The cut case has nothing to test at ss.** The 70 ps reference pulse of the selgen bench's cut
+case never gets through the kit buffer that drives ref_in at ss (ref_in peaks at 0.18 V), so
+there is no edge to check and cut_ok is 0 there; the window times out instead.
+
+**The ff loop's TIE is the injection's pull, not noise.** In the ff loop run (band 12, F 144,
+mean e -0.25 ps) ph0 runs 1567 ps for six cycles, then 1545 and 1554 ps. At the mux the ring's
+two sides show the cause: in the cycle of an injection s4b is high 794 ps against 822 ps, and
+s4 rises 758 ps after s4b against 783 ps, so the edge injected from refp reaches s1 about 28 ps
+sooner than an own edge arriving at the mux at the same instant would have, and the falling
+side's edge injected from refn 25 ps sooner. The detector balances the edges at the mux inputs,
+so in lock the free ring sits 4.5 ps a cycle slow and each injection pulls the phase back about
+35 ps over two cycles: the eight phases carry that sawtooth, 33.3 ps peak to peak. The mend is
+in the mux's two pass paths (their drive and sel's overshoot above the supply while the window
+is open) or in moving the detector's zero past the mux; both belong to the stage revision.
+
+**The loop run cost 56 to 59 CPU-minutes a corner.** Started 16 LSB fast, F travels 19 to 24
+LSB at 1 LSB a cycle before the 16-cycle lock count and the 22 locked cycles, and unpark comes
+at 354 ns (two clk_div edges for the reset synchroniser and two in PARK, 10 MHz while parked).
+Runs of the tt deck to 450 and 550 ns, read by ngspice's rusage: the sine that held the step
+from unpark on cut the step to about T/160 and had a third of the time points rejected, so the
+100 ns of tracking took 62000 Newton iterations against 32500 with a plain tmax of T/90; the
+lane samplers cost about a third of the time. Fix: one tmax of T/90 for the whole run (the
+parked part then costs about 13000 iterations more); the search's rings and the selgen bench
+run at the same step.
