@@ -485,8 +485,9 @@ def main():
             raise BenchError(f"the {name} ran at steps up to {steps['step_max_ps']:.2f} ps, "
                              f"not {STEP_TRACK * 1e12:.3f}")
 
-    tie = lpmeasure("tie", data, "--vdd", vdd, "--period", T_OUT, "--from", window_from, "--to", window_to,
-                    *phases)["tie_pp_ps"]
+    ties = lpmeasure("tie", data, "--vdd", vdd, "--period", T_OUT, "--from", window_from, "--to", window_to,
+                     *phases)
+    tie = ties["tie_pp_ps"]
     spacing = lpmeasure("spacing", data, "--vdd", vdd, "--period", T_OUT, "--from", window_from,
                         "--to", window_to, *phases)
     power = lpmeasure("power", data, "--current", "i(vsupply)", "--vdd", vdd,
@@ -504,6 +505,8 @@ def main():
     f_lock = table[-1][5] if table else f_start
     print(f"locked = {int(lock['locked'])}")
     print(f"tie_pp_ps = {tie:.3f}")
+    for k in range(8):
+        print(f"tie_pp_ph{k}_ps = {ties[f'tie_pp_ps_ph{k}']:.2f}")
     print(f"power_mw = {power:.4f}")
     print(f"spacing_err_ps = {spacing['spacing_err_ps']:.2f}")
     print(f"spacing_err_cycle_ps = {spacing['spacing_err_cycle_ps']:.2f}")

@@ -50,7 +50,9 @@ own[3] = ref[2].ring()
 ref[3] = own[3] + 100                  # late 100 ps: injected
 own[4] = ref[3].ring()
 ref[4] = own[4] + -40                  # early 40 ps: injected
-own[5] = ref[4].ring()
+own["c"] = ref[4].ring()
+ref["c"] = own["c"]                    # cut to 250 ps at the source, on time: injected
+own[5] = ref["c"].ring()
 ref[5] = own[5] + -400                 # early 400 ps: before the window, skipped
 own[6] = own[5].ring()                 # the ring ran free through case 5
 ref[6] = own[6]                        # on time with injection off: not injected
@@ -67,7 +69,8 @@ STOP = ref[11] + 5200
 ref_edges = []
 for at in [ref[0], ref[1], warm] + [ref[k] for k in (2, 3, 4, 5, 6, 10, 11)]:
     ref_edges += [(at, True), (at + HALF, False)]
-ref_edges += [(ref[7], True), (ref[7] + 70, False), (ref_mid8, True), (ref_fall9, False)]
+ref_edges += [(ref["c"], True), (ref["c"] + 250, False), (ref[7], True), (ref[7] + 70, False),
+              (ref_mid8, True), (ref_fall9, False)]
 # the logic's levels change mid-cycle, as at its clk_div edge
 rstb_edges = [(At(1000), True), (ref[11] + 3000, False), (ref[11] + 4600, True)]
 park_edges = [(ref[0] + HALF, False), (own[8] + HALF, True), (ref[10] + HALF, False)]
@@ -90,8 +93,9 @@ L = ["* selgen bench: window, arming, edge latch, park, unpark and reset, in the
      "* div8 on t1, the detector, phase buffers) runs as in the loop, at the loop's 640 MHz code,",
      "* with the logic's pins held by kit buffers from sources, so every window is armed by div8's",
      "* own state 7. One case a reference cycle: 0 parked pulse (after reset), 1 unpark, 2 on time,",
-     "* 3 late 100 ps, 4 early 40 ps, 5 early 400 ps (skipped), 6 injection off, 7 cut to 70 ps at",
-     "* the source, 8 stopped low (timeout; the reference then rises mid-gap and stays high),",
+     "* 3 late 100 ps, 4 early 40 ps, c cut to 250 ps at the source, 5 early 400 ps (skipped),",
+     "* 6 injection off, 7 cut to 70 ps at the source, 8 stopped low (timeout; the reference then",
+     "* rises mid-gap and stays high),",
      "* 9 park taken with the reference high, 10 parked pulse, 11 unpark, then rstb.",
      "* One window comes between unpark and case 2, its reference 100 ps late: after a park the",
      "* ring's first own edge comes about 100 ps later than in lock at ss. Each injection re-phases",
@@ -159,7 +163,7 @@ C = [".control", "set num_threads=1",
 # edge at the source (the way to the mux is 300 to 550 ps), and each case's own edge, found
 # around where its lead puts it or a reference period after the case before (later by the
 # timeout when that window saw no reference edge: the open window holds the own edge).
-LEAD = {2: 0, 3: -100, 4: 40, 5: 400}
+LEAD = {2: 0, 3: -100, 4: 40, "c": 0, 5: 400}
 
 
 marks = set()
@@ -184,9 +188,9 @@ def span(name, anchor, before_ps, after_ps):
     return f"from=$&{name}a to=$&{name}b"
 
 
-for k in (2, 3, 4, 5, 6):
+for k in (2, 3, 4, "c", 5, 6):
     C.append(f"meas tran refp{k} when {REFP}=$&h rise=1 from={at_src(ref[k] + 100)} to={at_src(ref[k] + 1100)}")
-for k in (2, 3, 4, 5):
+for k in (2, 3, 4, "c", 5):
     C.append(f"meas tran own{k} when {OWN}=$&h rise=1 {span(f'o{k}', f'refp{k}', LEAD[k] - 700, LEAD[k] + 700)}")
 for k in (6, 7, 8, 9):
     C.append(f"meas tran own{k} when {OWN}=$&h rise=1 {span(f'o{k}', f'own{k - 1}', P - 700, P + 1400)}")
@@ -243,7 +247,7 @@ C += [f"meas tran s21 when {S2}=$&h rise=1 {src_span(ref[1], 0, 2500)}",
       "let unpark2_found = unp11 gt 0"]
 # status after each case, read between 2 and 2.5 ns after its own edge
 C += ["let inj_ok = 1"]
-expect = {2: ("inj", True), 3: ("inj", True), 4: ("inj", True), 5: ("late", False), 6: ("none", False),
+expect = {2: ("inj", True), 3: ("inj", True), 4: ("inj", True), "c": ("inj", True), 5: ("late", False), 6: ("none", False),
           7: ("inj", True), 8: ("inj", True), 9: ("late", None)}
 for k, (what, selrose) in expect.items():
     window = span(f"t{k}", f"own{k}", 2000, 2500)
@@ -296,26 +300,36 @@ C += ["let park_ok = 1",
       "let checks = checks + (p10refp gt hi) + (p10refpend lt lo) + unpark2_found + (u11park lt lo)",
       "let checks = checks + (r11sel gt hi) + (r11refp lt lo) + (r11refn gt hi) + (r11park gt hi)",
       "if checks lt 20", "  let park_ok = 0", "end"]
-# cut
-C += ["let cut_ok = 1", "let cutr = 0", "let cutf = 0", "let cut90 = 0", "let cutt = 0", "let cutmin = 0",
-      f"meas tran cutr when {REFP}=$&h rise=1 {span('c7', 'own7', -600, 600)}",
-      f"meas tran cut90 when {REFP}=$&hi rise=1 {span('c7h', 'own7', -600, 800)}",
-      f"meas tran cutf when {REFP}=$&h fall=1 {span('c7f', 'own7', 0, 2500)}",
-      f"meas tran cutt when {S2}=$&h rise=1 {span('c7s', 'own7', 0, 1500)}",
-      f"meas tran cutsel when {SEL}=$&h fall=1 {span('c7s', 'own7', 0, 1500)}",
-      "let tin = cut90",
-      "let tout = cutt",
-      f"meas tran cutmin min {REFP} from=$&tin to=$&tout",
-      f"meas tran cutlate max {REFP} {span('c7l', 'own7', 2500, P - 1000)}",
-      "let cut_hold = (cutf - cutt)*1e12",
-      "let cut_width = (cutf - cutr)*1e12",
-      "let cut_after_close = (cutf - cutsel)*1e12",
-      "if (cutr eq 0) or (cutf eq 0) or (cut90 eq 0) or (cutt eq 0) or (cutmin lt hi) or (cutlate gt lo) or (cut_hold lt 0) or (cut_after_close lt 0)",
-      "  let cut_ok = 0", "end",
-      ]
+# cut pulses: the edge latch gives one clean pulse, held past the close, and nothing after it.
+# refp's low point is read from 10 ps after it crossed 90 %: read from the crossing itself it
+# is the threshold, give or take the interpolation
+
+
+def cut_checks(name, case):
+    ok, r, f, h90, t2, low = (f"{name}_ok", f"{name}r", f"{name}f", f"{name}90", f"{name}t", f"{name}min")
+    C.extend([f"let {ok} = 1", f"let {r} = 0", f"let {f} = 0", f"let {h90} = 0", f"let {t2} = 0", f"let {low} = 0",
+              f"meas tran {r} when {REFP}=$&h rise=1 {span(name + 'a', f'own{case}', -600, 600)}",
+              f"meas tran {h90} when {REFP}=$&hi rise=1 {span(name + 'b', f'own{case}', -600, 800)}",
+              f"meas tran {f} when {REFP}=$&h fall=1 {span(name + 'c', f'own{case}', 0, 2500)}",
+              f"meas tran {t2} when {S2}=$&h rise=1 {span(name + 'd', f'own{case}', 0, 1500)}",
+              f"meas tran {name}sel when {SEL}=$&h fall=1 {span(name + 'd', f'own{case}', 0, 1500)}",
+              f"let tin = {h90} + 10e-12",
+              f"let tout = {t2}",
+              f"meas tran {low} min {REFP} from=$&tin to=$&tout",
+              f"meas tran {name}late max {REFP} {span(name + 'e', f'own{case}', 2500, P - 1000)}",
+              f"let {name}_hold = ({f} - {t2})*1e12",
+              f"let {name}_width = ({f} - {r})*1e12",
+              f"let {name}_after_close = ({f} - {name}sel)*1e12",
+              f"if ({r} eq 0) or ({f} eq 0) or ({h90} eq 0) or ({t2} eq 0) or ({low} lt hi) or ({name}late gt lo)"
+              f" or ({name}_hold lt 0) or ({name}_after_close lt 0)",
+              f"  let {ok} = 0", "end"])
+
+
+cut_checks("cut", 7)
+cut_checks("cutl", "c")
 for name in ["win_open_ps = $&win_open", "win_close_ps = $&win_close", "win_timeout_ps = $&win_timeout",
              "skew_rise_ps = $&skew_rise", "skew_fall_ps = $&skew_fall", "inj_ok = $&inj_ok",
-             "park_ok = $&park_ok", "cut_ok = $&cut_ok", "arm_lead_ps = $&arm_lead",
+             "park_ok = $&park_ok", "cut_ok = $&cut_ok", "cut250_ok = $&cutl_ok", "arm_lead_ps = $&arm_lead",
              "arm_room_pct = $&arm_room", "open_path_ps = $&open_path", "stage_ps = $&stage",
              "close_path_ps = $&close_path", "refp_edge_ps = $&refp_edge", "own_edge_ps = $&own_edge",
              "unpark_ps = $&unpark", "unpark2_found = $&unpark2_found", "pre_width_ps = $&pre_width",
@@ -324,6 +338,7 @@ for name in ["win_open_ps = $&win_open", "win_close_ps = $&win_close", "win_time
              "ref_to_s1_late_ps = $&s1_after_ref3"]:
     C.append(f'echo "{name}"')
 C += ["if (cutr ne 0) and (cutf ne 0)", '  echo "cut_hold_ps = $&cut_hold"', '  echo "cut_width_ps = $&cut_width"', "end",
+      "if (cutlr ne 0) and (cutlf ne 0)", '  echo "cut250_hold_ps = $&cutl_hold"', '  echo "cut250_width_ps = $&cutl_width"', "end",
       ".endc", ".end"]
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 with open(os.path.join(root, "selgen.sp"), "w") as handle:
