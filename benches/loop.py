@@ -24,7 +24,10 @@ F_REF = 80e6
 T_REF = 1.0 / F_REF
 T_OUT = T_REF / 8
 F_MAX_CODE = codes.F_MAX_CODE
-LOCKED_WINDOW = 22 * T_REF
+# The run goes on 24 reference cycles after the lock flag and the lock test reads the last 20:
+# the locked gain (1/4 LSB, kisel 2) settles the last LSB or two in about four cycles. With
+# 1/8 LSB and 22 cycles the ss run's test window still saw 75 % early decisions.
+LOCKED_WINDOW = 24 * T_REF
 
 BANDS = 16
 F_MID = F_MAX_CODE // 2
@@ -376,7 +379,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="blocks to replace by bench stand-ins (bring-up)")
     parser.add_argument("--stop-us", type=float, default=1.3)
-    parser.add_argument("--kisel", type=int, default=1)
+    parser.add_argument("--kisel", type=int, default=2)
     parser.add_argument("--code", default="", help="BAND,F: skip the code search (bring-up only)")
     parser.add_argument("--search-only", action="store_true", help="the code search alone (bring-up only)")
     args = parser.parse_args()

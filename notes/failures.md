@@ -429,7 +429,9 @@ at 396 ps (the arm ends two long inverters into topen's high phase), so sel fell
 the own edge (450 is the bound). The pull-down's arming device is now gated by armqb, which
 rises one gate after the reference edge: 392 ps at ss in the selgen bench. With that gate at
 8 um the timeout reached 645 ps at ss; one of its two long inverters is now at L = 0.15 um and
-the timeout's pull-down 4 um wide: 624 ps.
+the timeout's pull-down 4 um wide: 620 ps. A wider close device (10 um) and s2 driver, tried
+with it, gained 4 ps and let a parked reference pulse pull sel to 87 % of the supply at tt
+(park_ok 0), so they were taken back.
 
 **The chain bench's leads did not hold in the ring.** With every reference edge a period after
 the one before, the on-time case met leads of +14, +66 and -39 ps at tt, ss and ff at the
@@ -466,6 +468,16 @@ at 354 ns (two clk_div edges for the reset synchroniser and two in PARK, 10 MHz 
 Runs of the tt deck to 450 and 550 ns, read by ngspice's rusage: the sine that held the step
 from unpark on cut the step to about T/160 and had a third of the time points rejected, so the
 100 ns of tracking took 62000 Newton iterations against 32500 with a plain tmax of T/90; the
-lane samplers cost about a third of the time. Fix: one tmax of T/90 for the whole run (the
+lane samplers took about a quarter of the time (the first 450 ns without them: 308 against
+415 s). Fix: one tmax of T/90 for the whole run (the
 parked part then costs about 13000 iterations more); the search's rings and the selgen bench
 run at the same step.
+
+**The ss loop flagged lock 1.5 LSB short of its balance.** In CI's run of d632919 the ss loop
+(band 0, F 162 to 195) raised the lock flag at F 194 with its balance between 195 and 196; at
+the locked gain of 1/8 LSB it needed about twelve cycles of early decisions to get there, and
+the lock test's 20 cycles, from two cycles after the flag, read 75 % early (30 to 70 % is the
+bound), so locked was 0 although every cycle injected and |e - mean e| stayed within 1.9 ps.
+Fix: the transistor run takes the locked gain of 1/4 LSB (kisel 2, one of the register's
+three values) and runs 24 cycles after the flag, so the window starts once the last LSB is
+taken.
