@@ -5,7 +5,8 @@ The plan of the MDLL was reviewed twice: once before any circuit existed, and ag
 first closed loop, when the stage, the detector's clocking, selgen's timing and the CPU budget
 changed. Each fault found was fixed in the plan. The table keeps each case with its severity,
 the fix (or the reason for none), the test or run that covers it, and where that test stands.
-Cases P1 and P2 were found in the loop runs of the second revision, not in a review.
+Cases P1 to P4 were found in the loop runs and ring studies of the second revision, not in a review; R10
+is the one finding of the third revision's review that the lock runs carry.
 
 Severity is *high* where the case stops the loop or misses a row of the specification, and
 *medium* where it costs margin or a figure. "Loop run" is the ``loop`` bench of
@@ -47,7 +48,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - selgen's edge latch gives the matched pair refp/refn
      - selgen bench prints the rising and falling pair skew; the loop run prints the pair in lock
-     - open (ref_pair_skew): -0.8 and +3.5 ps at tt, -14.6 and +14.8 ps at ss, +7.9 and -3.7 ps at ff (selgen bench, rising and falling pair, CI's run of 24217e6), against 2 ps; in lock +1.1 and -4.0 ps at tt, -6.1 and +3.1 ps at ff (loop bench)
+     - open (ref_pair_skew): -2.22 and 4.46 ps at tt, -16.4 and 16.3 ps at ss, 6.53 and -2.87 ps at ff (selgen bench, rising and falling pair, CI's run of 661e245), against 2 ps; in lock 2.2 and -4.1 ps at tt, 12.0 and -16.2 ps at ss, -6.58 and 2.82 ps at ff (loop bench)
    * - O5 step agreement measured the model's calibration
      - medium
      - the step is F_start - F_lock of the transistor run, repeated from the model's own lock
@@ -58,18 +59,18 @@ schematics with estimated wire loads; each names the run that printed it.
      - window opens 100 to 150 ps before the own edge
      - row window_open on the selgen bench at every corner; the loop run prints the window in
        lock; the 20 ps reference sweep belongs to the model
-     - met at tt and ff, missed at ss: the window opens 116.4, 96.5 and 124.1 ps before the own edge at tt, ss and ff (selgen bench, CI's run of 24217e6); in lock 69.8 ps at tt and 146.9 ps at ff (loop bench); at ss the loop's window does not open (P2)
+     - met at every corner: the window opens 121.6, 106.3 and 141.7 ps before the own edge at tt, ss and ff (selgen bench in the analog core's ring, CI's run of 661e245), and 121.4, 105.6 and 142.6 ps in the loop's lock (loop bench); the chain bench it replaced read 116.4 and 124.1 ps at tt and ff against the loop's 69.8 and 146.9 ps (P2)
    * - L2 a stopped reference stalled the ring or never parked
      - high
      - self-timed window close; park at a window opening; div8 keeps its state
      - div8 bench stops the clock 1 us high and low; row window_timeout on the selgen bench;
        longer stops belong to the model and the logic bench
-     - met: a window with no reference edge closes 463.8, 615.4 and 357.2 ps after the own edge at tt, ss and ff (selgen bench, CI's run of 24217e6); the div8 bench was not rerun for this revision (div8 is unchanged)
+     - met: a window with no reference edge closes 460.8, 620.3 and 353.8 ps after the own edge at tt, ss and ff (selgen bench, CI's run of 661e245); the div8 bench was not rerun for this revision (div8 is unchanged)
    * - L3 a cut reference pulse passed the window
      - medium
      - the edge latch makes one clean pulse per edge
      - selgen bench case with a 50 ps reference pulse (cut_ok)
-     - cut_ok = 1 at tt and ff, 0 at ss, where a 50 ps pulse never brings refp to 90 % of the supply (listed as selgen_checks)
+     - cut250_ok = 1, 1 and 1 at tt, ss and ff for a reference cut to 250 ps at the source; cut_ok = 0, 0 and 1 for a 70 ps cut, which at tt and ss does not get through the kit buffer and the reference buffer, so there is nothing to check (listed as selgen_checks; CI's run of 661e245)
    * - L4 the logic's only clock is the ring
      - high
      - asynchronous reset into park, release synchronised to clk_div; flow timed at 5 ns
@@ -101,7 +102,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - start 8 LSB from lock, gear shift, 50 steps a cycle while settling
      - CI prints its wall and CPU time and each bench run's time
-     - CI's run of 24217e6: 3336 s of wall time and 11113 s (185.2 CPU-minutes) of CPU time, 5.2 over the 180 CPU-minutes; line 10.7, 11.0 and 27.6 min at tt, ss and ff, loop 34.3, 53.3 and 38.1 min, selgen 1.3, 1.5 and 2.3 min. The loop runs and the ff line run overrun their budgets
+     - CI's run of 661e245: 2679 s of wall time and 12078 s (201.3 CPU-minutes) of CPU time; loop 34.0, 38.0 and 40.0 CPU-minutes at tt, ss and ff against 25, line 14.0, 13.3 and 35.1 CPU-minutes (10 each budgeted), selgen 5.0, 4.5 and 5.2 min of run time. The loop runs (34.0, 38.0 and 40.0 CPU-minutes at tt, ss and ff by their own count, against 25) and the line runs (14.0, 13.3 and 35.1, against 10) are over their budgets, 21.3 CPU-minutes over in all.
    * - B5 phase spacing budgeted at tt and mid code
      - medium
      - phases bench at each corner's 640 MHz code, 16 samples
@@ -123,7 +124,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - park only at a window opening with the edge latch idle
      - selgen bench case with the reference high at park (park_ok); row min_pulse in the model
-     - park_ok = 1 at tt, ss and ff (selgen bench, CI's run of 24217e6); the model's min_pulse row is not built
+     - park_ok = 1, 1 and 1 at tt, ss and ff (selgen bench, CI's run of 661e245); the model's min_pulse row is not built
    * - C4 window opens only 40 ps early
      - high
      - rows window_open (100 to 150 ps) and window_close
@@ -149,7 +150,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - close and unpark when the injected edge reaches s2; a gate timeout of 250 to 650 ps
        for a window with no reference edge
      - rows window_close and window_timeout on the selgen bench at every corner
-     - met on the selgen bench: the window closes 318.1, 407.8 and 265.9 ps after the own edge (from s1 through two inverters, 195 ps plus the gates in lock) and times out at 463.8, 615.4 and 357.2 ps at tt, ss and ff (CI's run of 24217e6); in lock it closes 318.7 ps after at tt and 276.3 at ff (loop bench)
+     - met on the selgen bench: the window closes 318.0, 380.6 and 279.6 ps after the own edge and times out at 460.8, 620.3 and 353.8 ps at tt, ss and ff (CI's run of 661e245); in lock it closes 319.2, 368.0 and 279.4 ps after (loop bench). The close's pull-down is armed by armqb now (P3)
    * - R3 a one-in-eight band-hop trial multiplies the error by seven
      - high
      - trials of 1, 2, 4 and 8 cycles in eight, F held during trials
@@ -160,7 +161,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - lock judged on movement and balance; mean e printed as the static offset, its cost in
        det_jitter
      - row lock at every corner, mean e printed
-     - row lock met at ff, missed at tt and ss: the loop bench prints mean e +5.25 ps at tt and -1.06 ps at ff with every |e - mean e| within 1.38 and 1.59 ps and 60 and 55 % early decisions, but at tt F came back 3 of its 8 LSB (the search's code sits 5 LSB below the balance); at ss the window does not open (P2) (CI's run of 24217e6)
+     - row lock met at tt, ss and ff: mean e 5.24, 12.5 and 0.35 ps with every \|e - mean e\| within 2.21, 1.65 and 2.34 ps, 50, 60 and 50 % early decisions, F travelled 16, 32 and 19 LSB (CI's run of 661e245)
    * - R5 the CPU budget did not hold
      - medium
      - 180 CPU-minutes, split by bench; lane samplers left out where they can't move a figure
@@ -175,12 +176,33 @@ schematics with estimated wire loads; each names the run that printed it.
      - free-ring skew -9 to +39 ps at tt, +12 to -145 ps at ss, -6 to +115 ps at ff from band 0
        to band 15 (118 ps at tt band 7 before); TIE 13.4 ps at tt (54.2 before) and 32.8 ps at
        ff (CI's run of 24217e6)
-   * - P2 div8's state 7 arms the window after the window tap's edge (found in the ss loop run)
+   * - P2 div8's state 7 armed the window after the window tap's edge (found in the ss loop run)
      - high
-     - not fixed yet: enable must settle before the topen pulse that opens the window at every
-       corner
-     - a probe run of the ss loop deck with selgen's nodes saved; the selgen bench, whose state 7
-       is a timed source, does not exercise it
-     - open: at ss arm rises 177 ps after the reference edge and sel stays below 0.1 V, so no
-       reference edge is injected and the loop does not lock there (loop bench, CI's run of
-       24217e6; probe on 8357271)
+     - the window is armed as soon as topen falls (fresh = nand(topen, topend2)) instead of
+       three long inverters after it; topen's inverter falls early on the window tap's slow rise
+     - row window_arming on the selgen bench, now the analog core's own ring with div8 clocked
+       by t1, at every corner; the loop run's window in lock
+     - fixed: the select gate is armed 279.4, 146.6 and 324.3 ps before the window tap's
+       edge at tt, ss and ff (35.6, 19.0 and 43.7 % of s3b's low time); the ss loop injects every
+       window from its first (CI's run of 661e245). Before, armqb fell 61 ps after the tap's
+       edge at tt (the window led by 69 ps) and never at ss (ring study of the old selgen)
+   * - P3 the close waited for the arm's end (found in a ring study at ss)
+     - medium
+     - the close's pull-down is armed by armqb, one gate after the reference edge, not by armb
+     - row window_close on the selgen bench at every corner
+     - fixed: 380.6 ps at ss (458 ps in the ring study before; CI's run of 661e245)
+   * - P4 the injected edge outruns an own edge at the mux (found in the ff loop run)
+     - medium
+     - not fixed: the mux's two pass paths or the detector's zero, with the stage revision
+     - row det_jitter; the loop's TIE by phase
+     - open: in the cycle of an injection the edge from refp reaches s1 about 28 ps sooner than
+       an own edge arriving at the same instant, so the free ring sits 4.5 ps a cycle slow in
+       lock at ff and det_jitter reads 34.1 ps there (17.2 and 17.4 ps at tt and ss; CI's run of
+       661e245)
+   * - R10 a start on the slow side can fall outside the window
+     - high
+     - the loop run starts 16 LSB below the search's code at every corner (the fast side)
+     - the loop run prints e at the first window, the skip count and the travel
+     - e at the first window -5.95, 99.0 and -22.2 ps at tt, ss and ff, 0, 0 and 0 windows skipped, F
+       travelled 16, 32 and 19 LSB (CI's run of 661e245). At ss the first window after a park
+       comes about 100 ps late, so its e reads high

@@ -40,34 +40,38 @@ integrates the detector's decisions into the fine code.
 
 Every figure is from the schematic (hand-written netlists with junction areas and estimated
 wire loads); no block is drawn and the loop model is not built, so there are no extracted or
-model figures yet. Each was printed by CI's run of commit 24217e6 (`bash .ci/run` on a clean
-clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-22). Corners: tt
+model figures yet. Each was printed by CI's run of commit 661e245 (`bash .ci/run` on a clean
+clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23). Corners: tt
 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | range_low | at most 540 MHz | 394.9 MHz | 305.3 MHz | 474.3 MHz | line |
-| range_high | at least 740 MHz | 865 MHz | 648.8 MHz, missed | 1146 MHz | line |
-| band_overlap | at least 3 % | -0.34 %, missed | -0.32 %, missed | -0.68 %, missed | line |
+| range_high | at least 740 MHz | 865.0 MHz | 648.8 MHz, missed | 1146 MHz | line |
+| band_overlap | at least 3 % | -0.342 %, missed | -0.32 %, missed | -0.677 %, missed | line |
 | fine_step (project row) | at most 1.5 mean steps | 2.01, missed | 2.88, missed | 1.41 | line |
-| lock_tt | 1 at tt | 0, missed (F came back 3 of its 8 LSB) | | | loop |
-| lock | 1 | 0, missed | not measured: no window opens in the last 20 reference cycles (F swings from 177 to 216), listed | 1 | loop |
-| det_jitter | at most 25 ps | 13.4 ps | not measured (no window opens), listed | 32.8 ps, missed | loop |
-| power | at most 12 mW at tt | 8.44 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 116.4 ps | 96.5 ps, missed | 124.1 ps | selgen |
-| window_close (project row) | 250 to 450 ps | 318.1 ps | 407.8 ps | 265.9 ps | selgen |
-| window_timeout (project row) | 250 to 650 ps | 463.8 ps | 615.4 ps | 357.2 ps | selgen |
+| lock_tt | 1 at tt | 1 | | | loop |
+| lock | 1 | 1 | 1 | 1 | loop |
+| det_jitter | at most 25 ps | 17.2 ps | 17.4 ps | 34.1 ps, missed | loop |
+| power | at most 12 mW at tt | 8.47 mW | | | loop |
+| window_open (project row) | 100 to 150 ps | 121.6 ps | 106.3 ps | 141.7 ps | selgen |
+| window_close (project row) | 250 to 450 ps | 318.0 ps | 380.6 ps | 279.6 ps | selgen |
+| window_timeout (project row) | 250 to 650 ps | 460.8 ps | 620.3 ps | 353.8 ps | selgen |
+| window_arming (project row) | at least 10 % | 35.6 % | 19.0 % | 43.7 % | selgen |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
-The loop locks at ff. At tt the logic flags lock and the detector holds e within 1.4 ps of its
-mean (+5.3 ps, near the 6.4 ps offset the bbpd bench reads between the detector's zero and the
-mux's at tt), but F came back only 3 of the 8 LSB it started from: the
-free-ring search predicts a code 5 LSB below the closed loop's balance. At ss selgen's window
-does not open in the loop: div8's state 7 arms the window after the window tap's edge has
-passed (notes/failures.md). CI's run took 3336 s of wall time and 185.2 CPU-minutes. The deterministic jitter of the loop run is a noiseless transient's
-time-interval error; it is not random jitter. `signoff/pending` lists every open row with its
-reason, and `doc/datasheet.md` gives the block figures, the plots and the runs behind them;
+The loop locks at every corner from a start 16 LSB on the fast side of the code its own ring
+search predicts: F travels 16, 32 and 19 LSB at tt, ss and ff, no window is
+skipped, and the detector holds e within 2.21, 1.65 and 2.34 ps of its mean (5.24, 12.5 and
+0.35 ps). The time-interval error at ff is the injection's pull, not noise: the edge injected
+from the reference reaches the first stage about 28 ps sooner than an own edge arriving at the
+mux at the same instant, so the free ring sits slow in lock and each injection pulls it back
+(notes/failures.md). The deterministic jitter of the loop run is a noiseless transient's
+time-interval error; it is not random jitter. CI's run took 2679 s of wall time and
+201.3 CPU-minutes, 21.3 over the 180 CI may use: the loop runs and the line runs overrun
+their budgets (doc/datasheet.md). `signoff/pending` lists every open row with its reason, and
+`doc/datasheet.md` gives the block figures, the plots and the runs behind them;
 `doc/design_review.rst` keeps the review's cases and what covers them.
 
 ## Commands

@@ -11,28 +11,29 @@ not built yet, so there are no model figures. Corners: tt (tt, 1.80 V, 25 C), ss
 
 ## Rows of the specification
 
-From the benches named, on the schematic, in CI's run of commit 24217e6 (`bash .ci/run` on a
-clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-22).
+From the benches named, on the schematic, in CI's run of commit 661e245 (`bash .ci/run` on a
+clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | range_low | at most 540 MHz | 394.9 MHz | 305.3 MHz | 474.3 MHz | line |
-| range_high | at least 740 MHz | 865 MHz | 648.8 MHz, missed | 1146 MHz | line |
-| band_overlap | at least 3 % | -0.34 % (a gap), missed | -0.32 % (a gap), missed | -0.68 % (a gap), missed | line |
+| range_high | at least 740 MHz | 865.0 MHz | 648.8 MHz, missed | 1146 MHz | line |
+| band_overlap | at least 3 % | -0.342 % (a gap), missed | -0.32 % (a gap), missed | -0.677 % (a gap), missed | line |
 | fine_step (project row) | at most 1.5 mean steps | 2.01, missed | 2.88, missed | 1.41 | line |
-| lock_tt | 1 at tt | 0, missed (F came back 3 of its 8 LSB) | | | loop |
-| lock | 1 | 0, missed | not measured: no window opens in the last 20 reference cycles (F swings from 177 to 216), listed | 1 | loop |
-| det_jitter | at most 25 ps | 13.4 ps | not measured (no window opens), listed | 32.8 ps, missed | loop |
-| power | at most 12 mW at tt | 8.44 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 116.4 ps | 96.5 ps, missed | 124.1 ps | selgen |
-| window_close (project row) | 250 to 450 ps | 318.1 ps | 407.8 ps | 265.9 ps | selgen |
-| window_timeout (project row) | 250 to 650 ps | 463.8 ps | 615.4 ps | 357.2 ps | selgen |
+| lock_tt | 1 at tt | 1 | | | loop |
+| lock | 1 | 1 | 1 | 1 | loop |
+| det_jitter | at most 25 ps | 17.2 ps | 17.4 ps | 34.1 ps, missed | loop |
+| power | at most 12 mW at tt | 8.47 mW | | | loop |
+| window_open (project row) | 100 to 150 ps | 121.6 ps | 106.3 ps | 141.7 ps | selgen |
+| window_close (project row) | 250 to 450 ps | 318.0 ps | 380.6 ps | 279.6 ps | selgen |
+| window_timeout (project row) | 250 to 650 ps | 460.8 ps | 620.3 ps | 353.8 ps | selgen |
+| window_arming (project row) | at least 10 % | 35.6 % | 19.0 % | 43.7 % | selgen |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
 The deterministic jitter of the loop run is a noiseless transient's time-interval error; it is
-not random jitter. The loop runs at about 100 time steps an output cycle from unpark to its end
-(at least 90, checked), not the 200 the plan asks over the locked window.
+not random jitter. The loop runs at one step limit of T/90 from its start to its end (90 steps
+an output cycle, checked), not the 200 the plan asks over the locked window.
 
 ## Block figures
 
@@ -43,47 +44,53 @@ From the same CI run unless the line says otherwise.
 | dstage | transistors | 140 | | | line |
 | dstage | fastest / slowest band, stage delay 1/(8 f) | 144.5 / 316.5 ps | 192.7 / 409.5 ps | 109.1 / 263.6 ps | line |
 | dstage | fine step t_f per stage LSB | 0.101 ps | 0.122 ps | 0.087 ps | line |
-| dstage | worst DNL of the carry sweep | -0.80 LSB | -0.17 LSB | -4.06 LSB | line |
-| dstage | skew between the ring's two sides in the free ring (falling side of s4b less rising side of s4), band 0 / 7 / 11 / 15 at F 214 | -9.0 / -5.1 / +7.0 / +38.9 ps | +12.1 / -19.4 / -56.4 / -145.1 ps | -6.4 / +8.3 / +33.6 / +115.0 ps | study rings of the line (free ring, 2 ps print step, 15.6 ps largest step), not a committed bench; with the previous output inverter and cross pair -141.1 / -122.9 / . / +23.6 ps at tt |
+| dstage | worst DNL of the carry sweep | -0.797 LSB | -0.17 LSB | -4.06 LSB | line |
+| dstage | skew between the ring's two sides in the free ring (falling side of s4b less rising side of s4), band 0 / 7 / 11 / 15 at F 214 | -9.0 / -5.1 / +7.0 / +38.9 ps | +12.1 / -19.4 / -56.4 / -145.1 ps | -6.4 / +8.3 / +33.6 / +115.0 ps | study rings of the line (free ring, 2 ps print step, 15.6 ps largest step) on commit ade2240, not a committed bench |
 | dstage | one 64-LSB binary unit, NAND form / NOR form of the same devices (added delay, band 0) | +6.0 / -0.3 ps (the NOR form also adds 12.3 ps of fixed load) | | | ring study of the previous sizing, not a committed bench |
-| line | free start from 0 V / reference-driven start | dead / runs | dead / runs | dead / runs | line |
-| line | CPU time of the bench | 10.7 min | 11.0 min | 27.6 min | line |
-| selgen | stage delay of the chain at each corner's 640 MHz code | 184.4 ps | 186.7 ps | 171.2 ps | selgen |
-| selgen | opening path from s3b / close path from selgen's s2 | 67.9 / 31.8 ps | 90.2 / 80.6 ps | 47.1 / 21.0 ps | selgen |
-| selgen | refp/refn skew at the mux, rising / falling pair | -0.8 / +3.5 ps | -14.6 / +14.8 ps | +7.9 / -3.7 ps | selgen |
-| selgen | unpark after the reference edge | 387.6 ps | 510.4 ps | 302.6 ps | selgen |
-| selgen | own checks inj_ok / park_ok / cut_ok | 1 / 1 / 1 | 1 / 1 / 0 | 1 / 1 / 1 | selgen |
-| bbpd | detector's zero / mux's zero / offset between them | 5.99 / -0.37 / 6.36 ps | 12.31 / 1.83 / 10.49 ps | 5.89 / 0.61 / 5.28 ps | bbpd, `signoff sim signoff/mdll.toml bbpd --corner C`: tt on commit 9ac95ac, ss and ff on b2f36e8 (same blocks as 24217e6) |
-| loop | 640 MHz code from the ring search / code the loop settled at | band 7, F 307 / F 312 | band 0, F 200 / no balance: F swings from 177 to 216 | band 12, F 141 / F 143 | loop |
-| loop | mean e over the last 20 reference cycles / largest \|e - mean e\| | +5.25 / 1.38 ps | no balance: e runs from +143 to -249 and +322 ps | -1.06 / 1.59 ps | loop |
-| loop | early decisions over the last 20 reference cycles | 60 % | not measured | 55 % | loop |
-| loop | window in lock: sel rising before the own edge at the mux / closing after it | 69.8 / 318.7 ps | the window does not open (sel below 0.1 V) | 146.9 / 276.3 ps | loop |
-| loop | reference pair in lock: refn falling less refp rising / refn rising less refp falling | +1.1 / -4.0 ps | not measured | -6.1 / +3.1 ps | loop |
-| loop | phase spacing in lock, mean / single interval, worst against T/8 | 6.2 / 7.9 ps | not measured | 5.3 / 11.2 ps | loop |
-| loop | power in lock | 8.44 mW | not measured | 10.69 mW | loop |
-| loop | CPU time of the bench | 34.3 min | 53.3 min | 38.1 min | loop |
+| line | CPU time of the bench (its own count) | 14.0 min | 13.3 min | 35.1 min | line |
+| selgen | the ring's eight cycles from an injected edge to the next own edge, less 12.5 ns, at the bench's code (typed into the bench) | +14 ps | +66 ps | -39 ps | development runs of the selgen bench at T/100 with every edge a period after the one before (`signoff sim signoff/mdll.toml selgen --corner C`), not CI; the leads below show what the CI run met |
+| selgen | lead met by the on-time / late / early-40 / early-400 cases | 6.64 / -89.7 / 38.6 / 430.5 ps | -1.11 / -111.7 / 11.9 / 405.1 ps | 0.64 / -103.8 / 35.4 / 422.9 ps | selgen |
+| selgen | stage 3's delay (s3b to s4b) / opening path from s3b / close path from selgen's s2 | 187.9 / 66.3 / 36.2 ps | 187.5 / 81.2 / 54.6 ps | 187.9 / 46.2 / 25.3 ps | selgen |
+| selgen | select gate armed before the window tap's edge | 279.4 ps | 146.6 ps | 324.3 ps | selgen |
+| selgen | refp/refn skew at the mux, rising / falling pair | -2.22 / 4.46 ps | -16.4 / 16.3 ps | 6.53 / -2.87 ps | selgen |
+| selgen | unpark after the reference edge reaches selgen's s2 | 391.3 ps | 516.1 ps | 306.6 ps | selgen |
+| selgen | own checks inj_ok / park_ok / cut_ok (70 ps) / cut250_ok | 1 / 1 / 0 / 1 | 1 / 1 / 0 / 1 | 1 / 1 / 1 / 1 | selgen |
+| selgen | run time of the bench (wall, first to last file written, as CI prints it) | 5.0 min | 4.5 min | 5.2 min | selgen |
+| bbpd | detector's zero / mux's zero / offset between them | 5.99 / -0.37 / 6.36 ps | 12.31 / 1.83 / 10.49 ps | 5.89 / 0.61 / 5.28 ps | bbpd, `signoff sim signoff/mdll.toml bbpd --corner C`: tt on commit 9ac95ac, ss and ff on b2f36e8 (detector and stage unchanged since) |
+| loop | 640 MHz code from the ring search / start / balance (mean F over the last 20 cycles) | band 7, F 304 / 288 / 304.8 | band 0, F 178 / 162 / 194.7 | band 12, F 141 / 125 / 144.8 | loop |
+| loop | e at the first window / windows skipped from unpark on | -5.95 ps / 0 | 99.0 ps / 0 | -22.2 ps / 0 | loop |
+| loop | mean e over the last 20 reference cycles / largest \|e - mean e\| | 5.24 / 2.21 ps | 12.5 / 1.65 ps | 0.35 / 2.34 ps | loop |
+| loop | early decisions over the last 20 reference cycles | 50 % | 60 % | 50 % | loop |
+| loop | window in lock: sel rising before the own edge at the mux / closing after it | 121.4 / 319.2 ps | 105.6 / 368.0 ps | 142.6 / 279.4 ps | loop |
+| loop | reference pair in lock: refn falling less refp rising / refn rising less refp falling | 2.2 / -4.1 ps | 12.0 / -16.2 ps | -6.58 / 2.82 ps | loop |
+| loop | TIE by phase, ph0 to ph7 | 15.2 / 15.9 / 16.4 / 16.5 / 16.0 / 17.0 / 17.2 / 14.4 ps | 15.2 / 15.6 / 16.0 / 16.3 / 17.4 / 16.9 / 17.4 / 16.6 ps | 28.9 / 28.9 / 32.3 / 32.0 / 34.1 / 33.2 / 31.5 / 28.9 ps | loop |
+| loop | phase spacing in lock, mean / single interval, worst against T/8 | 6.17 / 7.79 ps | 6.82 / 10.1 ps | 5.57 / 13.2 ps | loop |
+| loop | power in lock | 8.47 mW | 6.86 mW | 10.8 mW | loop |
+| loop | CPU time of the bench (its own count, ring search included) | 34.0 min | 38.0 min | 40.0 min | loop |
 
-Both benches read the window as sel crossing VDD/2 against s4b's own edge; the selgen bench's
-chain runs 184.4, 186.7 and 171.2 ps a stage at the corners' codes against the locked ring's
-195.3 ps, with state 7 from a timed source, while the loop's div8 runs from the ring. The loop's
-figures differ from the bench's by -46.6 ps at tt and +22.8 ps at ff; the difference is not
-yet split (the arming race found at ss, in notes/failures.md, is one candidate).
+The selgen bench runs the analog core's own ring (the top's blocks, div8 clocked by t1, the
+detector) at each corner's balance code and at the loop run's step, so its window figures are
+the loop's: the window opens 121.6, 106.3 and 141.7 ps before the own edge in the bench and 121.4,
+105.6 and 142.6 ps in the loop's lock at tt, ss and ff. The chain bench it replaced read 116.4 and 124.1 ps
+at tt and ff against the loop's 69.8 and 146.9 ps: at tt the old arm came 61 ps after the
+window tap's edge in the running ring, and at ff the chain ran 171.2 ps a stage at its code
+(notes/failures.md).
 
-At tt the ring's free cycles read 1563.7 to 1564.1 ps and the cycle that ends at an injection
-1553.4 to 1554.6 ps, and ph0 is high 808.4 to 809.8 ps of each cycle (read from the waveform of
-CI's tt loop run of 24217e6, ph0 at VDD/2 from 840 to 910 ns); with the previous stage the cycle
-after an injection ran 1606 ps and the disturbance lasted three cycles.
+At ff the free ring runs about 1567 ps a cycle in lock, and the two cycles from an injection
+1545 and 1554 ps: the edge injected from refp reaches s1 about 28 ps sooner than an own edge
+arriving at the mux at the same instant, so the phases carry a sawtooth of the injection's pull
+(read from the waveform of a development loop run at ff, `signoff sim signoff/mdll.toml loop
+--corner ff`, with the stage, mux and detector of CI's run; notes/failures.md).
 
-CI's run of 24217e6 took 3336 s of wall time and 11113 s (185.2 CPU-minutes) of CPU time,
-against the 180 CPU-minutes CI may use: the loop runs (34.3, 53.3 and 38.1 CPU-minutes at tt, ss
-and ff, against 25) and the ff line run (27.6, against 10) are over their budgets.
+CI's run of 661e245 took 2679 s of wall time and 12078 s (201.3 CPU-minutes) of CPU time,
+against the 180 CPU-minutes CI may use. The loop runs (34.0, 38.0 and 40.0 CPU-minutes at tt, ss and ff by their own count, against 25) and the line runs (14.0, 13.3 and 35.1, against 10) are over their budgets, 21.3 CPU-minutes over in all.
 
 ## Plots
 
 - `doc/tuning_tt.png`: the line's tuning curves at tt (line bench, schematic, CI's run of
-  24217e6).
+  24217e6; the line is unchanged since).
 - `doc/lock_tt.png`: the closed loop from park to its balance at tt (loop bench, schematic,
-  CI's run of 24217e6).
+  CI's run of 661e245).
 
 ## Ports
 

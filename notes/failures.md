@@ -451,8 +451,8 @@ a relock after a long park at ss must be checked in the model.
 case never gets through the kit buffer that drives ref_in at ss (ref_in peaks at 0.18 V), so
 there is no edge to check and cut_ok is 0 there; the window times out instead.
 
-**The ff loop's TIE is the injection's pull, not noise.** In the ff loop run (band 12, F 144,
-mean e -0.25 ps) ph0 runs 1567 ps for six cycles, then 1545 and 1554 ps. At the mux the ring's
+**The ff loop's TIE is the injection's pull, not noise.** In a development ff loop run (band 12,
+F 144, mean e -0.25 ps, `signoff sim signoff/mdll.toml loop --corner ff`) ph0 runs 1567 ps for six cycles, then 1545 and 1554 ps. At the mux the ring's
 two sides show the cause: in the cycle of an injection s4b is high 794 ps against 822 ps, and
 s4 rises 758 ps after s4b against 783 ps, so the edge injected from refp reaches s1 about 28 ps
 sooner than an own edge arriving at the mux at the same instant would have, and the falling
