@@ -384,7 +384,6 @@ def main():
     parser.add_argument("--search-only", action="store_true", help="the code search alone (bring-up only)")
     args = parser.parse_args()
     RUN_DIR = os.environ["SIGNOFF_DIR"]
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ["SIGNOFF_VDD"])
     behavioural = [b for b in args.behavioural.split(",") if b]
     for block in behavioural:
