@@ -2,13 +2,13 @@
 
 Coarse: c0..c3 the band, cb0..cb3 its complement, shared by the four stages. Fine: one code F
 of the logic, stage i at floor((F + i)/4) clamped to 0..127; bits 3..6 of a stage's code are its
-binary DCVs (fn), its low three bits the count of tri-state units on (ft, with ftb the
-complement). A 1 adds delay."""
+binary DCVs (fnb, active low: a 0 turns the unit on), its low three bits the count of tri-state
+units on (ft, with ftb the complement). A unit on adds delay."""
 
 STAGES = 4
 STAGE_MAX_CODE = 127
 F_MAX_CODE = 4 * STAGE_MAX_CODE
-FINE_BINARY = "fn"
+FINE_BINARY = "fnb"
 
 CODE_PORTS = ([f"c{bit}" for bit in range(4)] + [f"cb{bit}" for bit in range(4)]
               + [f"{kind}{stage}_{bit}" for stage in range(STAGES)
@@ -29,7 +29,7 @@ def code_levels(band, f_code):
     for stage in range(STAGES):
         code = stage_code(f_code, stage)
         for bit in range(4):
-            levels[f"{FINE_BINARY}{stage}_{bit}"] = (code >> (3 + bit)) & 1
+            levels[f"{FINE_BINARY}{stage}_{bit}"] = 1 - ((code >> (3 + bit)) & 1)
         for unit in range(7):
             on = 1 if (code & 7) > unit else 0
             levels[f"ft{stage}_{unit}"] = on

@@ -100,9 +100,6 @@ def netlist(vdd, lanes=False):
         out.append('xcode_%s code_%s vss vss supply supply %s sky130_fd_sc_hd__inv_1' % (net, net, net))
 
     out.append('xline ' + ' '.join(line_ports()) + ' line')
-    # the detector's input on s4b and selgen's on s1, as at the top
-    out.append('xs4bload s4b s4bpass s4by supply vss bbpd_pass')
-    out.append('xs1load s1 supply vss selgen_tap')
 
     if lanes:
         # phase buffers, wire and four lane samplers on every phase

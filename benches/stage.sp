@@ -33,13 +33,13 @@ xcbi2 c2 vss vss vpwr vpwr cb2 sky130_fd_sc_hd__inv_1
 xci3 cs3 vss vss vpwr vpwr c3 sky130_fd_sc_hd__inv_1
 xcbi3 c3 vss vss vpwr vpwr cb3 sky130_fd_sc_hd__inv_1
 vfn0_0 fns0_0 0 0
-xfni0_0 fns0_0 vss vss vpwr vpwr fn0_0 sky130_fd_sc_hd__inv_1
+xfni0_0 fns0_0 vss vss vpwr vpwr fnb0_0 sky130_fd_sc_hd__inv_1
 vfn0_1 fns0_1 0 0
-xfni0_1 fns0_1 vss vss vpwr vpwr fn0_1 sky130_fd_sc_hd__inv_1
+xfni0_1 fns0_1 vss vss vpwr vpwr fnb0_1 sky130_fd_sc_hd__inv_1
 vfn0_2 fns0_2 0 0
-xfni0_2 fns0_2 vss vss vpwr vpwr fn0_2 sky130_fd_sc_hd__inv_1
+xfni0_2 fns0_2 vss vss vpwr vpwr fnb0_2 sky130_fd_sc_hd__inv_1
 vfn0_3 fns0_3 0 0
-xfni0_3 fns0_3 vss vss vpwr vpwr fn0_3 sky130_fd_sc_hd__inv_1
+xfni0_3 fns0_3 vss vss vpwr vpwr fnb0_3 sky130_fd_sc_hd__inv_1
 vft0_0 fts0_0 0 0
 xfti0_0 fts0_0 vss vss vpwr vpwr ft0_0 sky130_fd_sc_hd__inv_1
 xftbi0_0 ft0_0 vss vss vpwr vpwr ftb0_0 sky130_fd_sc_hd__inv_1
@@ -62,13 +62,13 @@ vft0_6 fts0_6 0 0
 xfti0_6 fts0_6 vss vss vpwr vpwr ft0_6 sky130_fd_sc_hd__inv_1
 xftbi0_6 ft0_6 vss vss vpwr vpwr ftb0_6 sky130_fd_sc_hd__inv_1
 vfn1_0 fns1_0 0 0
-xfni1_0 fns1_0 vss vss vpwr vpwr fn1_0 sky130_fd_sc_hd__inv_1
+xfni1_0 fns1_0 vss vss vpwr vpwr fnb1_0 sky130_fd_sc_hd__inv_1
 vfn1_1 fns1_1 0 0
-xfni1_1 fns1_1 vss vss vpwr vpwr fn1_1 sky130_fd_sc_hd__inv_1
+xfni1_1 fns1_1 vss vss vpwr vpwr fnb1_1 sky130_fd_sc_hd__inv_1
 vfn1_2 fns1_2 0 0
-xfni1_2 fns1_2 vss vss vpwr vpwr fn1_2 sky130_fd_sc_hd__inv_1
+xfni1_2 fns1_2 vss vss vpwr vpwr fnb1_2 sky130_fd_sc_hd__inv_1
 vfn1_3 fns1_3 0 0
-xfni1_3 fns1_3 vss vss vpwr vpwr fn1_3 sky130_fd_sc_hd__inv_1
+xfni1_3 fns1_3 vss vss vpwr vpwr fnb1_3 sky130_fd_sc_hd__inv_1
 vft1_0 fts1_0 0 0
 xfti1_0 fts1_0 vss vss vpwr vpwr ft1_0 sky130_fd_sc_hd__inv_1
 xftbi1_0 ft1_0 vss vss vpwr vpwr ftb1_0 sky130_fd_sc_hd__inv_1
@@ -91,13 +91,13 @@ vft1_6 fts1_6 0 0
 xfti1_6 fts1_6 vss vss vpwr vpwr ft1_6 sky130_fd_sc_hd__inv_1
 xftbi1_6 ft1_6 vss vss vpwr vpwr ftb1_6 sky130_fd_sc_hd__inv_1
 vfn2_0 fns2_0 0 0
-xfni2_0 fns2_0 vss vss vpwr vpwr fn2_0 sky130_fd_sc_hd__inv_1
+xfni2_0 fns2_0 vss vss vpwr vpwr fnb2_0 sky130_fd_sc_hd__inv_1
 vfn2_1 fns2_1 0 0
-xfni2_1 fns2_1 vss vss vpwr vpwr fn2_1 sky130_fd_sc_hd__inv_1
+xfni2_1 fns2_1 vss vss vpwr vpwr fnb2_1 sky130_fd_sc_hd__inv_1
 vfn2_2 fns2_2 0 0
-xfni2_2 fns2_2 vss vss vpwr vpwr fn2_2 sky130_fd_sc_hd__inv_1
+xfni2_2 fns2_2 vss vss vpwr vpwr fnb2_2 sky130_fd_sc_hd__inv_1
 vfn2_3 fns2_3 0 0
-xfni2_3 fns2_3 vss vss vpwr vpwr fn2_3 sky130_fd_sc_hd__inv_1
+xfni2_3 fns2_3 vss vss vpwr vpwr fnb2_3 sky130_fd_sc_hd__inv_1
 vft2_0 fts2_0 0 0
 xfti2_0 fts2_0 vss vss vpwr vpwr ft2_0 sky130_fd_sc_hd__inv_1
 xftbi2_0 ft2_0 vss vss vpwr vpwr ftb2_0 sky130_fd_sc_hd__inv_1
@@ -120,13 +120,13 @@ vft2_6 fts2_6 0 0
 xfti2_6 fts2_6 vss vss vpwr vpwr ft2_6 sky130_fd_sc_hd__inv_1
 xftbi2_6 ft2_6 vss vss vpwr vpwr ftb2_6 sky130_fd_sc_hd__inv_1
 vfn3_0 fns3_0 0 0
-xfni3_0 fns3_0 vss vss vpwr vpwr fn3_0 sky130_fd_sc_hd__inv_1
+xfni3_0 fns3_0 vss vss vpwr vpwr fnb3_0 sky130_fd_sc_hd__inv_1
 vfn3_1 fns3_1 0 0
-xfni3_1 fns3_1 vss vss vpwr vpwr fn3_1 sky130_fd_sc_hd__inv_1
+xfni3_1 fns3_1 vss vss vpwr vpwr fnb3_1 sky130_fd_sc_hd__inv_1
 vfn3_2 fns3_2 0 0
-xfni3_2 fns3_2 vss vss vpwr vpwr fn3_2 sky130_fd_sc_hd__inv_1
+xfni3_2 fns3_2 vss vss vpwr vpwr fnb3_2 sky130_fd_sc_hd__inv_1
 vfn3_3 fns3_3 0 0
-xfni3_3 fns3_3 vss vss vpwr vpwr fn3_3 sky130_fd_sc_hd__inv_1
+xfni3_3 fns3_3 vss vss vpwr vpwr fnb3_3 sky130_fd_sc_hd__inv_1
 vft3_0 fts3_0 0 0
 xfti3_0 fts3_0 vss vss vpwr vpwr ft3_0 sky130_fd_sc_hd__inv_1
 xftbi3_0 ft3_0 vss vss vpwr vpwr ftb3_0 sky130_fd_sc_hd__inv_1
@@ -151,10 +151,7 @@ xftbi3_6 ft3_6 vss vss vpwr vpwr ftb3_6 sky130_fd_sc_hd__inv_1
 
 * the line with its tap buffers and window taps; phase buffers as the taps' load
 * (their lane samplers and wire, two stages from the ring, are left out)
-xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen c0 c1 c2 c3 cb0 cb1 cb2 cb3 fn0_0 fn0_1 fn0_2 fn0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 ftb0_0 ftb0_1 ftb0_2 ftb0_3 ftb0_4 ftb0_5 ftb0_6 fn1_0 fn1_1 fn1_2 fn1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6 fn2_0 fn2_1 fn2_2 fn2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6 fn3_0 fn3_1 fn3_2 fn3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 ftb3_0 ftb3_1 ftb3_2 ftb3_3 ftb3_4 ftb3_5 ftb3_6 vpwr vss line
-* the detector's input on s4b and selgen's on s1, as at the top
-xs4bload s4b s4bpass s4by vpwr vss bbpd_pass
-xs1load s1 vpwr vss selgen_tap
+xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen c0 c1 c2 c3 cb0 cb1 cb2 cb3 fnb0_0 fnb0_1 fnb0_2 fnb0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 ftb0_0 ftb0_1 ftb0_2 ftb0_3 ftb0_4 ftb0_5 ftb0_6 fnb1_0 fnb1_1 fnb1_2 fnb1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6 fnb2_0 fnb2_1 fnb2_2 fnb2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6 fnb3_0 fnb3_1 fnb3_2 fnb3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 ftb3_0 ftb3_1 ftb3_2 ftb3_3 ftb3_4 ftb3_5 ftb3_6 vpwr vss line
 xph0 t1 ph0 vpwr vss phbuf
 xph1 t2 ph1 vpwr vss phbuf
 xph2 t3 ph2 vpwr vss phbuf
@@ -196,13 +193,13 @@ while n < length(codes)
   let level = vh*(1 - bit(band, 3))
   alter vc3 dc = $&level
   let code = stagecode(f, 0)
-  let level = vh*(1 - bit(code, 3))
+  let level = vh*bit(code, 3)
   alter vfn0_0 dc = $&level
-  let level = vh*(1 - bit(code, 4))
+  let level = vh*bit(code, 4)
   alter vfn0_1 dc = $&level
-  let level = vh*(1 - bit(code, 5))
+  let level = vh*bit(code, 5)
   alter vfn0_2 dc = $&level
-  let level = vh*(1 - bit(code, 6))
+  let level = vh*bit(code, 6)
   alter vfn0_3 dc = $&level
   let level = vh*((code - 8*floor(code/8)) le 0)
   alter vft0_0 dc = $&level
@@ -219,13 +216,13 @@ while n < length(codes)
   let level = vh*((code - 8*floor(code/8)) le 6)
   alter vft0_6 dc = $&level
   let code = stagecode(f, 1)
-  let level = vh*(1 - bit(code, 3))
+  let level = vh*bit(code, 3)
   alter vfn1_0 dc = $&level
-  let level = vh*(1 - bit(code, 4))
+  let level = vh*bit(code, 4)
   alter vfn1_1 dc = $&level
-  let level = vh*(1 - bit(code, 5))
+  let level = vh*bit(code, 5)
   alter vfn1_2 dc = $&level
-  let level = vh*(1 - bit(code, 6))
+  let level = vh*bit(code, 6)
   alter vfn1_3 dc = $&level
   let level = vh*((code - 8*floor(code/8)) le 0)
   alter vft1_0 dc = $&level
@@ -242,13 +239,13 @@ while n < length(codes)
   let level = vh*((code - 8*floor(code/8)) le 6)
   alter vft1_6 dc = $&level
   let code = stagecode(f, 2)
-  let level = vh*(1 - bit(code, 3))
+  let level = vh*bit(code, 3)
   alter vfn2_0 dc = $&level
-  let level = vh*(1 - bit(code, 4))
+  let level = vh*bit(code, 4)
   alter vfn2_1 dc = $&level
-  let level = vh*(1 - bit(code, 5))
+  let level = vh*bit(code, 5)
   alter vfn2_2 dc = $&level
-  let level = vh*(1 - bit(code, 6))
+  let level = vh*bit(code, 6)
   alter vfn2_3 dc = $&level
   let level = vh*((code - 8*floor(code/8)) le 0)
   alter vft2_0 dc = $&level
@@ -265,13 +262,13 @@ while n < length(codes)
   let level = vh*((code - 8*floor(code/8)) le 6)
   alter vft2_6 dc = $&level
   let code = stagecode(f, 3)
-  let level = vh*(1 - bit(code, 3))
+  let level = vh*bit(code, 3)
   alter vfn3_0 dc = $&level
-  let level = vh*(1 - bit(code, 4))
+  let level = vh*bit(code, 4)
   alter vfn3_1 dc = $&level
-  let level = vh*(1 - bit(code, 5))
+  let level = vh*bit(code, 5)
   alter vfn3_2 dc = $&level
-  let level = vh*(1 - bit(code, 6))
+  let level = vh*bit(code, 6)
   alter vfn3_3 dc = $&level
   let level = vh*((code - 8*floor(code/8)) le 0)
   alter vft3_0 dc = $&level

@@ -21,7 +21,7 @@ module mdll_logic
   output logic            inj,
   output logic [3:0]      c,
   output logic [3:0]      cb,
-  output logic [3:0][3:0] fn,       // [stage][bit]
+  output logic [3:0][3:0] fnb,      // [stage][bit], active low
   output logic [3:0][6:0] ft,
   output logic [3:0][6:0] ftb,
   output logic            locked
@@ -101,11 +101,11 @@ module mdll_logic
 
     always_ff @(posedge clk_div or negedge rst_sync_n)
       if (!rst_sync_n) begin
-        fn[i]  <= CODE_MID[6:3];
+        fnb[i] <= ~CODE_MID[6:3];
         ft[i]  <= thermometer(CODE_MID[2:0]);
         ftb[i] <= ~thermometer(CODE_MID[2:0]);
       end else begin
-        fn[i]  <= code[6:3];
+        fnb[i] <= ~code[6:3];
         ft[i]  <= thermometer(code[2:0]);
         ftb[i] <= ~thermometer(code[2:0]);
       end

@@ -1,16 +1,28 @@
 * bbpd: bang-bang phase detector; a StrongARM compares replicas of the mux's two pass paths
 .subckt bbpd clk clkb d early vdd vss
-* the mux's reference pass from refp and its feedback pass from s4b, each into a copy of the
-* stage input; the zero is where the two replica nodes rise together, as the mux's two edges would
-xrc clk rc yc vdd vss bbpd_pass
+* the mux's reference pass and its feedback pass, each into a copy of the stage input, behind
+* tap buffers: the data from the ring's tap buffer t4b, the clock from a tap buffer of its own on
+* refp loaded as a ring tap is, so both replica inputs rise and the zero is where the two replica
+* nodes rise together, as the mux's two edges would
+xtc clk tc vdd vss tapbuf
+xtn clkb tn vdd vss tapbuf
+xrc tc rc yc vdd vss bbpd_pass
 xrd d rd yd vdd vss bbpd_pass
-* refn carries refp's replica and refp carries the clock inverter's copy: the pair stays matched
-xrn clkb rn yn vdd vss bbpd_pass
-xdcn dck clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ clock inverter copy
-xdcp dck clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* clock: refn through one inverter, so evaluation starts as refp reaches the mux
-xckn ck clkb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xckp ck clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* refn's tap carries refp's replica and refp's the clock inverter's copy: the pair stays matched
+xrn tn rn yn vdd vss bbpd_pass
+xdcn dck tc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clock inverter copy
+xdcp dck tc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* the rest of a ring tap's load on both: its phase buffer and two tap-load copies (the clock
+* inverter, sized as one, is the third)
+xpc tc pc vdd vss phbuf
+xpn tn pn vdd vss phbuf
+xlc1 tc vdd vss selgen_tap
+xlc2 tc vdd vss selgen_tap
+xln1 tn vdd vss selgen_tap
+xln2 tn vdd vss selgen_tap
+* clock: refn's tap through one inverter, so evaluation starts as refp's tap rises
+xckn ck tn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ a tap load's size
+xckp ck tn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * StrongARM on the replica nodes themselves: both are low when the tail turns on, and the first
 * to rise past threshold discharges its side. Slow rising gates: little kickback, and the
 * coupling that remains opposes no decision it could reverse (an input that falls would)

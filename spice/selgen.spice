@@ -77,16 +77,10 @@ xmyan refp refn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xmyap refp refn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmybn refn refp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmybp refn refp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* the rest of a stage output's load: tap buffer, window tap and selgen inputs, wire; and refp's
-* copy of the arming gate on refn
+* the rest of a stage output's load: window tap and wire (the detector's tap buffers load refp
+* and refn themselves); and refp's copy of the arming gate on refn
 xrpan vss refp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrpap vdd refp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpt refp vdd vss selgen_tap
-xrnt refn vdd vss selgen_tap
-xrptbn vss refp vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ tap buffer input
-xrptbp vdd refp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.2 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xrntbn vss refn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xrntbp vdd refn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xrpwn vss refp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ window tap input
 xrpwp vdd refp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrnwn vss refn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -173,9 +167,9 @@ xmon3 opens2 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmop1 openb topen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmop2 openb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmop3 openb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* s2 from s1 through two inverters, so a small gate loads the tap. The close comes one stage
-* plus about 70 ps after the own edge in lock; s2 itself (390 ps) and the close gate reached
-* 472 ps at ss, and four inverters here 475 ps
+* s2 from s1's tap buffer (port s1, the line's t1) through two inverters, so the ring node
+* carries no copy of this input. The close comes one stage plus about 110 ps after the own edge
+* in lock; s2 itself (390 ps) and the close gate reached 472 ps at ss, and four inverters here 475 ps
 xmsd1n sd1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsd1p sd1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * drives the close device, the hold device and s2n
@@ -222,8 +216,8 @@ xmsbn selb sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmsbp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate timeout from town (the own edge's tap buffer): four inverters, one of them long; with
 * two long ones the timeout reached 645 ps at ss
-xmto1n to1 town vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmto1p to1 town vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmto1n to1 town vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sized as the tap loads' copy
+xmto1p to1 town vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmto2n to2 to1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmto2p to2 to1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmto3n to3 to2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -11,7 +11,7 @@ module mdll_logic_cosim (
 
   logic [0:82]      dout;
   logic [3:0]       c, cb;
-  logic [3:0][3:0]  fn;
+  logic [3:0][3:0]  fnb;
   logic [3:0][6:0]  ft, ftb;
   logic             park, inj, locked;
 
@@ -30,7 +30,7 @@ module mdll_logic_cosim (
     .inj           (inj),
     .c             (c),
     .cb            (cb),
-    .fn            (fn),
+    .fnb           (fnb),
     .ft            (ft),
     .ftb           (ftb),
     .locked        (locked)
@@ -41,7 +41,7 @@ module mdll_logic_cosim (
   assign dout[2:5] = {c[0], c[1], c[2], c[3]};
   assign dout[6:9] = {cb[0], cb[1], cb[2], cb[3]};
   for (genvar i = 0; i < 4; i++) begin : g_stage
-    for (genvar k = 0; k < 4; k++) assign dout[10 + 18*i + k]      = fn[i][k];
+    for (genvar k = 0; k < 4; k++) assign dout[10 + 18*i + k]      = fnb[i][k];
     for (genvar j = 0; j < 7; j++) assign dout[10 + 18*i + 4 + j]  = ft[i][j];
     for (genvar j = 0; j < 7; j++) assign dout[10 + 18*i + 11 + j] = ftb[i][j];
   end

@@ -10,15 +10,15 @@ module mdll_logic_test;
   logic [1:0]      kisel = 2'd2;
   logic            park, inj, locked;
   logic [3:0]      c, cb;
-  logic [3:0][3:0] fn;
+  logic [3:0][3:0] fnb;
   logic [3:0][6:0] ft, ftb;
 
   mdll_logic dut (.*);
 
   // flat copies: Icarus indexes packed arrays by constants only
-  logic [15:0] fn_flat;
+  logic [15:0] fnb_flat;
   logic [27:0] ft_flat, ftb_flat;
-  assign fn_flat  = fn;
+  assign fnb_flat = fnb;
   assign ft_flat  = ft;
   assign ftb_flat = ftb;
 
@@ -56,7 +56,7 @@ module mdll_logic_test;
     for (int i = 0; i < 4; i++) begin
       logic [6:0] code;
       code = stage_model(f, i);
-      expect_true(fn_flat[4*i +: 4] == code[6:3], $sformatf("%s: F=%0d stage %0d fn=%0d", what, f, i, fn_flat[4*i +: 4]));
+      expect_true(fnb_flat[4*i +: 4] == ~code[6:3], $sformatf("%s: F=%0d stage %0d fnb=%0d", what, f, i, fnb_flat[4*i +: 4]));
       for (int j = 0; j < 7; j++) begin
         expect_true(ft_flat[7*i + j] == (code[2:0] > j), $sformatf("%s: F=%0d stage %0d ft[%0d]", what, f, i, j));
         expect_true(ftb_flat[7*i + j] == !(code[2:0] > j), $sformatf("%s: F=%0d stage %0d ftb[%0d]", what, f, i, j));
@@ -66,7 +66,7 @@ module mdll_logic_test;
 
   // reduction XOR is X for any X/Z bit ($isunknown misreads some wide vectors in Icarus 13)
   function automatic logic outputs_known();
-    return (^{park, inj, c, cb, fn, ft, ftb, locked}) !== 1'bx;
+    return (^{park, inj, c, cb, fnb, ft, ftb, locked}) !== 1'bx;
   endfunction
 
   function automatic int f_int();
@@ -209,7 +209,7 @@ module mdll_logic_test;
     #10;
     expect_true(park && !inj && !locked && f_int() == 254, "asynchronous reset");
     expect_true(outputs_known(),
-                $sformatf("X/Z after reset: %b %b %b %b %b %b %b %b", park, inj, c, cb, fn, ft, ftb, locked));
+                $sformatf("X/Z after reset: %b %b %b %b %b %b %b %b", park, inj, c, cb, fnb, ft, ftb, locked));
     finish_test("async_reset");
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -11,7 +11,7 @@ def levels(band, f):
 
 def code_ports(i):
     return (" ".join(f"c{b}" for b in range(4)) + " " + " ".join(f"cb{b}" for b in range(4)) + " "
-            + " ".join(f"fn{i}_{k}" for k in range(4)) + " "
+            + " ".join(f"fnb{i}_{k}" for k in range(4)) + " "
             + " ".join(f"ft{i}_{j}" for j in range(7)) + " "
             + " ".join(f"ftb{i}_{j}" for j in range(7)))
 
@@ -28,18 +28,20 @@ def codes():
         out.append(f"xk_{net} k_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
     return out
 
-def tap(net, bbpd_dummy=True, selgen_dummy=True, wintap_out=None):
-    """Loads on one stage output as the line and the top give them."""
+def tap(net, wintap_out=None):
+    """Loads on one stage output and its tap as the line gives them: wire, tap buffer into its
+    phase buffer, window tap, and the line's copies of the top's tap loads."""
     t = "t" + net[1:]
     out = [f"xwire_{net} {net} 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ est. wire, as in the line",
            f"xtap_{net} {net} {t} vdd 0 tapbuf",
            f"xph_{net} {t} ph_{net} vdd 0 phbuf",
            f"xwin_{net} {net} {wintap_out or 'wd_' + net} vdd 0 wintap"]
-    if bbpd_dummy:
-        out.append(f"xdpass_{net} {net} dp_{net} dy_{net} vdd 0 bbpd_pass")
-    if selgen_dummy:
-        out.append(f"xdsel_{net} {net} vdd 0 selgen_tap")
+    inverters = {"t1": 1, "t4b": 2}.get(t, 3)
+    out += [f"xtd_{t}_{k} {t} vdd 0 selgen_tap" for k in range(inverters)]
+    if t != "t4b":
+        out.append(f"xtd_{t}_pd {t} dp_{t} dy_{t} vdd 0 bbpd_pass")
     return out
+
 
 def chain(sel="sel", selb="selb"):
     out = ["* the line's stages 2, 3, 0 and 1 in a chain, dstage0 with the real mux; a fifth",
@@ -52,10 +54,9 @@ def chain(sel="sel", selb="selb"):
            "xwire_s3l s3l 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ est. wire",
            "xwire_s3bl s3bl 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ est. wire",
            "* every stage output: wire, tap buffer into its phase buffer (lane loads left out: two",
-           "* stages from the ring, they can't move these figures), window tap, and the top's dummies"]
+           "* stages from the ring, they can't move these figures), window tap, and the line's tap-load copies"]
     for net in ("s1", "s2", "s3", "s4", "s1b", "s2b", "s3b", "s4b"):
-        out += tap(net, bbpd_dummy=(net != "s4b"), selgen_dummy=(net != "s1"),
-                   wintap_out=("topen" if net == "s3b" else None))
+        out += tap(net, wintap_out=("topen" if net == "s3b" else None))
     return out
 
 

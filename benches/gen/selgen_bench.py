@@ -126,7 +126,7 @@ L += ["xbrstb rstbsrc 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2",
       ".include $ROOT/benches/parts/wire50f.spice",
       "xmdll ref_in rstb park inj c0 c1 c2 c3 cb0 cb1 cb2 cb3"]
 for stage in range(4):
-    L.append("+ " + " ".join(f"fn{stage}_{b}" for b in range(4)) + " "
+    L.append("+ " + " ".join(f"fnb{stage}_{b}" for b in range(4)) + " "
              + " ".join(f"ft{stage}_{j}" for j in range(7)) + " " + " ".join(f"ftb{stage}_{j}" for j in range(7)))
 L += ["+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late vpwr 0 mdll",
       "* phase wires; the logic's inputs through kit buffers"]

@@ -10,13 +10,13 @@ module reset_test;
   logic [1:0]      kisel = 2'bxx;
   logic            park, inj, locked;
   logic [3:0]      c, cb;
-  logic [3:0][3:0] fn;
+  logic [3:0][3:0] fnb;
   logic [3:0][6:0] ft, ftb;
 
   mdll_logic dut (.*);
 
   localparam int WIDTH = 2 + 4 + 4 + 16 + 28 + 28 + 1;
-  wire [WIDTH-1:0] outputs = {park, inj, c, cb, fn, ft, ftb, locked};
+  wire [WIDTH-1:0] outputs = {park, inj, c, cb, fnb, ft, ftb, locked};
 
   function automatic int unknown_bits(input logic [WIDTH-1:0] value);
     int count = 0;
