@@ -42,7 +42,7 @@ DEAD_EDGES = 3
 
 def line_ports():
     ports = ['refp', 'refn', 'sel', 'selb', 's1', 's2', 's3', 's4', 's1b', 's2b', 's3b', 's4b']
-    ports += ['t1', 't2', 't3', 't4', 't1b', 't2b', 't3b', 't4b', 'topen']
+    ports += ['t1', 't2', 't3', 't4', 't1b', 't2b', 't3b', 't4b', 'topen', 's1n', 's4bn']
     return ports + list(code_levels(0, 0)) + ['supply', 'vss']
 
 

@@ -185,7 +185,7 @@ def ring_frequency(band, f_code, behavioural, vdd):
              "xkn kick 0 0 vlog vlog refn sky130_fd_sc_hd__inv_1",
              "xks selsrc 0 0 vlog vlog sel sky130_fd_sc_hd__buf_1",
              "xksb selsrc 0 0 vlog vlog selb sky130_fd_sc_hd__inv_1",
-             "xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen "
+             "xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen s1n s4bn "
              + " ".join(CODE_PORTS) + f" {SUPPLY} 0 line"]
     for tap, phase in zip(["1", "2", "3", "4", "1b", "2b", "3b", "4b"], range(8)):
         lines.append(f"xph{phase} t{tap} ph{phase} {SUPPLY} 0 phbuf")

@@ -12,14 +12,10 @@ xrd d rd yd vdd vss bbpd_pass
 xrn tn rn yn vdd vss bbpd_pass
 xdcn dck tc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clock inverter copy
 xdcp dck tc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* the rest of a ring tap's load on both: its phase buffer and two tap-load copies (the clock
-* inverter, sized as one, is the third)
+* the rest of a ring tap's load on both: its phase buffer; the clock inverter and its copy, sized
+* as div8's clock input, stand for that tap load
 xpc tc pc vdd vss phbuf
 xpn tn pn vdd vss phbuf
-xlc1 tc vdd vss selgen_tap
-xlc2 tc vdd vss selgen_tap
-xln1 tn vdd vss selgen_tap
-xln2 tn vdd vss selgen_tap
 * clock: refn's tap through one inverter, so evaluation starts as refp's tap rises
 xckn ck tn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ a tap load's size
 xckp ck tn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

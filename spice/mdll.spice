@@ -9,14 +9,14 @@
 
 * reference path
 xrefbuf ref_in ref vpwr vss refbuf
-* window from topen (s3b's window tap); close, unpark and the edge latch's clear from t1 and a delay; timeout from t4b
-xselgen ref st7 topen t1 t4b park inj rstb refp refn sel selb injected parked late pre vpwr vss selgen
+* window from topen (s3b's window tap); close, unpark and the edge latch's clear from s1n (s1's); timeout from s4bn (s4b's)
+xselgen ref st7 topen s1n s4bn park inj rstb refp refn sel selb injected parked late pre vpwr vss selgen
 * est. wire: selgen sits beside dstage0, ~20 um to its select inputs
 xwsel sel vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 xwselb selb vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 * ring
-xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen c0 c1 c2 c3 cb0 cb1 cb2 cb3
+xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b t4b topen s1n s4bn c0 c1 c2 c3 cb0 cb1 cb2 cb3
 + fnb0_0 fnb0_1 fnb0_2 fnb0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 ftb0_0 ftb0_1 ftb0_2 ftb0_3 ftb0_4 ftb0_5 ftb0_6
 + fnb1_0 fnb1_1 fnb1_2 fnb1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6
 + fnb2_0 fnb2_1 fnb2_2 fnb2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6

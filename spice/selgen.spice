@@ -1,5 +1,5 @@
 * selgen: select-pulse generator (edge latch, window, park, unpark)
-.subckt selgen ref st7 wtap s1 town park inj rstb refp refn sel selb injected parked late pre vdd vss
+.subckt selgen ref st7 wtap s1n s4bn park inj rstb refp refn sel selb injected parked late pre vdd vss
 
 * --- reference edge latch: set by ref rising, cleared by s2 rising (the edge two stages on,
 * so refp is about T/2 wide in lock, and stays high until the window has closed) ---
@@ -167,14 +167,13 @@ xmon3 opens2 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmop1 openb topen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmop2 openb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmop3 openb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* s2 from s1's tap buffer (port s1, the line's t1) through two inverters, so the ring node
-* carries no copy of this input. The close comes one stage plus about 110 ps after the own edge
-* in lock; s2 itself (390 ps) and the close gate reached 472 ps at ss, and four inverters here 475 ps
-xmsd1n sd1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsd1p sd1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* s2 from s1n, the window tap on s1 (one fast gate on the ring node that every node carries
+* already), through one inverter. The close comes one stage plus about 70 ps after the own edge
+* in lock. From s1's tap buffer and two inverters it came 481 ps after at tt: the tap buffer,
+* loaded by its phase buffer and the tap copies, took most of 213 ps from s1 to s2
 * drives the close device, the hold device and s2n
-xmsd4n s2 sd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsd4p s2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsd4n s2 s1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsd4p s2 s1n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * s2: one small gate for the latches and unpark
 xms2n s2n s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xms2p s2n s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -214,12 +213,10 @@ xmln4 sln1 wtap sln2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln5 sln2 holdb vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmsbn selb sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsbp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gate timeout from town (the own edge's tap buffer): four inverters, one of them long; with
-* two long ones the timeout reached 645 ps at ss
-xmto1n to1 town vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sized as the tap loads' copy
-xmto1p to1 town vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmto2n to2 to1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmto2p to2 to1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* gate timeout from s4bn (the window tap on s4b, the own edge inverted) through three inverters,
+* one of them long; from the tap buffer t4b and four inverters it reached 626 ps at ss
+xmto2n to2 s4bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmto2p to2 s4bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmto3n to3 to2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmto3p to3 to2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmto4n tmo to3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

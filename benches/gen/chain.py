@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import codes as codes_map  # noqa: E402
 
-CORNER_CODES = {"tt": (7, 315), "ss": (0, 207), "ff": (12, 144)}
+CORNER_CODES = {"tt": (10, 149), "ss": (4, 318), "ff": (13, 43)}
 
 def levels(band, f):
     return codes_map.code_levels(band, f)
@@ -18,7 +18,7 @@ def code_ports(i):
 def codes():
     tt, ss, ff = (levels(*CORNER_CODES[c]) for c in ("tt", "ss", "ff"))
     out = ["* codes through kit inverters as the logic holds them: the closed loop's balance at each",
-           "* corner, tt band 7 F 315, ss band 0 F 207, ff band 12 F 144; the corner is read from the supply.",
+           f"* corner, tt band {CORNER_CODES['tt'][0]} F {CORNER_CODES['tt'][1]}, ss band {CORNER_CODES['ss'][0]} F {CORNER_CODES['ss'][1]}, ff band {CORNER_CODES['ff'][0]} F {CORNER_CODES['ff'][1]}; the corner is read from the supply.",
            "* The stage delay the chain runs at is printed (stage_ps): the figures are read against it",
            ".param isss = {vdd < 1.75}",
            ".param isff = {vdd > 1.85}"]
@@ -36,8 +36,8 @@ def tap(net, wintap_out=None):
            f"xtap_{net} {net} {t} vdd 0 tapbuf",
            f"xph_{net} {t} ph_{net} vdd 0 phbuf",
            f"xwin_{net} {net} {wintap_out or 'wd_' + net} vdd 0 wintap"]
-    inverters = {"t1": 1, "t4b": 2}.get(t, 3)
-    out += [f"xtd_{t}_{k} {t} vdd 0 selgen_tap" for k in range(inverters)]
+    if t != "t1":
+        out.append(f"xtd_{t}_ck {t} vdd 0 selgen_tap")
     if t != "t4b":
         out.append(f"xtd_{t}_pd {t} dp_{t} dy_{t} vdd 0 bbpd_pass")
     return out
@@ -56,7 +56,7 @@ def chain(sel="sel", selb="selb"):
            "* every stage output: wire, tap buffer into its phase buffer (lane loads left out: two",
            "* stages from the ring, they can't move these figures), window tap, and the line's tap-load copies"]
     for net in ("s1", "s2", "s3", "s4", "s1b", "s2b", "s3b", "s4b"):
-        out += tap(net, wintap_out=("topen" if net == "s3b" else None))
+        out += tap(net, wintap_out={"s3b": "topen", "s1": "s1n", "s4b": "s4bn"}.get(net))
     return out
 
 
