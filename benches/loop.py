@@ -375,7 +375,7 @@ def main():
     global RUN_DIR
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="blocks to replace by bench stand-ins (bring-up)")
-    parser.add_argument("--stop-us", type=float, default=1.3)
+    parser.add_argument("--stop-us", type=float, default=1.6)
     parser.add_argument("--kisel", type=int, default=2)
     parser.add_argument("--code", default="", help="BAND,F: skip the code search (bring-up only)")
     parser.add_argument("--search-only", action="store_true", help="the code search alone (bring-up only)")

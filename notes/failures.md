@@ -481,3 +481,49 @@ bound), so locked was 0 although every cycle injected and |e - mean e| stayed wi
 Fix: the transistor run takes the locked gain of 1/4 LSB (kisel 2, one of the register's
 three values) and runs 24 cycles after the flag, so the window starts once the last LSB is
 taken.
+
+## Stage revision 3
+
+**The keepers' gates cost the fastest band at ss more than the keepers are worth there.** Ring
+studies of the line at ss, band 0, F 0 (a kick through the reference pair, then free; stage delay
+is the period over eight): revision 2 ran 192.0 ps a stage with the detector's and selgen's input
+copies on every ring node, 180.9 without them, and 165.6 with the keepers' gates moved onto a
+keeper driver (two small inverters from the output). Fix: the driver, the copies off the ring
+nodes (the detector and the timeout now read tap buffers and window taps), then the input and
+output inverters at 7.5/3.2 and 16.5/5.3 um and a cross pair of 3.0/1.5 um, 158.7 ps a stage.
+
+**The n keepers put ff's slowest band on a cliff.** With the driver, the keepers' delay keeps
+the new state from being held for a gate or two, so the slow end needs wider keepers, and at ff
+the falling edge's n keepers set it: at 1.1 times the revision-2 widths, band 15 ran 223 ps a
+stage with the n keepers at 0.9 of that and 286 ps at 1.0 (skew +454 ps between the sides).
+The shipped widths are 1.18 (p) and 1.06 (n) times revision 2: 266 ps at ff band 15 with NAND
+DCVs, 273 with NOR, every band running at tt, ss, ff and both crossings.
+
+**A weaker cross pair lets ss's slow band die.** At 1.8/0.9 um (1.7 ps faster at ss band 0) the
+ring at ss band 15 fell to both sides low after three cycles: near the slow end the n and p
+keepers' balance moves with temperature, and hot the falling side runs ahead until the high
+pulse vanishes. The pair stays at 3.0/1.5 um; band 15's skew is then +120 ps at ff, 0 at tt and
+-312 ps at ss, and +251 ps slow and cold (ss devices, -40 C, 1.71 V).
+
+**Wider inverters buy speed only with wider keepers.** Input 8.5/3.6 and output 18.5/5.9 um ran
+156.6 ps a stage at ss band 0 but band 15 at ff fell to 192 ps (250 needed); with the keepers
+1.15 times wider band 15 came back to 279 ps, band 0 at ss went back to 158.7 ps (the keepers'
+junctions on y) and band 15 at ss ran with -616 ps of skew. Kept: 7.5/3.2 and 16.5/5.3 um.
+
+**The NOR binary DCV steps when its input pfet sits beside the unit output.** The NOR tried
+before had its input nfet beside the held output, whose channel stays formed whatever the
+enable (-0.3 ps for 64 LSB). With the enable pfet at the supply and an L = 0.5 input pfet beside
+the output (enable active low, so the logic drives fnb), a 6.72 um unit steps +4.66 ps a stage
+at tt band 0 against +4.62 for the NAND form, +6.62 against +5.83 at ss and +3.30 against +3.67
+at ff (ring study on revision 2's stage, 64-LSB unit of every stage switched), for 1.5 times
+the NAND form's fixed load (4.48 against 2.99 ps a stage at tt). The 8-LSB unit at 0.84 um, an
+eighth of 6.72, stepped 17 to 20 % too far (its two minimum nfets add their own share); at
+0.69 um it is within 2 % at every corner. The stage keeps the NOR form the specification names;
+it costs the fastest band 2.7 ps a stage at ss (161.4 against 158.7).
+
+**Selgen's close read from s1's tap buffer came late.** With s1 taken from t1 and selgen's own
+two inverters kept, the close came 481 ps after the own edge at tt (selgen bench, 450 allowed):
+t1, loaded by its phase buffer, div8 and the tap copies, took most of the 213 ps from s1 to s2.
+Fix: the close reads s1n, the window tap that every ring node already carries as a dummy, through
+one inverter (303 ps at tt), and the timeout reads s4b's window tap the same way (626 to 601 ps at
+ss); the tap outputs then carry only div8's clock and the detector's replica, and their copies.
