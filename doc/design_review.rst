@@ -5,8 +5,8 @@ The plan of the MDLL was reviewed twice: once before any circuit existed, and ag
 first closed loop, when the stage, the detector's clocking, selgen's timing and the CPU budget
 changed. Each fault found was fixed in the plan. The table keeps each case with its severity,
 the fix (or the reason for none), the test or run that covers it, and where that test stands.
-Cases P1 to P4 were found in the loop runs and ring studies of the second revision, not in a review; R10
-is the one finding of the third revision's review that the lock runs carry.
+Cases P1 to P4 were found in the loop runs and ring studies of the second revision, not in a review; R6
+to R10 are the third revision's review.
 
 Severity is *high* where the case stops the loop or misses a row of the specification, and
 *medium* where it costs margin or a figure. "Loop run" is the ``loop`` bench of
@@ -199,6 +199,37 @@ schematics with estimated wire loads; each names the run that printed it.
        an own edge arriving at the same instant, so the free ring sits 4.5 ps a cycle slow in
        lock at ff and det_jitter reads 34.1 ps there (17.2 and 17.4 ps at tt and ss; CI's run of
        661e245)
+   * - R6 the ss budget of the levers did not close
+     - high
+     - the detector's and selgen's input copies come off the ring nodes whole; the keepers hang on
+       a keeper driver; input and output inverters, cross pair and bank sized in one ring study
+     - line bench's fastest band at ss; the stage_loads bench's load split; stage_fast on the drawn
+       stage (not drawn yet)
+     - the fastest band runs 161.4 ps a stage at ss, under the 172 ps bound and 1.4 ps over the
+       160 aimed (stage_loads at ss, commit bfc7013; 192.0 ps on fed6328). Shares of it: keepers
+       and driver 17.1 ps (34.3 before), fine bank 12.7 (12.5), window taps 10.1 (13.1), input
+       copies 0 (11.3), tap buffers 4.0 (5.0). The NOR DCVs cost 2.7 ps of it
+   * - R7 four additive segments mirror their strength steps
+     - high
+     - band weights kept binary in strength; the fine range grown toward the top band was tried
+       (three attempts in notes/failures.md)
+     - line bench's band steps and band_overlap at every corner
+     - open: at ff the top steps are 12 to 20 % against a fine range of 10 to 11 %, gaps of 2.1,
+       5.2 and 7.5 % between bands 12 to 15 (ring study of bfc7013); band_overlap stays pending
+   * - R8 the window's opening path has no room for another gate
+     - high
+     - the window tap stays one full-size gate on the raw s3b; a fault patch hangs it behind
+       s3b's tap buffer and the selgen bench must miss window_open
+     - window_open on the selgen bench at every corner; fault window_tap_buffered
+     - met: 120.9, 108.6 and 140.1 ps at tt, ss and ff (selgen bench, commit bfc7013)
+   * - R9 moving the detector's input shifts its zero
+     - medium
+     - data from the tap buffer t4b, clock from a tap buffer of its own on refp with the same load,
+       both rising; selgen's close and timeout from the window taps on s1 and s4b, which every
+       ring node carries already
+     - bbpd bench's zero at every corner against the loop run's mean e
+     - the detector's zero sits 7.6, 13.6 and 4.3 ps from the mux's at tt, ss and ff (bbpd bench,
+       bfc7013); mean e in lock 5.5, 10.7 and -3.4 ps (loop runs of 1695af2, `signoff sim signoff/mdll.toml loop --corner C`)
    * - R10 a start on the slow side can fall outside the window
      - high
      - the loop run starts 16 LSB below the search's code at every corner (the fast side)

@@ -1,4 +1,4 @@
-# lanephase MDLL for SKY130: datasheet (revision 2, schematic)
+# lanephase MDLL for SKY130: datasheet (schematic)
 
 Multiplying delay-locked loop: 80 MHz reference in, eight phases of 640 MHz out, 195.3 ps apart,
 for the four lanes of a SerDes receive macro. Supply 1.8 V +-5 %, -40 to 125 C.
@@ -8,6 +8,59 @@ hand-written transistor netlists of `spice/` with junction areas and estimated w
 No block is drawn yet, so there are no extracted figures, and the event-driven loop model is
 not built yet, so there are no model figures. Corners: tt (tt, 1.80 V, 25 C), ss (ss, 1.71 V,
 125 C, res and cap high), ff (ff, 1.89 V, -40 C, low).
+
+## Revision 3: the stage and its loads
+
+Revision 3 moves the keepers' gates onto a keeper driver, takes the detector's and selgen's
+input copies off the ring nodes (the detector reads the tap buffer t4b and a tap buffer of its
+own on refp; selgen's close and timeout read the window taps on s1 and s4b, which every ring node
+carried already as dummies), switches the binary DCVs to the NOR form and resizes the inverters
+and the cross pair. The stage has 148 transistors.
+
+Load shares of the fastest band (band 0, F 0) at ss: the stage delay with each kind of load
+deleted, against the full ring (schematic; `signoff sim signoff/mdll.toml stage_loads --corner ss`,
+the bench of commit a6c9ad9 run on the tree of fed6328 and on the tree of bfc7013).
+
+| load | revision 2 (fed6328) | revision 3 (bfc7013) |
+|---|---|---|
+| full ring, stage delay | 191.9 ps | 161.4 ps |
+| keepers (revision 3: and their driver) | 34.3 ps, 17.9 % | 17.1 ps, 10.6 % |
+| fine bank | 12.5 ps, 6.5 % | 12.7 ps, 7.9 % |
+| window taps | 13.1 ps, 6.8 % | 10.1 ps, 6.3 % |
+| detector's and selgen's input copies on the ring nodes | 11.3 ps, 5.9 % | none |
+| tap buffers with what they drive | 5.0 ps, 2.6 % | 4.0 ps, 2.5 % |
+| bare stage (all the above removed) | 116.7 ps | 117.6 ps |
+
+The NOR binary DCV (enable pfet at the supply, L = 0.5 input pfet beside the unit output, enable
+active low) steps +4.66 ps a stage for 64 LSB at tt band 0, against +4.62 ps for the NAND form
+of revision 2, and +6.62 against +5.83 at ss, +3.30 against +3.67 at ff; it adds 1.5 times the
+NAND form's fixed load (ring study on revision 2's stage, every stage's 64-LSB unit switched;
+notes/failures.md). In the revision-3 stage it costs the fastest band 2.7 ps a stage at ss
+(161.4 against 158.7 ps, ring studies of the line, product netlists).
+
+Stage delay (period over eight) and side skew (s1's high time less half the period) in the free
+ring, from the stage deck (`signoff sim signoff/mdll.toml stage --corner C`, schematic). The
+table is the revision-3 sizing with NAND DCVs (the working tree just before commit 3a61ae5); on
+commit bfc7013 (NOR DCVs) the deck at tt gives band 0 121.0 ps (-10.9 ps) and band 15 288.0 ps
+(+1.9 ps), and ring studies give 161.4 ps at ss band 0, 405.5 ps (-314 ps) at ss band 15 and
+273.0 ps (+126 ps) at ff band 15.
+
+| band, F | tt | ss | ff |
+|---|---|---|---|
+| 0, 0 | 118.8 ps, -12.7 | 158.8 ps, -7.4 | 89.5 ps, -7.6 |
+| 4, 0 | 137.7, -16.9 | 184.6, -27.7 | 104.3, -6.8 |
+| 8, 0 | 167.1, -18.1 | 224.6, -54.6 | 127.2, -2.4 |
+| 12, 0 | 214.2, -15.3 | 291.6, -131.0 | 168.2, +15.9 |
+| 13, 0 | 230.1, -8.3 | 314.3, -152.3 | 187.8, +34.7 |
+| 14, 0 | 254.9, -11.4 | 359.3, -251.3 | 217.5, +54.6 |
+| 15, 0 | 281.8, -0.5 | 399.1, -311.5 | 261.4, +109.2 |
+| 15, 508 | 307.9, +6.0 | 431.7, -326.6 | 289.2, +129.3 |
+
+Near the slow end the n and p keepers' balance moves with temperature: hot, the falling side
+runs ahead; cold, behind. The cross pair (3.0/1.5 um) holds the sides; at 1.8/0.9 um the ss ring
+at band 15 died with both sides low.
+
+CROSSINGS_TABLE
 
 ## Rows of the specification
 

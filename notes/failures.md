@@ -527,3 +527,27 @@ t1, loaded by its phase buffer, div8 and the tap copies, took most of the 213 ps
 Fix: the close reads s1n, the window tap that every ring node already carries as a dummy, through
 one inverter (303 ps at tt), and the timeout reads s4b's window tap the same way (626 to 601 ps at
 ss); the tap outputs then carry only div8's clock and the detector's replica, and their copies.
+
+**The ff loop flagged lock 13 cycles before the run's end.** On the revision-3 stage the ff
+ring search put 640 MHz at band 13, F 43, but the closed loop balanced at F 72 (development run
+of 1695af2, `signoff sim signoff/mdll.toml loop --corner ff`): started at F 27, F travelled
+44 LSB, the lock flag rose at cycle 88 and the 1.3 us run ended at cycle 101, so the 24 cycles
+after the flag never came and locked read 0 although every window injected. Fix: the run goes
+to 1.6 us; it still ends 24 cycles after the flag at the corners that lock sooner. The 29 LSB
+between the free ring's code and the loop's balance is the injection's pull (P4): in lock the
+ring runs slow by about 1 % and each injection pulls the phase back, so ff's TIE reads 42.7 ps.
+
+**Only ph7 carries most of the TIE at tt and ss.** In the same runs ph0 to ph6 read 9.4 to
+12.2 ps of TIE and ph7 17.0 ps at tt and 25.4 ps at ss. t4b, ph7's tap, now carries the
+detector's data replica, whose StrongARM input kicks back once a reference cycle; revision 2
+had the replica on the ring node s4b. Not mended yet (det_jitter stays pending).
+
+**The fine range cannot cover the top band steps (band_overlap, three attempts on revision
+3).** Ring studies at ff, stage delay at F 0 and F 508 (commit bfc7013): as built, bands 12 to
+15 run 173.6-191.2, 195.2-216.1, 227.4-252.6 and 273.0-301.3 ps, gaps of 2.1, 5.2 and 7.5 %;
+with the keepers 0.96 times as wide, bands 13 to 15 run 181.7-200.9, 205.1-227.9 and
+240.3-266.4 ps, gaps of 2.1 and 5.4 %; with the binary units 1.4 times as wide, 200.4-228.6,
+233.7-267.1 and 280.0-317.6 ps, gaps of 2.2 and 4.6 %, and band 0 at ss 3.0 ps slower (164.4 ps).
+The top steps are 12 to 20 % because the delay curve steepens toward the latch point and four
+additive segments give mirrored strength steps; a fine range of 10 to 14 % leaves gaps. Units
+whose range grows with the band (on the keeper node y) are the remaining lever.
