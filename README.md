@@ -9,11 +9,11 @@ logic is SystemVerilog, and the measurement code is C++.
 
 ```
  REF_IN -> refbuf -ref-> selgen: edge latch -refp/refn-+----------> bbpd clock (replica of the mux's reference pass)
-                         window, timeout, park, unpark |     window opened from s3b (window tap), closed from s1
+                         window, timeout, park, unpark |     window taps: opened from s3b, closed from s1, timeout from s4b
                              sel/selb -> [mux in dstage0] -> s1 -> s2 -> s3 -> s4 -+
                                               ^  feedback (s4b, s4), crossed       |
                      tap buffers and window taps on s1..s4, s1b..s4b  <------------+
-                div8 (TSPC, preset) <- t1        s4b -> bbpd data (replica of the mux's feedback pass)
+                div8 (TSPC, preset) <- t1        t4b -> bbpd data (replica of the mux's feedback pass)
                    | clk_div                                phase buffers -> PH[7:0]
                    v                                        (4 lane samplers + 50 fF each)
   logic (SystemVerilog) <- early, injected, late, parked
@@ -29,9 +29,10 @@ hysteresis delay cells" (Section 3). Each cell is latch-type: an input inverter,
 inverter, and keepers gated by the coarse code from the output back onto the input inverter's
 node, so the input must overpower the keepers enabled. The ring is one loop of eight
 non-inverting cells carrying a rising and a falling edge that only the cross-coupling holds
-half a loop apart, so the output inverter is sized for equal rising and falling edges. Fine steps switch binary NAND-form and
-tri-state capacitive loads on the outputs; a NOR-form load of the same devices measured no
-step here (notes/failures.md). Once every
+half a loop apart, so the output inverter is sized for equal rising and falling edges. The
+keepers' gates hang on a keeper driver, two small inverters from the output, so they do not
+load the ring node. Fine steps switch binary NOR-form and tri-state capacitive loads on the
+outputs. Once every
 reference cycle the select-pulse generator opens the multiplexer so that the reference edge
 replaces the ring's own edge, and a bang-bang detector compares the two edges. The logic
 integrates the detector's decisions into the fine code.

@@ -60,7 +60,14 @@ Near the slow end the n and p keepers' balance moves with temperature: hot, the 
 runs ahead; cold, behind. The cross pair (3.0/1.5 um) holds the sides; at 1.8/0.9 um the ss ring
 at band 15 died with both sides low.
 
-CROSSINGS_TABLE
+The stage at the crossings of the ranges, bands 0 and 15 at F 0, each started from all nodes at
+0 V with the supply ramped in 1 ns and one reference pulse into stage 0 (ring studies of the
+line outside CI on the netlists of commit bfc7013; run once and recorded). Every case runs.
+
+| crossing | band 0 | band 15 |
+|---|---|---|
+| slow and cold: ss devices, -40 C, 1.71 V | 154.3 ps, skew -66.5 ps | 453.1 ps, skew +270.5 ps |
+| fast and hot at low supply: ff devices, 125 C, 1.71 V | 118.6 ps, skew +7.3 ps | 330.9 ps, skew -97.8 ps |
 
 ## Rows of the specification
 
