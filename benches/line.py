@@ -20,9 +20,10 @@ SWEEP_BAND = 7
 RELEASE = 0.25e-9
 # rising edges of t1 skipped as settling before the measured cycles
 SETTLE_EDGES = 1
-# band cases: 50 steps a period, at least this many whole cycles
+# band cases: 50 steps a period, at least this many whole cycles (the noiseless ring repeats
+# its period once settled; three cycles instead of four save a sixth of each case)
 STEPS_PER_PERIOD = 50
-CYCLES = 4
+CYCLES = 3
 # carry sweep: steps of a tenth of a picosecond, the same cycles in every case; its figures
 # move by less than 0.04 LSB from 2 to 4 cycles at tt (a single step by up to 0.15)
 CARRY_STEPS = 200
@@ -30,8 +31,10 @@ CARRY_CYCLES = 2
 # run length over the predicted period: band cases, carry sweep (interpolated in its band)
 MARGIN = 1.05
 CARRY_MARGIN = 1.02
-# the first case only, before any period is known: eight of the slowest stage at tt
-FIRST_GUESS = 8 * 340e-12
+# the first case only (band 0, F 0), before any period is known: eight stages of 200 ps, above
+# the fastest band at every corner (162.6 ps a stage at ss); a guess eight times the slowest
+# tt stage ran the ff case for 16 cycles, 100 CPU-seconds
+FIRST_GUESS = 8 * 200e-12
 # band 0's fine range, before its slow end is known
 FIRST_RANGE = 1.5
 # reference-driven start: select falls at 4.45 ns; the free start reads from 3 ns on
@@ -109,8 +112,10 @@ def netlist(vdd, lanes=False):
             out.append('xwire%d ph%d lane%d vss wire50f' % (k, k, k))
             for lane in range(4):
                 out.append('xsampler%d_%d lane%d supply vss lanesampler' % (k, lane, k))
-    # Newton alone finds the operating point of each case; gmin stepping took 1 s a case
-    out.append('.option method=trap itl1=500')
+    # Newton alone finds the operating point of each case at tt; gmin stepping took 1 s a case
+    # there. KLU: 0.58 of Sparse 1.3's analysis time, with the same iterations and the same
+    # period to the last digit (ff, band 1, F 0, 50 and 200 steps a period)
+    out.append('.option method=trap itl1=500 klu')
     return out
 
 
@@ -322,7 +327,10 @@ class Case:
 
 def band_cases():
     """Every band at both ends of F, in order, each guessed from the cases before it: F = 0
-    from the last band's slow end, the slow end from the last band's fine range."""
+    from the last band's slow end and the step from the band before it to the last (the same
+    overlap or gap again; band 1 from band 0's slow end alone), the slow end from the last
+    band's fine range. From the slow end alone, ff's band 15 at F 0 (a gap of 7.5 %) ran short
+    and ran again."""
     cases = []
     for band in range(16):
         fast = 'band%02d_f%03d' % (band, 0)
@@ -333,7 +341,11 @@ def band_cases():
         else:
             last_fast = 'band%02d_f%03d' % (band - 1, 0)
             last_slow = 'band%02d_f%03d' % (band - 1, F_MAX)
-            cases.append((fast, band, 0, (1, last_slow, last_slow, last_slow)))
+            if band == 1:
+                cases.append((fast, band, 0, (1, last_slow, last_slow, last_slow)))
+            else:
+                before_slow = 'band%02d_f%03d' % (band - 2, F_MAX)
+                cases.append((fast, band, 0, (1, last_slow, last_fast, before_slow)))
             cases.append((slow, band, F_MAX, (1, fast, last_slow, last_fast)))
     return cases
 

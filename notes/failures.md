@@ -551,3 +551,48 @@ with the keepers 0.96 times as wide, bands 13 to 15 run 181.7-200.9, 205.1-227.9
 The top steps are 12 to 20 % because the delay curve steepens toward the latch point and four
 additive segments give mirrored strength steps; a fine range of 10 to 14 % leaves gaps. Units
 whose range grows with the band (on the keeper node y) are the remaining lever.
+
+## CI's CPU time
+
+**CI ran 232.8 CPU-minutes, 52.8 over the 180 it may use** (CI's run of a6c9ad9): the loop
+128.6 (44.7, 32.0 and 51.9 at tt, ss and ff), the line 60.9 (11.9, 11.2, 37.8), selgen 14.1,
+the faults 5.4, the other benches 23.8. Three attempts on this revision, development runs of
+e1dd116 and its changes (`signoff sim signoff/mdll.toml BENCH --corner C`, eight runs side by
+side):
+
+1. *Line bench on KLU, and guesses nearer the band.* The line's decks ran on Sparse 1.3; KLU
+   took 0.58 of the analysis time with the same iterations and the same period to the last
+   digit (ff, band 1, F 0, at 50 and 200 steps a period). The first band case was guessed at
+   eight of tt's slowest stage (2.72 ns), so ff's band 0 ran 16 cycles for 100 CPU-seconds;
+   it is now guessed at 1.6 ns. A band's F 0 is guessed with the step between the two bands
+   before it (from the last slow end alone ff's band 15 at F 0, past a 7.5 % gap, ran short
+   and ran again), and band cases read three cycles instead of four. Kept: the line takes
+   8.7, 8.3 and 23.3 CPU-minutes at tt, ss and ff (40.2 in all, from 60.9); the figures move by at most 0.11 % of
+   overlap (tt -1.50 to -1.60 %, the three cycles include more of the start's settling).
+   ff stays over its 10: every case's operating point fails Newton and dynamic gmin stepping
+   and takes true gmin stepping (2.5 to 4 s), and the ring takes 10 Newton iterations a time
+   point (same at 50 and 200 steps a period, with trtol 1 or itl4 30, with rshunt 1 GOhm or
+   looser vntol: the edges set the iterations, not the step).
+2. *Device bypass in the loop's decks* (`.option bypass=1`: a device whose terminals moved
+   less than the Newton tolerance keeps its currents). The closed loop at ss took 1429 instead
+   of 1883 CPU-seconds, but the tt search ring at band 10 F 158 ran 0.26 ps a period longer,
+   the tt search moved its code by 10 LSB (F 148 for 158), and at ss every phase's TIE rose by
+   about 2.2 ps (ph0 8.8 to 11.0 ps, worst 25.2 to 27.4 ps) and e's largest deviation from its
+   mean from 0.93 to 2.31 ps: numerical noise in a noiseless run's jitter. Not kept.
+3. *The line's codes stepped inside one transient* (one operating point a deck, the codes
+   altered at a stop and the run resumed). ngspice takes the change, but the ring remembers:
+   ff band 1 ran 762.2 ps at F 0, 808.1 ps at F 508, and back at F 0 764.7 ps, settling to
+   762.2 only over about 15 ns (20 cycles), with wander of 0.3 ps; a case read after one or
+   two cycles would carry the history of the case before it. Not kept.
+
+What is left is the loop run's length. At ss it is 1086 ns: 354 ns parked (reset synchroniser
+and two PARK cycles of clk_div, which runs at 10 MHz while the line is parked), 19 cycles of
+travel, 13 of lock detection and the 24 of the locked window; at tt and ff the travel is 33
+and 44 LSB because the balance sits 17 and 29 LSB above the free ring's 640 MHz code (the
+injection's pull, P4). A parked ns costs about 1.15 CPU-seconds (the fixed step of T/90 over
+the whole deck), a tracking ns about 2.1. Even with no travel beyond the 16 LSB start offset
+the tt and ff runs would take about 34 CPU-minutes, over the 30 a corner past which the
+specification has the loop shown by two runs (a settling run on behavioural oscillator and
+dividers fitted to their benches at the corner, and ten reference cycles on transistors started
+in lock). That needs the fitted behavioural parts of the loop model; until then CI's CPU stays
+over its budget and the overrun is listed in signoff/pending (ci_cpu).
