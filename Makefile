@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 
-.PHONY: all test unit loop-tt loop-swaps line-tt signoff pending clean
+.PHONY: all test unit loop-tt loop-swaps line-tt stage-study stage-loads signoff pending clean
 
 all: measure logic
 
@@ -29,6 +29,14 @@ loop-swaps: all
 
 line-tt: all
 	$(SIGNOFF) sim signoff/mdll.toml line --corner tt
+
+# Design studies (benches/study.toml; no row reads them and CI does not run them): stage delay
+# and side skew for every band at each corner, and the fastest band's load split at ss.
+stage-study: all
+	for corner in tt ss ff; do $(SIGNOFF) sim benches/study.toml stage --corner $$corner || exit 1; done
+
+stage-loads: all
+	$(SIGNOFF) sim benches/study.toml stage_loads --corner ss
 
 clean:
 	rm -rf build

@@ -203,8 +203,8 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - the detector's and selgen's input copies come off the ring nodes whole; the keepers hang on
        a keeper driver; input and output inverters, cross pair and bank sized in one ring study
-     - line bench's fastest band at ss; the stage_loads bench's load split; stage_fast on the drawn
-       stage (not drawn yet)
+     - line bench's fastest band at ss; the stage_loads study's load split (benches/study.toml,
+       make stage-loads); stage_fast on the drawn stage (not drawn yet)
      - the fastest band runs 161.4 ps a stage at ss, under the 172 ps bound and 1.4 ps over the
        160 aimed (stage_loads at ss, commit bfc7013; 192.0 ps on fed6328). Shares of it: keepers
        and driver 17.1 ps (34.3 before), fine bank 12.7 (12.5), window taps 10.1 (13.1), input
