@@ -19,7 +19,9 @@ and the cross pair. The stage has 148 transistors.
 
 Load shares of the fastest band (band 0, F 0) at ss: the stage delay with each kind of load
 deleted, against the full ring (schematic; `signoff sim signoff/mdll.toml stage_loads --corner ss`,
-the bench of commit a6c9ad9 run on the tree of fed6328 and on the tree of bfc7013).
+the bench of commit a6c9ad9 run on the tree of fed6328 and on the tree of bfc7013). The study
+now lives in benches/study.toml; `make stage-loads` on commit 69ee449 gives the same revision-3
+column to the hundredth of a picosecond.
 
 | load | revision 2 (fed6328) | revision 3 (bfc7013) |
 |---|---|---|
@@ -39,25 +41,27 @@ notes/failures.md). In the revision-3 stage it costs the fastest band 2.7 ps a s
 (161.4 against 158.7 ps, ring studies of the line, product netlists).
 
 Stage delay (period over eight) and side skew (s1's high time less half the period) in the free
-ring, from the stage deck (`signoff sim signoff/mdll.toml stage --corner C`, schematic). The
-table is the revision-3 sizing with NAND DCVs (the working tree just before commit 3a61ae5); on
-commit bfc7013 (NOR DCVs) the deck at tt gives band 0 121.0 ps (-10.9 ps) and band 15 288.0 ps
-(+1.9 ps), and ring studies give 161.4 ps at ss band 0, 405.5 ps (-314 ps) at ss band 15 and
-273.0 ps (+126 ps) at ff band 15.
+ring, from the stage deck (`make stage-study`, which runs `signoff sim benches/study.toml stage
+--corner C` at tt, ss and ff; commit 69ee449, schematic, revision 3 with NOR DCVs). Every case
+runs; none stops.
 
 | band, F | tt | ss | ff |
 |---|---|---|---|
-| 0, 0 | 118.8 ps, -12.7 | 158.8 ps, -7.4 | 89.5 ps, -7.6 |
-| 4, 0 | 137.7, -16.9 | 184.6, -27.7 | 104.3, -6.8 |
-| 8, 0 | 167.1, -18.1 | 224.6, -54.6 | 127.2, -2.4 |
-| 12, 0 | 214.2, -15.3 | 291.6, -131.0 | 168.2, +15.9 |
-| 13, 0 | 230.1, -8.3 | 314.3, -152.3 | 187.8, +34.7 |
-| 14, 0 | 254.9, -11.4 | 359.3, -251.3 | 217.5, +54.6 |
-| 15, 0 | 281.8, -0.5 | 399.1, -311.5 | 261.4, +109.2 |
-| 15, 508 | 307.9, +6.0 | 431.7, -326.6 | 289.2, +129.3 |
+| 0, 0 | 121.0 ps, -10.9 | 161.4 ps, -4.8 | 91.5 ps, -5.0 |
+| 2, 0 | 129.9, -12.6 | 173.4, -14.2 | 98.4, -4.1 |
+| 4, 0 | 140.5, -15.0 | 187.7, -25.7 | 106.8, -4.6 |
+| 6, 0 | 153.4, -15.2 | 204.3, -37.9 | 117.0, -1.8 |
+| 8, 0 | 170.4, -15.7 | 228.0, -53.3 | 130.2, -0.4 |
+| 10, 0 | 190.8, -14.1 | 255.2, -77.6 | 147.3, +8.4 |
+| 12, 0 | 218.4, -13.6 | 296.5, -131.2 | 172.6, +18.7 |
+| 13, 0 | 234.8, -6.3 | 319.5, -152.3 | 192.9, +37.9 |
+| 14, 0 | 260.4, -9.1 | 365.0, -253.0 | 223.6, +59.2 |
+| 15, 0 | 288.0, +1.9 | 405.2, -314.1 | 268.5, +115.3 |
+| 0, 508 | 128.8, -27.3 | 172.5, -21.5 | 96.9, -18.5 |
+| 15, 508 | 317.1, -3.9 | 446.3, -354.7 | 296.2, +119.0 |
 
-Near the slow end the n and p keepers' balance moves with temperature: hot, the falling side
-runs ahead; cold, behind. The cross pair (3.0/1.5 um) holds the sides; at 1.8/0.9 um the ss ring
+At tt the sides stay within -27.3 to +1.9 ps at every band. Near the slow end the n and p
+keepers' balance moves with temperature: hot, the falling side runs ahead; cold, behind. The cross pair (3.0/1.5 um) holds the sides; at 1.8/0.9 um the ss ring
 at band 15 died with both sides low.
 
 The stage at the crossings of the ranges, bands 0 and 15 at F 0, each started from all nodes at
