@@ -552,6 +552,14 @@ The top steps are 12 to 20 % because the delay curve steepens toward the latch p
 additive segments give mirrored strength steps; a fine range of 10 to 14 % leaves gaps. Units
 whose range grows with the band (on the keeper node y) are the remaining lever.
 
+**The window closed 242 ps after the own edge in lock at ff, under its 250 ps bound.** The
+selgen bench, at the search's code (band 13, F 43) and revision 2's ring offset, read 273 ps at
+ff, but the loop in lock (F 72) read 284, 331 and 242 ps at tt, ss and ff (loop runs of e1dd116,
+`signoff sim signoff/mdll.toml loop --corner C`): the bench did not sit at the loop's operating
+point (bench_chain_loads). Fix: the close inverter's pfet from 2 to 1.4 um (s2 rising closes the
+window), which adds 26.5 ps at ff and 16.5 ps at ss on the selgen bench (299.9 and 398.4 ps;
+1.0 um gave 309.9 and 422.4 ps, too near ss's 450).
+
 ## CI's CPU time
 
 **CI ran 232.8 CPU-minutes, 52.8 over the 180 it may use** (CI's run of a6c9ad9): the loop
