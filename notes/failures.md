@@ -558,7 +558,12 @@ ff, but the loop in lock (F 72) read 284, 331 and 242 ps at tt, ss and ff (loop 
 `signoff sim signoff/mdll.toml loop --corner C`): the bench did not sit at the loop's operating
 point (bench_chain_loads). Fix: the close inverter's pfet from 2 to 1.4 um (s2 rising closes the
 window), which adds 26.5 ps at ff and 16.5 ps at ss on the selgen bench (299.9 and 398.4 ps;
-1.0 um gave 309.9 and 422.4 ps, too near ss's 450).
+1.0 um gave 309.9 and 422.4 ps, too near ss's 450). In lock the close now comes 301.9, 351.9
+and 256.5 ps after the own edge at tt, ss and ff (loop runs of b7b81e5), all three locked; ff's
+close keeps 6.5 ps inside its bound. At ss the balance moved from F 320 to 318.9, where F
+dithers across 318 to 320 and the worst TIE reads 27.5 ps instead of 25.2 (ph0 to ph6 11.2 to
+12.3 ps instead of 8.8 to 10.1): the loop's TIE at ss follows where the balance falls on the
+fine code's uneven steps (fine_step 4.76 at ss).
 
 ## CI's CPU time
 
