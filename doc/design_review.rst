@@ -221,7 +221,8 @@ schematics with estimated wire loads; each names the run that printed it.
      - the window tap stays one full-size gate on the raw s3b; a fault patch hangs it behind
        s3b's tap buffer and the selgen bench must miss window_open
      - window_open on the selgen bench at every corner; fault window_tap_buffered
-     - met: 120.9, 108.6 and 140.1 ps at tt, ss and ff (selgen bench, commit bfc7013)
+     - met: 120.9, 108.3 and 140.0 ps at tt, ss and ff (selgen bench, CI's run of d995ee2); the
+       fault is caught
    * - R9 moving the detector's input shifts its zero
      - medium
      - data from the tap buffer t4b, clock from a tap buffer of its own on refp with the same load,
@@ -234,6 +235,6 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - the loop run starts 16 LSB below the search's code at every corner (the fast side)
      - the loop run prints e at the first window, the skip count and the travel
-     - e at the first window -5.95, 99.0 and -22.2 ps at tt, ss and ff, 0, 0 and 0 windows skipped, F
-       travelled 16, 32 and 19 LSB (CI's run of 661e245). At ss the first window after a park
-       comes about 100 ps late, so its e reads high
+     - e at the first window -34.75, 82.20 and -77.89 ps at tt, ss and ff, 0, 0 and 0 windows
+       skipped, F travelled 33, 16 and 44 LSB (CI's run of d995ee2). At ss the first window
+       after a park comes late, so its e reads high

@@ -41,39 +41,41 @@ integrates the detector's decisions into the fine code.
 
 Every figure is from the schematic (hand-written netlists with junction areas and estimated
 wire loads); no block is drawn and the loop model is not built, so there are no extracted or
-model figures yet. Each was printed by CI's run of commit 661e245 (`bash .ci/run` on a clean
-clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23). Corners: tt
-1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
+model figures yet. Each was printed by CI's run of commit d995ee2 (`bash .ci/run` on a clean
+clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23; it ended
+SIGNOFF OPEN). Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 394.9 MHz | 305.3 MHz | 474.3 MHz | line |
-| range_high | at least 740 MHz | 865.0 MHz | 648.8 MHz, missed | 1146 MHz | line |
-| band_overlap | at least 3 % | -0.342 %, missed | -0.32 %, missed | -0.677 %, missed | line |
-| fine_step (project row) | at most 1.5 mean steps | 2.01, missed | 2.88, missed | 1.41 | line |
+| range_low | at most 540 MHz | 393.8 MHz | 279.9 MHz | 422.3 MHz | line |
+| range_high | at least 740 MHz | 1025 MHz | 768.2 MHz | 1357 MHz | line |
+| band_overlap | at least 3 % | -1.60 %, missed | -3.95 %, missed | -7.52 %, missed | line |
+| fine_step (project row) | at most 1.5 mean steps | 3.10, missed | 4.76, missed | 1.72, missed | line |
 | lock_tt | 1 at tt | 1 | | | loop |
 | lock | 1 | 1 | 1 | 1 | loop |
-| det_jitter | at most 25 ps | 17.2 ps | 17.4 ps | 34.1 ps, missed | loop |
-| power | at most 12 mW at tt | 8.47 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 121.6 ps | 106.3 ps | 141.7 ps | selgen |
-| window_close (project row) | 250 to 450 ps | 318.0 ps | 380.6 ps | 279.6 ps | selgen |
-| window_timeout (project row) | 250 to 650 ps | 460.8 ps | 620.3 ps | 353.8 ps | selgen |
-| window_arming (project row) | at least 10 % | 35.6 % | 19.0 % | 43.7 % | selgen |
+| det_jitter | at most 25 ps | 15.4 ps | 27.5 ps, missed | 43.9 ps, missed | loop |
+| power | at most 12 mW at tt | 11.69 mW | | | loop |
+| window_open (project row) | 100 to 150 ps | 120.9 ps | 108.3 ps | 140.0 ps | selgen |
+| window_close (project row) | 250 to 450 ps | 338.6 ps | 398.4 ps | 299.9 ps | selgen |
+| window_timeout (project row) | 250 to 650 ps | 425.2 ps | 601.1 ps | 283.3 ps | selgen |
+| window_arming (project row) | at least 10 % | 37.0 % | 24.6 % | 43.2 % | selgen |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
-The loop locks at every corner from a start 16 LSB on the fast side of the code its own ring
-search predicts: F travels 16, 32 and 19 LSB at tt, ss and ff, no window is
-skipped, and the detector holds e within 2.21, 1.65 and 2.34 ps of its mean (5.24, 12.5 and
-0.35 ps). The time-interval error at ff is the injection's pull, not noise: the edge injected
-from the reference reaches the first stage about 28 ps sooner than an own edge arriving at the
-mux at the same instant, so the free ring sits slow in lock and each injection pulls it back
+The fastest band runs 122.0, 162.7 and 92.1 ps a stage at tt, ss and ff, the slowest 317.4,
+446.6 and 296.0 ps. The loop locks at every corner from a start 16 LSB on the fast side of the
+code its own ring search predicts: F travels 33, 16 and 44 LSB at tt, ss and ff, no window is
+skipped, and the detector holds e within 1.57, 2.40 and 5.02 ps of its mean (5.44, 10.60 and
+-1.98 ps). In lock the window closes 301.9, 351.9 and 256.5 ps after the own edge. The loop
+balances 17 and 29 LSB above the free ring's 640 MHz code at tt and ff: the edge injected from
+the reference leaves the mux early against the detector's replicas, so the free ring sits slow
+in lock and each injection pulls it back, which is most of the time-interval error at ff
 (notes/failures.md). The deterministic jitter of the loop run is a noiseless transient's
-time-interval error; it is not random jitter. CI's run took 2679 s of wall time and
-201.3 CPU-minutes, 21.3 over the 180 CI may use: the loop runs and the line runs overrun
-their budgets (doc/datasheet.md). `signoff/pending` lists every open row with its reason, and
-`doc/datasheet.md` gives the block figures, the plots and the runs behind them;
-`doc/design_review.rst` keeps the review's cases and what covers them.
+time-interval error; it is not random jitter. CI's run took 3975 s of wall time and
+244.5 CPU-minutes, 64.5 over the 180 CI may use: the loop takes 144.9 of them (46.5, 38.7 and
+59.7 at tt, ss and ff), the line 54.8 (signoff/pending, ci_cpu). `signoff/pending` lists every
+open row with its reason, and `doc/datasheet.md` gives the block figures, the plots and the
+runs behind them; `doc/design_review.rst` keeps the review's cases and what covers them.
 
 ## Commands
 

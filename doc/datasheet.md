@@ -75,23 +75,24 @@ line outside CI on the netlists of commit bfc7013; run once and recorded). Every
 
 ## Rows of the specification
 
-From the benches named, on the schematic, in CI's run of commit 661e245 (`bash .ci/run` on a
-clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23).
+From the benches named, on the schematic, in CI's run of commit d995ee2 (`bash .ci/run` on a
+clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23; SIGNOFF
+OPEN).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 394.9 MHz | 305.3 MHz | 474.3 MHz | line |
-| range_high | at least 740 MHz | 865.0 MHz | 648.8 MHz, missed | 1146 MHz | line |
-| band_overlap | at least 3 % | -0.342 % (a gap), missed | -0.32 % (a gap), missed | -0.677 % (a gap), missed | line |
-| fine_step (project row) | at most 1.5 mean steps | 2.01, missed | 2.88, missed | 1.41 | line |
+| range_low | at most 540 MHz | 393.8 MHz | 279.9 MHz | 422.3 MHz | line |
+| range_high | at least 740 MHz | 1025 MHz | 768.2 MHz | 1357 MHz | line |
+| band_overlap | at least 3 % | -1.60 %, missed | -3.95 %, missed | -7.52 %, missed | line |
+| fine_step (project row) | at most 1.5 mean steps | 3.10, missed | 4.76, missed | 1.72, missed | line |
 | lock_tt | 1 at tt | 1 | | | loop |
 | lock | 1 | 1 | 1 | 1 | loop |
-| det_jitter | at most 25 ps | 17.2 ps | 17.4 ps | 34.1 ps, missed | loop |
-| power | at most 12 mW at tt | 8.47 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 121.6 ps | 106.3 ps | 141.7 ps | selgen |
-| window_close (project row) | 250 to 450 ps | 318.0 ps | 380.6 ps | 279.6 ps | selgen |
-| window_timeout (project row) | 250 to 650 ps | 460.8 ps | 620.3 ps | 353.8 ps | selgen |
-| window_arming (project row) | at least 10 % | 35.6 % | 19.0 % | 43.7 % | selgen |
+| det_jitter | at most 25 ps | 15.4 ps | 27.5 ps, missed | 43.9 ps, missed | loop |
+| power | at most 12 mW at tt | 11.69 mW | | | loop |
+| window_open (project row) | 100 to 150 ps | 120.9 ps | 108.3 ps | 140.0 ps | selgen |
+| window_close (project row) | 250 to 450 ps | 338.6 ps | 398.4 ps | 299.9 ps | selgen |
+| window_timeout (project row) | 250 to 650 ps | 425.2 ps | 601.1 ps | 283.3 ps | selgen |
+| window_arming (project row) | at least 10 % | 37.0 % | 24.6 % | 43.2 % | selgen |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
 
@@ -101,60 +102,69 @@ an output cycle, checked), not the 200 the plan asks over the locked window.
 
 ## Block figures
 
-From the same CI run unless the line says otherwise.
+Rows naming d995ee2 are from CI's run of that commit (revision 3). Rows naming nothing are from
+CI's run of 661e245, revision 2's stage, and are not measured again on revision 3 yet.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| dstage | transistors | 140 | | | line |
-| dstage | fastest / slowest band, stage delay 1/(8 f) | 144.5 / 316.5 ps | 192.7 / 409.5 ps | 109.1 / 263.6 ps | line |
-| dstage | fine step t_f per stage LSB | 0.101 ps | 0.122 ps | 0.087 ps | line |
-| dstage | worst DNL of the carry sweep | -0.797 LSB | -0.17 LSB | -4.06 LSB | line |
+| dstage | transistors (d995ee2) | 148 | | | line |
+| dstage | fastest / slowest band, stage delay 1/(8 f) (d995ee2) | 122.0 / 317.4 ps | 162.7 / 446.6 ps | 92.1 / 296.0 ps | line |
+| dstage | fine step t_f per stage LSB (d995ee2) | 0.093 ps | 0.129 ps | 0.077 ps | line |
+| dstage | worst DNL of the carry sweep (d995ee2) | -2.43 LSB | -0.30 LSB | -8.97 LSB | line |
 | dstage | skew between the ring's two sides in the free ring (falling side of s4b less rising side of s4), band 0 / 7 / 11 / 15 at F 214 | -9.0 / -5.1 / +7.0 / +38.9 ps | +12.1 / -19.4 / -56.4 / -145.1 ps | -6.4 / +8.3 / +33.6 / +115.0 ps | study rings of the line (free ring, 2 ps print step, 15.6 ps largest step) on commit ade2240, not a committed bench |
 | dstage | one 64-LSB binary unit, NAND form / NOR form of the same devices (added delay, band 0) | +6.0 / -0.3 ps (the NOR form also adds 12.3 ps of fixed load) | | | ring study of the previous sizing, not a committed bench |
-| line | CPU time of the bench (its own count) | 14.0 min | 13.3 min | 35.1 min | line |
+| line | CPU time of the bench (its own count, d995ee2, nine benches side by side on eight cores) | 12.2 min | 12.0 min | 30.6 min | line |
 | selgen | the ring's eight cycles from an injected edge to the next own edge, less 12.5 ns, at the bench's code (typed into the bench) | +14 ps | +66 ps | -39 ps | development runs of the selgen bench at T/100 with every edge a period after the one before (`signoff sim signoff/mdll.toml selgen --corner C`), not CI; the leads below show what the CI run met |
 | selgen | lead met by the on-time / late / early-40 / early-400 cases | 6.64 / -89.7 / 38.6 / 430.5 ps | -1.11 / -111.7 / 11.9 / 405.1 ps | 0.64 / -103.8 / 35.4 / 422.9 ps | selgen |
 | selgen | stage 3's delay (s3b to s4b) / opening path from s3b / close path from selgen's s2 | 187.9 / 66.3 / 36.2 ps | 187.5 / 81.2 / 54.6 ps | 187.9 / 46.2 / 25.3 ps | selgen |
 | selgen | select gate armed before the window tap's edge | 279.4 ps | 146.6 ps | 324.3 ps | selgen |
-| selgen | refp/refn skew at the mux, rising / falling pair | -2.22 / 4.46 ps | -16.4 / 16.3 ps | 6.53 / -2.87 ps | selgen |
+| selgen | refp/refn skew at the mux, rising / falling pair (d995ee2) | -8.93 / 10.36 ps | -25.44 / 22.34 ps | 1.08 / 3.57 ps | selgen |
 | selgen | unpark after the reference edge reaches selgen's s2 | 391.3 ps | 516.1 ps | 306.6 ps | selgen |
-| selgen | own checks inj_ok / park_ok / cut_ok (70 ps) / cut250_ok | 1 / 1 / 0 / 1 | 1 / 1 / 0 / 1 | 1 / 1 / 1 / 1 | selgen |
-| selgen | run time of the bench (wall, first to last file written, as CI prints it) | 5.0 min | 4.5 min | 5.2 min | selgen |
-| bbpd | detector's zero / mux's zero / offset between them | 5.99 / -0.37 / 6.36 ps | 12.31 / 1.83 / 10.49 ps | 5.89 / 0.61 / 5.28 ps | bbpd, `signoff sim signoff/mdll.toml bbpd --corner C`: tt on commit 9ac95ac, ss and ff on b2f36e8 (detector and stage unchanged since) |
-| loop | 640 MHz code from the ring search / start / balance (mean F over the last 20 cycles) | band 7, F 304 / 288 / 304.8 | band 0, F 178 / 162 / 194.7 | band 12, F 141 / 125 / 144.8 | loop |
-| loop | e at the first window / windows skipped from unpark on | -5.95 ps / 0 | 99.0 ps / 0 | -22.2 ps / 0 | loop |
-| loop | mean e over the last 20 reference cycles / largest \|e - mean e\| | 5.24 / 2.21 ps | 12.5 / 1.65 ps | 0.35 / 2.34 ps | loop |
-| loop | early decisions over the last 20 reference cycles | 50 % | 60 % | 50 % | loop |
-| loop | window in lock: sel rising before the own edge at the mux / closing after it | 121.4 / 319.2 ps | 105.6 / 368.0 ps | 142.6 / 279.4 ps | loop |
-| loop | reference pair in lock: refn falling less refp rising / refn rising less refp falling | 2.2 / -4.1 ps | 12.0 / -16.2 ps | -6.58 / 2.82 ps | loop |
+| selgen | own checks cut_ok (70 ps) / cut250_ok (d995ee2) | 0 / 1 | 0 / 1 | 1 / 1 | selgen |
+| selgen | run time of the bench (wall, first to last file written, as CI prints it; d995ee2) | 6.1 min | 6.0 min | 5.9 min | selgen |
+| bbpd | detector's zero / mux's zero / offset between them | 5.99 / -0.37 / 6.36 ps | 12.31 / 1.83 / 10.49 ps | 5.89 / 0.61 / 5.28 ps | bbpd, `signoff sim signoff/mdll.toml bbpd --corner C`: tt on commit 9ac95ac, ss and ff on b2f36e8 (revision 2); the revision-3 detector on bfc7013 gives offsets of 7.6, 13.6 and 4.3 ps |
+| loop | 640 MHz code from the ring search / start / balance (mean F over the last 20 cycles; d995ee2) | band 10, F 158 / 142 / 175.1 | band 4, F 318 / 302 / 318.85 | band 13, F 43 / 27 / 71.75 | loop |
+| loop | e at the first window / windows skipped from unpark on (d995ee2) | -34.75 ps / 0 | 82.20 ps / 0 | -77.89 ps / 0 | loop |
+| loop | mean e over the last 20 reference cycles / largest \|e - mean e\| (d995ee2) | 5.44 / 1.57 ps | 10.60 / 2.40 ps | -1.98 / 5.02 ps | loop |
+| loop | early decisions over the last 20 reference cycles (d995ee2) | 50 % | 45 % | 50 % | loop |
+| loop | window in lock: sel rising before the own edge at the mux / closing after it (d995ee2) | 121.1 / 301.9 ps | 104.5 / 351.9 ps | 141.6 / 256.5 ps | loop |
+| loop | reference pair in lock, as the bench prints it, rising / falling pair (d995ee2) | 8.23 / -10.60 ps | 17.62 / -22.32 ps | -1.52 / -3.56 ps | loop |
 | loop | TIE by phase, ph0 to ph7 | 15.2 / 15.9 / 16.4 / 16.5 / 16.0 / 17.0 / 17.2 / 14.4 ps | 15.2 / 15.6 / 16.0 / 16.3 / 17.4 / 16.9 / 17.4 / 16.6 ps | 28.9 / 28.9 / 32.3 / 32.0 / 34.1 / 33.2 / 31.5 / 28.9 ps | loop |
-| loop | phase spacing in lock, mean / single interval, worst against T/8 | 6.17 / 7.79 ps | 6.82 / 10.1 ps | 5.57 / 13.2 ps | loop |
-| loop | power in lock | 8.47 mW | 6.86 mW | 10.8 mW | loop |
-| loop | CPU time of the bench (its own count, ring search included) | 34.0 min | 38.0 min | 40.0 min | loop |
+| loop | phase spacing in lock, mean / single interval, worst against T/8 (d995ee2) | 1.27 / 11.54 ps | 1.10 / 15.74 ps | 3.66 / 25.78 ps | loop |
+| loop | power in lock (d995ee2) | 11.69 mW | 8.83 mW | 15.26 mW | loop |
+| loop | CPU time of the bench (its own count, ring search included; d995ee2) | 46.5 min | 38.7 min | 59.7 min | loop |
 
-The selgen bench runs the analog core's own ring (the top's blocks, div8 clocked by t1, the
-detector) at each corner's balance code and at the loop run's step, so its window figures are
-the loop's: the window opens 121.6, 106.3 and 141.7 ps before the own edge in the bench and 121.4,
+On revision 2 the selgen bench ran the analog core's own ring (the top's blocks, div8 clocked by
+t1, the detector) at each corner's balance code and at the loop run's step, so its window figures
+were the loop's: the window opens 121.6, 106.3 and 141.7 ps before the own edge in the bench and 121.4,
 105.6 and 142.6 ps in the loop's lock at tt, ss and ff. The chain bench it replaced read 116.4 and 124.1 ps
 at tt and ff against the loop's 69.8 and 146.9 ps: at tt the old arm came 61 ps after the
 window tap's edge in the running ring, and at ff the chain ran 171.2 ps a stage at its code
 (notes/failures.md).
 
-At ff the free ring runs about 1567 ps a cycle in lock, and the two cycles from an injection
+On revision 3 the bench runs at the search's codes, not the balance, and its close reads 37,
+47 and 43 ps later than the loop's in lock (d995ee2; signoff/pending, bench_chain_loads).
+
+On revision 2, at ff the free ring ran about 1567 ps a cycle in lock, and the two cycles from an injection
 1545 and 1554 ps: the edge injected from refp reaches s1 about 28 ps sooner than an own edge
 arriving at the mux at the same instant, so the phases carry a sawtooth of the injection's pull
 (read from the waveform of a development loop run at ff, `signoff sim signoff/mdll.toml loop
 --corner ff`, with the stage, mux and detector of CI's run; notes/failures.md).
 
-CI's run of 661e245 took 2679 s of wall time and 12078 s (201.3 CPU-minutes) of CPU time,
-against the 180 CPU-minutes CI may use. The loop runs (34.0, 38.0 and 40.0 CPU-minutes at tt, ss and ff by their own count, against 25) and the line runs (14.0, 13.3 and 35.1, against 10) are over their budgets, 21.3 CPU-minutes over in all.
+CI's run of d995ee2 took 3975 s of wall time and 14667 s (244.5 CPU-minutes) of CPU time,
+against the 180 CPU-minutes CI may use: the loop 144.9 (46.5, 38.7 and 59.7 at tt, ss and ff by
+its own count, against 25), the line 54.8 (12.2, 12.0 and 30.6, against 10), the faults 5.3. The
+same line bench took 8.7, 8.3 and 23.3 CPU-minutes in development runs with fewer runs side by
+side; CI's nine benches share eight cores, and CPU time grows with the load. The stage studies
+(`make stage-study`, `make stage-loads`) are not run by CI. notes/failures.md records the
+attempts and why the loop run stays over (signoff/pending, ci_cpu).
 
 ## Plots
 
 - `doc/tuning_tt.png`: the line's tuning curves at tt (line bench, schematic, CI's run of
-  24217e6; the line is unchanged since).
+  24217e6; revision 2's stage, not drawn again for revision 3 yet).
 - `doc/lock_tt.png`: the closed loop from park to its balance at tt (loop bench, schematic,
-  CI's run of 661e245).
+  CI's run of 661e245; revision 2's stage, not drawn again for revision 3 yet).
 
 ## Ports
 
