@@ -582,6 +582,8 @@ side):
    and ran again), and band cases read three cycles instead of four. Kept: the line takes
    8.7, 8.3 and 23.3 CPU-minutes at tt, ss and ff (40.2 in all, from 60.9); the figures move by at most 0.11 % of
    overlap (tt -1.50 to -1.60 %, the three cycles include more of the start's settling).
+   In CI's run of d995ee2, nine benches side by side on eight cores, the same bench took 12.2,
+   12.0 and 30.6 CPU-minutes (54.8): CPU time grows with the machine's load.
    ff stays over its 10: every case's operating point fails Newton and dynamic gmin stepping
    and takes true gmin stepping (2.5 to 4 s), and the ring takes 10 Newton iterations a time
    point (same at 50 and 200 steps a period, with trtol 1 or itl4 30, with rshunt 1 GOhm or
