@@ -16,11 +16,12 @@ vlate late 0 0
 abridge [clk_div rst_n early injected parked late vdd 0] [d_clk d_rst_n d_early d_injected d_parked d_late d_hi d_lo] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-* din: clk rst_n early injected parked late, coarse 5, F 100, kisel 2 (Ki 1/4)
+* din: clk rst_n early injected parked late, coarse 5, F 100, kisel 2 (Ki 1/4), lock count 64
 acosim [d_clk d_rst_n d_early d_injected d_parked d_late
 + d_hi d_lo d_hi d_lo
 + d_lo d_lo d_hi d_lo d_lo d_hi d_hi d_lo d_lo
-+ d_lo d_hi]
++ d_lo d_hi
++ d_lo d_lo d_lo d_lo d_lo d_lo d_hi]
 + [d_park d_inj d_c0 d_c1 d_c2 d_c3 d_cb0 d_cb1 d_cb2 d_cb3
 + d_fnb0_0 d_fnb0_1 d_fnb0_2 d_fnb0_3 d_ft0_0 d_ft0_1 d_ft0_2 d_ft0_3 d_ft0_4 d_ft0_5 d_ft0_6
 + d_ftb0_0 d_ftb0_1 d_ftb0_2 d_ftb0_3 d_ftb0_4 d_ftb0_5 d_ftb0_6

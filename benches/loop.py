@@ -29,6 +29,9 @@ F_MAX_CODE = codes.F_MAX_CODE
 # 1/8 LSB and 22 cycles the ss run's test window still saw 75 % early decisions.
 LOCKED_WINDOW = 24 * T_REF
 
+# lock count register of a transistor run: 16 cycles, as the plan allows, to stay short
+LOCK_COUNT = 16
+
 BANDS = 16
 F_MID = F_MAX_CODE // 2
 
@@ -323,7 +326,7 @@ def logic_lines(band, f_start, kisel):
     # named without a path (a run under a folder with capitals found no file)
     shutil.copy(os.path.join(COSIM, "mdll_logic_cosim.vvp"), RUN_DIR)
     presets = [(band >> bit) & 1 for bit in range(4)] + [(f_start >> bit) & 1 for bit in range(9)] \
-        + [(kisel >> bit) & 1 for bit in range(2)]
+        + [(kisel >> bit) & 1 for bit in range(2)] + [(LOCK_COUNT >> bit) & 1 for bit in range(7)]
     inputs = ["d_clk", "d_rstn", "d_early", "d_inj", "d_parked", "d_late"] + \
         [("d_one" if bit else "d_zero") for bit in presets]
     outputs = [f"dq{k}" for k in range(len(LOGIC_OUTPUTS))]

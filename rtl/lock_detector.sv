@@ -1,16 +1,16 @@
 // Counts consecutive injected cycles with the integer F in_window +-4 LSB of
 // an anchor. The anchor is reloaded with F whenever the count restarts; the
-// LOCK_CYCLES-th qualifying cycle in a row raises lock_hit.
+// lock_count-th qualifying cycle in a row raises lock_hit (2 to 64; other
+// values count 64).
 module lock_detector
   import mdll_pkg::*;
-#(
-  parameter int unsigned LOCK_CYCLES = 64   // 2 to 64
-) (
+(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
   input  logic       injected,
   input  logic [8:0] f_int,
+  input  logic [6:0] lock_count,
   output logic       lock_hit
 );
 
@@ -18,10 +18,13 @@ module lock_detector
   logic       counting;
   logic [8:0] anchor;
   logic       in_window;
+  logic [5:0] last;         // count at the lock_count-th cycle
+
+  assign last = (lock_count >= 7'd2 && lock_count <= 7'd64) ? 6'(lock_count - 7'd2) : 6'd62;
 
   assign in_window   = ({1'b0, f_int} <= {1'b0, anchor} + 10'(LOCK_WINDOW))
                  && ({1'b0, f_int} + 10'(LOCK_WINDOW) >= {1'b0, anchor});
-  assign lock_hit = enable && injected && counting && in_window && (count == 6'(LOCK_CYCLES - 2));
+  assign lock_hit = enable && injected && counting && in_window && (count == last);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

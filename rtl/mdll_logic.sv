@@ -5,9 +5,7 @@
 // Every output is a flop, so the enables reach the line glitch-free.
 module mdll_logic
   import mdll_pkg::*;
-#(
-  parameter int unsigned LOCK_CYCLES = 64   // injected cycles in the window before LOCKED
-) (
+(
   input  logic            clk_div,
   input  logic            rst_n,
   input  logic            early,
@@ -17,6 +15,7 @@ module mdll_logic
   input  logic [3:0]      preset_coarse,
   input  logic [8:0]      preset_fine,
   input  logic [1:0]      kisel,
+  input  logic [6:0]      lock_count,   // injected cycles in the window before LOCKED
   output logic            park,
   output logic            inj,
   output logic [3:0]      c,
@@ -73,13 +72,14 @@ module mdll_logic
     .code_next (code_next)
   );
 
-  lock_detector #(.LOCK_CYCLES(LOCK_CYCLES)) u_lock (
-    .clk      (clk_div),
-    .rst_n    (rst_sync_n),
-    .enable   (count_lock),
-    .injected (injected),
-    .f_int    (f_int),
-    .lock_hit (lock_hit)
+  lock_detector u_lock (
+    .clk        (clk_div),
+    .rst_n      (rst_sync_n),
+    .enable     (count_lock),
+    .injected   (injected),
+    .f_int      (f_int),
+    .lock_count (lock_count),
+    .lock_hit   (lock_hit)
   );
 
   // coarse code: preset taken while parked

@@ -1,7 +1,8 @@
-// Mode control. Reset parks the line with injection off; two clock cycles
-// after release it unparks and enables injection (TRACK). The first edge
-// that sees parked = 0 only arms the updates, as its window opened in park.
-// A lock hit moves TRACK to LOCKED, where the gain drops to the selected one.
+// Mode control. Reset parks the line with injection off. Once the reset is
+// released, the first edge that sees the line parked loads the presets and
+// unparks with injection on (TRACK). The first edge that sees parked = 0 only
+// arms the updates, as its window opened in park. A lock hit moves TRACK to
+// LOCKED, where the gain drops to the selected one.
 module sequencer
   import mdll_pkg::*;
 (
@@ -17,7 +18,6 @@ module sequencer
   output logic   locked
 );
 
-  logic park_count;
   logic armed;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -25,14 +25,12 @@ module sequencer
       state      <= PARK;
       park       <= 1'b1;
       inj        <= 1'b0;
-      park_count <= 1'b0;
       armed      <= 1'b0;
       locked     <= 1'b0;
     end else begin
       case (state)
         PARK: begin
-          park_count <= 1'b1;
-          if (park_count) begin
+          if (parked) begin
             state <= TRACK;
             park  <= 1'b0;
             inj   <= 1'b1;

@@ -3,7 +3,7 @@
 // ivlng keeps each port in one 32-bit word, so dout is cut into three ports
 // of at most 32 bits; ascending ranges make the bracket order the bit order.
 module mdll_logic_cosim (
-  input  logic [0:20]  din,
+  input  logic [0:27]  din,
   output logic [0:31]  dout_0,
   output logic [32:63] dout_32,
   output logic [64:82] dout_64
@@ -15,8 +15,7 @@ module mdll_logic_cosim (
   logic [3:0][6:0]  ft, ftb;
   logic             park, inj, locked;
 
-  // a transistor run counts 16 cycles to lock, as the plan allows, to stay short
-  mdll_logic #(.LOCK_CYCLES(16)) u_logic (
+  mdll_logic u_logic (
     .clk_div       (din[0]),
     .rst_n         (din[1]),
     .early         (din[2]),
@@ -26,6 +25,7 @@ module mdll_logic_cosim (
     .preset_coarse ({din[9], din[8], din[7], din[6]}),
     .preset_fine   ({din[18], din[17], din[16], din[15], din[14], din[13], din[12], din[11], din[10]}),
     .kisel         ({din[20], din[19]}),
+    .lock_count    ({din[27], din[26], din[25], din[24], din[23], din[22], din[21]}),
     .park          (park),
     .inj           (inj),
     .c             (c),

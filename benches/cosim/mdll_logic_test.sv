@@ -8,6 +8,7 @@ module mdll_logic_test;
   logic [3:0]      preset_coarse = 4'd5;
   logic [8:0]      preset_fine = 9'd100;
   logic [1:0]      kisel = 2'd2;
+  logic [6:0]      lock_count = 7'd64;
   logic            park, inj, locked;
   logic [3:0]      c, cb;
   logic [3:0][3:0] fnb;
@@ -73,12 +74,12 @@ module mdll_logic_test;
     return int'(dut.u_fine.f[12:4]);
   endfunction
 
-  // reset, release, two park cycles, unpark; parked falls before the next edge
+  // reset, release, one park cycle that unparks; parked falls before the next edge
   task automatic start(input int fine, input logic [1:0] ks);
     preset_fine = 9'(fine); kisel = ks; parked = 1'b1;
     rst_n = 1'b0; #1000 rst_n = 1'b1;
     repeat (2) cycle(0, 0, 0);    // reset release
-    repeat (2) cycle(0, 0, 0);    // park
+    cycle(0, 0, 0);               // park seen: presets, unpark
     parked = 1'b0;
     cycle(1, 1, 0);               // first edge with parked = 0: ignored
   endtask
@@ -95,15 +96,18 @@ module mdll_logic_test;
     expect_spread(254, "reset");
     finish_test("reset_clock_still");
 
-    // park for two cycles after release, presets loaded, then unpark and injection
+    // after release the first edge that sees parked loads the presets and unparks
     rst_n = 1'b1;
+    parked = 1'b0;
     repeat (2) cycle(0, 0, 0);
     expect_true(park && !inj && f_int() == 254, "held in reset sync");
     cycle(0, 0, 0);
-    expect_true(park && !inj && f_int() == 100 && c == 4'd5 && cb == 4'd10, "preset loaded in park");
-    expect_spread(100, "park");
+    expect_true(park && !inj, "unparked before the line was parked");
+    parked = 1'b1;
     cycle(0, 0, 0);
-    expect_true(!park && inj, "unparked with injection");
+    expect_true(f_int() == 100 && c == 4'd5 && cb == 4'd10, "preset not loaded in park");
+    expect_spread(100, "park");
+    expect_true(!park && inj, "not unparked with injection at the first parked edge");
     cycle(1, 1, 0);               // parked still 1: no update
     expect_true(f_int() == 100, "update while parked");
     parked = 1'b0;
@@ -152,6 +156,27 @@ module mdll_logic_test;
     cycle(0, 1, 0);
     expect_true(locked && dut.state == 2'd2, "not locked after 64 cycles");
     finish_test("lock_after_64");
+
+    // a lock count of 8 locks at the 8th cycle
+    lock_count = 7'd8;
+    start(200, 2'd2);
+    for (int k = 1; k <= 7; k++) begin
+      cycle(k % 2, 1, 0);
+      expect_true(!locked, $sformatf("count 8: locked after %0d cycles", k));
+    end
+    cycle(0, 1, 0);
+    expect_true(locked, "count 8: not locked after 8 cycles");
+    finish_test("lock_count_8");
+
+    // a count outside 2..64 counts 64
+    lock_count = 7'd100;
+    start(200, 2'd2);
+    for (int k = 1; k <= 63; k++) cycle(k % 2, 1, 0);
+    expect_true(!locked, "count 100: locked before 64 cycles");
+    cycle(0, 1, 0);
+    expect_true(locked, "count 100: not locked after 64 cycles");
+    finish_test("lock_count_out_of_range");
+    lock_count = 7'd64;
 
     // a skipped window restarts the count
     start(200, 2'd2);

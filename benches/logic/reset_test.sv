@@ -8,6 +8,7 @@ module reset_test;
   logic [3:0]      preset_coarse = 4'bxxxx;
   logic [8:0]      preset_fine = 9'bx_xxxx_xxxx;
   logic [1:0]      kisel = 2'bxx;
+  logic [6:0]      lock_count = 7'bxxx_xxxx;
   logic            park, inj, locked;
   logic [3:0]      c, cb;
   logic [3:0][3:0] fnb;
