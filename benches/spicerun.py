@@ -1,0 +1,263 @@
+"""Shared parts of the loop benches' decks: the run folder, ngspice runs with their CPU time,
+lpmeasure, the cell includes, the loads and the code drivers."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
+from codes import CODE_PORTS  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LPMEASURE = os.path.join(ROOT, "build", "bin", "lpmeasure")
+LPMODEL = os.path.join(ROOT, "build", "bin", "lpmodel")
+
+F_REF = 80e6
+T_REF = 1.0 / F_REF
+T_OUT = T_REF / 8
+BANDS = 16
+F_MAX_CODE = codes.F_MAX_CODE
+F_MID = F_MAX_CODE // 2
+
+# The supply node is vpwr: on a subckt call as long as line's (103 nodes), ngspice 45 turns a
+# node named like a parameter (the header sets vdd) into a new node named {vdd}, left floating.
+SUPPLY = "vpwr"
+
+# One step limit, at least 90 steps an output cycle, for a whole run: the ring's period depends
+# on the step (at 50 steps the free ring ran 12 ps a cycle slower than at 200, band 0, F 99,
+# tt), and ngspice 45 can't change tmax on a resume. Every ring the loop is fitted to runs at
+# the closed loop's step.
+STEP_TRACK = T_OUT / 90
+
+# Estimated route between the logic and an analog block: a few hundred um of met2/met3 across
+# the macro, about 20 fF, as one MIM cap at the analog end.
+PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
+
+
+class BenchError(Exception):
+    pass
+
+
+class Run:
+    """The bench's run folder, its log, and the CPU time of every ngspice run in it."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu_seconds = 0.0
+        self.runs = 0
+        self.progress_path = os.path.join(folder, "progress.log")
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+    def log(self, message):
+        with open(self.path("bench.log"), "a") as handle:
+            handle.write(message + "\n")
+
+    def progress(self, message):
+        """A line for whoever follows the run (make loop-tt shows this file as it grows)."""
+        self.log(message)
+        with open(self.progress_path, "a") as handle:
+            handle.write(message + "\n")
+
+    def ngspice(self, deck_name, lines):
+        """Runs one deck to its own simulated stop time (no wall-clock limit); adds its
+        user + system time to cpu_seconds."""
+        path = self.path(deck_name + ".sp")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        started = time.time()
+        with open(self.path(deck_name + ".log"), "w") as out:
+            child = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=out,
+                                     stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(child.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        self.cpu_seconds += cpu
+        self.runs += 1
+        text = open(self.path(deck_name + ".log")).read()
+        if code != 0 or re.search(r"^\s*Error", text, re.M) or "simulation(s) aborted" in text:
+            raise BenchError(f"ngspice failed on {deck_name}; see {deck_name}.log")
+        self.log(f"{deck_name}: {time.time() - started:.1f} s wall, {cpu:.1f} s CPU")
+        return text
+
+
+def figures_of(text):
+    """`name = number` lines of a tool's output."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure line: {line.strip()}")
+    return figures
+
+
+def tool(binary, *args):
+    if not os.access(binary, os.X_OK):
+        raise BenchError(f"{os.path.relpath(binary, ROOT)} is missing: run make first")
+    result = subprocess.run([binary, *map(str, args)], capture_output=True, text=True)
+    if result.returncode != 0:
+        name = os.path.basename(binary)
+        raise BenchError(f"{name} {' '.join(map(str, args))}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def lpmeasure(*args):
+    return figures_of(tool(LPMEASURE, *args))
+
+
+def lpmodel(*args):
+    return figures_of(tool(LPMODEL, *args))
+
+
+def filtered_netlist(run, behavioural):
+    """The cells' netlist less the subcircuits a deck replaces by its own models."""
+    if not behavioural:
+        return os.environ["SIGNOFF_NETLIST"]
+    kept, skipping = [], False
+    for line in open(os.environ["SIGNOFF_NETLIST"]).read().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] in behavioural:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    path = run.path("cells_" + "_".join(sorted(behavioural)) + ".spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return path
+
+
+def includes(run, behavioural=(), parts=()):
+    """Header, cells (less the replaced ones), the levels above them and bench parts."""
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {filtered_netlist(run, set(behavioural))}"]
+    for part in parts:
+        lines.append(f".include {part}")
+    for part in ("spice/line.spice", "spice/mdll.spice",
+                 "benches/parts/wire50f.spice", "benches/parts/lanesampler.spice"):
+        lines.append(f".include {os.path.join(ROOT, part)}")
+    return lines
+
+
+def lane_loads():
+    lines = ["* lane loads: 50 fF of wire and four sampler clock inputs on every phase"]
+    for phase in range(8):
+        lines.append(f"xwire{phase} ph{phase} phf{phase} 0 wire50f")
+        for lane in range(4):
+            lines.append(f"xlane{phase}_{lane} phf{phase} {SUPPLY} 0 lanesampler")
+    return lines
+
+
+def static_codes(levels, supply="vlog"):
+    """Code ports held by kit inverters from DC levels, as the logic holds them."""
+    lines = ["* codes through kit inverters, from the opposite level"]
+    for port in CODE_PORTS:
+        lines.append(f"vk_{port} k_{port} 0 {'0' if levels[port] else '{vdd}'}")
+        lines.append(f"xk_{port} k_{port} 0 0 {supply} {supply} {port} sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def pwl_codes(schedule, supply="vlog", edge=50e-12):
+    """Code ports through kit inverters from PWL sources that step through a schedule of
+    (time, band, F): each port takes its level at each time, with 50 ps edges."""
+    lines = ["* stepped codes through kit inverters, from the opposite level"]
+    for port in CODE_PORTS:
+        points = []
+        previous = None
+        for t, band, f_code in schedule:
+            level = codes.code_levels(band, f_code)[port]
+            volts = "0" if level else "{vdd}"
+            if previous is None:
+                points.append(f"0 {volts}")
+            elif volts != previous:
+                points.append(f"{t:.6g} {previous} {t + edge:.6g} {volts}")
+            previous = volts
+        lines.append(f"vk_{port} k_{port} 0 pwl({' '.join(points)})")
+        lines.append(f"xk_{port} k_{port} 0 0 {supply} {supply} {port} sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def last_time(path):
+    """Time of the last row of a wrdata file."""
+    with open(path, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        lines = [line for line in handle.read().decode().splitlines() if line.strip()]
+    return float(lines[-1].split()[0])
+
+
+# --- the logic in d_cosim -----------------------------------------------------------------
+
+# The logic's outputs leave the wrapper in this order (benches/cosim/mdll_logic_cosim.sv).
+LOGIC_OUTPUTS = ["park", "inj"] + CODE_PORTS + ["locked"]
+LOGIC_INPUTS = ["clk_div", "early", "injected", "parked", "late"]
+COSIM_IMAGE = os.path.join(ROOT, "build", "cosim", "mdll_logic_cosim.vvp")
+
+
+def logic_lines(run, band, f_start, kisel, lock_count):
+    """The logic in d_cosim with its presets. Every pin as in the macro: the analog outputs it
+    reads cross a wire into a kit buffer before the bridge; its outputs leave through kit
+    inverters and cross a wire to the analog blocks."""
+    import shutil
+    # ngspice lowercases the model line, so the logic's image sits in the run folder and is
+    # named without a path (a run under a folder with capitals found no file)
+    if not os.path.exists(COSIM_IMAGE):
+        raise BenchError("build/cosim/mdll_logic_cosim.vvp is missing: run make first")
+    shutil.copy(COSIM_IMAGE, run.folder)
+    presets = ([(band >> bit) & 1 for bit in range(4)] + [(f_start >> bit) & 1 for bit in range(9)]
+               + [(kisel >> bit) & 1 for bit in range(2)] + [(lock_count >> bit) & 1 for bit in range(7)])
+    inputs = ["d_clk", "d_rstn", "d_early", "d_inj", "d_parked", "d_late"] + \
+        [("d_one" if bit else "d_zero") for bit in presets]
+    outputs = [f"dq{k}" for k in range(len(LOGIC_OUTPUTS))]
+    lines = ["* logic inputs: wire, kit buffer, then analog to digital at VDD/2"]
+    for name in LOGIC_INPUTS:
+        lines.append(f"xlw_{name} {name} 0 {PIN_WIRE}")
+        lines.append(f"xli_{name} {name} 0 0 vlog vlog li_{name} sky130_fd_sc_hd__buf_1")
+    lines += [".model lg_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)",
+              ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)",
+              ".model lg_one d_pullup", ".model lg_zero d_pulldown",
+              "alg_one d_one lg_one", "alg_zero d_zero lg_zero",
+              "aadc [rstb " + " ".join("li_" + n for n in LOGIC_INPUTS) + "] "
+              "[d_rstn d_clk d_early d_inj d_parked d_late] lg_adc",
+              ".model lg_cosim d_cosim(simulation=\"ivlng\" delay=200p "
+              "sim_args=[\"mdll_logic_cosim.vvp\" \"+log+mdll_logic.log\"])",
+              "acosim [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lg_cosim",
+              "* logic outputs reach the analog blocks through kit inverters, so the bridge",
+              "* takes each bit inverted in the digital domain",
+              ".model lg_inv d_inverter(rise_delay=10p fall_delay=10p)"]
+    for index, name in enumerate(LOGIC_OUTPUTS):
+        lines.append(f"ainv_{name} {outputs[index]} dn_{name} lg_inv")
+    lines.append("adac [" + " ".join("dn_" + n for n in LOGIC_OUTPUTS) + "] ["
+                 + " ".join("lq_" + n for n in LOGIC_OUTPUTS) + "] lg_dac")
+    for name in LOGIC_OUTPUTS:
+        lines.append(f"xlb_{name} lq_{name} 0 0 vlog vlog {name} sky130_fd_sc_hd__inv_1")
+        lines.append(f"xlw_{name} {name} 0 {PIN_WIRE}")
+    return lines
+
+
+def read_logic_log(run):
+    """One row per clk_div rising edge, values after the update."""
+    path = run.path("mdll_logic.log")
+    if not os.path.exists(path):
+        raise BenchError("the logic wrote no mdll_logic.log")
+    rows = []
+    for line in open(path):
+        words = line.split()
+        if not words or words[0] == "time_ns":
+            continue
+        if len(words) != 8 or not re.match(r"^[0-9.]+$", words[0]):
+            raise BenchError(f"unparsed line in mdll_logic.log: {line.strip()}")
+        rows.append({"time_ns": float(words[0]), "state": words[1], "f": int(words[2]),
+                     "frac": int(words[3]), "early": int(words[4]), "injected": int(words[5]),
+                     "late": int(words[6]), "locked": int(words[7])})
+    if not rows:
+        raise BenchError("mdll_logic.log is empty")
+    return rows
