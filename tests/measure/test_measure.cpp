@@ -363,6 +363,97 @@ void test_pairs() {
     check(no_b.status == 2 && no_b.out.empty(), "pairs without --b is a usage error");
 }
 
+// Reference edges at 10 ns + k T_ref; in each cycle ph0's first edge 60 ps after the reference
+// edge, then eight periods: the last (the injection's) and the first (its second cycle) apart.
+std::string pull_file(double first_ps, double second_ps, double rest_ps) {
+    std::vector<double> ref, out;
+    double t = 10 * ns + 60 * ps;
+    for (int k = 0; k < 4; ++k) {
+        ref.push_back(10 * ns + k * ref_period);
+        t = 10 * ns + k * ref_period + 60 * ps;
+        out.push_back(t);
+        t += first_ps * ps;
+        out.push_back(t);
+        for (int j = 2; j < 8; ++j) {
+            t += (j == 2 ? second_ps : rest_ps) * ps;
+            out.push_back(t);
+        }
+    }
+    ref.push_back(10 * ns + 4 * ref_period);
+    Wave w = grid(10 * ns + 5 * ref_period);
+    w.add("refp", clock(ref, 6 * ns));
+    w.add("ph0", clock(out, 700 * ps));
+    return write("pull.txt", w.text());
+}
+
+void test_pull() {
+    const auto pull = [](const std::string& file, std::vector<std::string> extra) {
+        std::vector<std::string> a = {"pull", file, "--vdd", "1.8", "--ref", "refp", "--out", "ph0",
+                                      "--period", "12.5n"};
+        a.insert(a.end(), extra.begin(), extra.end());
+        return run(a);
+    };
+    // slow free ring: 1567 ps clear of the injection, 1554 and 1545 ps around it
+    const std::string slow = pull_file(1554, 1567, 1567);
+    const Run r = pull(slow, {});
+    check_figure(r, "pull_ps", 8 * 1567.0 - 12500, 0.05, "pull of a ring 4.5 ps a cycle slow: +36 ps");
+    check_figure(r, "mean_period_ps", 1567, 0.01, "clear periods only");
+    check_figure(r, "pull_periods", 4 * 6, 0, "six clear periods a reference cycle");
+    const Run first = pull(slow, {"--skip", "1"});
+    check_figure(first, "mean_period_ps", (1554 + 6 * 1567.0) / 7, 0.01,
+                 "skip 1 counts the injection's second cycle");
+    // fast free ring: the sign turns
+    const Run fast = pull(pull_file(1570, 1559, 1559), {});
+    check_figure(fast, "pull_ps", 8 * 1559.0 - 12500, 0.05, "pull of a fast ring: -28 ps");
+    check_fails(pull(pull_file(1554, 1567, 1567), {"--skip", "9"}), "pull --skip 9 is refused");
+    const Run no_period = run({"pull", slow, "--vdd", "1.8", "--ref", "refp", "--out", "ph0"});
+    check(no_period.status == 2, "pull without --period is a usage error");
+    check_fails(pull(scratch + "/absent.txt", {}), "pull missing file fails");
+    // nine output edges in a reference cycle: a wrong count fails
+    std::vector<double> ref = {10 * ns, 10 * ns + ref_period};
+    std::vector<double> out = ring_edges(10 * ns + 60 * ps, 9, 1380 * ps);
+    Wave w = grid(10 * ns + 2 * ref_period);
+    w.add("refp", clock(ref, 6 * ns));
+    w.add("ph0", clock(out, 600 * ps));
+    check_fails(pull(write("pull9.txt", w.text()), {}), "pull with nine edges a cycle fails");
+}
+
+// The own edge s4b every 1562.5 ps, s1 190 ps after each own edge, and at each of two
+// reference edges (placed `e` before the own edge) s1 `injected` ps after the reference edge.
+std::string dinj_file(double injected_ps, double e_ps) {
+    std::vector<double> own = ring_edges(10 * ns, 24), ref, s1;
+    for (int k = 0; k < 24; ++k) {
+        if (k == 8 || k == 16) {
+            ref.push_back(own[k] - e_ps * ps);
+            s1.push_back(ref.back() + injected_ps * ps);
+        } else {
+            s1.push_back(own[k] + 190 * ps);
+        }
+    }
+    Wave w = grid(10 * ns + 25 * period);
+    w.add("refp", clock(ref, 6 * ns));
+    w.add("s4b", clock(own, 781.25 * ps));
+    w.add("s1", clock(s1, 781.25 * ps));
+    return write("dinj.txt", w.text());
+}
+
+void test_dinj() {
+    const auto dinj = [](const std::string& file) {
+        return run({"dinj", file, "--vdd", "1.8", "--ref", "refp", "--own", "s4b", "--out", "s1"});
+    };
+    const Run faster = dinj(dinj_file(178, 4));
+    check_figure(faster, "own_ps", 190, 0.01, "own edge to s1");
+    check_figure(faster, "injected_ps", 178, 0.01, "reference edge to s1");
+    check_figure(faster, "d_inj_ps", 12, 0.01, "injected edge 12 ps faster: d_inj +12");
+    check_figure(faster, "injected_count", 2, 0, "two reference edges");
+    check_figure(faster, "own_count", 7, 0, "own edges between the reference edges, less the window's");
+    const Run slower = dinj(dinj_file(199, -6));
+    check_figure(slower, "d_inj_ps", -9, 0.01, "injected edge 9 ps slower: d_inj -9");
+    check_fails(run({"dinj", dinj_file(178, 4), "--vdd", "1.8", "--ref", "refp", "--own", "s4",
+                     "--out", "s1"}), "dinj missing column fails");
+    check_fails(dinj(scratch + "/absent.txt"), "dinj missing file fails");
+}
+
 void test_power() {
     // Linear draw 2 -> 4 mA over 10 ns, samples dense in the first half only:
     // trapezoids give 3 mA (5.4 mW); a plain sample mean would give about 2.6 mA.
@@ -733,6 +824,7 @@ int main(int argc, char** argv) {
         {"frequency", test_frequency}, {"edges", test_edges},       {"tie", test_tie},
         {"detector", test_detector},   {"pairs", test_pairs},         {"power", test_power},       {"cycles", test_cycles},
         {"tuning", test_tuning},       {"lockcheck", test_lockcheck},
+        {"pull", test_pull},           {"dinj", test_dinj},
         {"spacing", test_spacing},     {"steps", test_steps},
         {"ngspice file", test_real_ngspice_file}, {"bad inputs", test_bad_inputs},
         {"parsing", test_parsing}};

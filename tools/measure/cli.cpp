@@ -63,6 +63,15 @@ const char* const usage =
     "      phases in order, the last followed by the first a period on: spacing_err_ps =\n"
     "      largest |mean interval - period/n| over the window, spacing_err_cycle_ps the\n"
     "      same for single intervals, spacing_cycles\n"
+    "  pull FILE --vdd V --ref SIG --out SIG --period S [--skip J] [--from S] [--to S]\n"
+    "      injection pull: in each pair of reference rising edges in the window, E_0 is\n"
+    "      out's first rising edge at or after the reference edge; the periods E_j - E_j-1\n"
+    "      for j = J..7 (default 2) give pull_ps = 8 x their mean - period, mean_period_ps,\n"
+    "      pull_periods; a cycle without exactly 8 edges fails\n"
+    "  dinj FILE --vdd V --ref SIG --own SIG --out SIG [--from S] [--to S]\n"
+    "      d_inj = own - injected: own_ps, the own (feedback) rising edges that are not the\n"
+    "      nearest to a reference edge, to out's next rising edge; injected_ps, each reference\n"
+    "      rising edge to out's next rising edge; d_inj_ps, own_count, injected_count\n"
     "  steps FILE [--from S] [--to S]\n"
     "      simulator time steps inside the window: step_max_ps, step_count\n"
     "\n"
@@ -322,6 +331,39 @@ Figures spacing_command(const Command& c) {
             {"spacing_cycles", static_cast<double>(s.cycles)}};
 }
 
+Figures pull_command(const Command& c) {
+    want_positional(c, 1, "FILE");
+    const double period = c.number("--period");
+    if (!(period > 0)) throw UsageError("--period must be positive");
+    int skip = 2;
+    if (c.has("--skip")) {
+        const double j = c.number("--skip");
+        if (j != std::floor(j) || j < 1 || j > 7) throw UsageError("--skip must be 1 to 7");
+        skip = static_cast<int>(j);
+    }
+    const Table wave = read_wrdata(c.positional[0]);
+    const auto ref = rising(wave, c.text("--ref"), c.vdd(), c.window());
+    const auto out = rising(wave, c.text("--out"), c.vdd());
+    const auto p = injection_pull(ref, out, skip, period);
+    return {{"pull_ps", p.pull * 1e12},
+            {"mean_period_ps", p.period * 1e12},
+            {"pull_periods", static_cast<double>(p.periods)}};
+}
+
+Figures dinj_command(const Command& c) {
+    want_positional(c, 1, "FILE");
+    const Table wave = read_wrdata(c.positional[0]);
+    const auto ref = rising(wave, c.text("--ref"), c.vdd(), c.window());
+    const auto own = rising(wave, c.text("--own"), c.vdd());
+    const auto out = rising(wave, c.text("--out"), c.vdd());
+    const auto d = injection_delays(ref, own, out);
+    return {{"own_ps", d.own * 1e12},
+            {"injected_ps", d.injected * 1e12},
+            {"d_inj_ps", d.d_inj * 1e12},
+            {"own_count", static_cast<double>(d.own_count)},
+            {"injected_count", static_cast<double>(d.injected_count)}};
+}
+
 Figures steps_command(const Command& c) {
     want_positional(c, 1, "FILE");
     const Table wave = read_wrdata(c.positional[0]);
@@ -391,6 +433,8 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
         {"lockcheck", {lockcheck_command, {"--last", "--f-start", "--f-step", "--back-min",
                                            "--early-min", "--early-max", "--max-dev"}, {}}},
         {"spacing", {spacing_command, {"--vdd", "--period", "--from", "--to"}, {}}},
+        {"pull", {pull_command, {"--vdd", "--ref", "--out", "--period", "--skip", "--from", "--to"}, {}}},
+        {"dinj", {dinj_command, {"--vdd", "--ref", "--own", "--out", "--from", "--to"}, {}}},
         {"steps", {steps_command, {"--from", "--to"}, {}}},
     };
     const auto command = commands.find(args[0]);

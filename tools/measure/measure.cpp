@@ -291,4 +291,67 @@ Steps time_steps(const std::vector<double>& time, Window window) {
     return s;
 }
 
+Pull injection_pull(const std::vector<double>& ref, const std::vector<double>& out, int skip,
+                    double t_ref) {
+    if (skip < 1 || skip > 7) throw Failure("skip must be 1 to 7");
+    if (!(t_ref > 0)) throw Failure("reference period must be positive");
+    if (ref.size() < 2) throw Failure("too few edges: need 2 reference edges for one cycle");
+    double sum = 0;
+    int periods = 0;
+    for (std::size_t k = 0; k + 1 < ref.size(); ++k) {
+        const auto first = std::lower_bound(out.begin(), out.end(), ref[k]);
+        const auto last = std::lower_bound(out.begin(), out.end(), ref[k + 1]);
+        if (last - first != 8)
+            throw Failure("reference cycle " + std::to_string(k) + " holds " +
+                          std::to_string(last - first) + " output edges, not 8");
+        for (int j = skip; j < 8; ++j) {
+            sum += *(first + j) - *(first + j - 1);
+            ++periods;
+        }
+    }
+    const double period = sum / periods;
+    return {8 * period - t_ref, period, periods};
+}
+
+InjectionDelays injection_delays(const std::vector<double>& ref, const std::vector<double>& own,
+                                 const std::vector<double>& out) {
+    if (ref.empty()) throw Failure("too few edges: no reference edge");
+    if (own.size() < 2) throw Failure("too few edges: need own edges between injections");
+    if (out.empty()) throw Failure("too few edges: no output edge");
+    const auto next_out = [&](double t) {
+        const auto after = std::upper_bound(out.begin(), out.end(), t);
+        return after == out.end() ? NAN : *after - t;
+    };
+    std::vector<bool> at_window(own.size(), false);
+    InjectionDelays d{0, 0, 0, 0, 0};
+    for (const double t : ref) {
+        const auto after = std::lower_bound(own.begin(), own.end(), t);
+        std::size_t nearest;
+        if (after == own.end())
+            nearest = own.size() - 1;
+        else if (after == own.begin())
+            nearest = 0;
+        else
+            nearest = t - *(after - 1) < *after - t ? (after - own.begin()) - 1 : after - own.begin();
+        at_window[nearest] = true;
+        const double delay = next_out(t);
+        if (std::isnan(delay)) continue;
+        d.injected += delay;
+        ++d.injected_count;
+    }
+    for (std::size_t k = 0; k < own.size(); ++k) {
+        if (at_window[k] || own[k] < ref.front() || own[k] > ref.back()) continue;
+        const double delay = next_out(own[k]);
+        if (std::isnan(delay)) continue;
+        d.own += delay;
+        ++d.own_count;
+    }
+    if (d.injected_count == 0) throw Failure("no output edge after any reference edge");
+    if (d.own_count == 0) throw Failure("no own edge between the reference edges");
+    d.injected /= d.injected_count;
+    d.own /= d.own_count;
+    d.d_inj = d.own - d.injected;
+    return d;
+}
+
 }  // namespace lanephase::measure

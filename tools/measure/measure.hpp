@@ -118,4 +118,27 @@ struct Steps {
 };
 Steps time_steps(const std::vector<double>& time, Window window);
 
+// Injection pull (architecture, section 2): in each reference cycle, E_0 is the first output
+// edge at or after the reference edge and E_1..E_7 the next; the periods E_j - E_{j-1} for
+// j = skip..7 run clear of the injection. pull = 8 x their mean - t_ref.
+struct Pull {
+    double pull;
+    double period;
+    int periods;
+};
+Pull injection_pull(const std::vector<double>& ref, const std::vector<double>& out, int skip,
+                    double t_ref);
+
+// Injection offset d_inj: an own edge (a feedback edge that is not the nearest one to a
+// reference edge) to the next output edge, less a reference edge to the next output edge.
+struct InjectionDelays {
+    double own;
+    double injected;
+    double d_inj;
+    int own_count;
+    int injected_count;
+};
+InjectionDelays injection_delays(const std::vector<double>& ref, const std::vector<double>& own,
+                                 const std::vector<double>& out);
+
 }  // namespace lanephase::measure
