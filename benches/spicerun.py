@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -63,17 +64,46 @@ class Run:
         with open(self.progress_path, "a") as handle:
             handle.write(message + "\n")
 
-    def ngspice(self, deck_name, lines):
+    def follow_logic(self, done):
+        """Copies each clk_div edge of the logic's log into the progress file while a deck runs."""
+        path = self.path("mdll_logic.log")
+        names = {"0": "PARK", "1": "TRACK", "2": "LOCKED"}
+        seen = 0
+        while True:
+            finished = done.wait(2.0)
+            if os.path.exists(path):
+                lines = open(path).read().splitlines()
+                for line in lines[seen:]:
+                    words = line.split()
+                    if len(words) == 8 and words[0] != "time_ns":
+                        f_exact = int(words[2]) + int(words[3]) / 16
+                        self.progress(f"  {float(words[0]):8.1f} ns  {names.get(words[1], words[1]):6s} "
+                                      f"F {f_exact:7.2f}  early {words[4]} injected {words[5]} "
+                                      f"late {words[6]} lock {words[7]}")
+                seen = len(lines)
+            if finished:
+                return
+
+    def ngspice(self, deck_name, lines, logic=False):
         """Runs one deck to its own simulated stop time (no wall-clock limit); adds its
-        user + system time to cpu_seconds."""
+        user + system time to cpu_seconds. With logic, the logic's cycles are shown as they come."""
         path = self.path(deck_name + ".sp")
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
         started = time.time()
+        done = threading.Event()
+        follower = threading.Thread(target=self.follow_logic, args=(done,)) if logic else None
+        if follower:
+            if os.path.exists(self.path("mdll_logic.log")):
+                os.remove(self.path("mdll_logic.log"))
+            follower.start()
         with open(self.path(deck_name + ".log"), "w") as out:
             child = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=out,
                                      stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(child.pid, 0)
+        if follower:
+            done.set()
+            follower.join()
         code = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
         self.cpu_seconds += cpu

@@ -67,6 +67,7 @@ module mdll_logic_cosim (
     $fdisplay(log_file, "%0.3f %0d %0d %0d %b %b %b %b", ($realtime - 1.0) / 1000.0,
               u_logic.state, u_logic.u_fine.f[12:4], u_logic.u_fine.f[3:0],
               din[2], din[3], din[5], locked);
+    $fflush(log_file);
   end
 
 endmodule

@@ -1,0 +1,279 @@
+"""The closed loop on transistors: the whole analog core with every load and the logic in
+d_cosim. `transistor` is the second of the loop's two runs (started near lock, read over its
+flagged cycles); `full` is the single run from park to lock (make loop-full)."""
+
+import csv
+import os
+
+from spicerun import (BenchError, CODE_PORTS, F_MAX_CODE, ROOT, STEP_TRACK, SUPPLY, T_OUT, T_REF,
+                      lane_loads, last_time, logic_lines, lpmeasure, read_logic_log)
+
+# lock count register of the transistor run: the flag rises about the 14th window of a start
+# 8 LSB off at Ki = 1
+LOCK_COUNT = 8
+# windows read at the locked Ki after the flag
+LOCKED_WINDOWS = 10
+# start below the settled balance (the fast side), and the least step the run must show
+STEP_LSB = 8
+STEP_MIN = 4
+# the single run from park: the plan's lock count and window
+FULL_LOCK_COUNT = 16
+FULL_WINDOW = 24
+# a run whose flag has not risen by then has not locked (simulated time)
+STOP_NO_LOCK = 1.2e-6
+
+PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.s4)", "v(xmdll.s1)",
+          "v(xmdll.sel)", "v(xmdll.selb)", "v(clk_div)", "v(early)", "v(injected)", "v(parked)",
+          "v(locked)"] + [f"v(ph{k})" for k in range(8)]
+
+# the core's blocks by instance, for the power by block
+BLOCKS = {"xrefbuf": "refbuf", "xselgen": "selgen", "xline": "line", "xdiv8": "div8",
+          "xbbpd": "bbpd"} | {f"xph{k}": "phbuf" for k in range(8)}
+
+
+def probed_core(run):
+    """spice/mdll.spice with each block on its own supply branch, for the power by block: the
+    deck's copy only (the IP keeps one supply)."""
+    lines = []
+    for line in open(os.path.join(ROOT, "spice", "mdll.spice")).read().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, seen = [], set()
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] == "mdll":
+            line = line.replace(" mdll ", " mdll_probed ", 1)
+        elif words and words[0] in BLOCKS:
+            if "vpwr" not in words:
+                raise BenchError(f"mdll.spice: {words[0]} has no vpwr")
+            block = BLOCKS[words[0]]
+            line = " ".join(("vp_" + block) if w == "vpwr" else w for w in words)
+            seen.add(block)
+        out.append(line)
+    if seen != set(BLOCKS.values()):
+        raise BenchError(f"mdll.spice: blocks not found: {sorted(set(BLOCKS.values()) - seen)}")
+    ends = next(k for k, line in enumerate(out) if line.lower().startswith(".ends"))
+    probes = [f"vprobe_{block} vpwr vp_{block} 0" for block in sorted(seen)]
+    out[ends:ends] = ["* supply probes of the bench's copy"] + probes
+    path = run.path("mdll_probed.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    return path, sorted(seen)
+
+
+def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
+    """The whole transistor deck from reset and park. It ends `after_flag` after the lock flag
+    rises, or at `stop`."""
+    from spicerun import includes
+    probed, blocks = probed_core(run)
+    currents = [f"i(v.xmdll.vprobe_{block})" for block in blocks] + ["i(vsupply)", "i(vlanes)"]
+    lines = ["* closed loop from park", *includes(run, parts=[probed]), f".param vdd={vdd}",
+             f"vsupply {SUPPLY} 0 pwl(0 0 1n {{vdd}})",
+             "vlanes vlanes 0 pwl(0 0 1n {vdd})",
+             "vlog vlog 0 pwl(0 0 1n {vdd})",
+             "vdrv vdrv 0 pwl(0 0 1n {vdd})",
+             "* 80 MHz reference, 150 ps edges, through a kit buffer",
+             "vrefsrc refsrc 0 pulse(0 {vdd} 3n 150p 150p 6.1n 12.5n)",
+             "xrefdrv refsrc 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2",
+             "* power-on reset, released at 6 ns",
+             "vrst rstsrc 0 pwl(0 0 6n 0 6.1n {vdd})",
+             "xrstb rstsrc 0 0 vlog vlog rstb sky130_fd_sc_hd__buf_1",
+             "xmdll ref_in rstb park inj " + " ".join(CODE_PORTS)
+             + f" ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late {SUPPLY} 0 mdll_probed"]
+    lines += [line.replace(f" {SUPPLY} 0 lanesampler", " vlanes 0 lanesampler") for line in lane_loads()]
+    lines += logic_lines(run, band, f_start, kisel, lock_count)
+    # xtrtol keeps the default trtol: XSPICE would otherwise lower it to 1 for the whole deck
+    lines += [".option klu", ".control", "set num_threads=1", "set xtrtol=7",
+              "save " + " ".join(PROBES + currents),
+              f"stop when v(locked) > {0.8 * vdd:.4g} when time > 50n",
+              f"tran 10p {stop:.4g} 0 {STEP_TRACK:.4g} uic",
+              "let t_last = time[length(time)-1]",
+              f"if t_last < {stop - 1e-9:.4g}",
+              "  delete all",
+              f"  let t_end = t_last + {after_flag:.4g}",
+              "  stop when time > $&t_end",
+              "  resume",
+              "end",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata closedloop.dat " + " ".join(PROBES + currents), ".endc", ".end"]
+    return lines, blocks
+
+
+def cycle_table(run, vdd, data):
+    """One row per window after the unpark: the reference edge, e, the output cycles, and the
+    logic's row at the clk_div edge after that window."""
+    rows = read_logic_log(run)
+    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling")
+    unpark = parked["edge_ps_0"] * 1e-12 if parked.get("edge_count", 0) >= 1 else None
+    if unpark is None:
+        raise BenchError("the line never left park")
+    errors_csv = run.path("e_per_cycle.csv")
+    lpmeasure("deterr", data, "--vdd", vdd, "--ref", "v(xmdll.refp)", "--own", "v(xmdll.s4b)",
+              "--from", unpark + T_OUT, "--out", errors_csv)
+    windows = [(float(r["t_ref_ns"]), float(r["e_ps"])) for r in csv.DictReader(open(errors_csv))]
+    cycles_csv = run.path("cycles.csv")
+    lpmeasure("cycles", data, "--vdd", vdd, "--ref", "v(xmdll.refp)", "--out", "v(ph0)",
+              "--from", unpark + T_OUT, "--csv", cycles_csv)
+    counts = {round(float(r["t_ref_ns"]), 3): int(float(r["cycles"])) for r in csv.DictReader(open(cycles_csv))}
+    table = []
+    for index, (t_ref, e_ps) in enumerate(windows):
+        t_next = windows[index + 1][0] if index + 1 < len(windows) else t_ref + T_REF * 1e9
+        sample = [r for r in rows if t_ref < r["time_ns"] < t_next]
+        if not sample:
+            continue
+        row = sample[-1]
+        table.append({"window": index, "t_ref_ns": t_ref, "e_ps": e_ps,
+                      "out_cycles": counts.get(round(t_ref, 3), -1), "early": row["early"],
+                      "injected": row["injected"], "locked": row["locked"], "state": row["state"],
+                      "f": row["f"], "f_exact": row["f"] + row["frac"] / 16})
+    if not table:
+        raise BenchError("no window after the unpark")
+    with open(run.path("windows.csv"), "w") as handle:
+        handle.write("window,t_ref_ns,e_ps,out_cycles,early,injected,lock_flag,f,f_exact\n")
+        for r in table:
+            handle.write(f"{r['window']},{r['t_ref_ns']:.3f},{r['e_ps']:.3f},{r['out_cycles']},"
+                         f"{r['early']},{r['injected']},{r['locked']},{r['f']},{r['f_exact']:.4f}\n")
+    return table, unpark
+
+
+def check_steps(data, t_from, t_to):
+    steps = lpmeasure("steps", data, "--from", t_from, "--to", t_to)
+    if steps["step_max_ps"] > STEP_TRACK * 1e12 * 1.001:
+        raise BenchError(f"the run took steps up to {steps['step_max_ps']:.2f} ps, "
+                         f"not {STEP_TRACK * 1e12:.3f}")
+    return steps
+
+
+def flagged_figures(run, vdd, data, blocks, t_from, t_to):
+    """det_jitter, spacing, mean e's partners, the pull, d_inj and power by block over the
+    flagged windows."""
+    phases = [f"v(ph{k})" for k in range(8)]
+    span = ["--vdd", vdd, "--from", t_from, "--to", t_to]
+    figures = {}
+    ties = lpmeasure("tie", data, "--period", T_OUT, *span, *phases)
+    figures["tie_pp_ps"] = ties["tie_pp_ps"]
+    for k in range(8):
+        figures[f"tie_pp_ph{k}_ps"] = ties[f"tie_pp_ps_ph{k}"]
+    spacing = lpmeasure("spacing", data, "--period", T_OUT, *span, *phases)
+    figures["spacing_err_ps"] = spacing["spacing_err_ps"]
+    figures["spacing_err_cycle_ps"] = spacing["spacing_err_cycle_ps"]
+    pull = lpmeasure("pull", data, *span, "--ref", "v(xmdll.refp)", "--out", "v(ph0)", "--period", T_REF)
+    figures["injection_pull_ps"] = pull["pull_ps"]
+    figures["free_period_ps"] = pull["mean_period_ps"]
+    dinj = lpmeasure("dinj", data, *span, "--ref", "v(xmdll.refp)", "--own", "v(xmdll.s4b)",
+                     "--out", "v(xmdll.s1)")
+    figures["d_inj_ps"] = dinj["d_inj_ps"]
+    figures["p_own_ps"] = dinj["own_ps"]
+    power = ["--vdd", vdd, "--from", t_from, "--to", t_to]
+    figures["power_mw"] = lpmeasure("power", data, "--current", "i(vsupply)", *power)["power_mw"] \
+        + lpmeasure("power", data, "--current", "i(vlanes)", *power)["power_mw"]
+    for block in blocks:
+        figures[f"power_{block}_mw"] = lpmeasure("power", data, "--current",
+                                                 f"i(v.xmdll.vprobe_{block})", *power)["power_mw"]
+    figures["power_lanes_mw"] = lpmeasure("power", data, "--current", "i(vlanes)", *power)["power_mw"]
+    opening = lpmeasure("pairs", data, *span, "--a", "v(xmdll.sel)", "--b", "v(xmdll.s4b)")
+    closing = lpmeasure("pairs", data, *span, "--a", "v(xmdll.sel)", "--a-falling", "--b", "v(xmdll.s4b)")
+    figures["win_open_ps"] = opening["d_mean_ps"]
+    figures["win_close_ps"] = -closing["d_mean_ps"]
+    rise = lpmeasure("pairs", data, *span, "--a", "v(xmdll.refp)", "--b", "v(xmdll.refn)", "--b-falling")
+    fall = lpmeasure("pairs", data, *span, "--a", "v(xmdll.refp)", "--a-falling", "--b", "v(xmdll.refn)")
+    figures["ref_skew_rise_ps"] = rise["d_mean_ps"]
+    figures["ref_skew_fall_ps"] = fall["d_mean_ps"]
+    return figures
+
+
+def ki_of(row, kisel):
+    """The gain the logic applies at this window's update, in LSB."""
+    if row["state"] == "2":
+        return {0: 1 / 16, 1: 1 / 8, 2: 1 / 4}.get(kisel, 1.0)
+    return 1.0
+
+
+def transistor(run, vdd, band, f_start, kisel):
+    """The second of the loop's two runs. Started 8 LSB below the settled balance, so F must
+    climb to its own balance: every window injects with eight output cycles (the right count)
+    and F rises on every decision until e first crosses its locked mean (the right sign)."""
+    after = LOCKED_WINDOWS * T_REF + 0.6 * T_REF
+    lines, blocks = deck(run, vdd, band, f_start, kisel, LOCK_COUNT, after, STOP_NO_LOCK)
+    run.progress(f"transistor run: band {band}, F {f_start}, lock count {LOCK_COUNT}, "
+                 f"{LOCKED_WINDOWS} windows after the flag")
+    run.ngspice("closedloop", lines, logic=True)
+    data = run.path("closedloop.dat")
+    table, unpark = cycle_table(run, vdd, data)
+    for r in table:
+        run.progress(f"  window {r['window']:2d}: F {r['f_exact']:7.2f} e {r['e_ps']:+7.2f} ps "
+                     f"{'early' if r['early'] else 'late '} injected {r['injected']} "
+                     f"out {r['out_cycles']} lock {r['locked']} Ki {ki_of(r, kisel):g}")
+    flagged = [r for r in table if r["locked"]]
+    fig = {"flag_window": flagged[0]["window"] if flagged else -1,
+           "flagged_windows": len(flagged)}
+    if len(flagged) < LOCKED_WINDOWS:
+        fig["locked"] = 0
+        run.progress(f"transistor run: {len(flagged)} flagged windows, not locked")
+        return fig, table
+    t_from = flagged[0]["t_ref_ns"] * 1e-9
+    t_to = min(flagged[-1]["t_ref_ns"] * 1e-9 + T_REF, last_time(data))
+    check_steps(data, unpark, t_to)
+    fig |= flagged_figures(run, vdd, data, blocks, t_from, t_to)
+    f_lock = sum(r["f_exact"] for r in flagged) / len(flagged)
+    e_mean = sum(r["e_ps"] for r in flagged) / len(flagged)
+    step = f_start - f_lock
+    e_first = table[0]["e_ps"]
+    above = e_first > e_mean
+    cross = next((r["window"] for r in table if (r["e_ps"] > e_mean) != above), -1)
+    right_count = all(r["injected"] == 1 and r["out_cycles"] == 8 for r in table)
+    # F after each decision until the crossing must have risen (a start on the fast side)
+    before = [r for r in table if cross < 0 or r["window"] < cross]
+    right_sign = all(b["f_exact"] > a["f_exact"] for a, b in zip([{"f_exact": f_start}] + before, before))
+    fig |= {"f_start": f_start, "f_balance": f_lock, "step_lsb": step, "e_mean_ps": e_mean,
+            "e_first_ps": e_first, "e_first_rel_ps": e_first - e_mean, "cross_windows": cross,
+            "right_count": int(right_count), "right_sign": int(right_sign),
+            "e_dev_max_ps": max(abs(r["e_ps"] - e_mean) for r in flagged),
+            "mean_e_plus_d_inj_ps": e_mean + fig["d_inj_ps"]}
+    if step > -STEP_MIN:
+        raise BenchError(f"the transistor run's step is {step:+.2f} LSB (F start {f_start} against "
+                         f"its own balance {f_lock:.2f}): under {STEP_MIN} LSB or on the slow side")
+    fig["locked"] = int(right_count and right_sign and cross > 0)
+    run.progress(f"transistor run: flag at window {fig['flag_window']}, balance F {f_lock:.2f}, "
+                 f"step {step:+.2f} LSB, mean e {e_mean:+.2f} ps, TIE {fig['tie_pp_ps']:.2f} ps, "
+                 f"pull {fig['injection_pull_ps']:+.2f} ps, power {fig['power_mw']:.3f} mW")
+    return fig, table
+
+
+def full(run, vdd, band, f_start, kisel, f_predicted):
+    """The single run from park to lock on transistors alone (make loop-full): the lock test
+    of architecture section 6 over the last 20 windows."""
+    lines, blocks = deck(run, vdd, band, f_start, kisel, FULL_LOCK_COUNT, FULL_WINDOW * T_REF,
+                         1.6e-6)
+    run.progress(f"full run: band {band}, F {f_start} (prediction {f_predicted}), lock count "
+                 f"{FULL_LOCK_COUNT}, {FULL_WINDOW} windows after the flag")
+    run.ngspice("closedloop", lines, logic=True)
+    data = run.path("closedloop.dat")
+    table, unpark = cycle_table(run, vdd, data)
+    for r in table:
+        run.progress(f"  window {r['window']:2d}: F {r['f_exact']:7.2f} e {r['e_ps']:+7.2f} ps "
+                     f"{'early' if r['early'] else 'late '} injected {r['injected']} "
+                     f"out {r['out_cycles']} lock {r['locked']}")
+    lock_csv = run.path("lock_table.csv")
+    with open(lock_csv, "w") as handle:
+        handle.write("cycle,injected,out_cycles,lock_flag,early,f,e_ps\n")
+        for r in table:
+            handle.write(f"{r['window']},{r['injected']},{r['out_cycles']},{r['locked']},"
+                         f"{r['early']},{r['f']},{r['e_ps']:.3f}\n")
+    lock = lpmeasure("lockcheck", lock_csv, "--last", 20, "--f-start", f_start,
+                     "--f-step", f_start - f_predicted, "--back-min", 8, "--early-min", 30,
+                     "--early-max", 70, "--max-dev", 15)
+    last = table[-20:]
+    t_from = last[0]["t_ref_ns"] * 1e-9
+    t_to = min(last[-1]["t_ref_ns"] * 1e-9 + T_REF, last_time(data))
+    check_steps(data, unpark, t_to)
+    fig = flagged_figures(run, vdd, data, blocks, t_from, t_to)
+    fig |= {"locked": int(lock["locked"]), "f_start": f_start, "f_predicted": f_predicted,
+            "f_balance": sum(r["f_exact"] for r in last) / len(last),
+            "f_travel_lsb": lock["f_back_min_lsb"], "e_mean_ps": lock["e_mean_ps"],
+            "e_dev_max_ps": lock["e_dev_max_ps"], "early_pct": lock["early_pct"],
+            "e_first_ps": table[0]["e_ps"], "skipped_windows": sum(1 for r in table if r["injected"] != 1),
+            "windows": len(table)}
+    return fig, table
