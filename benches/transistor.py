@@ -55,7 +55,7 @@ def probed_core(run):
     if seen != set(BLOCKS.values()):
         raise BenchError(f"mdll.spice: blocks not found: {sorted(set(BLOCKS.values()) - seen)}")
     ends = next(k for k, line in enumerate(out) if line.lower().startswith(".ends"))
-    probes = [f"vprobe_{block} vpwr vp_{block} 0" for block in sorted(seen)]
+    probes = [f"vprobe_{block} vp_{block} vpwr 0" for block in sorted(seen)]
     out[ends:ends] = ["* supply probes of the bench's copy"] + probes
     path = run.path("mdll_probed.spice")
     with open(path, "w") as handle:

@@ -1,8 +1,10 @@
 // Mode control. Reset parks the line with injection off. Once the reset is
-// released, the first edge that sees the line parked loads the presets and
-// unparks with injection on (TRACK). The first edge that sees parked = 0 only
-// arms the updates, as its window opened in park. A lock hit moves TRACK to
-// LOCKED, where the gain drops to the selected one.
+// released, the first edge that sees the line parked loads the presets, and
+// the next unparks with injection on (TRACK): the line runs one parked clk_div
+// cycle at its new codes, so their settling is over before the first window.
+// The first edge that sees parked = 0 only arms the updates, as its window
+// opened in park. A lock hit moves TRACK to LOCKED, where the gain drops to
+// the selected one.
 module sequencer
   import mdll_pkg::*;
 (
@@ -19,6 +21,7 @@ module sequencer
 );
 
   logic armed;
+  logic loaded;             // presets taken at a parked edge
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -26,11 +29,13 @@ module sequencer
       park       <= 1'b1;
       inj        <= 1'b0;
       armed      <= 1'b0;
+      loaded     <= 1'b0;
       locked     <= 1'b0;
     end else begin
       case (state)
         PARK: begin
-          if (parked) begin
+          if (parked) loaded <= 1'b1;
+          if (parked && loaded) begin
             state <= TRACK;
             park  <= 1'b0;
             inj   <= 1'b1;

@@ -74,12 +74,14 @@ module mdll_logic_test;
     return int'(dut.u_fine.f[12:4]);
   endfunction
 
-  // reset, release, one park cycle that unparks; parked falls before the next edge
+  // reset, release, a park cycle that loads the presets and one that unparks; parked falls
+  // before the next edge
   task automatic start(input int fine, input logic [1:0] ks);
     preset_fine = 9'(fine); kisel = ks; parked = 1'b1;
     rst_n = 1'b0; #1000 rst_n = 1'b1;
     repeat (2) cycle(0, 0, 0);    // reset release
-    cycle(0, 0, 0);               // park seen: presets, unpark
+    cycle(0, 0, 0);               // park seen: presets
+    cycle(0, 0, 0);               // unpark
     parked = 1'b0;
     cycle(1, 1, 0);               // first edge with parked = 0: ignored
   endtask
@@ -96,7 +98,7 @@ module mdll_logic_test;
     expect_spread(254, "reset");
     finish_test("reset_clock_still");
 
-    // after release the first edge that sees parked loads the presets and unparks
+    // after release the first edge that sees parked loads the presets, the next unparks
     rst_n = 1'b1;
     parked = 1'b0;
     repeat (2) cycle(0, 0, 0);
@@ -107,7 +109,9 @@ module mdll_logic_test;
     cycle(0, 0, 0);
     expect_true(f_int() == 100 && c == 4'd5 && cb == 4'd10, "preset not loaded in park");
     expect_spread(100, "park");
-    expect_true(!park && inj, "not unparked with injection at the first parked edge");
+    expect_true(park && !inj, "unparked at the edge that loaded the presets");
+    cycle(0, 0, 0);
+    expect_true(!park && inj, "not unparked with injection at the second parked edge");
     cycle(1, 1, 0);               // parked still 1: no update
     expect_true(f_int() == 100, "update while parked");
     parked = 1'b0;
