@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 
-.PHONY: all test unit loop-tt loop-swaps line-tt stage-study stage-loads signoff pending clean
+.PHONY: all test unit loop-tt loop-full model-tt line-tt stage-study stage-loads signoff pending clean
 
 all: measure logic
 
@@ -19,13 +19,19 @@ signoff: all
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/mdll.toml
 
-# The closed transistor loop at the typical corner.
+# The closed loop at the typical corner (its two runs and the model against them), showing
+# its progress as it runs.
 loop-tt: all
-	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt
+	SIGNOFF=$(SIGNOFF) bash benches/follow.sh loop tt
 
-# Bring-up record: the tt loop with bench stand-ins, one block swapped in a run (after loop-tt).
-loop-swaps: all
-	bash benches/swaps.sh
+# The loop model's bench at the typical corner.
+model-tt: all
+	SIGNOFF=$(SIGNOFF) bash benches/follow.sh model tt
+
+# The single run from park to lock on transistors alone at each corner (benches/study.toml),
+# outside CI; its figures are recorded in doc/datasheet.md.
+loop-full: all
+	for corner in tt ss ff; do SIGNOFF=$(SIGNOFF) CONFIG=benches/study.toml bash benches/follow.sh loop_full $$corner || exit 1; done
 
 line-tt: all
 	$(SIGNOFF) sim signoff/mdll.toml line --corner tt

@@ -1,12 +1,14 @@
 #!/usr/bin/env bash
-# Runs one bench of signoff/mdll.toml at one corner and shows its progress file as it grows.
+# Runs one bench at one corner and shows its progress file as it grows (CONFIG: signoff/mdll.toml).
 # usage: benches/follow.sh BENCH CORNER
 set -uo pipefail
 bench=$1
 corner=$2
-progress=build/signoff/mdll.sim.$bench/spec/$bench/$corner/progress.log
+config=${CONFIG:-signoff/mdll.toml}
+name=$(basename "$config" .toml)
+progress=build/signoff/$name.sim.$bench/spec/$bench/$corner/progress.log
 rm -f "$progress"
-${SIGNOFF:-signoff} sim signoff/mdll.toml "$bench" --corner "$corner" > "build/$bench-$corner.out" 2>&1 &
+${SIGNOFF:-signoff} sim "$config" "$bench" --corner "$corner" > "build/$bench-$corner.out" 2>&1 &
 child=$!
 echo "$bench at $corner: progress from $progress"
 shown=0
