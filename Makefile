@@ -4,15 +4,16 @@ SIGNOFF ?= signoff
 
 .PHONY: all test unit loop-tt loop-swaps line-tt stage-study stage-loads signoff pending clean
 
-all: measure logic
+all: measure logic model
 
 include mk/measure.mk
 include mk/logic.mk
+include mk/model.mk
 
 # Short tests of the project's own code, then the whole sign-off run.
 test: unit signoff
 
-unit: measure-test logic-test
+unit: measure-test logic-test model-test
 
 signoff: all
 	@echo "--- signoff/pending"
