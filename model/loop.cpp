@@ -123,7 +123,9 @@ struct Loop::State {
         push(event);
     }
 
-    // t_s1 = (injected ? t_ref - d_inj : t_own) + D_0
+    // t_s1 = (injected ? t_ref - d_inj : t_own) + D_0: an injection drops the ring's
+    // accumulated jitter ("A Low-Power Multiplying DLL for Low-Jitter Multigigahertz Clock
+    // Generation...")
     void start_cycle(double t_enter, bool injected) {
         ++ring_cycle;
         sum_nominal = sum_tone = 0;
