@@ -59,6 +59,8 @@ const char* const usage =
     "  flicker_h V          flicker of the ring's fractional period y = dT/T: S_y(f) = h/f\n"
     "  refbuf_ps V          additive rms jitter on each reference edge\n"
     "  phbuf_ps V           additive rms jitter on each PH edge (not in the loop)\n"
+    "  unpark_ps V          the first period after an unpark runs this much longer than the\n"
+    "                       ring's own (the ring's start from the parked state)\n"
     "  supply_ps_per_v V    optional: ring period sensitivity to VDD (no command uses it yet)\n"
     "  temp_ps_per_k V      optional: ring period sensitivity to temperature (same)\n"
     "Every other key is required. A missing file or key, an unknown key, a key given twice, a\n"

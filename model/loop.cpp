@@ -66,6 +66,7 @@ struct Loop::State {
     int div8 = 0;              // Johnson state 0..7: clk_div high in 4..7, st7 in 7
     double preset_until = -1;  // the unpark train's t1 edge falls inside the preset
     double unpark_t = -1;
+    double unpark_extra = 0;
 
     long ring_cycle = 0;  // free cycles started
     long injecting_cycle = -1;
@@ -110,7 +111,9 @@ struct Loop::State {
         const double y = flicker.at(t) + tone;
         sum_nominal += nominal;
         sum_tone += nominal * tone;
-        return nominal * (1 + y) + white.draw();
+        const double start = unpark_extra;
+        unpark_extra = 0;
+        return nominal * (1 + y) + white.draw() + start;
     }
 
     void node(int index, double t, long cycle, bool parked_train) {
@@ -160,6 +163,7 @@ struct Loop::State {
                 div8 = 0;
                 preset_until = edge.t;
                 start_cycle(edge.t, true);
+                unpark_extra = params.unpark_ps;  // on the first traversal after s1
             }
             return;
         }

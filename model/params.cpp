@@ -34,6 +34,7 @@ const std::map<std::string, Scalar>& scalars() {
         {"flicker_h", {&Params::flicker_h, Need::not_negative}},
         {"refbuf_ps", {&Params::refbuf_ps, Need::not_negative}},
         {"phbuf_ps", {&Params::phbuf_ps, Need::not_negative}},
+        {"unpark_ps", {&Params::unpark_ps, Need::any}},
     };
     return keys;
 }

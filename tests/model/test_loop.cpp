@@ -142,6 +142,15 @@ void step_response() {
     check(r.f_start == 192, "step: F start = round(balance - 8.3)");
     check_near(r.step.e_first_rel_ps, -34, 0.2, "step: e at the first window less its mean");
     check(r.step.cross_cycles == 10, "step: e crosses its mean at window 10");
+
+    // the first period after the unpark 9 ps long: e at the first window 9 ps later, the rest
+    // of the response as before
+    Params slow_start = p;
+    slow_start.unpark_ps = 9;
+    const StepRun late = step(slow_start, d, -8.3, s, {});
+    check_near(late.step.e_first_rel_ps - r.step.e_first_rel_ps, 9, 0.2,
+               "unpark_ps 9 moves e at the first window by +9 ps");
+    check(late.step.cross_cycles == r.step.cross_cycles, "unpark_ps leaves the crossing alone");
 }
 
 }  // namespace
