@@ -611,3 +611,27 @@ specification has the loop shown by two runs (a settling run on behavioural osci
 dividers fitted to their benches at the corner, and ten reference cycles on transistors started
 in lock). That needs the fitted behavioural parts of the loop model; until then CI's CPU stays
 over its budget and the overrun is listed in signoff/pending (ci_cpu).
+
+## Revision 4: the loop in two runs and the model
+
+**The co-simulation smoke deck failed unnoticed.** Its lock checks were written for a count of
+64, while the wrapper built the logic with 16, so smoke_ok read 0 (lock at 1168 ns, the deck
+wanted 1500 to 1990 ns) and no row read it. The lock count is now an input of the logic (the
+register value), the smoke deck gives it 64, and row cosim_smoke holds smoke_ok at 1.
+
+**The first window after an unpark reads late.** In a transistor run at tt from F 167 (band 10),
+with the presets loaded at the parked edge just before the unpark, the first window read
+e = +16.9 ps where the loop's later windows put F 167 near -3 ps, so the logic's first decision
+moved F away from its balance. Two causes showed in the waveforms. The band had just changed
+(the reset's mid band to band 10) 12 ns before the unpark, and the ring remembers a code change
+for about 15 ns; with one parked clk_div cycle between the preset load and the unpark (the
+sequencer now waits one, which costs 100 ns of parked run) the first window read +9.4 ps. What
+is left is the ring's start from the parked state: ph0's first period after the unpark ran
+1572.3 ps against 1563.0 to 1563.3 ps for the next six (tt, band 10, F 167). The model takes it as
+a measured block parameter, unpark_ps, from the analog core's own open-loop run; the transistor
+run starts far enough below its balance that the first decision is still early.
+
+**The Verilated logic's reset synchroniser never reset what it drives.** Verilated flops start at
+0 and act only on edges, so an asynchronous reset held low from time 0 was never seen. The model
+gives the logic one clk_div pulse with rst_n low at power-up, as the Icarus reset test drives a
+real 1 to 0 reset edge.
