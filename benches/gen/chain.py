@@ -15,10 +15,11 @@ def code_ports(i):
             + " ".join(f"ft{i}_{j}" for j in range(7)) + " "
             + " ".join(f"ftb{i}_{j}" for j in range(7)))
 
-def codes():
-    tt, ss, ff = (levels(*CORNER_CODES[c]) for c in ("tt", "ss", "ff"))
+def codes(corner_codes=CORNER_CODES):
+    """Code ports at one (band, F) a corner, the corner read from the supply."""
+    tt, ss, ff = (levels(*corner_codes[c]) for c in ("tt", "ss", "ff"))
     out = ["* codes through kit inverters as the logic holds them: the closed loop's balance at each",
-           f"* corner, tt band {CORNER_CODES['tt'][0]} F {CORNER_CODES['tt'][1]}, ss band {CORNER_CODES['ss'][0]} F {CORNER_CODES['ss'][1]}, ff band {CORNER_CODES['ff'][0]} F {CORNER_CODES['ff'][1]}; the corner is read from the supply.",
+           f"* corner, tt band {corner_codes['tt'][0]} F {corner_codes['tt'][1]}, ss band {corner_codes['ss'][0]} F {corner_codes['ss'][1]}, ff band {corner_codes['ff'][0]} F {corner_codes['ff'][1]}; the corner is read from the supply.",
            "* The stage delay the chain runs at is printed (stage_ps): the figures are read against it",
            ".param isss = {vdd < 1.75}",
            ".param isff = {vdd > 1.85}"]
@@ -27,6 +28,16 @@ def codes():
         out.append(f"vk_{net} k_{net} 0 {{vdd*(1-({expr}))}}")
         out.append(f"xk_{net} k_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
     return out
+
+
+def fixed_codes(band, f):
+    """Code ports at one (band, F), whatever the corner."""
+    out = [f"* codes through kit inverters as the logic holds them: band {band}, F {f}"]
+    for net, level in levels(band, f).items():
+        out.append(f"vk_{net} k_{net} 0 {'0' if level else '{vdd}'}")
+        out.append(f"xk_{net} k_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
+    return out
+
 
 def tap(net, wintap_out=None):
     """Loads on one stage output and its tap as the line gives them: wire, tap buffer into its

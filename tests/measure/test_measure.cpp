@@ -644,6 +644,171 @@ void test_steps() {
                 "a garbled file fails");
 }
 
+// Trapezoids: 0 -> vdd in rise, high 500 ps, back in fall, low 700 ps; a runt peaks at top.
+std::string slew_file(double rise, double fall, int pulses, double top = vdd) {
+    const double cycle = rise + 500 * ps + fall + 700 * ps;
+    Wave w = grid(pulses * cycle + 1 * ns, 1 * ps);
+    w.add_values("v(refp)", [=](double t) {
+        const double x = std::fmod(t, cycle);
+        if (t >= pulses * cycle || x >= rise + 500 * ps + fall) return 0.0;
+        if (x < rise) return top * x / rise;
+        if (x < rise + 500 * ps) return top;
+        return top * (1 - (x - rise - 500 * ps) / fall);
+    });
+    return write("slew.txt", w.text());
+}
+
+void test_slew() {
+    const auto slew = [](const std::string& file, std::vector<std::string> extra = {}) {
+        std::vector<std::string> a = {"slew", file, "refp", "--vdd", "1.8"};
+        a.insert(a.end(), extra.begin(), extra.end());
+        return run(a);
+    };
+    const Run slow_fall = slew(slew_file(100 * ps, 200 * ps, 4));
+    check_figure(slow_fall, "rise_ps", 60, 0.01, "100 ps ramp rises 20-80 % in 60 ps");
+    check_figure(slow_fall, "fall_ps", 120, 0.01, "200 ps ramp falls 20-80 % in 120 ps");
+    check_figure(slow_fall, "rise_count", 4, 0, "four rising edges");
+    check_figure(slow_fall, "fall_count", 4, 0, "four falling edges");
+    const Run slow_rise = slew(slew_file(200 * ps, 100 * ps, 4));
+    check_figure(slow_rise, "rise_ps", 120, 0.01, "the slow edge rising");
+    check_figure(slow_rise, "fall_ps", 60, 0.01, "the fast edge falling");
+    const Run part = slew(slew_file(100 * ps, 200 * ps, 4), {"--from", "1.6n", "--to", "3.8n"});
+    check_figure(part, "rise_count", 1, 0, "one rising edge in the window");
+    check_figure(part, "fall_count", 2, 0, "two falling edges in the window");
+    check_fails(slew(slew_file(100 * ps, 200 * ps, 4, 0.7 * vdd)),
+                "a pulse short of 80 % fails");
+    check_fails(slew(slew_file(100 * ps, 200 * ps, 4), {"--from", "0", "--to", "0.1n"}),
+                "a window with no falling edge fails");
+    check_fails(run({"slew", slew_file(100 * ps, 200 * ps, 4), "refn", "--vdd", "1.8"}),
+                "slew of a missing column fails");
+}
+
+// One injection window a reference cycle: the own edge (s4b) at 2 ns + k T_ref, the window
+// opening 120 ps before it; with a reference edge (e before the own edge) it closes 300 ps
+// after that edge, without one 400 ps after the own edge. s1 follows s4b by 200 ps, refp by
+// d_ref, or the timeout's close by 30 ps. early takes each case's decision 150 ps after its
+// reference edge (or at the clock edge), and clk_div rises four output cycles after each own
+// edge in a window.
+struct CoreCase {
+    bool reference;
+    double e;
+    double d_ref;
+    bool early;
+};
+
+std::string core_file(const std::vector<CoreCase>& cases, bool early_at_clock = false,
+                      double end = 0, bool second_reference = false) {
+    std::vector<Crossing> sel, early;
+    std::vector<double> refp, s1, own, clk;
+    bool early_now = false;
+    for (std::size_t k = 0; k < cases.size(); ++k) {
+        const CoreCase& c = cases[k];
+        const double t_own = 2 * ns + k * ref_period;
+        const double t_ref = t_own - c.e;
+        sel.push_back({t_own - 120 * ps, true});
+        sel.push_back({c.reference ? t_ref + 300 * ps : t_own + 400 * ps, false});
+        if (c.reference) {
+            refp.push_back(t_ref);
+            if (second_reference && k == 1) refp.push_back(t_ref - 1 * ns);
+        }
+        for (int j = 0; j < 8; ++j) own.push_back(t_own + j * period);
+        s1.push_back(c.reference ? t_ref + c.d_ref : t_own + 430 * ps);
+        for (int j = 1; j < 8; ++j) s1.push_back(t_own + j * period + 200 * ps);
+        clk.push_back(t_own + 4 * period);
+        if (c.reference && c.early != early_now) {
+            early.push_back({early_at_clock ? t_own + 4 * period : t_ref + 150 * ps, c.early});
+            early_now = c.early;
+        }
+    }
+    std::sort(refp.begin(), refp.end());
+    Wave w = grid(end > 0 ? end : cases.size() * ref_period + 2 * ns);
+    w.add("v(xmdll.sel)", sel);
+    w.add("v(xmdll.refp)", clock(refp, 700 * ps));
+    w.add("v(xmdll.s4b)", clock(own, 781.25 * ps));
+    w.add("v(xmdll.s1)", clock(s1, 700 * ps));
+    w.add("v(clk_div)", clock(clk, 6 * ns));
+    w.add("v(early)", early);
+    w.add_values("v(injected)", [](double) { return vdd; });
+    w.add_values("v(late)", [](double) { return 0.0; });
+    return write("core.txt", w.text());
+}
+
+Run windows(const std::string& file, std::vector<std::string> extra = {}) {
+    std::vector<std::string> a = {"windows", file, "--vdd", "1.8", "--sel", "v(xmdll.sel)",
+                                  "--ref", "v(xmdll.refp)", "--own", "v(xmdll.s4b)", "--out",
+                                  "v(xmdll.s1)", "--clock", "clk_div", "--early", "early",
+                                  "--injected", "injected", "--late", "late", "--from", "1n"};
+    a.insert(a.end(), extra.begin(), extra.end());
+    return run(a);
+}
+
+void test_windows() {
+    // early where e is below 4 ps: late, early, late, early, then a window with no edge
+    const std::vector<CoreCase> cases = {{true, 20 * ps, 180 * ps, false},
+                                         {true, -10 * ps, 176 * ps, true},
+                                         {true, 8 * ps, 180 * ps, false},
+                                         {true, 0, 170 * ps, true},
+                                         {false, 0, 0, false}};
+    const std::string csv = scratch + "/windows.csv";
+    const Run r = windows(core_file(cases), {"--csv", csv});
+    check_figure(r, "windows", 5, 0, "five windows");
+    check_figure(r, "referenced", 4, 0, "four with a reference edge");
+    check_figure(r, "lead_ps", 120, 1e-3, "window opens 120 ps before the own edge");
+    check_figure(r, "close_ps", 300, 1e-3, "closes 300 ps after the reference edge");
+    check_figure(r, "timeout_ps", 400, 1e-3, "times out 400 ps after the own edge");
+    check_figure(r, "timeout_count", 1, 0, "one window timed out");
+    check_figure(r, "d_ref_ps", 176.5, 1e-3, "refp to s1, mean of 180, 176, 180, 170 ps");
+    check_figure(r, "p_own_ps", 200, 1e-3, "s4b to s1 on own edges");
+    check_figure(r, "p_own_count", 28, 0, "seven own edges in each of four full cycles");
+    check_figure(r, "d_inj_ps", 23.5, 1e-3, "the injected edge 20 to 30 ps ahead, mean 23.5");
+    check_figure(r, "d_inj_min_ps", 20, 1e-3, "smallest injection lead");
+    check_figure(r, "d_inj_max_ps", 30, 1e-3, "largest injection lead, fourth window");
+    check_figure(r, "d_inj_flip_ps", 25, 1e-3, "d_inj of the windows either side of the flip");
+    check_figure(r, "e_early_max_ps", 0, 1e-3, "largest e read early");
+    check_figure(r, "e_late_min_ps", 8, 1e-3, "smallest e read late");
+    check_figure(r, "flip_e_ps", 4, 1e-3, "the flip between them");
+    check_figure(r, "early_count", 2, 0, "two early decisions");
+    check_figure(r, "decision_margin_min_ps", 4 * 1562.5 - 160, 1e-3,
+                 "early set 150 ps after a reference 10 ps late, read four cycles on");
+    check_figure(r, "early_changes_after_clock", 0, 0, "every decision before its clock edge");
+    check_csv_start(csv, "t_open_ns,reference,e_ps,lead_ps,close_ps,timeout_ps,d_ref_ps,"
+                         "own_edges,p_own_ps,d_inj_ps,early,injected,late,early_settle_ps",
+                    "1.8800,1,20.0000,120.0000,300.0000,,180.0000,7,200.0000,20.0000,0,1,0,",
+                    "windows CSV, first row late with no change of early");
+
+    // the same cases in the other order: the same worst values
+    const std::vector<CoreCase> reversed = {cases[3], cases[2], cases[1], cases[0], cases[4]};
+    const Run back = windows(core_file(reversed));
+    check_figure(back, "e_early_max_ps", 0, 1e-3, "largest early e, read first");
+    check_figure(back, "e_late_min_ps", 8, 1e-3, "smallest late e, read second");
+    check_figure(back, "d_inj_min_ps", 20, 1e-3, "smallest injection lead, reversed");
+    check_figure(back, "d_inj_max_ps", 30, 1e-3, "largest injection lead, first window");
+    check_figure(back, "d_inj_flip_ps", 25, 1e-3, "d_inj either side of the flip, reversed");
+
+    // a window with no edge first: its own edges count, it has no d_inj
+    const Run first = windows(core_file({cases[4], cases[0], cases[1]}));
+    check_figure(first, "timeout_ps", 400, 1e-3, "timeout in the first window");
+    check_figure(first, "p_own_count", 14, 0, "own edges after a timeout count");
+    check_figure(first, "d_inj_count", 1, 0, "d_inj needs a reference and a full cycle");
+
+    check_fails(windows(core_file({cases[0], cases[2], {true, 12 * ps, 180 * ps, true}, cases[4]})),
+                "early at e = 12 with late at e = 20 and 8 fails");
+    check_fails(windows(core_file({cases[0], {true, 30 * ps, 180 * ps, true}})),
+                "early at a larger e than late fails");
+    check_fails(windows(core_file({cases[1], cases[3]})), "decisions all early fail");
+    check_fails(windows(core_file(cases, true)), "early changing at the clock edge fails");
+    check_fails(windows(core_file(cases, false, 0, true)), "two reference edges in a window fail");
+    check_fails(windows(core_file(cases, false, 4 * ref_period + 2.2 * ns)),
+                "a window cut off before its close fails");
+    check_fails(windows(core_file(cases, false, 4 * ref_period + 2.5 * ns)),
+                "a window with no clock edge after it fails");
+    check_fails(windows(core_file(cases), {"--late", "lateq"}), "a missing column fails");
+    const Run no_from = run({"windows", core_file(cases), "--vdd", "1.8", "--sel", "v(xmdll.sel)",
+                             "--ref", "refp", "--own", "s4b", "--out", "s1", "--clock", "clk_div",
+                             "--early", "early", "--injected", "injected", "--late", "late"});
+    check(no_from.status == 2 && no_from.out.empty(), "windows without --from is refused");
+}
+
 void test_real_ngspice_file() {
     const std::string file = cases + "/pulse.txt";
     check_figure(run({"freq", file, "in", "--vdd", "1.8"}), "freq_mhz", 640, 1e-3,
@@ -734,6 +899,7 @@ int main(int argc, char** argv) {
         {"detector", test_detector},   {"pairs", test_pairs},         {"power", test_power},       {"cycles", test_cycles},
         {"tuning", test_tuning},       {"lockcheck", test_lockcheck},
         {"spacing", test_spacing},     {"steps", test_steps},
+        {"slew", test_slew},           {"windows", test_windows},
         {"ngspice file", test_real_ngspice_file}, {"bad inputs", test_bad_inputs},
         {"parsing", test_parsing}};
     for (const auto& [name, group] : groups) {

@@ -65,6 +65,24 @@ const char* const usage =
     "      same for single intervals, spacing_cycles\n"
     "  steps FILE [--from S] [--to S]\n"
     "      simulator time steps inside the window: step_max_ps, step_count\n"
+    "  slew FILE SIGNAL --vdd V [--from S] [--to S]\n"
+    "      mean 20-80 % times of the rising and of the falling edges in the window:\n"
+    "      rise_ps, rise_count, fall_ps, fall_count\n"
+    "  windows FILE --vdd V --sel SIG --ref SIG --own SIG --out SIG --clock SIG\n"
+    "        --early SIG --injected SIG --late SIG --from S [--to S] [--csv CSV]\n"
+    "      injection windows opening (sel rising) in the window; each takes the reference\n"
+    "      edge after the window before it closed, or none (timeout): e = t_own - t_ref, own\n"
+    "      the first edge after the opening; lead = t_own - t_open; close = t_close - t_ref;\n"
+    "      timeout = t_close - t_own; d_ref = the next out edge - t_ref; p_own = out edge less\n"
+    "      the own edge before it, over the out edges up to the next opening; d_inj = p_own -\n"
+    "      d_ref; early, injected and late read at the first clock edge after the close.\n"
+    "      Means and counts of each (a mean only where its count is not zero), d_inj_min_ps,\n"
+    "      d_inj_max_ps, e_early_max_ps, e_late_min_ps (fails unless both are seen and\n"
+    "      ordered), flip_e_ps between them, d_inj_flip_ps (the mean of those two windows'\n"
+    "      d_inj, where both have one), decision_margin_min_ps (early's last change to\n"
+    "      the clock edge), early_changes_after_clock; CSV rows t_open_ns,reference,e_ps,\n"
+    "      lead_ps,close_ps,timeout_ps,d_ref_ps,own_edges,p_own_ps,d_inj_ps,early,injected,\n"
+    "      late,early_settle_ps (empty where a field does not apply)\n"
     "\n"
     "Exit status: 0 figures printed, 1 measurement failed (message on stderr, no\n"
     "figures), 2 bad command line.\n";
@@ -329,6 +347,141 @@ Figures steps_command(const Command& c) {
     return {{"step_max_ps", s.max_s * 1e12}, {"step_count", static_cast<double>(s.count)}};
 }
 
+Figures slew_command(const Command& c) {
+    want_positional(c, 2, "FILE SIGNAL");
+    const Table wave = read_wrdata(c.positional[0]);
+    const auto t = transition_times(wave.columns[0], wave.column(c.positional[1]), c.vdd(),
+                                    c.window());
+    return {{"rise_ps", t.rise_s * 1e12},
+            {"rise_count", static_cast<double>(t.rise_count)},
+            {"fall_ps", t.fall_s * 1e12},
+            {"fall_count", static_cast<double>(t.fall_count)}};
+}
+
+Figures windows_command(const Command& c) {
+    want_positional(c, 1, "FILE");
+    if (!c.has("--from")) throw UsageError("windows needs --from (after the unpark)");
+    const Table wave = read_wrdata(c.positional[0]);
+    const double vdd = c.vdd();
+    const Window window = c.window();
+    const auto& time = wave.columns[0];
+    CoreEdges edges;
+    edges.open = rising(wave, c.text("--sel"), vdd);
+    edges.close = edges_of(wave, c.text("--sel"), vdd, Edge::falling, Window{});
+    edges.ref = rising(wave, c.text("--ref"), vdd);
+    edges.own = rising(wave, c.text("--own"), vdd);
+    edges.out = rising(wave, c.text("--out"), vdd);
+    edges.clock = rising(wave, c.text("--clock"), vdd);
+    const auto& early = wave.column(c.text("--early"));
+    const auto& injected = wave.column(c.text("--injected"));
+    const auto& late = wave.column(c.text("--late"));
+    auto early_changes = rising(wave, c.text("--early"), vdd);
+    const auto early_falls = edges_of(wave, c.text("--early"), vdd, Edge::falling, Window{});
+    early_changes.insert(early_changes.end(), early_falls.begin(), early_falls.end());
+    std::sort(early_changes.begin(), early_changes.end());
+
+    const auto windows = injection_windows(edges, window);
+    const auto bit = [&](const std::vector<double>& v, double t, const std::string& what) {
+        const double x = level_at(time, v, t);
+        if (x > 0.2 * vdd && x < 0.8 * vdd)
+            throw Failure(what + " is " + std::to_string(x) + " V at the clock edge at " +
+                          std::to_string(t * 1e9) + " ns: not settled");
+        return x > vdd / 2 ? 1 : 0;
+    };
+
+    struct Mean {
+        double sum = 0;
+        int count = 0;
+        void add(double x) { sum += x, ++count; }
+    };
+    Mean lead, close, timeout, d_ref, p_own, d_inj;
+    double d_inj_min = INFINITY, d_inj_max = -INFINITY, margin_min = INFINITY;
+    int changes_after = 0;
+    std::vector<DecisionSample> decisions;
+    std::string csv = "t_open_ns,reference,e_ps,lead_ps,close_ps,timeout_ps,d_ref_ps,own_edges,"
+                      "p_own_ps,d_inj_ps,early,injected,late,early_settle_ps\n";
+    const auto field = [](const std::optional<double>& x, double scale) {
+        if (!x) return std::string();
+        char text[32];
+        std::snprintf(text, sizeof text, "%.4f", *x * scale);
+        return std::string(text);
+    };
+    for (std::size_t k = 0; k < windows.size(); ++k) {
+        const auto& w = windows[k];
+        const std::string at = std::to_string(w.t_open * 1e9) + " ns";
+        if (!w.t_clock)
+            throw Failure("no clock edge after the window opened at " + at +
+                          ": the run ends too soon");
+        const double t_clock = *w.t_clock;
+        const int early_bit = bit(early, t_clock, "early");
+        const int injected_bit = bit(injected, t_clock, "injected");
+        const int late_bit = bit(late, t_clock, "late");
+        std::optional<double> settle;
+        const auto change = std::lower_bound(early_changes.begin(), early_changes.end(), t_clock);
+        if (change != early_changes.begin() && *(change - 1) > w.t_open)
+            settle = t_clock - *(change - 1);
+        const double next_open = k + 1 < windows.size() ? windows[k + 1].t_open : INFINITY;
+        for (auto after = change; after != early_changes.end() && *after < next_open; ++after)
+            ++changes_after;
+
+        lead.add(w.lead);
+        if (w.close) close.add(*w.close);
+        if (w.timeout) timeout.add(*w.timeout);
+        if (w.d_ref) d_ref.add(*w.d_ref);
+        if (w.p_own) p_own.sum += *w.p_own * w.own_edges, p_own.count += w.own_edges;
+        if (w.d_inj) {
+            d_inj.add(*w.d_inj);
+            d_inj_min = std::min(d_inj_min, *w.d_inj);
+            d_inj_max = std::max(d_inj_max, *w.d_inj);
+        }
+        if (w.e) {
+            decisions.push_back({*w.e, early_bit == 1, w.d_inj});
+            if (settle) margin_min = std::min(margin_min, *settle);
+        }
+        csv += field(w.t_open, 1e9) + "," + (w.t_ref ? "1" : "0") + "," + field(w.e, 1e12) + "," +
+               field(w.lead, 1e12) + "," + field(w.close, 1e12) + "," + field(w.timeout, 1e12) +
+               "," + field(w.d_ref, 1e12) + "," + std::to_string(w.own_edges) + "," +
+               field(w.p_own, 1e12) + "," + field(w.d_inj, 1e12) + "," +
+               std::to_string(early_bit) + "," + std::to_string(injected_bit) + "," +
+               std::to_string(late_bit) + "," + field(settle, 1e12) + "\n";
+    }
+    // the rows are written before the bracket is judged, so a failed one can be read
+    if (c.has("--csv")) {
+        std::ofstream out(c.text("--csv"));
+        if (!out) throw Failure(c.text("--csv") + ": cannot write");
+        out << csv;
+        if (!out) throw Failure(c.text("--csv") + ": write error");
+    }
+    const auto bracket = decision_bracket(decisions);
+
+    Figures f{{"windows", static_cast<double>(windows.size())},
+              {"referenced", static_cast<double>(decisions.size())}};
+    const auto mean = [&](const std::string& name, const Mean& m) {
+        if (m.count > 0) f.emplace_back(name + "_ps", m.sum / m.count * 1e12);
+        f.emplace_back(name + "_count", static_cast<double>(m.count));
+    };
+    mean("lead", lead);
+    mean("close", close);
+    mean("timeout", timeout);
+    mean("d_ref", d_ref);
+    mean("p_own", p_own);
+    mean("d_inj", d_inj);
+    if (d_inj.count > 0) {
+        f.emplace_back("d_inj_min_ps", d_inj_min * 1e12);
+        f.emplace_back("d_inj_max_ps", d_inj_max * 1e12);
+    }
+    f.emplace_back("e_early_max_ps", bracket.early_max * 1e12);
+    f.emplace_back("e_late_min_ps", bracket.late_min * 1e12);
+    f.emplace_back("flip_e_ps", (bracket.early_max + bracket.late_min) / 2 * 1e12);
+    if (bracket.d_inj_early && bracket.d_inj_late)
+        f.emplace_back("d_inj_flip_ps", (*bracket.d_inj_early + *bracket.d_inj_late) / 2 * 1e12);
+    f.emplace_back("early_count", static_cast<double>(bracket.early_count));
+    f.emplace_back("late_count", static_cast<double>(bracket.late_count));
+    if (margin_min < INFINITY) f.emplace_back("decision_margin_min_ps", margin_min * 1e12);
+    f.emplace_back("early_changes_after_clock", static_cast<double>(changes_after));
+    return f;
+}
+
 void print(std::ostream& out, const Figures& figures) {
     char buffer[64];
     for (const auto& [name, v] : figures) {
@@ -392,6 +545,10 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
                                            "--early-min", "--early-max", "--max-dev"}, {}}},
         {"spacing", {spacing_command, {"--vdd", "--period", "--from", "--to"}, {}}},
         {"steps", {steps_command, {"--from", "--to"}, {}}},
+        {"slew", {slew_command, {"--vdd", "--from", "--to"}, {}}},
+        {"windows", {windows_command, {"--vdd", "--sel", "--ref", "--own", "--out", "--clock",
+                                       "--early", "--injected", "--late", "--from", "--to",
+                                       "--csv"}, {}}},
     };
     const auto command = commands.find(args[0]);
     try {

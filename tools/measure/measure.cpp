@@ -4,6 +4,7 @@
 #include <cmath>
 #include <map>
 #include <string>
+#include <utility>
 
 namespace lanephase::measure {
 
@@ -289,6 +290,145 @@ Steps time_steps(const std::vector<double>& time, Window window) {
     }
     if (s.count == 0) throw Failure("no time step inside the window");
     return s;
+}
+
+double level_at(const std::vector<double>& time, const std::vector<double>& v, double t) {
+    if (time.empty() || t < time.front() || t > time.back())
+        throw Failure("level wanted outside the simulated time");
+    return interpolate(time, v, t);
+}
+
+Transitions transition_times(const std::vector<double>& time, const std::vector<double>& v,
+                             double vdd, Window window) {
+    const auto mid_rise = crossings(time, v, vdd / 2, Edge::rising);
+    const auto mid_fall = crossings(time, v, vdd / 2, Edge::falling);
+    std::vector<double> mid(mid_rise);
+    mid.insert(mid.end(), mid_fall.begin(), mid_fall.end());
+    std::sort(mid.begin(), mid.end());
+    const auto low_rise = crossings(time, v, 0.2 * vdd, Edge::rising);
+    const auto high_rise = crossings(time, v, 0.8 * vdd, Edge::rising);
+    const auto low_fall = crossings(time, v, 0.2 * vdd, Edge::falling);
+    const auto high_fall = crossings(time, v, 0.8 * vdd, Edge::falling);
+
+    // the crossing of `before` at or before t to the crossing of `after` at or after it
+    const auto span = [&](double t, const std::vector<double>& before,
+                          const std::vector<double>& after, const char* what) {
+        const auto at = std::lower_bound(mid.begin(), mid.end(), t);
+        const double previous = at == mid.begin() ? -INFINITY : *(at - 1);
+        const double next = at + 1 == mid.end() ? INFINITY : *(at + 1);
+        const auto b = std::upper_bound(before.begin(), before.end(), t);
+        const auto a = std::lower_bound(after.begin(), after.end(), t);
+        if (b == before.begin() || a == after.end() || *(b - 1) <= previous || *a >= next)
+            throw Failure(std::string("the ") + what + " edge at " + std::to_string(t * 1e9) +
+                          " ns does not pass 20 and 80 % cleanly");
+        return *a - *(b - 1);
+    };
+    Transitions s{0, 0, 0, 0};
+    for (const double t : mid_rise)
+        if (window.holds(t)) {
+            s.rise_s += span(t, low_rise, high_rise, "rising");
+            ++s.rise_count;
+        }
+    for (const double t : mid_fall)
+        if (window.holds(t)) {
+            s.fall_s += span(t, high_fall, low_fall, "falling");
+            ++s.fall_count;
+        }
+    if (s.rise_count == 0) throw Failure("too few edges: no rising edge in the window");
+    if (s.fall_count == 0) throw Failure("too few edges: no falling edge in the window");
+    s.rise_s /= s.rise_count;
+    s.fall_s /= s.fall_count;
+    return s;
+}
+
+std::vector<InjectionWindow> injection_windows(const CoreEdges& edges, Window window) {
+    const auto first_after = [](const std::vector<double>& x, double t) -> std::optional<double> {
+        const auto k = std::upper_bound(x.begin(), x.end(), t);
+        if (k == x.end()) return std::nullopt;
+        return *k;
+    };
+    const auto ns = [](double t) { return std::to_string(t * 1e9) + " ns"; };
+    std::vector<double> open;
+    for (const double t : edges.open)
+        if (window.holds(t)) open.push_back(t);
+    if (open.empty()) throw Failure("no window opens in the time given");
+
+    std::vector<InjectionWindow> windows;
+    double previous_close = window.from;
+    for (std::size_t k = 0; k < open.size(); ++k) {
+        InjectionWindow w{};
+        w.t_open = open[k];
+        const auto close = first_after(edges.close, w.t_open);
+        if (!close || (k + 1 < open.size() && *close > open[k + 1]))
+            throw Failure("the window opened at " + ns(w.t_open) + " never closes");
+        w.t_close = *close;
+        const auto own = first_after(edges.own, w.t_open);
+        if (!own || *own > w.t_close)
+            throw Failure("no own edge in the window opened at " + ns(w.t_open));
+        w.t_own = *own;
+        w.lead = w.t_own - w.t_open;
+
+        const auto from = std::upper_bound(edges.ref.begin(), edges.ref.end(), previous_close);
+        const auto to = std::lower_bound(edges.ref.begin(), edges.ref.end(), w.t_close);
+        if (to - from > 1)
+            throw Failure(std::to_string(to - from) + " reference edges in the window opened at " +
+                          ns(w.t_open));
+        double s1_edge;
+        if (to - from == 1) {
+            w.t_ref = *from;
+            w.e = w.t_own - *w.t_ref;
+            w.close = w.t_close - *w.t_ref;
+            const auto injected = first_after(edges.out, *w.t_ref);
+            if (!injected) throw Failure("no s1 edge after the reference edge at " + ns(*w.t_ref));
+            w.d_ref = *injected - *w.t_ref;
+            s1_edge = *injected;
+        } else {
+            w.timeout = w.t_close - w.t_own;
+            const auto released = first_after(edges.out, w.t_own);
+            if (!released) throw Failure("no s1 edge after the timeout at " + ns(w.t_close));
+            s1_edge = *released;
+        }
+
+        if (k + 1 < open.size()) {
+            double sum = 0;
+            for (auto s1 = std::upper_bound(edges.out.begin(), edges.out.end(), s1_edge);
+                 s1 != edges.out.end() && *s1 < open[k + 1]; ++s1) {
+                const auto cause = std::lower_bound(edges.own.begin(), edges.own.end(), *s1);
+                if (cause == edges.own.begin())
+                    throw Failure("no own edge before the s1 edge at " + ns(*s1));
+                sum += *s1 - *(cause - 1);
+                ++w.own_edges;
+            }
+            if (w.own_edges > 0) {
+                w.p_own = sum / w.own_edges;
+                if (w.d_ref) w.d_inj = *w.p_own - *w.d_ref;
+            }
+        }
+        w.t_clock = first_after(edges.clock, w.t_close);
+        previous_close = w.t_close;
+        windows.push_back(w);
+    }
+    return windows;
+}
+
+DecisionBracket decision_bracket(const std::vector<DecisionSample>& samples) {
+    DecisionBracket b{-INFINITY, INFINITY, 0, 0, std::nullopt, std::nullopt};
+    for (const auto& s : samples) {
+        if (s.early) {
+            if (s.e > b.early_max) b.early_max = s.e, b.d_inj_early = s.d_inj;
+            ++b.early_count;
+        } else {
+            if (s.e < b.late_min) b.late_min = s.e, b.d_inj_late = s.d_inj;
+            ++b.late_count;
+        }
+    }
+    if (b.early_count == 0) throw Failure("no decision read early: the flip is not bracketed");
+    if (b.late_count == 0) throw Failure("no decision read late: the flip is not bracketed");
+    if (!(b.early_max < b.late_min))
+        throw Failure("decisions not ordered in e: early at e = " +
+                      std::to_string(b.early_max * 1e12) + " ps, late at e = " +
+                      std::to_string(b.late_min * 1e12) + " ps");
+    return b;
 }
 
 }  // namespace lanephase::measure

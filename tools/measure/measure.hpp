@@ -2,6 +2,7 @@
 #pragma once
 
 #include <limits>
+#include <optional>
 #include <vector>
 
 #include "table.hpp"
@@ -117,5 +118,61 @@ struct Steps {
     int count;
 };
 Steps time_steps(const std::vector<double>& time, Window window);
+
+// 20-80 % times of every rising and falling edge (a VDD/2 crossing) inside the window; each
+// must pass 20 and 80 % before the crossings on either side of it.
+struct Transitions {
+    double rise_s;
+    int rise_count;
+    double fall_s;
+    int fall_count;
+};
+Transitions transition_times(const std::vector<double>& time, const std::vector<double>& v,
+                             double vdd, Window window);
+
+// Level of a waveform at t, linearly interpolated.
+double level_at(const std::vector<double>& time, const std::vector<double>& v, double t);
+
+// The analog core's injection windows, from rising (open: falling) edges: sel opens and closes
+// each window, ref is refp and own is s4b at the mux, out is s1, clock is clk_div. A window
+// takes the reference edge that came after the window before it closed; without one it was
+// closed by the timeout.
+struct CoreEdges {
+    std::vector<double> open, close, ref, own, out, clock;
+};
+struct InjectionWindow {
+    double t_open;
+    double t_close;
+    double t_own;                  // first own edge after the opening
+    double lead;                   // t_own - t_open
+    std::optional<double> t_ref;
+    std::optional<double> e;       // t_own - t_ref
+    std::optional<double> close;   // t_close - t_ref
+    std::optional<double> timeout; // t_close - t_own, no reference edge
+    std::optional<double> d_ref;   // injected s1 edge - t_ref
+    int own_edges;                 // own s1 edges from this window's s1 edge to the next opening
+    std::optional<double> p_own;   // their mean delay from the s4b edge before each
+    std::optional<double> d_inj;   // p_own - d_ref: the injected edge's lead at s1
+    std::optional<double> t_clock; // first clock edge after the close
+};
+std::vector<InjectionWindow> injection_windows(const CoreEdges& edges, Window window);
+
+// Where the detector's decision flips in e: the largest e read early and the smallest read
+// late (early means e + z < 0), with the d_inj of those two windows where known. Fails unless
+// both sides are seen and every early e lies below every late one.
+struct DecisionSample {
+    double e;
+    bool early;
+    std::optional<double> d_inj;
+};
+struct DecisionBracket {
+    double early_max;
+    double late_min;
+    int early_count;
+    int late_count;
+    std::optional<double> d_inj_early;  // at early_max
+    std::optional<double> d_inj_late;   // at late_min
+};
+DecisionBracket decision_bracket(const std::vector<DecisionSample>& samples);
 
 }  // namespace lanephase::measure
