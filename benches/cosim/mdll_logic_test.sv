@@ -84,6 +84,7 @@ module mdll_logic_test;
     cycle(0, 0, 0);               // unpark
     parked = 1'b0;
     cycle(1, 1, 0);               // first edge with parked = 0: ignored
+    cycle(1, 1, 0);               // the first window's decision: ignored
   endtask
 
   initial begin
@@ -117,8 +118,10 @@ module mdll_logic_test;
     parked = 1'b0;
     cycle(1, 1, 0);               // first edge seeing parked = 0
     expect_true(f_int() == 100, "first unparked edge updated F");
+    cycle(1, 1, 0);               // the first window's decision
+    expect_true(f_int() == 100, "the first window after the unpark updated F");
     cycle(1, 1, 0);
-    expect_true(f_int() == 101, "no update on the second unparked edge");
+    expect_true(f_int() == 101, "no update on the third unparked edge");
     finish_test("park_unpark_sequence");
 
     // sign: early -> up (slower), not early -> down, skipped -> down, none -> hold
