@@ -208,6 +208,166 @@ void test_edges() {
     check_figure(fall, "edge_ps_1", 725 + 1562.5, 1e-3, "second falling edge");
 }
 
+// Rising edges at the given times, each period's first half high.
+std::string stepped_file(const std::vector<double>& rising, double end) {
+    std::vector<double> high;
+    Wave w = grid(end);
+    std::vector<Crossing> c;
+    for (std::size_t k = 0; k < rising.size(); ++k) {
+        const double next = k + 1 < rising.size() ? rising[k + 1] : rising[k] + 1 * ns;
+        c.push_back({rising[k], true});
+        c.push_back({(rising[k] + next) / 2, false});
+    }
+    w.add("v(t1)", c);
+    return write("stepped.txt", w.text());
+}
+
+// count edges first apart, then count more second apart, from 200 ps
+std::vector<double> two_rates(double first, double second, int count) {
+    std::vector<double> t;
+    for (int k = 0; k < count; ++k) t.push_back(200 * ps + k * first);
+    for (int k = 1; k <= count; ++k) t.push_back(200 * ps + (count - 1) * first + k * second);
+    return t;
+}
+
+void test_periods() {
+    const std::string windows = write("windows.csv", "from_ns,to_ns\n0,5.3\n5.5,13.2\n");
+    const auto periods = [&](const std::string& file, std::vector<std::string> extra = {}) {
+        std::vector<std::string> a = {"periods", file, "t1", "--vdd", "1.8", "--windows", windows};
+        a.insert(a.end(), extra.begin(), extra.end());
+        return run(a);
+    };
+    // 1000 ps edges to 5.2 ns, then 1250 ps to 12.7 ns
+    const Run up = periods(stepped_file(two_rates(1000 * ps, 1250 * ps, 6), 14 * ns));
+    check_figure(up, "period_ps_0", 1000, 1e-3, "first window at 1000 ps");
+    check_figure(up, "cycles_0", 5, 0, "first window holds five cycles");
+    check_figure(up, "period_ps_1", 1250, 1e-3, "second window at 1250 ps, slower second");
+    check_figure(up, "cycles_1", 5, 0, "second window from 6.45 to 12.7 ns: five cycles");
+    check_figure(up, "spread_ps_1", 0, 1e-3, "equal periods have no spread");
+    const Run down = periods(stepped_file(two_rates(1250 * ps, 1000 * ps, 6), 14 * ns));
+    check_figure(down, "period_ps_0", 1250, 1e-3, "first window at 1250 ps, slower first");
+    check_figure(down, "period_ps_1", 1000, 1e-3, "second window at 1000 ps");
+    auto moved = two_rates(1000 * ps, 1250 * ps, 6);
+    moved[2] += 10 * ps;
+    const Run spread = periods(stepped_file(moved, 14 * ns));
+    check_figure(spread, "spread_ps_0", 20, 1e-3, "an edge 10 ps late spreads the periods by 20 ps");
+    check_figure(spread, "period_ps_0", 1000, 1e-3, "a moved inner edge leaves the mean");
+    check_fails(periods(stepped_file(two_rates(1000 * ps, 1250 * ps, 6), 14 * ns), {"--min-cycles", "6"}),
+                "a window short of its cycles fails");
+    // the first edges skipped: the edge 10 ps late, at 2.21 ns, leads from skip 2 and drops out
+    // from skip 3
+    const auto skipped = [&](const std::string& skips) {
+        return run({"periods", stepped_file(moved, 14 * ns), "t1", "--vdd", "1.8", "--windows",
+                    write("skips.csv", "from_ns,to_ns,skip\n" + skips)});
+    };
+    const Run skip3 = skipped("0,5.3,3\n5.5,13.2,0\n");
+    check_figure(skip3, "spread_ps_0", 0, 1e-3, "skip 3 leaves the moved edge out");
+    check_figure(skip3, "cycles_0", 2, 0, "skip 3 of six edges leaves two cycles");
+    check_figure(skip3, "spread_ps_1", 0, 1e-3, "skip applies to its own window only");
+    check_figure(skip3, "cycles_1", 5, 0, "the second window keeps its five cycles");
+    const Run skip2 = skipped("0,5.3,2\n5.5,13.2,1\n");
+    check_figure(skip2, "period_ps_0", 2990.0 / 3, 1e-3, "skip 2 starts at the moved edge");
+    check_figure(skip2, "cycles_1", 4, 0, "skip 1 in the second window");
+    check_fails(skipped("0,5.3,5\n5.5,13.2,0\n"), "skipping all but one edge fails");
+    check_fails(skipped("0,5.3,1.5\n5.5,13.2,0\n"), "a fractional skip fails");
+    // the ring stops at 8.2 ns, 5 ns before the second window ends
+    check_fails(periods(stepped_file(two_rates(1000 * ps, 1250 * ps, 4), 14 * ns)),
+                "a ring that stops inside a window fails");
+    const std::string file = stepped_file(two_rates(1000 * ps, 1250 * ps, 6), 14 * ns);
+    const auto with = [&](const std::string& csv) {
+        return run({"periods", file, "t1", "--vdd", "1.8", "--windows", write("w.csv", csv)});
+    };
+    check_fails(with("from_ns,to_ns\n5.5,1.0\n"), "a window that ends before it starts fails");
+    check_fails(with("from_ns,to_ns\n0,5.x3\n"), "a garbled window fails");
+    check_fails(with("from_ns,until_ns\n0,5.3\n"), "a window table without to_ns fails");
+    check_fails(with("from_ns,to_ns\n"), "a window table without rows fails");
+    check_fails(run({"periods", file, "t1", "--vdd", "1.8", "--windows", scratch + "/absent.csv"}),
+                "a missing window table fails");
+    check_fails(run({"periods", file, "t9", "--vdd", "1.8", "--windows", windows}),
+                "periods of a missing column fails");
+}
+
+// t1 rising every first from 200 ps, t1b every second from 700 ps, count edges each
+std::string pair_of_rings(double first, double second, int count_t1, int count_t1b) {
+    Wave w = grid(8 * ns);
+    w.add("v(t1)", clock(ring_edges(200 * ps, count_t1, first), first / 2));
+    w.add("v(t1b)", clock(ring_edges(700 * ps, count_t1b, second), second / 2));
+    return write("pair_of_rings.txt", w.text());
+}
+
+void test_periods_of_signals() {
+    const auto periods = [](const std::string& file, const std::string& windows,
+                            std::vector<std::string> signals) {
+        std::vector<std::string> a = {"periods", file};
+        a.insert(a.end(), signals.begin(), signals.end());
+        for (const char* x : {"--vdd", "1.8", "--windows"}) a.push_back(x);
+        a.push_back(write("sig_windows.csv", "from_ns,to_ns\n" + windows));
+        return run(a);
+    };
+    const std::string same = pair_of_rings(1000 * ps, 1000 * ps, 7, 7);
+    // 0.65 to 2.25 ns: t1 at 1.2 and 2.2 ns, t1b at 0.7 and 1.7 ns, one cycle each
+    const Run one = periods(same, "0.65,2.25\n", {"t1"});
+    check_figure(one, "cycles_0", 1, 0, "t1 alone has one cycle in 1.6 ns");
+    const Run both = periods(same, "0.65,2.25\n", {"t1", "t1b"});
+    check_figure(both, "cycles_0", 2, 0, "t1 and t1b have a cycle each");
+    check_figure(both, "period_ps_0", 1000, 1e-3, "both signals at 1000 ps");
+    const std::string unequal = pair_of_rings(1000 * ps, 1100 * ps, 6, 5);
+    const Run ab = periods(unequal, "0,5.5\n", {"t1", "t1b"});
+    check_figure(ab, "period_ps_0", 9400.0 / 9, 1e-3, "five cycles of 1000 and four of 1100 ps");
+    check_figure(ab, "spread_ps_0", 100, 1e-3, "spread across the signals");
+    const Run ba = periods(unequal, "0,5.5\n", {"t1b", "t1"});
+    check_figure(ba, "period_ps_0", 9400.0 / 9, 1e-3, "the same mean in the other order");
+    check_fails(periods(pair_of_rings(1000 * ps, 1100 * ps, 6, 3), "0,5.5\n", {"t1", "t1b"}),
+                "one signal that stops fails the window");
+    check_fails(periods(same, "0.65,2.25\n", {"t1", "t9"}), "a missing second signal fails");
+}
+
+// Pulses every 1562.5 ps from 300 ps, crossing VDD/2 up at 300 ps and down 700 ps later, with
+// linear edges of rise and fall from 0 to 100 % of peak.
+std::string slewed_file(double rise, double fall, double peak = vdd) {
+    Wave w = grid(10 * period, 1 * ps);
+    w.add_values("v(s4)", [&](double t) {
+        if (t < 200 * ps) return 0.0;
+        const double x = std::fmod(t - 300 * ps + period, period);
+        double level = 0;
+        if (x >= period - rise / 2)
+            level = (x - period + rise / 2) / rise;
+        else if (x < rise / 2)
+            level = (x + rise / 2) / rise;
+        else if (x < 700 * ps - fall / 2)
+            level = 1;
+        else if (x < 700 * ps + fall / 2)
+            level = 1 - (x - 700 * ps + fall / 2) / fall;
+        return level * peak;
+    });
+    return write("slewed.txt", w.text());
+}
+
+void test_slew() {
+    const auto slew = [](const std::string& file, std::vector<std::string> extra = {}) {
+        std::vector<std::string> a = {"slew", file, "s4", "--vdd", "1.8", "--from", "1n", "--to",
+                                      "14n"};
+        a.insert(a.end(), extra.begin(), extra.end());
+        return run(a);
+    };
+    const Run a = slew(slewed_file(50 * ps, 100 * ps));
+    check_figure(a, "rise_ps", 30, 1e-3, "a 50 ps rise is 30 ps from 20 to 80 %");
+    check_figure(a, "fall_ps", 60, 1e-3, "a 100 ps fall is 60 ps, not the rise");
+    const Run b = slew(slewed_file(100 * ps, 50 * ps));
+    check_figure(b, "rise_ps", 60, 1e-3, "the slower rise, second");
+    check_figure(b, "fall_ps", 30, 1e-3, "the faster fall, second");
+    check_figure(b, "rise_count", 8, 0, "eight rising edges from 1 to 14 ns");
+    const Run part = slew(slewed_file(50 * ps, 100 * ps), {"--to", "5n"});
+    check(part.status == 2, "slew with --to twice is a usage error");
+    const Run window = run({"slew", slewed_file(50 * ps, 100 * ps), "s4", "--vdd", "1.8", "--from",
+                            "1n", "--to", "5n"});
+    check_figure(window, "rise_count", 3, 0, "three rising edges from 1 to 5 ns");
+    check_fails(slew(slewed_file(50 * ps, 100 * ps, 0.7 * vdd)), "a swing short of 80 % fails");
+    check_fails(run({"slew", slewed_file(50 * ps, 100 * ps), "s4", "--vdd", "1.8", "--from", "15n",
+                     "--to", "16n"}),
+                "a window with no edge fails");
+}
+
 // Rising edges with sinusoidal phase modulation of amplitude a: TIE p-p = 2a.
 std::vector<double> modulated(double a, int count, int cycles_per_turn) {
     std::vector<double> t;
@@ -733,6 +893,8 @@ int main(int argc, char** argv) {
         {"frequency", test_frequency}, {"edges", test_edges},       {"tie", test_tie},
         {"detector", test_detector},   {"pairs", test_pairs},         {"power", test_power},       {"cycles", test_cycles},
         {"tuning", test_tuning},       {"lockcheck", test_lockcheck},
+        {"periods", test_periods},     {"periods of signals", test_periods_of_signals},
+        {"slew", test_slew},
         {"spacing", test_spacing},     {"steps", test_steps},
         {"ngspice file", test_real_ngspice_file}, {"bad inputs", test_bad_inputs},
         {"parsing", test_parsing}};

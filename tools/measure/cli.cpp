@@ -28,6 +28,17 @@ const char* const usage =
     "  freq FILE SIGNAL --vdd V [--from S] [--to S]\n"
     "      freq_mhz, period_ps: mean over the whole cycles between the first and last\n"
     "      rising edge in the window (needs 2 edges)\n"
+    "  periods FILE SIGNAL... --vdd V --windows CSV [--min-cycles N]\n"
+    "      CSV header from_ns,to_ns[,skip], one window a row: for window k, period_ps_k\n"
+    "      (mean over the whole cycles, rising edge to the next of the same signal, of\n"
+    "      every signal, each from its edge number skip, 0 the first, to its last),\n"
+    "      cycles_k and spread_ps_k (largest less smallest cycle); fails on a window with\n"
+    "      fewer than N cycles in all (default 1) or where a signal's edges stop or start\n"
+    "      more than 1.5 periods from its ends\n"
+    "  slew FILE SIGNAL --vdd V [--from S] [--to S]\n"
+    "      20-80 % times of the edges whose VDD/2 crossing is in the window: rise_ps and\n"
+    "      fall_ps (means), rise_count, fall_count; an edge that does not swing 20 to\n"
+    "      80 % between its neighbouring crossings fails\n"
     "  tie FILE --vdd V --period S --from S --to S SIGNAL...\n"
     "      TIE of each signal's rising edges against t0 + k*period (t0 least squares):\n"
     "      tie_pp_ps_SIGNAL for each, tie_pp_ps = the worst (needs 2 edges each)\n"
@@ -182,6 +193,60 @@ Figures freq_command(const Command& c) {
     const Table wave = read_wrdata(c.positional[0]);
     const double period = mean_period(rising(wave, c.positional[1], c.vdd(), c.window()));
     return {{"freq_mhz", 1e-6 / period}, {"period_ps", period * 1e12}};
+}
+
+Figures periods_command(const Command& c) {
+    if (c.positional.size() < 2) throw UsageError("expected FILE SIGNAL...");
+    int min_cycles = 1;
+    if (c.has("--min-cycles")) {
+        const double x = c.number("--min-cycles");
+        if (x != std::floor(x) || x < 1 || x > 1e6)
+            throw UsageError("--min-cycles must be a whole number of at least 1");
+        min_cycles = static_cast<int>(x);
+    }
+    const Table rows = read_csv(c.text("--windows"));
+    const auto& from = rows.column("from_ns");
+    const auto& to = rows.column("to_ns");
+    std::vector<PeriodWindow> windows;
+    for (std::size_t r = 0; r < rows.rows(); ++r) {
+        PeriodWindow w{{from[r] * 1e-9, to[r] * 1e-9}, 0};
+        if (rows.has("skip")) {
+            const double skip = rows.column("skip")[r];
+            if (skip != std::floor(skip) || skip < 0 || skip > 1e6)
+                throw Failure(rows.source + " row " + std::to_string(r + 1) +
+                              ": skip must be a whole number");
+            w.skip = static_cast<int>(skip);
+        }
+        windows.push_back(w);
+    }
+    const Table wave = read_wrdata(c.positional[0]);
+    std::vector<std::vector<double>> edges;
+    for (std::size_t k = 1; k < c.positional.size(); ++k)
+        edges.push_back(rising(wave, c.positional[k], c.vdd()));
+    const auto periods = window_periods(edges, windows, min_cycles);
+    Figures f;
+    for (std::size_t k = 0; k < periods.size(); ++k) {
+        const std::string n = std::to_string(k);
+        f.emplace_back("period_ps_" + n, periods[k].period * 1e12);
+        f.emplace_back("cycles_" + n, static_cast<double>(periods[k].cycles));
+        f.emplace_back("spread_ps_" + n, periods[k].spread * 1e12);
+    }
+    return f;
+}
+
+Figures slew_command(const Command& c) {
+    want_positional(c, 2, "FILE SIGNAL");
+    const Table wave = read_wrdata(c.positional[0]);
+    const auto& v = wave.column(c.positional[1]);
+    Figures f;
+    for (const auto& [edge, name] : {std::pair{Edge::rising, "rise"}, std::pair{Edge::falling, "fall"}}) {
+        const auto times = transition_times(wave.columns[0], v, c.vdd(), edge, c.window());
+        double sum = 0;
+        for (const double t : times) sum += t;
+        f.emplace_back(std::string(name) + "_ps", sum / static_cast<double>(times.size()) * 1e12);
+        f.emplace_back(std::string(name) + "_count", static_cast<double>(times.size()));
+    }
+    return f;
 }
 
 Figures tie_command(const Command& c) {
@@ -381,6 +446,8 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     const std::map<std::string, Spec> commands = {
         {"edges", {edges_command, {"--vdd", "--from", "--to"}, {"--falling"}}},
         {"freq", {freq_command, {"--vdd", "--from", "--to"}, {}}},
+        {"periods", {periods_command, {"--vdd", "--windows", "--min-cycles"}, {}}},
+        {"slew", {slew_command, {"--vdd", "--from", "--to"}, {}}},
         {"tie", {tie_command, {"--vdd", "--period", "--from", "--to"}, {}}},
         {"deterr", {deterr_command, {"--vdd", "--ref", "--own", "--from", "--to", "--out"}, {}}},
         {"pairs", {pairs_command, {"--vdd", "--a", "--b", "--from", "--to", "--csv"},

@@ -47,6 +47,81 @@ double mean_period(const std::vector<double>& rising) {
     return (rising.back() - rising.front()) / static_cast<double>(rising.size() - 1);
 }
 
+std::vector<WindowPeriod> window_periods(const std::vector<std::vector<double>>& rising,
+                                         const std::vector<PeriodWindow>& windows, int min_cycles) {
+    if (rising.empty()) throw Failure("no signal");
+    if (windows.empty()) throw Failure("no window");
+    if (min_cycles < 1) throw Failure("min_cycles must be at least 1");
+    std::vector<WindowPeriod> periods;
+    for (std::size_t k = 0; k < windows.size(); ++k) {
+        const Window& w = windows[k].window;
+        const int skip = windows[k].skip;
+        const std::string which = "window " + std::to_string(k);
+        if (!(w.to > w.from)) throw Failure(which + " is empty (need from < to)");
+        if (skip < 0) throw Failure(which + ": skip must not be negative");
+        std::vector<std::vector<double>> inside(rising.size());
+        std::vector<double> cycles;
+        for (std::size_t n = 0; n < rising.size(); ++n) {
+            for (const double t : rising[n])
+                if (w.holds(t)) inside[n].push_back(t);
+            if (inside[n].empty())
+                throw Failure(which + ": signal " + std::to_string(n) + " has no edge in it");
+            for (std::size_t j = static_cast<std::size_t>(skip) + 1; j < inside[n].size(); ++j)
+                cycles.push_back(inside[n][j] - inside[n][j - 1]);
+        }
+        if (cycles.size() < static_cast<std::size_t>(min_cycles))
+            throw Failure(which + " has " + std::to_string(cycles.size()) + " whole cycles after " +
+                          std::to_string(skip) + " skipped edges, needs " +
+                          std::to_string(min_cycles));
+        double sum = 0;
+        for (const double c : cycles) sum += c;
+        const double period = sum / static_cast<double>(cycles.size());
+        for (const auto& edges : inside)
+            if (w.to - edges.back() > 1.5 * period || edges.front() - w.from > 1.5 * period)
+                throw Failure(which + ": the edges stop or start more than 1.5 periods from its ends");
+        const auto [low, high] = std::minmax_element(cycles.begin(), cycles.end());
+        periods.push_back({period, static_cast<int>(cycles.size()), *high - *low});
+    }
+    return periods;
+}
+
+std::vector<double> transition_times(const std::vector<double>& time, const std::vector<double>& v,
+                                     double vdd, Edge edge, Window window) {
+    if (!(vdd > 0)) throw Failure("vdd must be positive");
+    const bool up = edge == Edge::rising;
+    const double mid = vdd / 2;
+    const double start = up ? 0.2 * vdd : 0.8 * vdd;
+    const double end = up ? 0.8 * vdd : 0.2 * vdd;
+    const auto at = [&](std::size_t j, double level) {
+        return time[j] + (level - v[j]) * (time[j + 1] - time[j]) / (v[j + 1] - v[j]);
+    };
+    const auto high_side = [&](double x) { return x >= mid; };
+    std::vector<double> times;
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        if (high_side(v[k - 1]) == high_side(v[k]) || high_side(v[k]) != up) continue;
+        if (!window.holds(at(k - 1, mid))) continue;
+        // back to the start level, before the signal crosses vdd/2 again
+        std::size_t j = k - 1;
+        while ((up ? v[j] >= start : v[j] <= start)) {
+            if (j == 0 || high_side(v[j]) == up)
+                throw Failure("an edge at " + std::to_string(time[k] * 1e9) +
+                              " ns does not start from its 20 or 80 % level");
+            --j;
+        }
+        const double t_start = at(j, start);
+        std::size_t n = k;
+        while ((up ? v[n] < end : v[n] > end)) {
+            if (n + 1 == time.size() || high_side(v[n]) != up)
+                throw Failure("an edge at " + std::to_string(time[k] * 1e9) +
+                              " ns does not reach its 80 or 20 % level");
+            ++n;
+        }
+        times.push_back(at(n - 1, end) - t_start);
+    }
+    if (times.empty()) throw Failure("too few edges: no whole transition in the window");
+    return times;
+}
+
 std::vector<double> time_interval_error(const std::vector<double>& rising, double period) {
     if (rising.size() < 2) throw Failure("too few edges for TIE (need 2)");
     if (!(period > 0)) throw Failure("period must be positive");

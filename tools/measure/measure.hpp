@@ -23,6 +23,28 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 // Mean period over the whole cycles between the first and last edge.
 double mean_period(const std::vector<double>& rising);
 
+// Mean period in each window over the whole cycles of one or more signals (each cycle from a
+// rising edge to the next of the same signal), each signal's from its edge number skip (0 the
+// first) to its last edge in the window; spread is the largest less the smallest of those
+// cycles. A window with fewer than min_cycles cycles in all, or where a signal's edges start or
+// stop more than 1.5 mean periods from the window's ends (a ring that stopped), fails.
+struct PeriodWindow {
+    Window window;
+    int skip = 0;
+};
+struct WindowPeriod {
+    double period;
+    int cycles;
+    double spread;
+};
+std::vector<WindowPeriod> window_periods(const std::vector<std::vector<double>>& rising,
+                                         const std::vector<PeriodWindow>& windows, int min_cycles);
+
+// 20-80 % transition time (0 V to vdd) of each edge whose vdd/2 crossing is in the window. An
+// edge that does not swing from 20 to 80 % between its neighbouring vdd/2 crossings fails.
+std::vector<double> transition_times(const std::vector<double>& time, const std::vector<double>& v,
+                                     double vdd, Edge edge, Window window);
+
 // Time interval error against t0 + k*period, t0 by least squares (mean TIE is zero).
 std::vector<double> time_interval_error(const std::vector<double>& rising, double period);
 double peak_to_peak(const std::vector<double>& x);
