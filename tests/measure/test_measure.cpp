@@ -815,6 +815,8 @@ void test_real_ngspice_file() {
     check_figure(run({"power", file, "--current", "vdd", "--vdd", "1.8", "--from", "1n", "--to",
                       "7n"}),
                  "power_mw", 5.4, 1e-6, "ngspice 3 mA supply draw is 5.4 mW");
+    check_figure(run({"slew", file, "in", "--vdd", "1.8"}), "rise_ps", 30, 1e-3,
+                 "ngspice 50 ps pulse edge is 30 ps from 20 to 80 %");
     const Run rc = run({"deterr", file, "--vdd", "1.8", "--ref", "in", "--own", "out"});
     check_figure(rc, "e_mean_ps", 17.5, 2.5, "rc output lags its input by about rc");
 }
