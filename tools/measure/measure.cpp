@@ -48,6 +48,81 @@ double mean_period(const std::vector<double>& rising) {
     return (rising.back() - rising.front()) / static_cast<double>(rising.size() - 1);
 }
 
+std::vector<WindowPeriod> window_periods(const std::vector<std::vector<double>>& rising,
+                                         const std::vector<PeriodWindow>& windows, int min_cycles) {
+    if (rising.empty()) throw Failure("no signal");
+    if (windows.empty()) throw Failure("no window");
+    if (min_cycles < 1) throw Failure("min_cycles must be at least 1");
+    std::vector<WindowPeriod> periods;
+    for (std::size_t k = 0; k < windows.size(); ++k) {
+        const Window& w = windows[k].window;
+        const int skip = windows[k].skip;
+        const std::string which = "window " + std::to_string(k);
+        if (!(w.to > w.from)) throw Failure(which + " is empty (need from < to)");
+        if (skip < 0) throw Failure(which + ": skip must not be negative");
+        std::vector<std::vector<double>> inside(rising.size());
+        std::vector<double> cycles;
+        for (std::size_t n = 0; n < rising.size(); ++n) {
+            for (const double t : rising[n])
+                if (w.holds(t)) inside[n].push_back(t);
+            if (inside[n].empty())
+                throw Failure(which + ": signal " + std::to_string(n) + " has no edge in it");
+            for (std::size_t j = static_cast<std::size_t>(skip) + 1; j < inside[n].size(); ++j)
+                cycles.push_back(inside[n][j] - inside[n][j - 1]);
+        }
+        if (cycles.size() < static_cast<std::size_t>(min_cycles))
+            throw Failure(which + " has " + std::to_string(cycles.size()) + " whole cycles after " +
+                          std::to_string(skip) + " skipped edges, needs " +
+                          std::to_string(min_cycles));
+        double sum = 0;
+        for (const double c : cycles) sum += c;
+        const double period = sum / static_cast<double>(cycles.size());
+        for (const auto& edges : inside)
+            if (w.to - edges.back() > 1.5 * period || edges.front() - w.from > 1.5 * period)
+                throw Failure(which + ": the edges stop or start more than 1.5 periods from its ends");
+        const auto [low, high] = std::minmax_element(cycles.begin(), cycles.end());
+        periods.push_back({period, static_cast<int>(cycles.size()), *high - *low});
+    }
+    return periods;
+}
+
+std::vector<double> transition_times(const std::vector<double>& time, const std::vector<double>& v,
+                                     double vdd, Edge edge, Window window) {
+    if (!(vdd > 0)) throw Failure("vdd must be positive");
+    const bool up = edge == Edge::rising;
+    const double mid = vdd / 2;
+    const double start = up ? 0.2 * vdd : 0.8 * vdd;
+    const double end = up ? 0.8 * vdd : 0.2 * vdd;
+    const auto at = [&](std::size_t j, double level) {
+        return time[j] + (level - v[j]) * (time[j + 1] - time[j]) / (v[j + 1] - v[j]);
+    };
+    const auto high_side = [&](double x) { return x >= mid; };
+    std::vector<double> times;
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        if (high_side(v[k - 1]) == high_side(v[k]) || high_side(v[k]) != up) continue;
+        if (!window.holds(at(k - 1, mid))) continue;
+        // back to the start level, before the signal crosses vdd/2 again
+        std::size_t j = k - 1;
+        while ((up ? v[j] >= start : v[j] <= start)) {
+            if (j == 0 || high_side(v[j]) == up)
+                throw Failure("an edge at " + std::to_string(time[k] * 1e9) +
+                              " ns does not start from its 20 or 80 % level");
+            --j;
+        }
+        const double t_start = at(j, start);
+        std::size_t n = k;
+        while ((up ? v[n] < end : v[n] > end)) {
+            if (n + 1 == time.size() || high_side(v[n]) != up)
+                throw Failure("an edge at " + std::to_string(time[k] * 1e9) +
+                              " ns does not reach its 80 or 20 % level");
+            ++n;
+        }
+        times.push_back(at(n - 1, end) - t_start);
+    }
+    if (times.empty()) throw Failure("too few edges: no whole transition in the window");
+    return times;
+}
+
 std::vector<double> time_interval_error(const std::vector<double>& rising, double period) {
     if (rising.size() < 2) throw Failure("too few edges for TIE (need 2)");
     if (!(period > 0)) throw Failure("period must be positive");
@@ -359,49 +434,6 @@ double level_at(const std::vector<double>& time, const std::vector<double>& v, d
     if (time.empty() || t < time.front() || t > time.back())
         throw Failure("level wanted outside the simulated time");
     return interpolate(time, v, t);
-}
-
-Transitions transition_times(const std::vector<double>& time, const std::vector<double>& v,
-                             double vdd, Window window) {
-    const auto mid_rise = crossings(time, v, vdd / 2, Edge::rising);
-    const auto mid_fall = crossings(time, v, vdd / 2, Edge::falling);
-    std::vector<double> mid(mid_rise);
-    mid.insert(mid.end(), mid_fall.begin(), mid_fall.end());
-    std::sort(mid.begin(), mid.end());
-    const auto low_rise = crossings(time, v, 0.2 * vdd, Edge::rising);
-    const auto high_rise = crossings(time, v, 0.8 * vdd, Edge::rising);
-    const auto low_fall = crossings(time, v, 0.2 * vdd, Edge::falling);
-    const auto high_fall = crossings(time, v, 0.8 * vdd, Edge::falling);
-
-    // the crossing of `before` at or before t to the crossing of `after` at or after it
-    const auto span = [&](double t, const std::vector<double>& before,
-                          const std::vector<double>& after, const char* what) {
-        const auto at = std::lower_bound(mid.begin(), mid.end(), t);
-        const double previous = at == mid.begin() ? -INFINITY : *(at - 1);
-        const double next = at + 1 == mid.end() ? INFINITY : *(at + 1);
-        const auto b = std::upper_bound(before.begin(), before.end(), t);
-        const auto a = std::lower_bound(after.begin(), after.end(), t);
-        if (b == before.begin() || a == after.end() || *(b - 1) <= previous || *a >= next)
-            throw Failure(std::string("the ") + what + " edge at " + std::to_string(t * 1e9) +
-                          " ns does not pass 20 and 80 % cleanly");
-        return *a - *(b - 1);
-    };
-    Transitions s{0, 0, 0, 0};
-    for (const double t : mid_rise)
-        if (window.holds(t)) {
-            s.rise_s += span(t, low_rise, high_rise, "rising");
-            ++s.rise_count;
-        }
-    for (const double t : mid_fall)
-        if (window.holds(t)) {
-            s.fall_s += span(t, high_fall, low_fall, "falling");
-            ++s.fall_count;
-        }
-    if (s.rise_count == 0) throw Failure("too few edges: no rising edge in the window");
-    if (s.fall_count == 0) throw Failure("too few edges: no falling edge in the window");
-    s.rise_s /= s.rise_count;
-    s.fall_s /= s.fall_count;
-    return s;
 }
 
 std::vector<InjectionWindow> injection_windows(const CoreEdges& edges, Window window) {
