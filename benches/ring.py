@@ -45,7 +45,7 @@ LANES = 0
 PROBES = ["v(t1)", "v(s1)", "v(s4)", "v(s4b)", "v(ph0)"]
 
 
-def ring_deck(run, name, schedule, stop, vdd, probes, lanes=(), step=STEP_TRACK, temp=None):
+def ring_deck(run, name, schedule, stop, vdd, probes, lanes=(), step=STEP_TRACK, temp=None, uic=True):
     """The ring (line with its taps and tap copies, eight phase buffers) kicked by a reference
     pulse pair through kit buffers, its codes stepped through kit inverters by schedule
     [(time, band, F)]; lane loads on the phases listed in lanes."""
@@ -72,7 +72,7 @@ def ring_deck(run, name, schedule, stop, vdd, probes, lanes=(), step=STEP_TRACK,
             lines.append(f"xlane{phase}_{lane} phf{phase} {SUPPLY} 0 lanesampler")
     lines += pwl_codes(schedule)
     lines += [".option klu", ".control", "set num_threads=1", "save " + " ".join(probes),
-              f"tran 10p {stop:.6g} 0 {step:.6g} uic",
+              f"tran 10p {stop:.6g} 0 {step:.6g}" + (" uic" if uic else ""),
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat " + " ".join(probes), ".endc", ".end"]
     return lines

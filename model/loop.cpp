@@ -66,7 +66,7 @@ struct Loop::State {
     int div8 = 0;              // Johnson state 0..7: clk_div high in 4..7, st7 in 7
     double preset_until = -1;  // the unpark train's t1 edge falls inside the preset
     double unpark_t = -1;
-    double unpark_extra = 0;
+    double start_extra = 0;
 
     long ring_cycle = 0;  // free cycles started
     long injecting_cycle = -1;
@@ -111,8 +111,8 @@ struct Loop::State {
         const double y = flicker.at(t) + tone;
         sum_nominal += nominal;
         sum_tone += nominal * tone;
-        const double start = unpark_extra;
-        unpark_extra = 0;
+        const double start = start_extra;
+        start_extra = 0;
         return nominal * (1 + y) + white.draw() + start;
     }
 
@@ -133,6 +133,7 @@ struct Loop::State {
         ++ring_cycle;
         sum_nominal = sum_tone = 0;
         const double t_s1 = t_enter - (injected ? params.d_inj_ps : 0) + traverse(0, t_enter);
+        if (injected) start_extra = params.after_injection_ps;  // on the traversal after s1
         node(0, t_s1, ring_cycle, false);
     }
 
@@ -163,7 +164,7 @@ struct Loop::State {
                 div8 = 0;
                 preset_until = edge.t;
                 start_cycle(edge.t, true);
-                unpark_extra = params.unpark_ps;  // on the first traversal after s1
+                start_extra += params.unpark_ps;
             }
             return;
         }

@@ -35,6 +35,7 @@ const std::map<std::string, Scalar>& scalars() {
         {"refbuf_ps", {&Params::refbuf_ps, Need::not_negative}},
         {"phbuf_ps", {&Params::phbuf_ps, Need::not_negative}},
         {"unpark_ps", {&Params::unpark_ps, Need::any}},
+        {"after_injection_ps", {&Params::after_injection_ps, Need::any}},
     };
     return keys;
 }

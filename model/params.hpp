@@ -38,6 +38,7 @@ struct Params {
     double refbuf_ps = 0;
     double phbuf_ps = 0;
     double unpark_ps = 0;
+    double after_injection_ps = 0;
     std::optional<double> supply_ps_per_v;
     std::optional<double> temp_ps_per_k;
 };

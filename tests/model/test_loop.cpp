@@ -155,6 +155,13 @@ void step_response() {
     check_near(late.step.e_first_rel_ps - r.step.e_first_rel_ps, 9, 0.2,
                "unpark_ps 9 moves e at the first window by +9 ps");
     check(late.step.cross_cycles == r.step.cross_cycles, "unpark_ps leaves the crossing alone");
+
+    // eight cycles after each injection 4 ps short: the balance moves one LSB up
+    Params short_after = p;
+    short_after.after_injection_ps = -4;
+    const LockRun moved = lock(short_after, d, 190, s, {});
+    check_near(moved.figures.f_balance - 200.5, 1, 0.2,
+               "after_injection_ps -4 moves the balance by +1 LSB");
 }
 
 }  // namespace
