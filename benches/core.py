@@ -290,7 +290,9 @@ def core(run, vdd, band, f0, period_ps):
     }
     # 20-80 % times at the mux, informational
     for name, signal in (("refp", REFP), ("refn", REFN), ("s4b", OWN), ("s4", OWNB)):
-        edges = lpmeasure("slew", data, signal, *span)
+        # the run's last edge may be cut by its end
+        edges = lpmeasure("slew", data, signal, "--vdd", vdd, "--from", rises[1] + T_REF / 2,
+                          "--to", stop - T_OUT)
         result[f"{name}_rise_ps"] = edges["rise_ps"]
         result[f"{name}_fall_ps"] = edges["fall_ps"]
     result["cpu_seconds"] = run.cpu_seconds - cpu
