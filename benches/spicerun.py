@@ -120,6 +120,8 @@ def figures_of(text):
     figures = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) == "corner":
+            continue
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))

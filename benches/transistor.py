@@ -221,19 +221,19 @@ def transistor(run, vdd, band, f_start, kisel):
     e_mean = sum(r["e_ps"] for r in flagged) / len(flagged)
     step = f_start - f_lock
     e_first = table[0]["e_ps"]
-    # the logic integrates from the second window after the unpark (the first carries the
+    # the logic integrates from the third window after the unpark (the first two carry the
     # ring's start from its parked state): the crossing is judged from there
-    if len(table) < 2:
-        raise BenchError("fewer than two windows after the unpark")
-    above = table[1]["e_ps"] > e_mean
-    cross = next((r["window"] for r in table[1:] if (r["e_ps"] > e_mean) != above), -1)
+    if len(table) < 3:
+        raise BenchError("fewer than three windows after the unpark")
+    above = table[2]["e_ps"] > e_mean
+    cross = next((r["window"] for r in table[2:] if (r["e_ps"] > e_mean) != above), -1)
     # every window but the last (its cycle runs past the end) injects with eight output cycles
     right_count = all(r["injected"] == 1 and (r["out_cycles"] == 8 or r is table[-1]) for r in table)
-    # F holds at the first window, then rises on every decision until the crossing (a start on
-    # the fast side)
-    before = [r for r in table[1:] if cross < 0 or r["window"] < cross]
-    right_sign = table[0]["f_exact"] == f_start and all(
-        b["f_exact"] > a["f_exact"] for a, b in zip([table[0]] + before, before))
+    # F holds over the first two windows, then rises on every decision until the crossing (a
+    # start on the fast side)
+    before = [r for r in table[2:] if cross < 0 or r["window"] < cross]
+    right_sign = table[0]["f_exact"] == f_start and table[1]["f_exact"] == f_start and all(
+        b["f_exact"] > a["f_exact"] for a, b in zip([table[1]] + before, before))
     fig |= {"f_start": f_start, "f_balance": f_lock, "step_lsb": step, "e_mean_ps": e_mean,
             "e_first_ps": e_first, "e_first_rel_ps": e_first - e_mean, "cross_windows": cross,
             "right_count": int(right_count), "right_sign": int(right_sign),

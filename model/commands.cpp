@@ -99,7 +99,7 @@ const char* const usage =
     "      t_ref + d_inj - z_det), then a run from park at f_start = round(f_balance_model + S):\n"
     "      e_first_rel_ps (e at the first window less the run's mean e over its flagged\n"
     "      windows), cross_cycles (the window at which e first crosses that mean, counted from\n"
-    "      the first window after the unpark as 0 and judged from window 1, the first the logic\n"
+    "      the first window after the unpark as 0 and judged from window 2, the first the logic\n"
     "      integrates),\n"
     "      and that run's lock figures; CSV of the step run\n"
     "  jitter PARAMS [--cycles N] [--csv-prefix P]\n"

@@ -76,12 +76,12 @@ StepFigures step_figures(const std::vector<Cycle>& cycles) {
     const auto first = cycles.begin() + lock;
     for (auto window = first; window != cycles.end(); ++window)
         result.e_mean_ps += window->e / static_cast<double>(cycles.end() - first);
-    if (cycles.size() < 2) throw Failure("the step run has fewer than two windows");
+    if (cycles.size() < 3) throw Failure("the step run has fewer than three windows");
     result.e_first_rel_ps = cycles.front().e - result.e_mean_ps;
-    // the crossing counts from the first window the logic integrates, the second after the
-    // unpark: the first carries the ring's start from its parked state
-    const double start = cycles[1].e - result.e_mean_ps;
-    for (auto window = cycles.begin() + 1; window != cycles.end(); ++window) {
+    // the crossing counts from the first window the logic integrates, the third after the
+    // unpark: the first two carry the ring's start from its parked state
+    const double start = cycles[2].e - result.e_mean_ps;
+    for (auto window = cycles.begin() + 2; window != cycles.end(); ++window) {
         const double relative = window->e - result.e_mean_ps;
         if (relative == 0 || (relative > 0) != (start > 0)) {
             result.cross_cycles = window->k;

@@ -2,10 +2,10 @@
 // released, the first edge that sees the line parked loads the presets, and
 // the next unparks with injection on (TRACK): the line runs one parked clk_div
 // cycle at its new codes, so their settling is over before the first window.
-// The updates start from the second window after the unpark: the first edge
-// that sees parked = 0 follows a window opened in park, and the next follows
-// the first window, whose own edge comes from a ring just out of its parked
-// state (its first period runs long, most at ss). A lock hit moves TRACK to
+// The updates start from the third window after the unpark: the first edge
+// that sees parked = 0 follows a window opened in park, and the next two follow
+// windows whose own edges come from a ring just out of its parked state (at ss
+// the first window read 110 ps late and the second 25 ps). A lock hit moves TRACK to
 // LOCKED, where the gain drops to the selected one.
 module sequencer
   import mdll_pkg::*;
@@ -23,7 +23,7 @@ module sequencer
 );
 
   logic armed;
-  logic settling;           // the first unparked edge seen
+  logic [1:0] settling;     // unparked edges seen, up to 2
   logic loaded;             // presets taken at a parked edge
 
   always_ff @(posedge clk or negedge rst_n)
@@ -32,7 +32,7 @@ module sequencer
       park       <= 1'b1;
       inj        <= 1'b0;
       armed      <= 1'b0;
-      settling   <= 1'b0;
+      settling   <= 2'd0;
       loaded     <= 1'b0;
       locked     <= 1'b0;
     end else begin
@@ -46,8 +46,8 @@ module sequencer
           end
         end
         TRACK: begin
-          if (!parked) settling <= 1'b1;
-          if (!parked && settling) armed <= 1'b1;
+          if (!parked && settling != 2'd2) settling <= settling + 2'd1;
+          if (!parked && settling == 2'd2) armed <= 1'b1;
           if (lock_hit) begin
             state  <= LOCKED;
             locked <= 1'b1;

@@ -85,6 +85,7 @@ module mdll_logic_test;
     parked = 1'b0;
     cycle(1, 1, 0);               // first edge with parked = 0: ignored
     cycle(1, 1, 0);               // the first window's decision: ignored
+    cycle(1, 1, 0);               // the second window's decision: ignored
   endtask
 
   initial begin
@@ -120,8 +121,10 @@ module mdll_logic_test;
     expect_true(f_int() == 100, "first unparked edge updated F");
     cycle(1, 1, 0);               // the first window's decision
     expect_true(f_int() == 100, "the first window after the unpark updated F");
+    cycle(1, 1, 0);               // the second window's decision
+    expect_true(f_int() == 100, "the second window after the unpark updated F");
     cycle(1, 1, 0);
-    expect_true(f_int() == 101, "no update on the third unparked edge");
+    expect_true(f_int() == 101, "no update on the fourth unparked edge");
     finish_test("park_unpark_sequence");
 
     // sign: early -> up (slower), not early -> down, skipped -> down, none -> hold

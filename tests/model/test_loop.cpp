@@ -102,13 +102,13 @@ void sign_and_balance() {
     const LockRun fast = lock(p, d, 184, s, {});
     const LockRun slow = lock(p, d, 217, s, {});
     check_near(fast.figures.e_first_ps, 4 * (184 - 200.5), 1e-6, "fast start: e = D (F - F*)");
-    // the first window after the unpark is not integrated
-    check(fast.cycles[0].early && fast.cycles[0].f == 184 && fast.cycles[1].f == 185 &&
-              fast.cycles[5].f == 189,
-          "fast start: early, F up one LSB a window from the second window");
-    check(!slow.cycles[0].early && slow.cycles[0].f == 217 && slow.cycles[1].f == 216 &&
-              slow.cycles[5].f == 212,
-          "slow start: late, F down one LSB a window from the second window");
+    // the first two windows after the unpark are not integrated
+    check(fast.cycles[0].early && fast.cycles[1].f == 184 && fast.cycles[2].f == 185 &&
+              fast.cycles[6].f == 189,
+          "fast start: early, F up one LSB a window from the third window");
+    check(!slow.cycles[0].early && slow.cycles[1].f == 217 && slow.cycles[2].f == 216 &&
+              slow.cycles[6].f == 212,
+          "slow start: late, F down one LSB a window from the third window");
     check_near(fast.figures.f_balance, 200.5, 0.2, "fast start settles at F* 200.5");
     check_near(slow.figures.f_balance, 200.5, 0.2, "slow start settles at F* 200.5");
     check(fast.figures.locked && slow.figures.locked, "both lock");
@@ -130,10 +130,10 @@ void sign_and_balance() {
 }
 
 // Step from the model's own lock (F* 200.5): F start = round(200.5 - 8.3) = 192, e[0] =
-// 4 (192 - 200.5) = -34 ps and e[1] the same (window 0's decision is not integrated); then
-// e[k] = 4 (192 + k - 2 - 200.5) + 7/16 * 4 = 4k - 40.25 while F rises, so e[10] = -0.25 and
-// e[11] = +3.75. The flagged mean is within 4.25/25 of 0 (24 windows of the six-window cycle
-// and one more), so the first window past it is 11.
+// 4 (192 - 200.5) = -34 ps and e[1], e[2] the same (the first two windows' decisions are not
+// integrated); then e[k] = 4 (192 + k - 3 - 200.5) + 7/16 * 4 = 4k - 44.25 while F rises, so
+// e[11] = -0.25 and e[12] = +3.75. The flagged mean is within 4.25/25 of 0 (24 windows of the
+// six-window cycle and one more), so the first window past it is 12.
 void step_response() {
     const Params p = uniform();
     const StageDelays d(p);
@@ -145,7 +145,7 @@ void step_response() {
     check_near(r.f_balance_model, 200.5, 0.2, "step: the model's own balance");
     check(r.f_start == 192, "step: F start = round(balance - 8.3)");
     check_near(r.step.e_first_rel_ps, -34, 0.2, "step: e at the first window less its mean");
-    check(r.step.cross_cycles == 11, "step: e crosses its mean at window 11");
+    check(r.step.cross_cycles == 12, "step: e crosses its mean at window 12");
 
     // the first period after the unpark 9 ps long: e at the first window 9 ps later, the rest
     // of the response as before
