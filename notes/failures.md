@@ -627,9 +627,14 @@ moved F away from its balance. Two causes showed in the waveforms. The band had 
 for about 15 ns; with one parked clk_div cycle between the preset load and the unpark (the
 sequencer now waits one, which costs 100 ns of parked run) the first window read +9.4 ps. What
 is left is the ring's start from the parked state: ph0's first period after the unpark ran
-1572.3 ps against 1563.0 to 1563.3 ps for the next six (tt, band 10, F 167). The model takes it as
-a measured block parameter, unpark_ps, from the analog core's own open-loop run; the transistor
-run starts far enough below its balance that the first decision is still early.
+1572.3 ps against 1563.0 to 1563.3 ps for the next six (tt, band 10, F 167). At ss it is far
+larger: from F 311 (band 4, balance 319.5) the first window read +101.7 ps and the second
++15.7 ps, where the run's later windows put F 311 near -8 ps, and the second window's decision
+still moved F the wrong way. The logic now integrates from the third window after an unpark
+(two windows, 25 ns, of a relock), the model takes the first period's excess as a measured block
+parameter, unpark_ps, from the analog core's own open-loop run, and the transistor run's sign
+check and the model's crossing count from the third window. The parked pulse's shape, which
+the ring relaxes from, is the circuit's to mend.
 
 **The Verilated logic's reset synchroniser never reset what it drives.** Verilated flops start at
 0 and act only on edges, so an asynchronous reset held low from time 0 was never seen. The model
