@@ -1,67 +1,48 @@
-* Behavioural selgen, div8 and bbpd for loop bring-up (bench part, not IP)
-* Thresholds and output levels follow the deck parameter vdd.
-.model bh_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
-.model bh_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
-.model bh_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=20p fall_delay=20p)
-.model bh_and d_and(rise_delay=20p fall_delay=20p)
-.model bh_or d_or(rise_delay=20p fall_delay=20p)
-.model bh_inv d_inverter(rise_delay=20p fall_delay=20p)
-.model bh_xor d_xor(rise_delay=20p fall_delay=20p)
-.model bh_d300 d_buffer(rise_delay=300p fall_delay=300p)
-.model bh_d500 d_buffer(rise_delay=500p fall_delay=500p)
-.model bh_d60 d_buffer(rise_delay=60p fall_delay=60p)
-.model bh_one d_pullup
-.model bh_zero d_pulldown
+* Behavioural div8 of the settle run and the load its transistors put on the line (bench part,
+* not IP)
 
-.subckt div8 clk pre st7 clk_div vdd vss
-aad [clk pre] [dclk dpre] bh_adc
-aone one bh_one
-azero zero bh_zero
-ab0 nb0 dclk zero dpre b0 nb0 bh_dff
-ax1 [b0 b1] x1 bh_xor
-ab1 x1 dclk zero dpre b1 nb1 bh_dff
-aa01 [b0 b1] a01 bh_and
-ax2 [a01 b2] x2 bh_xor
-ab2 x2 dclk zero dpre b2 nb2 bh_dff
-aa7 [b0 b1 b2] d7 bh_and
-ada [d7 b2] [st7 clk_div] bh_dac
-.ends div8
+* The Johnson count of spice/div8.spice: q0 <- ~q3, q1 <- q0, q2 <- q1 & (q0 | q2), q3 <- q2;
+* clk_div = q3 (states 4 to 7), st7 in state 7 only, from a flop of its own (next state 7 is
+* state 6, q3 q2 ~q1) so it leaves the clock edge with clk_div. pre high holds state 0. Delay
+* from clk rising through VDD/2 to clk_div or st7 through VDD/2: 1 ps in the bridge, the flop,
+* and half the output's 50 ps edge.
+.subckt bdiv8 clk pre st7 clk_div vdd vss params: delay=150p
+.model b8_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model b8_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
+.model b8_ff d_dff(clk_delay={delay - 26p} set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p)
+.model b8_inv d_inverter(rise_delay=10p fall_delay=10p)
+.model b8_and d_and(rise_delay=10p fall_delay=10p)
+.model b8_or d_or(rise_delay=10p fall_delay=10p)
+.model b8_zero d_pulldown
+aadc [clk pre] [dclk dpre] b8_adc
+azero zero b8_zero
+anq3 q3 nq3 b8_inv
+ad1 [q0 q2] o02 b8_or
+ad2 [q1 o02] d2 b8_and
+anq1 q1 nq1 b8_inv
+ad7 [q3 q2 nq1] d7 b8_and
+af0 nq3 dclk zero dpre q0 nq0 b8_ff
+af1 q0 dclk zero dpre q1 nq1x b8_ff
+af2 d2 dclk zero dpre q2 nq2 b8_ff
+af3 q2 dclk zero dpre q3 nq3x b8_ff
+af7 d7 dclk zero dpre s7 ns7 b8_ff
+adac [s7 q3] [st7 clk_div] b8_dac
+.ends bdiv8
 
-.subckt bbpd clk d db early vdd vss
-aad [clk d] [dclk dd] bh_adc
-azero zero bh_zero
-aff dd dclk zero zero q nq bh_dff
-ada [q] [early] bh_dac
-.ends bbpd
-
-.subckt selgen ref st7 topen town tret park inj rstb refp refn sel selb injected parked late pre vdd vss
-aad [ref st7 topen town tret park inj rstb] [dref dst7 dtopen dtown dtret dpark dinj drstb] bh_adc
-aone one bh_one
-azero zero bh_zero
-ainvr drstb rst bh_inv
-ainvref dref nref bh_inv
-* edge latch: set by ref rising, cleared by the returning edge or reset
-aclr [dtret rst] clr bh_or
-alatch one dref zero clr rp rn bh_dff
-* window: opens at topen in state 7 with injection on and the reference low
-aw [dst7 dinj nref nparkq] wd bh_and
-atd dtown towndl bh_d300
-awin wd dtopen zero towndl win nwin bh_dff
-* window opening events: status levels
-aev [dtopen dst7] ev bh_and
-ainjd [dinj nref nparkq] injd bh_and
-ainj injd ev zero zero dinjected ninjected bh_dff
-alate dref ev zero zero dlate nlate bh_dff
-* park: entered at a window opening with the reference low, left 300 ps after a reference edge
-ape [dpark dst7 nref] ped bh_and
-apent ped dtopen zero zero pent npent bh_dff
-apset [pent rst] pset bh_or
-arefd dref refdl bh_d300
-apark dpark refdl pset zero parkq nparkq bh_dff
-* div8 preset after unpark
-apd parkq parkdl bh_d500
-apre [parkdl nparkq] dpre bh_and
-asel [win parkq] dsel bh_or
-ainvs dsel dselb bh_inv
-ada [rp rn dsel dselb dinjected parkq dlate dpre] [refp refn sel selb injected parked late pre] bh_dac
-.ends selgen
+* div8's input devices: the clock buffer (two inverters and the clock wire) on clk, and the
+* preset gates of the four flops on pre
+.subckt div8load clk pre vdd vss
+xm1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm3 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm4 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xc1 ck vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5
+xp0 vdd pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn0 vss pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp1 vdd pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn1 vss pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 vdd pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn2 vss pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp3 vdd pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn3 vss pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends div8load
