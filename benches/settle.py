@@ -24,6 +24,11 @@ LAST = 20
 PARK_TIME = 0.45e-6
 SETTLE_CYCLES = 48
 
+# step limit of the run. The behavioural line's delays hold at any step, but at T/50 (tt,
+# test tables) e spread 8.6 ps from cycle to cycle against 0.12 at T/90: refp's crossing, read
+# between two time points, moves with where they fall on its edge
+STEP = STEP_TRACK
+
 # 20-80 % of the cubic smoothstep edge is this share of its full width
 EDGE_SHARE = 0.4257185
 
@@ -63,11 +68,12 @@ def widths(edges):
     return rise / EDGE_SHARE / 1000, fall / EDGE_SHARE / 1000
 
 
-def line_lines(stages, d_inj_ps, edges, vdd, step):
+def line_lines(stages, d_inj_ps, edges, vdd, step, bridged=False):
     """The behavioural line, its delay lookups and the loads its outputs drive. An edge's
     output starts half a width before its crossing, so every delay, less d_inj where it
     injects, must exceed the wider half-width and a time step (the step in which the edge is
-    seen), or the edge would start before its stage has seen its input."""
+    seen), or the edge would start before its stage has seen its input. bridged: the code ports
+    are read from the logic's bridges (lq_ nodes, inverted)."""
     if sorted(stages) != list(range(codes.STAGES)):
         raise BenchError(f"stage tables for {sorted(stages)}, not 0..{codes.STAGES - 1}")
     rise_w, fall_w = widths(edges)
@@ -81,9 +87,10 @@ def line_lines(stages, d_inj_ps, edges, vdd, step):
             raise BenchError(f"stage {stage}: a delay of {least:.1f} ps is shorter than half an "
                              f"edge and a step ({need:.1f} ps)")
         lines.append(line)
-    lines.append("xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b " + " ".join(CODE_PORTS)
+    ports = [("lq_" + port) if bridged else port for port in CODE_PORTS]
+    lines.append("xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b " + " ".join(ports)
                  + f" code0 code1 code2 code3 d0 d1 d2 d3 {SUPPLY} 0 bline dinj={d_inj / 1000:.9f}"
-                 f" wr={rise_w:.9f} wf={fall_w:.9f} vnom={{vdd}}")
+                 f" wr={rise_w:.9f} wf={fall_w:.9f} vnom={{vdd}} inv={int(bridged)}")
     return lines
 
 
@@ -104,6 +111,19 @@ def reads_of_line():
             f"xph7 t4b ph7 {SUPPLY} 0 phbuf",
             "xwire0 ph0 phf0 0 wire50f", "xwire7 ph7 phf7 0 wire50f"] + \
         [f"xlane{phase}_{lane} phf{phase} {SUPPLY} 0 lanesampler" for phase in (0, 7) for lane in range(4)]
+
+
+def logic_without_code_cells(lines):
+    """The logic's deck lines less the kit inverter and wire on each code port: in this run the
+    codes reach only the behavioural line, whose reader draws no current, so it reads the
+    bridges (lq_ nodes). Those 80 cells and wires were a fifth of the run's CPU time. park and
+    inj still reach selgen through their kit inverters and wires, and the logic's inputs are
+    untouched."""
+    drop = {f"{kind}_{port}" for port in CODE_PORTS for kind in ("xlb", "xlw")}
+    kept = [line for line in lines if not (line.split() and line.split()[0] in drop)]
+    if len(lines) - len(kept) != len(drop):
+        raise BenchError(f"logic lines: {len(lines) - len(kept)} code port cells, not {len(drop)}")
+    return kept
 
 
 def deck(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_count, stop):
@@ -130,15 +150,15 @@ def deck(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_
              "* behavioural div8 on t1, with its input devices as the tap's load",
              f"xdiv8 t1 pre st7 clk_div {SUPPLY} 0 bdiv8 delay={div8 * 1e-12:.6g}",
              f"xdiv8load t1 pre {SUPPLY} 0 div8load"]
-    lines += line_lines(stages, d_inj_ps, edges, vdd, STEP_TRACK)
+    lines += line_lines(stages, d_inj_ps, edges, vdd, STEP, bridged=True)
     lines += reads_of_line()
-    lines += logic_lines(run, band, f_start, kisel, lock_count)
+    lines += logic_without_code_cells(logic_lines(run, band, f_start, kisel, lock_count))
     after = (AFTER_FLAG + 0.6) * T_REF
     # xtrtol keeps the default trtol: XSPICE would otherwise lower it to 1 for the whole deck
     lines += [".option klu", ".control", "set num_threads=1", "set xtrtol=7",
               "save " + " ".join(PROBES),
               f"stop when v(locked) > {0.8 * vdd:.4g} when time > 50n",
-              f"tran 10p {stop:.4g} 0 {STEP_TRACK:.4g} uic",
+              f"tran 10p {stop:.4g} 0 {STEP:.4g} uic",
               "let t_last = time[length(time)-1]",
               f"if t_last < {stop - 1e-9:.4g}",
               "  delete all",
@@ -199,6 +219,7 @@ def summary(table, lock, f_start, last=LAST):
     """The run's figures from its table and the lock test over its last rows."""
     if len(table) < last:
         raise BenchError(f"{len(table)} windows after the unpark, fewer than the {last} the lock test reads")
+    table = sorted(table, key=lambda r: r["cycle"])
     tail = table[-last:]
     flagged = [r["cycle"] for r in table if r["locked"] == 1]
     f_balance = sum(r["f_exact"] for r in tail) / len(tail)
@@ -225,9 +246,9 @@ def settle(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, loc
     data = run.path("settle.dat")
     table, unpark = cycle_table(run, vdd, data)
     steps = lpmeasure("steps", data, "--from", unpark, "--to", last_time(data))
-    if steps["step_max_ps"] > STEP_TRACK * 1e12 * 1.001:
+    if steps["step_max_ps"] > STEP * 1e12 * 1.001:
         raise BenchError(f"the run took steps up to {steps['step_max_ps']:.2f} ps, not "
-                         f"{STEP_TRACK * 1e12:.3f}")
+                         f"{STEP * 1e12:.3f}")
     table_csv = run.path("settle_cycles.csv")
     write_table(table_csv, table)
     lock = lpmeasure("lockcheck", table_csv, "--last", LAST, "--f-start", f_start,
@@ -313,3 +334,73 @@ def line_check(run, vdd, band, f_codes, stages, d_inj_ps, edges):
     fig["d_inj_falling_ps"] = own[1]["d_mean_ps"] - injected[1]["d_mean_ps"]
     fig["own_delay_ps"] = own[0]["d_mean_ps"]
     return fig
+
+
+# --- short tests of this file's own reductions (python3 benches/settle.py test) ----------
+
+def _expect_error(function, *args):
+    try:
+        function(*args)
+    except BenchError:
+        return
+    raise AssertionError(f"{function.__name__}{args!r} did not fail")
+
+
+def test():
+    # lookup: clamped pwl over the table's codes; garbled tables fail
+    line, points = delay_lookup(2, {41: 196.0, 39: 195.0})
+    assert points == [(39, 195.0), (41, 196.0)]
+    assert line == "bdelay2 d2 0 v = pwl(min(max(v(code2), 39), 41), 39, 0.195000000, 41, 0.196000000)", line
+    for table in ({}, None, {39: -5.0}, {200: 195.0}, {39: "x"}):
+        try:
+            delay_lookup(0, table)
+        except (BenchError, ValueError):
+            continue
+        raise AssertionError(f"table {table!r} passed")
+    # widths: 20-80 % of the cubic edge is 0.4257 of its width; a missing edge fails
+    rise_w, fall_w = widths({"rise_ps": 42.57185, "fall_ps": 85.1437})
+    assert abs(rise_w - 0.1) < 1e-9 and abs(fall_w - 0.2) < 1e-9
+    _expect_error(widths, {"rise_ps": 70.0})
+    _expect_error(widths, {"rise_ps": 70.0, "fall_ps": 0.0})
+    # expected period: stage codes floor((F + i)/4), interpolated, held at the table's ends;
+    # a slope of opposite sign in one stage moves the sum the other way
+    stages = {k: {38: 190.0, 42: 194.0} for k in range(4)}
+    assert abs(expected_period_ps(stages, 10, 160) - 2 * 4 * 192.0) < 1e-9
+    assert abs(expected_period_ps(stages, 10, 161) - 2 * (192.0 * 3 + 193.0)) < 1e-9
+    assert abs(expected_period_ps(stages, 10, 163) - 2 * (192.0 + 193.0 * 3)) < 1e-9
+    assert abs(expected_period_ps(stages, 10, 0) - 2 * 4 * 190.0) < 1e-9
+    assert abs(expected_period_ps(stages, 10, 508) - 2 * 4 * 194.0) < 1e-9
+    stages[3] = {38: 194.0, 42: 190.0}
+    assert abs(expected_period_ps(stages, 10, 165) - 2 * (193.0 * 3 + 190.0)) < 1e-9
+    # windows: each takes the logic's last row before the next window, whatever the rows'
+    # order; a window with no row is left out; none at all fails
+    rows = [{"time_ns": t, "state": "1", "f": f, "frac": 0, "early": early, "injected": 1,
+             "late": 0, "locked": 0} for t, f, early in ((105.0, 100, 1), (110.0, 101, 0),
+                                                          (118.0, 102, 1), (140.0, 103, 0))]
+    windows = [(100.0, -7.5), (112.5, 4.0), (125.0, 1.0)]
+    for ordered in (rows, rows[::-1]):
+        table = join_windows(windows, {100.0: 8, 112.5: 7}, ordered)
+        assert [(r["cycle"], r["f"], r["early"], r["out_cycles"]) for r in table] == \
+            [(0, 101, 0, 8), (1, 102, 1, 7)], table
+    _expect_error(join_windows, windows, {}, [])
+    # summary: balance over the last rows, travel from the start, skipped windows and the
+    # first flagged cycle (a later flag first in the list does not count first)
+    table = [{"cycle": k, "e_ps": 10.0 - k, "f_exact": 100.0 + min(k, 10), "injected": 0 if k == 2 else 1,
+              "locked": 1 if k >= 8 else 0} for k in range(25)]
+    lock = {"locked": 1, "f_back_min_lsb": 9, "e_mean_ps": 0.5, "e_dev_max_ps": 1.0, "early_pct": 50}
+    fig = summary(table, lock, 99, last=20)
+    assert abs(fig["f_balance"] - (sum(100.0 + min(k, 10) for k in range(5, 25)) / 20)) < 1e-9
+    assert abs(fig["travel_lsb"] - (fig["f_balance"] - 99)) < 1e-9
+    assert fig["skipped_windows"] == 1 and fig["flag_cycle"] == 8 and fig["e_first_ps"] == 10.0
+    backwards = summary(table[::-1], lock, 99, last=20)
+    assert backwards["flag_cycle"] == 8 and backwards["f_balance"] == fig["f_balance"]
+    assert backwards["e_first_ps"] == 10.0
+    _expect_error(summary, table[:19], lock, 99)
+    print("settle tests passed")
+
+
+if __name__ == "__main__":
+    import sys
+    if sys.argv[1:] != ["test"]:
+        raise SystemExit("usage: settle.py test")
+    test()

@@ -18,13 +18,14 @@
 * (full widths; 20-80 % is 0.4257 of that)
 .func bedge(l, a, wr, wf) {l*cstep(a/wr + 0.5) + (1 - l)*(1 - cstep(a/wf + 0.5))}
 
-* one stage of the chain (1..3): non-inverting, delay d (ns, a node); at time 0 the last edge
-* (to level 0) is 10 ns past
+* one stage of the chain (1..3): non-inverting, delay d (ns, a node). For the first ps the last edge
+* (to level 0) is 10 ns past: with uic every node starts at 0, which would put every edge at
+* time 0, all four in flight at once, and close the ring with no delay (a singular matrix)
 .subckt bstage tin lin tout lout out outb d vdd vss params: wr=0.164 wf=0.2
 bk k vss v = (time*1e9 >= v(tin,vss) && time*1e9 < v(tin,vss) + v(d,vss)) ? 1 : 0
-bt tout vss v = time <= 0 ? -10 : (v(k,vss) > 0.5 ? v(tin,vss) + v(d,vss) : v(tout,vss) - v(dt,vss))
+bt tout vss v = time < 1e-12 ? -10 : (v(k,vss) > 0.5 ? v(tin,vss) + v(d,vss) : v(tout,vss) - v(dt,vss))
 at tout dt bhold
-bl lout vss v = time <= 0 ? 0 : (v(k,vss) > 0.5 ? v(lin,vss) : v(lout,vss) - v(dlo,vss))
+bl lout vss v = time < 1e-12 ? 0 : (v(k,vss) > 0.5 ? v(lin,vss) : v(lout,vss) - v(dlo,vss))
 al lout dlo bhold
 bo out vss v = v(vdd,vss)*bedge(v(lout,vss), time*1e9 - v(tout,vss), {wr}, {wf})
 bob outb vss v = v(vdd,vss)*bedge(1 - v(lout,vss), time*1e9 - v(tout,vss), {wr}, {wf})
@@ -35,31 +36,41 @@ bob outb vss v = v(vdd,vss)*bedge(1 - v(lout,vss), time*1e9 - v(tout,vss), {wr},
 * d - dinj. m's crossing te is interpolated between the two time points either side of it (as
 * the bench's edge measurements are); a feedback edge takes stage 3's exact time t4 whenever
 * sel is low and that edge is m's latest. An edge made by the mux switching takes d.
-.subckt bstage0 t4 l4 s4b refp sel tout lout out outb d vdd vss params: dinj=0 wr=0.164 wf=0.2 vnom=1.8
+.subckt bstage0 t4 l4 refp sel tout lout out outb d vdd vss params: dinj=0 wr=0.164 wf=0.2 vnom=1.8
 bks ks vss v = cstep((v(sel,vss)/{vnom} - 0.35)/0.3)
-bm m vss v = v(ks,vss)*v(refp,vss)/max(v(vdd,vss), 0.1) + (1 - v(ks,vss))*v(s4b,vss)/max(v(vdd,vss), 0.1)
+* s4b's share from its own shape, so it stays exact while the supply ramps
+bm m vss v = v(ks,vss)*v(refp,vss)/max(v(vdd,vss), 0.1) + (1 - v(ks,vss))*bedge(1 - v(l4,vss), time*1e9 - v(t4,vss), {wr}, {wf})
 am m slope bslope
 blm lm vss v = v(m,vss) >= 0.5 ? 1 : 0
 alm lm dlm bhold
-bte te vss v = time <= 0 ? -10 : (abs(v(dlm,vss)) > 0 ? time*1e9 - (v(m,vss) - 0.5)/v(slope,vss) : v(te,vss) - v(dte,vss))
+bte te vss v = time < 1e-12 ? -10 : (abs(v(dlm,vss)) > 0 && abs(v(slope,vss)) > 1e-6 ? time*1e9 - (v(m,vss) - 0.5)/v(slope,vss) : v(te,vss) - v(dte,vss))
 ate te dte bhold
 bsrc src vss v = (v(ks,vss) <= 0 && abs(v(te,vss) - v(t4,vss)) < 0.03) ? v(t4,vss) : v(te,vss)
 bdl del vss v = v(ks,vss) >= 1 ? v(d,vss) - {dinj} : v(d,vss)
 bk k vss v = (time*1e9 >= v(src,vss) && time*1e9 < v(src,vss) + v(del,vss)) ? 1 : 0
-bt tout vss v = time <= 0 ? -10 : (v(k,vss) > 0.5 ? v(src,vss) + v(del,vss) : v(tout,vss) - v(dt,vss))
+bt tout vss v = time < 1e-12 ? -10 : (v(k,vss) > 0.5 ? v(src,vss) + v(del,vss) : v(tout,vss) - v(dt,vss))
 at tout dt bhold
-bl lout vss v = time <= 0 ? 0 : (v(k,vss) > 0.5 ? v(lm,vss) : v(lout,vss) - v(dlo,vss))
+bl lout vss v = time < 1e-12 ? 0 : (v(k,vss) > 0.5 ? v(lm,vss) : v(lout,vss) - v(dlo,vss))
 al lout dlo bhold
 bo out vss v = v(vdd,vss)*bedge(v(lout,vss), time*1e9 - v(tout,vss), {wr}, {wf})
 bob outb vss v = v(vdd,vss)*bedge(1 - v(lout,vss), time*1e9 - v(tout,vss), {wr}, {wf})
 .ends bstage0
 
 * fine code of one stage from its ports: 8 units a binary DCV (fnb, active low), one a
-* tri-state unit (ft)
-.subckt bcode fnb0 fnb1 fnb2 fnb3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 c vss params: vnom=1.8
-bc c vss v = 8*((1 - v(fnb0,vss)/{vnom}) + 2*(1 - v(fnb1,vss)/{vnom}) + 4*(1 - v(fnb2,vss)/{vnom})
-+ + 8*(1 - v(fnb3,vss)/{vnom})) + (v(ft0,vss) + v(ft1,vss) + v(ft2,vss) + v(ft3,vss) + v(ft4,vss)
-+ + v(ft5,vss) + v(ft6,vss))/{vnom}
+* tri-state unit (ft); with inv=1 the ports carry the complements (the logic's bridges, before
+* the kit inverters that drive dstage's gates)
+.subckt bcode fnb0 fnb1 fnb2 fnb3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 c vss params: vnom=1.8 inv=0
+* each term a port's level, 1 where the enable is active low or the port inverted (not both)
+bc c vss v = 8*(({inv} + (1 - 2*{inv})*(1 - v(fnb0,vss)/{vnom})) + 2*({inv} + (1 - 2*{inv})*(1 - v(fnb1,vss)/{vnom}))
++ + 4*({inv} + (1 - 2*{inv})*(1 - v(fnb2,vss)/{vnom})) + 8*({inv} + (1 - 2*{inv})*(1 - v(fnb3,vss)/{vnom})))
++ + 7
++ - ({inv} + (1 - 2*{inv})*(1 - v(ft0,vss)/{vnom}))
++ - ({inv} + (1 - 2*{inv})*(1 - v(ft1,vss)/{vnom}))
++ - ({inv} + (1 - 2*{inv})*(1 - v(ft2,vss)/{vnom}))
++ - ({inv} + (1 - 2*{inv})*(1 - v(ft3,vss)/{vnom}))
++ - ({inv} + (1 - 2*{inv})*(1 - v(ft4,vss)/{vnom}))
++ - ({inv} + (1 - 2*{inv})*(1 - v(ft5,vss)/{vnom}))
++ - ({inv} + (1 - 2*{inv})*(1 - v(ft6,vss)/{vnom}))
 .ends bcode
 
 * the injecting stage's mux as selgen and the reference pair see it: both sides' pass gates
@@ -94,12 +105,12 @@ xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=0.5 l=0.5
 + fnb1_0 fnb1_1 fnb1_2 fnb1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 ftb1_0 ftb1_1 ftb1_2 ftb1_3 ftb1_4 ftb1_5 ftb1_6
 + fnb2_0 fnb2_1 fnb2_2 fnb2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 ftb2_0 ftb2_1 ftb2_2 ftb2_3 ftb2_4 ftb2_5 ftb2_6
 + fnb3_0 fnb3_1 fnb3_2 fnb3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 ftb3_0 ftb3_1 ftb3_2 ftb3_3 ftb3_4 ftb3_5 ftb3_6
-+ code0 code1 code2 code3 d0 d1 d2 d3 vdd vss params: dinj=0 wr=0.164 wf=0.2 vnom=1.8
-xcode0 fnb0_0 fnb0_1 fnb0_2 fnb0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 code0 vss bcode vnom={vnom}
-xcode1 fnb1_0 fnb1_1 fnb1_2 fnb1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 code1 vss bcode vnom={vnom}
-xcode2 fnb2_0 fnb2_1 fnb2_2 fnb2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 code2 vss bcode vnom={vnom}
-xcode3 fnb3_0 fnb3_1 fnb3_2 fnb3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 code3 vss bcode vnom={vnom}
-xs0 t4 l4 s4b refp sel t1 l1 s1 s1b d0 vdd vss bstage0 dinj={dinj} wr={wr} wf={wf} vnom={vnom}
++ code0 code1 code2 code3 d0 d1 d2 d3 vdd vss params: dinj=0 wr=0.164 wf=0.2 vnom=1.8 inv=0
+xcode0 fnb0_0 fnb0_1 fnb0_2 fnb0_3 ft0_0 ft0_1 ft0_2 ft0_3 ft0_4 ft0_5 ft0_6 code0 vss bcode vnom={vnom} inv={inv}
+xcode1 fnb1_0 fnb1_1 fnb1_2 fnb1_3 ft1_0 ft1_1 ft1_2 ft1_3 ft1_4 ft1_5 ft1_6 code1 vss bcode vnom={vnom} inv={inv}
+xcode2 fnb2_0 fnb2_1 fnb2_2 fnb2_3 ft2_0 ft2_1 ft2_2 ft2_3 ft2_4 ft2_5 ft2_6 code2 vss bcode vnom={vnom} inv={inv}
+xcode3 fnb3_0 fnb3_1 fnb3_2 fnb3_3 ft3_0 ft3_1 ft3_2 ft3_3 ft3_4 ft3_5 ft3_6 code3 vss bcode vnom={vnom} inv={inv}
+xs0 t4 l4 refp sel t1 l1 s1 s1b d0 vdd vss bstage0 dinj={dinj} wr={wr} wf={wf} vnom={vnom}
 xs1 t1 l1 t2 l2 s2 s2b d1 vdd vss bstage wr={wr} wf={wf}
 xs2 t2 l2 t3 l3 s3 s3b d2 vdd vss bstage wr={wr} wf={wf}
 xs3 t3 l3 t4 l4 s4 s4b d3 vdd vss bstage wr={wr} wf={wf}
