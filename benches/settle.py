@@ -97,8 +97,9 @@ def line_lines(stages, d_inj_ps, edges, vdd, step, bridged=False):
 def reads_of_line():
     """The tap buffers and window taps that the transistor blocks read, with their loads as in
     line.spice and mdll.spice: t1 (div8's clock, the detector replica's copy, phase 0), t4b (the
-    detector's data, selgen's tap copy, phase 7), the window taps on s3b, s1 and s4b. The lane
-    samplers behind phases 0 and 7 are kept."""
+    detector's data, selgen's tap copy, phase 7), the window taps on s3b, s1 and s4b. The phase
+    buffers keep their 50 fF of wire; the lane samplers behind it, two stages from the taps,
+    are left out (they can't move a tap's edge, and were 8 % of the run's CPU time at ff)."""
     return ["* taps the transistor blocks read",
             f"xtap1 s1 t1 {SUPPLY} 0 tapbuf",
             f"xtap4b s4b t4b {SUPPLY} 0 tapbuf",
@@ -109,8 +110,7 @@ def reads_of_line():
             f"xtd4b_ck t4b {SUPPLY} 0 selgen_tap",
             f"xph0 t1 ph0 {SUPPLY} 0 phbuf",
             f"xph7 t4b ph7 {SUPPLY} 0 phbuf",
-            "xwire0 ph0 phf0 0 wire50f", "xwire7 ph7 phf7 0 wire50f"] + \
-        [f"xlane{phase}_{lane} phf{phase} {SUPPLY} 0 lanesampler" for phase in (0, 7) for lane in range(4)]
+            "xwire0 ph0 phf0 0 wire50f", "xwire7 ph7 phf7 0 wire50f"]
 
 
 def logic_without_code_cells(lines):
@@ -190,9 +190,14 @@ def join_windows(windows, counts, rows):
     return table
 
 
+# parked may pulse while the supply ramps (ss: high 1.0 to 1.3 ns, then from 1.5 ns), so the
+# unpark is parked's first fall after the reset's release
+UNPARK_FROM = 10e-9
+
+
 def cycle_table(run, vdd, data):
     rows = read_logic_log(run)
-    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling")
+    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling", "--from", UNPARK_FROM)
     if parked.get("edge_count", 0) < 1:
         raise BenchError("the line never left park")
     unpark = parked["edge_ps_0"] * 1e-12
@@ -231,18 +236,8 @@ def summary(table, lock, f_start, last=LAST):
             "flag_cycle": flagged[0] if flagged else -1, "windows": len(table)}
 
 
-def settle(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_count):
-    """Runs the settling run from reset. stages: {stage: {code: delay_ps}} for the band; edges:
-    {"rise_ps", "fall_ps"} 20-80 % on the ring nodes. Returns the figures and the per-cycle
-    table (also settle_cycles.csv in the run folder)."""
-    if not 0 <= band < 16 or not 0 <= f_start <= F_MAX_CODE:
-        raise BenchError(f"band {band}, F {f_start} is no code")
-    cpu_before = run.cpu_seconds
-    stop = PARK_TIME + (lock_count + SETTLE_CYCLES) * T_REF
-    lines = deck(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_count, stop)
-    run.progress(f"settle run: band {band}, F {f_start}, d_inj {float(d_inj_ps):+.2f} ps, "
-                 f"lock count {lock_count}, {AFTER_FLAG} cycles after the flag")
-    run.ngspice("settle", lines, logic=True)
+def reduce(run, vdd, f_start):
+    """The run's table and figures from settle.dat and the logic's log in the run folder."""
     data = run.path("settle.dat")
     table, unpark = cycle_table(run, vdd, data)
     steps = lpmeasure("steps", data, "--from", unpark, "--to", last_time(data))
@@ -259,9 +254,25 @@ def settle(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, loc
                      f"{'early' if r['early'] else 'late '} injected {r['injected']} "
                      f"out {r['out_cycles']} lock {r['locked']}")
     fig = summary(table, lock, f_start)
-    fig["cpu_minutes"] = (run.cpu_seconds - cpu_before) / 60
     fig["steps"] = steps["step_count"]
     fig["unpark_ns"] = unpark * 1e9
+    return fig, table
+
+
+def settle(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_count):
+    """Runs the settling run from reset. stages: {stage: {code: delay_ps}} for the band; edges:
+    {"rise_ps", "fall_ps"} 20-80 % on the ring nodes. Returns the figures and the per-cycle
+    table (also settle_cycles.csv in the run folder)."""
+    if not 0 <= band < 16 or not 0 <= f_start <= F_MAX_CODE:
+        raise BenchError(f"band {band}, F {f_start} is no code")
+    cpu_before = run.cpu_seconds
+    stop = PARK_TIME + (lock_count + SETTLE_CYCLES) * T_REF
+    lines = deck(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_count, stop)
+    run.progress(f"settle run: band {band}, F {f_start}, d_inj {float(d_inj_ps):+.2f} ps, "
+                 f"lock count {lock_count}, {AFTER_FLAG} cycles after the flag")
+    run.ngspice("settle", lines, logic=True)
+    fig, table = reduce(run, vdd, f_start)
+    fig["cpu_minutes"] = (run.cpu_seconds - cpu_before) / 60
     run.progress(f"settle run: locked {fig['locked']}, flag at cycle {fig['flag_cycle']}, balance "
                  f"F {fig['f_balance']:.2f} (travel {fig['travel_lsb']:+.2f}), mean e "
                  f"{fig['e_mean_ps']:+.2f} ps, first e {fig['e_first_ps']:+.2f} ps, "
