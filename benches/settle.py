@@ -68,8 +68,8 @@ def widths(edges):
     return rise / EDGE_SHARE / 1000, fall / EDGE_SHARE / 1000
 
 
-def line_lines(stages, d_inj_ps, edges, vdd, step, bridged=False):
-    """The behavioural line, its delay lookups and the loads its outputs drive. An edge's
+def line_lines(stages, d_inj_ps, edges, step, bridged=False):
+    """The behavioural line and its delay lookups. An edge's
     output starts half a width before its crossing, so every delay, less d_inj where it
     injects, must exceed the wider half-width and a time step (the step in which the edge is
     seen), or the edge would start before its stage has seen its input. bridged: the code ports
@@ -98,7 +98,7 @@ def reads_of_line():
     """The tap buffers and window taps that the transistor blocks read, with their loads as in
     line.spice and mdll.spice: t1 (div8's clock, the detector replica's copy, phase 0), t4b (the
     detector's data, selgen's tap copy, phase 7), the window taps on s3b, s1 and s4b. The phase
-    buffers keep their 50 fF of wire; the lane samplers behind it, two stages from the taps,
+    buffers keep their 50 fF of wire; the lane samplers behind them, two stages from the taps,
     are left out (they can't move a tap's edge, and were 8 % of the run's CPU time at ff)."""
     return ["* taps the transistor blocks read",
             f"xtap1 s1 t1 {SUPPLY} 0 tapbuf",
@@ -150,7 +150,7 @@ def deck(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_
              "* behavioural div8 on t1, with its input devices as the tap's load",
              f"xdiv8 t1 pre st7 clk_div {SUPPLY} 0 bdiv8 delay={div8 * 1e-12:.6g}",
              f"xdiv8load t1 pre {SUPPLY} 0 div8load"]
-    lines += line_lines(stages, d_inj_ps, edges, vdd, STEP, bridged=True)
+    lines += line_lines(stages, d_inj_ps, edges, STEP, bridged=True)
     lines += reads_of_line()
     lines += logic_without_code_cells(logic_lines(run, band, f_start, kisel, lock_count))
     after = (AFTER_FLAG + 0.6) * T_REF
@@ -261,8 +261,9 @@ def reduce(run, vdd, f_start):
 
 def settle(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_count):
     """Runs the settling run from reset. stages: {stage: {code: delay_ps}} for the band; edges:
-    {"rise_ps", "fall_ps"} 20-80 % on the ring nodes. Returns the figures and the per-cycle
-    table (also settle_cycles.csv in the run folder)."""
+    {"rise_ps", "fall_ps"} 20-80 % on the ring nodes. f_start is START_BELOW under the predicted
+    code (the lock test measures F's travel back toward it). Returns the figures and the
+    per-cycle table (also settle_cycles.csv in the run folder)."""
     if not 0 <= band < 16 or not 0 <= f_start <= F_MAX_CODE:
         raise BenchError(f"band {band}, F {f_start} is no code")
     cpu_before = run.cpu_seconds
@@ -315,7 +316,7 @@ def line_check(run, vdd, band, f_codes, stages, d_inj_ps, edges):
              "xkn kick 0 0 vlog vlog refn sky130_fd_sc_hd__inv_1",
              "xks selsrc 0 0 vlog vlog sel sky130_fd_sc_hd__buf_1",
              "xksb selsrc 0 0 vlog vlog selb sky130_fd_sc_hd__inv_1"]
-    lines += line_lines(stages, d_inj_ps, edges, vdd, STEP_TRACK)
+    lines += line_lines(stages, d_inj_ps, edges, STEP_TRACK)
     lines += pwl_codes([(0.0, band, first), (CHECK_SWITCH, band, second)])
     probes = ["v(refp)", "v(sel)", "v(s1)", "v(s4b)"]
     lines += [".option klu", ".control", "set num_threads=1", "save " + " ".join(probes),
