@@ -9,7 +9,7 @@
 * Hold: the node equals its target, or else its own value less its backward difference, which
 * forces that difference to zero: the value of the last accepted time point, exactly.
 .model bhold d_dt(gain=1e-12 out_lower_limit=-1e30 out_upper_limit=1e30)
-* slope in units a ns
+* slope of m, per ns
 .model bslope d_dt(gain=1e-9 out_lower_limit=-1e30 out_upper_limit=1e30)
 
 * cubic smoothstep, 0 and 1 exactly outside 0..1
