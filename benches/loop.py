@@ -116,7 +116,7 @@ def loop_bench(run, corner, vdd):
     run.progress(f"settle run: behavioural line and div8, from F {f_settle}")
     # the behavioural stage 0 takes an injected edge in D_0 - d_inj; the cycles after it run
     # after_injection_ps longer than free ones, so it lumps both into its injected edge
-    settled = settle.settle(run, vdd, band, f_settle, table,
+    settled, _ = settle.settle(run, vdd, band, f_settle, table,
                             values["d_inj_ps"] - values["after_injection_ps"],
                             {"rise_ps": extra["curve"]["rise_s4b_ps"],
                              "fall_ps": extra["curve"]["fall_s4b_ps"]},

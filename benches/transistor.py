@@ -105,7 +105,8 @@ def cycle_table(run, vdd, data):
     """One row per window after the unpark: the reference edge, e, the output cycles, and the
     logic's row at the clk_div edge after that window."""
     rows = read_logic_log(run)
-    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling")
+    # parked pulses while the supply ramps (ss): the unpark is its first fall after that
+    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling", "--from", 10e-9)
     unpark = parked["edge_ps_0"] * 1e-12 if parked.get("edge_count", 0) >= 1 else None
     if unpark is None:
         raise BenchError("the line never left park")
