@@ -11,7 +11,6 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import core  # noqa: E402
-import noise  # noqa: E402
 import ring  # noqa: E402
 import settle  # noqa: E402
 import transistor  # noqa: E402
@@ -78,6 +77,7 @@ def measure(run, vdd, whole):
         sense = ring.sensitivities(run, vdd, band, f0, period0)
         values["supply_ps_per_v"] = sense["supply_ps_per_v"]
         values["temp_ps_per_k"] = sense["temp_ps_per_k"]
+        import noise
         values |= noise.parameters(run, vdd, band, f0, period0)
     else:
         # the comparison with a noiseless transistor run is noiseless
