@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <algorithm>
+#include <array>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -720,6 +721,383 @@ void test_parsing() {
     check(t.column("ph0")[1] == 3 && t.column("vdd")[1] == 4, "columns found by bare name");
 }
 
+// --- noise ------------------------------------------------------------------------------------
+
+// Eight phases of a kicked ring (ph0..ph7) and of a free copy (fr0..fr7), both with a slow
+// drift; after each kick every later edge of the kicked ring moves by its shift.
+struct KickCase {
+    std::vector<double> t;      // kick centres
+    std::vector<double> q_fc;   // charges
+    std::vector<double> shift;  // what each kick does to the later edges
+    std::vector<int> twin;
+    std::vector<double> unlisted_t;  // shifts in the edges that the kick list leaves out
+    std::vector<double> unlisted_shift;
+    double drift_ps = 1.5;        // both rings, cubic and quadratic over the run
+    double divergence_ps = 0;     // the kicked ring's own, linear over the run
+
+    double drift(double t) const {
+        const double x = (t - 12 * ns) / (10 * ns);
+        return drift_ps * ps * (x * x * x + 0.5 * x * x);
+    }
+    double displacement(double t) const {
+        double d = drift(t) + divergence_ps * ps * (t - 12 * ns) / (10 * ns);
+        for (std::size_t k = 0; k < this->t.size(); ++k)
+            if (t > this->t[k]) d += shift[k];
+        for (std::size_t k = 0; k < unlisted_t.size(); ++k)
+            if (t > unlisted_t[k]) d += unlisted_shift[k];
+        return d;
+    }
+    std::vector<double> edges(int phase, bool kicked = true) const {
+        std::vector<double> e;
+        for (int j = 0; j < 15; ++j) {
+            const double nominal = 1 * ns + phase * period / 8 + j * period;
+            e.push_back(nominal + (kicked ? displacement(nominal) : drift(nominal)));
+        }
+        return e;
+    }
+    std::string files(const std::string& name) const {
+        Wave w = grid(26 * ns);
+        for (int p = 0; p < 8; ++p) {
+            w.add("v(ph" + std::to_string(p) + ")", clock(edges(p), 700 * ps));
+            w.add("v(fr" + std::to_string(p) + ")", clock(edges(p, false), 700 * ps));
+        }
+        std::string csv = "t_ns,q_fc,twin\n";
+        char row[80];
+        for (std::size_t k = 0; k < t.size(); ++k) {
+            std::snprintf(row, sizeof row, "%.6f,%.4f,%d\n", t[k] / ns, q_fc[k], twin[k]);
+            csv += row;
+        }
+        write(name + "_kicks.csv", csv);
+        return write(name + ".txt", w.text());
+    }
+};
+
+double ref_edge_before(const KickCase& c, double t) {
+    const auto ref = c.edges(2);
+    return *(std::lower_bound(ref.begin(), ref.end(), t - 10 * ps) - 1);
+}
+
+// h linear in the phase, 0.1 ps/fC at tau 0 and 0.0008 ps/fC more a ps; the charges alternate.
+// Kick 4 repeats kick 3 a period and 2 ps later at twice its charge.
+double h_at(double tau) { return (0.1 + 0.0008 * tau / ps) * ps; }  // per fC
+
+KickCase kick_case() {
+    KickCase c;
+    for (int k = 0; k < 11; ++k) {
+        const bool twin = k == 4;
+        if (k <= 3)
+            c.t.push_back(3 * ns + 37 * ps + k * 1.15 * period);
+        else
+            c.t.push_back(c.t[3] + period + 2 * ps + (k - 4) * 1.15 * period);
+        c.q_fc.push_back(twin ? 2 * c.q_fc[3] : (k % 2 ? -4 : 4));
+        c.twin.push_back(twin ? 3 : -1);
+        c.shift.push_back(0);
+        // the phase against the reference edge before the kick, which earlier kicks moved;
+        // modulo the reference's mean period, which the drift and the kicks stretch
+        const double tau = c.t[k] - ref_edge_before(c, c.t[k]);
+        c.shift[k] = c.q_fc[k] * h_at(tau);
+    }
+    return c;
+}
+
+Run isf(const std::string& name, const std::vector<std::string>& extra = {},
+        const std::string& order = "0") {
+    std::vector<std::string> a = {"isf", scratch + "/" + name + ".txt", "--vdd", "1.8", "--kicks",
+                                  scratch + "/" + name + "_kicks.csv", "--ref", "ph2",
+                                  "--settle", "0.5n", "--half-width", "10p", "--tolerance",
+                                  "0.01p", "--drift-order", order};
+    a.insert(a.end(), extra.begin(), extra.end());
+    for (int p = 0; p < 8; ++p) a.push_back("ph" + std::to_string(p) + ":fr" + std::to_string(p));
+    return run(a);
+}
+
+void test_isf() {
+    const KickCase c = kick_case();
+    c.files("isf");
+    const Run r = isf("isf", {"--csv", scratch + "/isf.csv"});
+    const auto ref = c.edges(2);
+    const double mean_period = (ref.back() - ref.front()) / (ref.size() - 1);
+    const auto tau_of = [&](int k) {
+        return std::fmod(c.t[k] - ref_edge_before(c, c.t[k]), mean_period) / ps;
+    };
+    check_figure(r, "kick_count", 11, 0, "eleven kicks");
+    check(c.shift[0] > 0.4 * ps && c.shift[1] < -0.4 * ps, "the case's shifts are sizeable");
+    check_figure(r, "shift_ps_0", c.shift[0] / ps, 1e-5, "a kick's shift of the later edges");
+    check_figure(r, "shift_ps_1", c.shift[1] / ps, 1e-5, "a negative charge's shift keeps its sign");
+    check_figure(r, "h_ps_per_fc_1", c.shift[1] / ps / -4, 1e-5, "h is shift over charge, in ps/fC");
+    check_figure(r, "h_ps_per_fc_10", c.shift[10] / ps / c.q_fc[10], 1e-5, "the last kick");
+    check_figure(r, "residual_max_ps", 0, 1e-5, "the free copy takes the drift out");
+    check_figure(r, "period_ps", mean_period / ps, 1e-4, "the reference's mean period");
+    check_figure(r, "linearity_ratio_4", 1, 1e-4, "twice the charge, twice the shift, 2 ps on");
+    check_figure(r, "twin_dtau_ps_4", tau_of(4) - tau_of(3), 1e-3,
+                 "the twin's phase against its partner's");
+    check(std::fabs(tau_of(4) - tau_of(3)) > 1, "the twin is off its partner's phase");
+    for (const int k : {0, 5, 10})
+        check_figure(r, "tau_ps_" + std::to_string(k), tau_of(k), 1e-4,
+                     "kick phase against the reference edge before it");
+    check_csv_start(scratch + "/isf.csv", "kick,tau_ps,q_fc,shift_ps,h_ps_per_fc", "0,",
+                    "isf csv");
+
+    // the kicked ring drifting off the free one: a drift term takes it
+    KickCase diverging = c;
+    diverging.divergence_ps = 0.3;
+    diverging.files("isf_diverging");
+    check_fails(isf("isf_diverging"), "a drift between the rings without its term fails");
+    check_figure(isf("isf_diverging", {}, "1"), "shift_ps_3", c.shift[3] / ps, 1e-4,
+                 "a linear drift between the rings taken out");
+
+    // pairs the wrong way round: the kicked ring as the free one
+    std::vector<std::string> swapped = {"isf", scratch + "/isf.txt", "--vdd", "1.8", "--kicks",
+                                        scratch + "/isf_kicks.csv", "--ref", "ph2", "--settle",
+                                        "0.5n", "--half-width", "10p", "--tolerance", "0.01p"};
+    for (int p = 0; p < 8; ++p) swapped.push_back("fr" + std::to_string(p) + ":ph" + std::to_string(p));
+    const Run sw = run(swapped);
+    check(sw.status == 0 && near(sw.figure("shift_ps_0"), -c.shift[0] / ps, 1e-3),
+          "pairs the wrong way round give the opposite sign");
+
+    KickCase missing = c;
+    missing.unlisted_t.push_back(c.t[5] + 0.6 * period);
+    missing.unlisted_shift.push_back(0.5 * ps);
+    missing.files("isf_missing");
+    check_fails(isf("isf_missing"), "a kick missing from the list fails");
+
+    c.files("isf_dropped");
+    write("isf_dropped_kicks.csv", "t_ns,q_fc,twin\n3.037,4,-1\n4.8339375,-4,-1\n");
+    check_fails(isf("isf_dropped"), "a list short of the kicks in the edges fails");
+
+    KickCase late = c;
+    late.t.push_back(24.0 * ns);
+    late.q_fc.push_back(4);
+    late.shift.push_back(0);
+    late.twin.push_back(-1);
+    late.files("isf_late");
+    check_fails(isf("isf_late"), "a kick with no settled edge after it fails");
+
+    KickCase crowded = c;
+    crowded.t[6] = crowded.t[5] + 0.3 * period;
+    crowded.files("isf_crowded");
+    check_fails(isf("isf_crowded"), "kicks closer than the settle time fail");
+
+    KickCase bent = c;
+    bent.shift[4] *= 0.94;
+    bent.files("isf_bent");
+    const Run b = isf("isf_bent");
+    check_figure(b, "linearity_ratio_4", 0.94, 1e-4, "a twin 6 % short");
+    check_figure(b, "linearity_err_pct", 6, 0.01, "linearity error in percent");
+
+    c.files("isf_garbled");
+    write("isf_garbled_kicks.csv", "t_ns,q_fc,twin\n3.037,4,-1\n4.83x,-4,-1\n");
+    check_fails(isf("isf_garbled"), "a garbled kick list fails");
+    write("isf_garbled_kicks.csv", "t_ns,q_fc\n3.037,4\n");
+    check_fails(isf("isf_garbled"), "a kick list without twins fails");
+    write("isf_garbled_kicks.csv", "t_ns,q_fc,twin\n3.037,4,1\n");
+    check_fails(isf("isf_garbled"), "a twin that is not an earlier kick fails");
+    check_fails(run({"isf", scratch + "/isf.txt", "--vdd", "1.8", "--kicks", scratch + "/none.csv",
+                     "--ref", "ph2", "--settle", "0.5n", "--half-width", "10p", "--tolerance",
+                     "0.01p", "ph0:fr0"}),
+                "a missing kick list fails");
+    check_fails(isf("isf", {"ph9:fr0"}), "a missing signal fails");
+    const Run lone = run({"isf", scratch + "/isf.txt", "--vdd", "1.8", "--kicks",
+                          scratch + "/isf_kicks.csv", "--ref", "ph2", "--settle", "0.5n",
+                          "--half-width", "10p", "--tolerance", "0.01p", "ph0"});
+    check(lone.status == 2 && lone.out.empty(), "a signal without its free copy is a usage error");
+    const Run bare = run({"isf", scratch + "/isf.txt", "ph0:fr0"});
+    check(bare.status == 2 && bare.out.empty(), "isf without its options is a usage error");
+}
+
+// Noise tables on a period of 1562.5 ps.
+std::string isf_table(const std::string& name, const std::vector<std::pair<double, double>>& h) {
+    std::string text = "kick,tau_ps,q_fc,shift_ps,h_ps_per_fc\n";
+    char row[96];
+    for (std::size_t k = 0; k < h.size(); ++k) {
+        std::snprintf(row, sizeof row, "%zu,%.6f,4,0,%.6f\n", k, h[k].first, h[k].second);
+        text += row;
+    }
+    return write(name, text);
+}
+
+std::string noise_table(const std::string& name,
+                        const std::vector<std::array<double, 3>>& rows) {
+    std::string text = "tau_ps,white_pa2_per_hz,flicker_pa2\n";
+    char row[96];
+    for (const auto& r : rows) {
+        std::snprintf(row, sizeof row, "%.6f,%.8g,%.8g\n", r[0], r[1], r[2]);
+        text += row;
+    }
+    return write(name, text);
+}
+
+Run ringjitter(const std::vector<std::string>& files) {
+    std::vector<std::string> a = {"ringjitter", "--period", "1562.5p", "--nodes", "8",
+                                  "--traversals", "8"};
+    a.insert(a.end(), files.begin(), files.end());
+    return run(a);
+}
+
+void test_ringjitter() {
+    // By hand, h = 0.5 ps/fC = 500 s/C, S = 100 pA^2/Hz = 1e-22 A^2/Hz, T = 1.5625 ns:
+    // one node (1/2) h^2 S T = 0.5 * 2.5e5 * 1e-22 * 1.5625e-9 = 1.953125e-26 s^2 (19531.25
+    // fs^2); eight nodes 1.5625e-25 s^2, sigma 0.395285 ps; a traversal 1.953125e-26 s^2,
+    // 0.139754 ps. K = 1e8 pA^2 = 1e-16 A^2: c = h sqrt(K) T = 7.8125e-15 s; h_y = 8 c^2 / T^2
+    // = 8 * 2.5e5 * 1e-16 = 2e-10 = 200 ppm^2.
+    const auto flat_h = isf_table("flat_isf.csv", {{100, 0.5}, {900, 0.5}});
+    const auto flat_s = noise_table("flat_noise.csv", {{0, 100, 1e8}, {700, 100, 1e8}});
+    const Run r = ringjitter({flat_h, flat_s});
+    check_figure(r, "white_var_fs2_0", 19531.25, 1e-3, "one node's white variance by hand");
+    check_figure(r, "period_sigma_ps", 0.395285, 1e-6, "eight nodes' period sigma by hand");
+    check_figure(r, "white_ps", 0.139754, 1e-6, "a traversal's white jitter by hand");
+    check_figure(r, "flicker_c_fs_0", 7.8125, 1e-6, "flicker coefficient integral by hand");
+    check_figure(r, "flicker_h_ppm2", 200, 1e-4, "flicker h of y by hand");
+    const Run two = ringjitter({flat_h, flat_s, flat_h, flat_s});
+    check_figure(two, "white_ps", 0.139754 * std::sqrt(2.0), 1e-6, "two kinds add in variance");
+    check_figure(two, "flicker_h_ppm2", 400, 1e-4, "two kinds' flicker adds in power");
+
+    // h a triangle from +0.5 to -0.5 and back: mean zero, mean square 0.25 / 3
+    const auto triangle = isf_table("triangle_isf.csv", {{0, 0.5}, {781.25, -0.5}});
+    const Run t = ringjitter({triangle, flat_s});
+    check_figure(t, "white_var_fs2_0", 19531.25 / 3, 1e-3, "a triangle ISF's mean square");
+    check_figure(t, "flicker_h_ppm2", 0, 1e-6, "an ISF of zero mean upconverts no flicker");
+    // the same triangle given from the other end of the period wraps to the same answer
+    const auto wrapped = isf_table("wrapped_isf.csv", {{781.25, -0.5}, {1562.5 + 0, 0.5}});
+    check_figure(ringjitter({wrapped, flat_s}), "white_var_fs2_0", 19531.25 / 3, 1e-3,
+                 "phases wrap round the period");
+    // noise a triangle from 0 to 200 (mean 100) under a constant h
+    const auto ramp = noise_table("ramp_noise.csv", {{0, 0, 1e8}, {781.25, 200, 1e8}});
+    check_figure(ringjitter({flat_h, ramp}), "white_var_fs2_0", 19531.25, 1e-3,
+                 "noise linear in tau between samples");
+    // h only where the noise is: h 1 at tau 0 and 0 from 200 ps on, S 100 only near 0
+    const auto peak_h = isf_table("peak_isf.csv", {{0, 1}, {200, 0}, {1362.5, 0}});
+    const auto peak_s = noise_table("peak_noise.csv", {{0, 100, 0}, {200, 0, 0}, {1362.5, 0, 0}});
+    // h^2 S: (1 - x/200)^3 * 100 on each side of 0; integral 2 * 200 ps / 4 * 1e-22 * 1e6
+    check_figure(ringjitter({peak_h, peak_s}), "white_var_fs2_0",
+                 0.5 * 2 * 200e-12 / 4 * 1e6 * 1e-22 * 1e30, 1e-3,
+                 "a product of two linear pieces integrated exactly");
+
+    check_fails(ringjitter({flat_h}), "an ISF without its noise table fails");
+    check_fails(ringjitter({flat_h, noise_table("negative.csv", {{0, 100, -1}})}),
+                "a negative flicker level fails");
+    check_fails(ringjitter({flat_h, write("short_noise.csv", "tau_ps,white_pa2_per_hz\n0,1\n")}),
+                "a noise table without its flicker column fails");
+    check_fails(ringjitter({flat_h, scratch + "/absent.csv"}), "a missing noise table fails");
+    check_fails(ringjitter({write("garbled_isf.csv", "tau_ps,h_ps_per_fc\n0,0.5\n10,x\n"), flat_s}),
+                "a garbled ISF table fails");
+}
+
+// A .noise density table: frequency and named columns from functions of f.
+std::string spectrum(const std::string& name,
+                     const std::vector<std::pair<std::string, std::function<double(double)>>> columns,
+                     double from = 1e3, double to = 1e10, int per_decade = 10) {
+    std::string text = " frequency";
+    for (const auto& c : columns) text += " " + c.first;
+    text += "\n";
+    char field[40];
+    const int points = static_cast<int>(std::round(std::log10(to / from) * per_decade));
+    for (int k = 0; k <= points; ++k) {
+        const double f = from * std::pow(10.0, static_cast<double>(k) / per_decade);
+        std::snprintf(field, sizeof field, "% .10e", f);
+        text += field;
+        for (const auto& c : columns) {
+            std::snprintf(field, sizeof field, " % .10e", c.second(f));
+            text += field;
+        }
+        text += "\n";
+    }
+    return write(name, text);
+}
+
+void test_noise_spectra() {
+    // 100 pA^2/Hz white and K = 1e8 pA^2: corner 1 MHz
+    const auto device = [](double f) { return std::sqrt((100 + 1e8 / f) * 1e-24); };
+    const std::string fit_file = spectrum("device.txt", {{"onoise_spectrum", device}});
+    const std::vector<std::string> bands = {"--white-from", "100meg", "--white-to", "1g",
+                                            "--flicker-from", "1k", "--flicker-to", "100k"};
+    auto noisefit = [&](const std::string& file, std::vector<std::string> extra = {}) {
+        std::vector<std::string> a = {"noisefit", file};
+        a.insert(a.end(), bands.begin(), bands.end());
+        a.insert(a.end(), extra.begin(), extra.end());
+        return run(a);
+    };
+    const Run fit = noisefit(fit_file);
+    check_figure(fit, "white_pa2_per_hz", 100, 1e-4, "white level of white plus flicker");
+    check_figure(fit, "flicker_pa2", 1e8, 1e2, "flicker coefficient, not its square root");
+    check_figure(fit, "corner_mhz", 1, 1e-6, "flicker corner");
+    check_figure(noisefit(spectrum("flat.txt", {{"onoise_spectrum", [](double) { return 1e-11; }}})),
+                 "flicker_pa2", 0, 1e-6, "a flat spectrum has no flicker");
+    check_fails(noisefit(spectrum("negative_noise.txt",
+                                  {{"onoise_spectrum", [&](double f) { return f > 1e8 ? -device(f) : device(f); }}})),
+                "a negative density fails");
+    check_fails(noisefit(spectrum("zero_noise.txt", {{"onoise_spectrum", [](double) { return 0.0; }}})),
+                "a zero density fails");
+    check_fails(noisefit(write("nan_noise.txt", " frequency onoise_spectrum\n 1e3 1e-11\n 1e4 nan\n")),
+                "a nan density fails");
+    check_fails(noisefit(spectrum("narrow.txt", {{"onoise_spectrum", device}}, 1e3, 1e7)),
+                "a spectrum short of the white band fails");
+    check_fails(noisefit(fit_file, {"--column", "inoise_spectrum"}), "a missing column fails");
+    check_fails(noisefit(write("time_first.txt", " time onoise_spectrum\n 1e3 1e-11\n 1e4 1e-11\n")),
+                "a transient table is not a spectrum");
+
+    // 10 nV/sqrt(Hz) flat over 1 kHz to 10 GHz: 10n * sqrt(1e10 - 1e3) = 999.99995 uV
+    const auto flat10 = spectrum("flat10.txt", {{"onoise_spectrum", [](double) { return 10e-9; }}});
+    check_figure(run({"noiserms", flat10, "--from", "1k", "--to", "10g"}), "rms_uv", 999.99995,
+                 1e-4, "flat density integrated in power");
+    // K/f with K = 1e-12 V^2 over 1 kHz to 10 GHz: sqrt(1e-12 ln 1e7) = 4.014735 uV
+    const auto pink = spectrum("pink.txt", {{"onoise_spectrum", [](double f) { return std::sqrt(1e-12 / f); }}});
+    check_figure(run({"noiserms", pink, "--from", "1k", "--to", "10g"}), "rms_uv", 4.014735, 1e-5,
+                 "1/f density integrated as a power law");
+    check_figure(run({"noiserms", pink, "--from", "3k", "--to", "7g"}), "rms_uv",
+                 std::sqrt(1e-12 * std::log(7e9 / 3e3)) * 1e6, 1e-5, "band edges between points");
+    check_fails(run({"noiserms", pink, "--from", "100", "--to", "10g"}),
+                "a band past the spectrum fails");
+
+    // input 10 nV/sqrt(Hz), gain 20 with a pole at 1 GHz: 10n * sqrt(1e9 - 1e3) = 316.2 uV
+    const auto pole = [](double f) { return 20 / std::sqrt(1 + f * f / 1e18); };
+    const auto det = spectrum("det.txt", {{"inoise_spectrum", [](double) { return 10e-9; }},
+                                          {"onoise_spectrum", [&](double f) { return 10e-9 * pole(f); }}},
+                              1e3, 1e11, 20);
+    const Run d = run({"detnoise", det, "--from", "1k"});
+    check_figure(d, "gain", 20, 1e-6, "detector gain, output over input");
+    check_figure(d, "bandwidth_mhz", 1000, 15, "the gain's -3 dB point");
+    check_figure(d, "input_rms_uv", 316.2, 3, "input noise up to the -3 dB point");
+    const auto flat_gain = spectrum("det_flat.txt", {{"inoise_spectrum", [](double) { return 10e-9; }},
+                                                     {"onoise_spectrum", [](double) { return 2e-7; }}});
+    check_fails(run({"detnoise", flat_gain, "--from", "1k"}), "a gain that never falls fails");
+}
+
+void test_slew() {
+    // rising 50 ps edges (36 mV/ps at 1.8 V); falling over 100 ps (18 mV/ps)
+    Wave w = grid(6 * ns, 1 * ps);
+    w.add_values("v(x)", [](double t) {
+        const double c = std::fmod(t, 2 * ns);
+        if (c < 0.5 * ns) return 0.0;
+        if (c < 0.55 * ns) return (c - 0.5 * ns) / (50 * ps) * vdd;
+        if (c < 1.2 * ns) return vdd;
+        if (c < 1.3 * ns) return vdd * (1 - (c - 1.2 * ns) / (100 * ps));
+        return 0.0;
+    });
+    const std::string file = write("slew.txt", w.text());
+    const Run r = run({"slew", file, "x", "--vdd", "1.8"});
+    check_figure(r, "rise_mv_per_ps", 36, 1e-3, "rising slope in mV/ps");
+    check_figure(r, "fall_mv_per_ps", 18, 1e-3, "falling slope, positive, not the rising one");
+    check_figure(r, "rise_count", 3, 0, "three rising crossings");
+    check_fails(run({"slew", file, "x", "--vdd", "1.8", "--from", "0.6n", "--to", "1.1n"}),
+                "a window with no crossing fails");
+
+    // the same wave: 0.45 V is a quarter up the rise and three quarters down the fall
+    const Run up = run({"crossings", file, "x", "--level", "0.45"});
+    check_figure(up, "crossing_ps_0", 512.5, 1e-3, "rising through a quarter of the swing");
+    check_figure(up, "crossing_count", 3, 0, "once a cycle");
+    const Run down = run({"crossings", file, "x", "--level", "0.45", "--falling", "--from", "2n"});
+    check_figure(down, "crossing_ps_0", 3275, 1e-3, "falling, from the window's start");
+    check_fails(run({"crossings", file, "x", "--level", "2"}), "a level never reached fails");
+    const Run at = run({"sample", file, "--at", "2.52n", "x", "v(x)"});
+    check_figure(at, "value_x", 0.72, 1e-6, "a value between points, linear");
+    check(at.out.find("value_x = 0.72\nvalue_x = 0.72") != std::string::npos, "v(x) named x");
+    check_figure(run({"sample", file, "--at", "3.25n", "x"}), "value_x", 0.9, 1e-6,
+                 "half-way down the fall");
+    check_fails(run({"sample", file, "--at", "7n", "x"}), "a time past the waveform fails");
+    check_fails(run({"sample", file, "--at", "1n", "y"}), "a missing signal fails");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -734,6 +1112,8 @@ int main(int argc, char** argv) {
         {"detector", test_detector},   {"pairs", test_pairs},         {"power", test_power},       {"cycles", test_cycles},
         {"tuning", test_tuning},       {"lockcheck", test_lockcheck},
         {"spacing", test_spacing},     {"steps", test_steps},
+        {"isf", test_isf},             {"ringjitter", test_ringjitter},
+        {"noise spectra", test_noise_spectra}, {"slew", test_slew},
         {"ngspice file", test_real_ngspice_file}, {"bad inputs", test_bad_inputs},
         {"parsing", test_parsing}};
     for (const auto& [name, group] : groups) {

@@ -65,6 +65,48 @@ const char* const usage =
     "      same for single intervals, spacing_cycles\n"
     "  steps FILE [--from S] [--to S]\n"
     "      simulator time steps inside the window: step_max_ps, step_count\n"
+    "  isf FILE --vdd V --kicks CSV --ref SIG --settle S --half-width S --tolerance S\n"
+    "        [--drift-order N] [--from S] [--to S] [--csv CSV] KICKED:FREE...\n"
+    "      impulse sensitivity from one transient holding a kicked ring and a free copy:\n"
+    "      CSV header t_ns,q_fc,twin (pulse centre, charge, the earlier kick it repeats or\n"
+    "      -1). Each rising edge of a FREE signal in the window, less those from half-width\n"
+    "      before a kick to settle after it, is paired with the nearest of its KICKED\n"
+    "      signal; the differences are fitted as an offset for each pair + a drift of order\n"
+    "      N (default 0: none) + the shifts of the kicks before them, every residual within\n"
+    "      tolerance. tau = kick centre less the last rising edge of --ref before the kick,\n"
+    "      modulo its mean period; shift > 0: later edges late. tau_ps_K, shift_ps_K,\n"
+    "      h_ps_per_fc_K for each kick, and for a kick that repeats one: linearity_ratio_K\n"
+    "      (its h over the other's, carried to its phase along the line to the nearest\n"
+    "      single kick that side) and twin_dtau_ps_K; linearity_err_pct (largest\n"
+    "      |ratio - 1|), period_ps, residual_rms_ps, residual_max_ps, edges_used,\n"
+    "      kick_count; CSV rows kick,tau_ps,q_fc,shift_ps,h_ps_per_fc\n"
+    "  ringjitter --period S --nodes N --traversals N ISF_CSV NOISE_CSV [ISF_CSV NOISE_CSV...]\n"
+    "      one pair for each node kind: ISF_CSV columns tau_ps,h_ps_per_fc; NOISE_CSV columns\n"
+    "      tau_ps,white_pa2_per_hz,flicker_pa2 (S = white + flicker / f, one-sided), each\n"
+    "      linear in tau between samples, wrapping round the period. White variance of a\n"
+    "      period = N * sum over kinds of (1/2) integral h^2 white; flicker S_dT(f) = N * sum\n"
+    "      of (integral h sqrt(flicker))^2 / f. period_sigma_ps, white_ps (a traversal: the\n"
+    "      variance over the traversals a period), flicker_h_ppm2 (S_y = h / f, y = dT / T),\n"
+    "      and for each kind K white_var_fs2_K and flicker_c_fs_K (one node)\n"
+    "  noisefit FILE --white-from F --white-to F --flicker-from F --flicker-to F [--column NAME]\n"
+    "      FILE: wrdata of a .noise, frequency first; NAME (default onoise_spectrum) a density\n"
+    "      in A per sqrt(Hz), every point positive. S = white + flicker / f fitted in\n"
+    "      relative error over both bands: white_pa2_per_hz, flicker_pa2, corner_mhz,\n"
+    "      misfit_pct\n"
+    "  noiserms FILE --from F --to F [--column NAME]\n"
+    "      rms_uv: the density (V per sqrt(Hz), default onoise_spectrum) integrated in power\n"
+    "      over the band, a power law between points\n"
+    "  detnoise FILE --from F\n"
+    "      gain = onoise_spectrum / inoise_spectrum; bandwidth_mhz where it first falls 3 dB\n"
+    "      below its value at F; input_rms_uv: inoise_spectrum integrated from F to there\n"
+    "  crossings FILE SIGNAL --level V [--falling] [--from S] [--to S]\n"
+    "      rising (or falling) crossings of the level V: crossing_ps_0, ... in time\n"
+    "      order, crossing_count\n"
+    "  sample FILE --at S SIGNAL...\n"
+    "      each signal at time S, linear between points: value_SIGNAL (its unit)\n"
+    "  slew FILE SIGNAL --vdd V [--from S] [--to S]\n"
+    "      slope at the VDD/2 crossings (chord of the samples around each):\n"
+    "      rise_mv_per_ps, fall_mv_per_ps (means), rise_count, fall_count\n"
     "\n"
     "Exit status: 0 figures printed, 1 measurement failed (message on stderr, no\n"
     "figures), 2 bad command line.\n";
@@ -329,6 +371,184 @@ Figures steps_command(const Command& c) {
     return {{"step_max_ps", s.max_s * 1e12}, {"step_count", static_cast<double>(s.count)}};
 }
 
+Figures isf_command(const Command& c) {
+    if (c.positional.size() < 2) throw UsageError("expected FILE KICKED:FREE...");
+    KickOptions o{c.number("--half-width"), c.number("--settle"), 0, c.number("--tolerance")};
+    if (c.has("--drift-order")) {
+        const double order = c.number("--drift-order");
+        if (order != std::floor(order) || order < 0 || order > 6)
+            throw UsageError("--drift-order must be a whole number 0 to 6");
+        o.drift_order = static_cast<int>(order);
+    }
+    if (!(o.settle > 0) || !(o.tolerance > 0) || o.half_width < 0)
+        throw UsageError("--settle and --tolerance must be positive, --half-width not negative");
+    const Table table = read_csv(c.text("--kicks"));
+    const auto& t_ns = table.column("t_ns");
+    const auto& q_fc = table.column("q_fc");
+    const auto& twin = table.column("twin");
+    std::vector<Kick> kicks;
+    for (std::size_t k = 0; k < t_ns.size(); ++k) {
+        if (twin[k] != std::floor(twin[k])) throw Failure("kick " + std::to_string(k) + ": twin is not a kick index");
+        kicks.push_back({t_ns[k] * 1e-9, q_fc[k] * 1e-15, static_cast<int>(twin[k])});
+    }
+    const Table wave = read_wrdata(c.positional[0]);
+    const double vdd = c.vdd();
+    std::vector<std::vector<double>> kicked, free;
+    for (std::size_t k = 1; k < c.positional.size(); ++k) {
+        const std::string& pair = c.positional[k];
+        const auto colon = pair.find(':');
+        if (colon == std::string::npos || colon == 0 || colon + 1 == pair.size())
+            throw UsageError("expected KICKED:FREE, not '" + pair + "'");
+        kicked.push_back(rising(wave, pair.substr(0, colon), vdd));
+        free.push_back(rising(wave, pair.substr(colon + 1), vdd, c.window()));
+        if (free.back().size() < 2) throw Failure("too few edges: " + pair + " in the window");
+    }
+    const auto ref = rising(wave, c.text("--ref"), vdd, c.window());
+    const auto s = impulse_sensitivity(kicked, free, ref, kicks, o);
+    Figures f;
+    std::vector<std::string> rows;
+    char line[160];
+    for (std::size_t k = 0; k < s.kicks.size(); ++k) {
+        const std::string n = std::to_string(k);
+        f.emplace_back("tau_ps_" + n, s.kicks[k].tau * 1e12);
+        f.emplace_back("shift_ps_" + n, s.kicks[k].shift * 1e12);
+        f.emplace_back("h_ps_per_fc_" + n, s.kicks[k].h * 1e-3);
+        std::snprintf(line, sizeof line, "%zu,%.4f,%.6g,%.5f,%.6f", k, s.kicks[k].tau * 1e12,
+                      kicks[k].q * 1e15, s.kicks[k].shift * 1e12, s.kicks[k].h * 1e-3);
+        rows.push_back(line);
+    }
+    double worst = 0;
+    for (const auto& t : s.twins) {
+        const std::string n = std::to_string(t.kick);
+        f.emplace_back("linearity_ratio_" + n, t.ratio);
+        f.emplace_back("twin_dtau_ps_" + n, t.dtau * 1e12);
+        worst = std::max(worst, std::fabs(t.ratio - 1));
+    }
+    if (!s.twins.empty()) f.emplace_back("linearity_err_pct", worst * 100);
+    f.emplace_back("period_ps", s.period * 1e12);
+    f.emplace_back("residual_rms_ps", s.residual_rms * 1e12);
+    f.emplace_back("residual_max_ps", s.residual_max * 1e12);
+    f.emplace_back("edges_used", s.edges_used);
+    f.emplace_back("kick_count", static_cast<double>(s.kicks.size()));
+    if (c.has("--csv")) {
+        std::ofstream csv(c.text("--csv"));
+        if (!csv) throw Failure(c.text("--csv") + ": cannot write");
+        csv << "kick,tau_ps,q_fc,shift_ps,h_ps_per_fc\n";
+        for (const auto& row : rows) csv << row << '\n';
+        if (!csv) throw Failure(c.text("--csv") + ": write error");
+    }
+    return f;
+}
+
+std::vector<PhaseSample> phase_samples(const Table& table, const std::string& column,
+                                       double scale) {
+    const auto& tau = table.column("tau_ps");
+    const auto& value = table.column(column);
+    std::vector<PhaseSample> samples;
+    for (std::size_t k = 0; k < tau.size(); ++k)
+        samples.push_back({tau[k] * 1e-12, value[k] * scale});
+    return samples;
+}
+
+Figures ringjitter_command(const Command& c) {
+    if (c.positional.empty() || c.positional.size() % 2 != 0)
+        throw UsageError("expected ISF_CSV NOISE_CSV pairs");
+    const double period = c.number("--period");
+    if (!(period > 0)) throw UsageError("--period must be positive");
+    const auto whole_number = [&](const std::string& option) {
+        const double x = c.number(option);
+        if (x != std::floor(x) || x < 1 || x > 1e6)
+            throw UsageError(option + " must be a whole number, at least 1");
+        return static_cast<int>(x);
+    };
+    const int nodes = whole_number("--nodes");
+    const int traversals = whole_number("--traversals");
+    std::vector<NodeNoise> kinds;
+    for (std::size_t k = 0; k < c.positional.size(); k += 2) {
+        const Table isf = read_csv(c.positional[k]);
+        const Table noise = read_csv(c.positional[k + 1]);
+        kinds.push_back({phase_samples(isf, "h_ps_per_fc", 1e3),
+                         phase_samples(noise, "white_pa2_per_hz", 1e-24),
+                         phase_samples(noise, "flicker_pa2", 1e-24)});
+    }
+    const auto r = ring_jitter(kinds, period, nodes);
+    Figures f{{"period_sigma_ps", std::sqrt(r.period_variance) * 1e12},
+              {"white_ps", std::sqrt(r.period_variance / traversals) * 1e12},
+              {"flicker_h_ppm2", r.flicker_h * 1e12}};
+    for (std::size_t k = 0; k < kinds.size(); ++k) {
+        f.emplace_back("white_var_fs2_" + std::to_string(k), r.white_variance[k] * 1e30);
+        f.emplace_back("flicker_c_fs_" + std::to_string(k), r.flicker_c[k] * 1e15);
+    }
+    return f;
+}
+
+Spectrum spectrum_file(const Command& c, const std::string& fallback) {
+    want_positional(c, 1, "FILE");
+    const Table table = read_frequency_data(c.positional[0]);
+    return spectrum_of(table, c.has("--column") ? c.text("--column") : fallback);
+}
+
+Figures noisefit_command(const Command& c) {
+    const Spectrum s = spectrum_file(c, "onoise_spectrum");
+    const auto n = noise_levels(s, c.number("--white-from"), c.number("--white-to"),
+                                c.number("--flicker-from"), c.number("--flicker-to"));
+    return {{"white_pa2_per_hz", n.white * 1e24},
+            {"flicker_pa2", n.flicker * 1e24},
+            {"corner_mhz", n.flicker / n.white * 1e-6},
+            {"misfit_pct", n.misfit * 100}};
+}
+
+Figures noiserms_command(const Command& c) {
+    const Spectrum s = spectrum_file(c, "onoise_spectrum");
+    return {{"rms_uv", std::sqrt(band_power(s, c.number("--from"), c.number("--to"))) * 1e6}};
+}
+
+Figures detnoise_command(const Command& c) {
+    want_positional(c, 1, "FILE");
+    const Table table = read_frequency_data(c.positional[0]);
+    const auto n = input_noise(spectrum_of(table, "inoise_spectrum"),
+                               spectrum_of(table, "onoise_spectrum"), c.number("--from"));
+    return {{"gain", n.gain}, {"bandwidth_mhz", n.bandwidth * 1e-6},
+            {"input_rms_uv", n.input_rms * 1e6}};
+}
+
+Figures crossings_command(const Command& c) {
+    want_positional(c, 2, "FILE SIGNAL");
+    const Table wave = read_wrdata(c.positional[0]);
+    const Edge edge = c.flags.count("--falling") ? Edge::falling : Edge::rising;
+    const auto times = crossings(wave.columns[0], wave.column(c.positional[1]),
+                                 c.number("--level"), edge, c.window());
+    if (times.empty()) throw Failure(c.positional[1] + " never crosses the level in the window");
+    Figures f;
+    for (std::size_t k = 0; k < times.size(); ++k)
+        f.emplace_back("crossing_ps_" + std::to_string(k), times[k] * 1e12);
+    f.emplace_back("crossing_count", static_cast<double>(times.size()));
+    return f;
+}
+
+Figures sample_command(const Command& c) {
+    if (c.positional.size() < 2) throw UsageError("expected FILE SIGNAL...");
+    const Table wave = read_wrdata(c.positional[0]);
+    const double t = c.number("--at");
+    const auto& time = wave.columns[0];
+    if (t < time.front() || t > time.back()) throw Failure("--at is outside the waveform");
+    Figures f;
+    for (std::size_t k = 1; k < c.positional.size(); ++k)
+        f.emplace_back("value_" + label(c.positional[k]),
+                       interpolate(time, wave.column(c.positional[k]), t));
+    return f;
+}
+
+Figures slew_command(const Command& c) {
+    want_positional(c, 2, "FILE SIGNAL");
+    const Table wave = read_wrdata(c.positional[0]);
+    const auto s = slew_rates(wave.columns[0], wave.column(c.positional[1]), c.vdd() / 2,
+                              c.window());
+    return {{"rise_mv_per_ps", s.rise * 1e-9}, {"fall_mv_per_ps", s.fall * 1e-9},
+            {"rise_count", static_cast<double>(s.rise_count)},
+            {"fall_count", static_cast<double>(s.fall_count)}};
+}
+
 void print(std::ostream& out, const Figures& figures) {
     char buffer[64];
     for (const auto& [name, v] : figures) {
@@ -392,6 +612,16 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
                                            "--early-min", "--early-max", "--max-dev"}, {}}},
         {"spacing", {spacing_command, {"--vdd", "--period", "--from", "--to"}, {}}},
         {"steps", {steps_command, {"--from", "--to"}, {}}},
+        {"isf", {isf_command, {"--vdd", "--kicks", "--ref", "--settle", "--half-width",
+                               "--tolerance", "--drift-order", "--from", "--to", "--csv"}, {}}},
+        {"ringjitter", {ringjitter_command, {"--period", "--nodes", "--traversals"}, {}}},
+        {"noisefit", {noisefit_command, {"--white-from", "--white-to", "--flicker-from",
+                                         "--flicker-to", "--column"}, {}}},
+        {"noiserms", {noiserms_command, {"--from", "--to", "--column"}, {}}},
+        {"detnoise", {detnoise_command, {"--from"}, {}}},
+        {"slew", {slew_command, {"--vdd", "--from", "--to"}, {}}},
+        {"crossings", {crossings_command, {"--level", "--from", "--to"}, {"--falling"}}},
+        {"sample", {sample_command, {"--at"}, {}}},
     };
     const auto command = commands.find(args[0]);
     try {

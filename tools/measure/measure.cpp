@@ -2,12 +2,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <limits>
 #include <map>
 #include <string>
 
 namespace lanephase::measure {
-
-namespace {
 
 double interpolate(const std::vector<double>& time, const std::vector<double>& y, double t) {
     const auto upper = std::upper_bound(time.begin(), time.end(), t);
@@ -17,6 +17,8 @@ double interpolate(const std::vector<double>& time, const std::vector<double>& y
     const double span = time[k] - time[k - 1];
     return y[k - 1] + (y[k] - y[k - 1]) * (t - time[k - 1]) / span;
 }
+
+namespace {
 
 int whole(double x, const std::string& what) {
     if (x != std::floor(x) || std::fabs(x) > 1e9) throw Failure(what + " is not an integer");
@@ -288,6 +290,417 @@ Steps time_steps(const std::vector<double>& time, Window window) {
         ++s.count;
     }
     if (s.count == 0) throw Failure("no time step inside the window");
+    return s;
+}
+
+// --- noise ------------------------------------------------------------------------------------
+
+std::vector<double> least_squares(const std::vector<std::vector<double>>& rows,
+                                  const std::vector<double>& y) {
+    const std::size_t m = rows.size();
+    if (m == 0 || rows.size() != y.size()) throw Failure("least squares: no rows");
+    const std::size_t n = rows[0].size();
+    if (m < n) throw Failure("least squares: fewer rows than unknowns");
+    std::vector<std::vector<double>> a(n, std::vector<double>(m));  // by column
+    for (std::size_t i = 0; i < m; ++i) {
+        if (rows[i].size() != n) throw Failure("least squares: ragged rows");
+        for (std::size_t j = 0; j < n; ++j) a[j][i] = rows[i][j];
+    }
+    std::vector<double> b = y;
+    double scale = 0;
+    for (const auto& column : a) {
+        double norm = 0;
+        for (const double x : column) norm += x * x;
+        scale = std::max(scale, std::sqrt(norm));
+    }
+    // Householder reflections column by column
+    for (std::size_t j = 0; j < n; ++j) {
+        double norm = 0;
+        for (std::size_t i = j; i < m; ++i) norm += a[j][i] * a[j][i];
+        norm = std::sqrt(norm);
+        if (!(norm > 1e-10 * scale))
+            throw Failure("least squares: unknown " + std::to_string(j) + " is not determined");
+        const double alpha = a[j][j] > 0 ? -norm : norm;
+        std::vector<double> v(a[j].begin() + static_cast<long>(j), a[j].end());
+        v[0] -= alpha;
+        double vv = 0;
+        for (const double x : v) vv += x * x;
+        for (std::size_t c = j; c < n; ++c) {
+            double dot = 0;
+            for (std::size_t i = j; i < m; ++i) dot += v[i - j] * a[c][i];
+            const double f = 2 * dot / vv;
+            for (std::size_t i = j; i < m; ++i) a[c][i] -= f * v[i - j];
+        }
+        double dot = 0;
+        for (std::size_t i = j; i < m; ++i) dot += v[i - j] * b[i];
+        const double f = 2 * dot / vv;
+        for (std::size_t i = j; i < m; ++i) b[i] -= f * v[i - j];
+    }
+    std::vector<double> x(n);
+    for (std::size_t j = n; j-- > 0;) {
+        double sum = b[j];
+        for (std::size_t c = j + 1; c < n; ++c) sum -= a[c][j] * x[c];
+        x[j] = sum / a[j][j];
+    }
+    return x;
+}
+
+Sensitivity impulse_sensitivity(const std::vector<std::vector<double>>& kicked,
+                                const std::vector<std::vector<double>>& free,
+                                const std::vector<double>& phase_ref,
+                                const std::vector<Kick>& kicks, const KickOptions& o) {
+    if (kicked.empty() || kicked.size() != free.size())
+        throw Failure("each kicked series needs its free series");
+    if (kicks.empty()) throw Failure("no kicks");
+    if (o.drift_order < 0 || o.drift_order > 6) throw Failure("drift order must be 0 to 6");
+    if (!(o.settle > 0) || !(o.half_width >= 0) || !(o.tolerance > 0))
+        throw Failure("settle and tolerance must be positive, half width not negative");
+    if (phase_ref.size() < 2) throw Failure("too few phase-reference edges");
+    Sensitivity s{};
+    s.period = mean_period(phase_ref);
+    const int count = static_cast<int>(kicks.size());
+    for (int k = 0; k < count; ++k) {
+        const std::string name = "kick " + std::to_string(k);
+        if (k > 0 && !(kicks[k].t > kicks[k - 1].t + o.settle + o.half_width))
+            throw Failure(name + " is not a settle time after the one before");
+        if (kicks[k].q == 0) throw Failure(name + " has no charge");
+        if (kicks[k].twin < -1 || kicks[k].twin >= k)
+            throw Failure(name + ": its twin must be an earlier kick");
+    }
+    const auto excluded = [&](double t) {
+        for (const auto& kick : kicks)
+            if (t >= kick.t - o.half_width && t <= kick.t + o.settle) return true;
+        return false;
+    };
+    // each free edge against the kicked ring's nearest edge
+    struct Used {
+        std::size_t series;
+        double t;
+        double d;
+    };
+    std::vector<Used> used;
+    for (std::size_t p = 0; p < free.size(); ++p) {
+        if (kicked[p].empty()) throw Failure("kicked series " + std::to_string(p + 1) + " has no edge");
+        for (const double t : free[p]) {
+            if (excluded(t)) continue;
+            const auto after = std::lower_bound(kicked[p].begin(), kicked[p].end(), t);
+            double nearest = after == kicked[p].end() ? kicked[p].back() : *after;
+            if (after != kicked[p].begin() && std::fabs(*(after - 1) - t) < std::fabs(nearest - t))
+                nearest = *(after - 1);
+            if (std::fabs(nearest - t) > s.period / 4) {
+                char text[120];
+                std::snprintf(text, sizeof text,
+                              "series %zu: no kicked edge within a quarter period of %.4f ns",
+                              p + 1, t * 1e9);
+                throw Failure(text);
+            }
+            used.push_back({p, t, nearest - t});
+        }
+    }
+    // a settled edge between every two kicks, and before the first and after the last
+    for (int k = 0; k <= count; ++k) {
+        const double low = k == 0 ? -std::numeric_limits<double>::infinity()
+                                  : kicks[k - 1].t + o.settle;
+        const double high = k == count ? std::numeric_limits<double>::infinity()
+                                       : kicks[k].t - o.half_width;
+        const bool any = std::any_of(used.begin(), used.end(),
+                                     [&](const Used& u) { return u.t > low && u.t < high; });
+        if (!any)
+            throw Failure(k == 0 ? "no settled edge before the first kick"
+                                 : "kick " + std::to_string(k - 1) + ": no settled edge after it");
+    }
+    double t_low = used.front().t, t_high = t_low;
+    for (const auto& u : used) {
+        t_low = std::min(t_low, u.t);
+        t_high = std::max(t_high, u.t);
+    }
+    const std::size_t offsets = free.size();
+    const std::size_t drift = static_cast<std::size_t>(o.drift_order);
+    const std::size_t unknowns = offsets + drift + kicks.size();
+    std::vector<std::vector<double>> rows;
+    std::vector<double> y;
+    for (const auto& u : used) {
+        std::vector<double> x(unknowns, 0.0);
+        x[u.series] = 1;
+        const double w = 2 * (u.t - t_low) / (t_high - t_low) - 1;
+        for (std::size_t d = 0; d < drift; ++d) x[offsets + d] = std::pow(w, d + 1);
+        for (std::size_t k = 0; k < kicks.size(); ++k) x[offsets + drift + k] = u.t > kicks[k].t ? 1 : 0;
+        rows.push_back(x);
+        y.push_back(u.d * 1e12);  // ps, for the conditioning
+    }
+    const auto c = least_squares(rows, y);
+    double sum = 0, worst = -1;
+    std::size_t worst_row = 0;
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        double fit = 0;
+        for (std::size_t j = 0; j < unknowns; ++j) fit += rows[i][j] * c[j];
+        const double r = std::fabs(y[i] - fit) * 1e-12;
+        sum += r * r;
+        if (r > worst) {
+            worst = r;
+            worst_row = i;
+        }
+    }
+    s.residual_rms = std::sqrt(sum / static_cast<double>(rows.size()));
+    s.residual_max = worst;
+    s.edges_used = static_cast<int>(rows.size());
+    if (worst > o.tolerance) {
+        char text[200];
+        std::snprintf(text, sizeof text,
+                      "the edge of series %zu at %.4f ns is %.3f ps off the fit (a kick missing "
+                      "from the list, or one not settled)",
+                      used[worst_row].series + 1, used[worst_row].t * 1e9, worst * 1e12);
+        throw Failure(text);
+    }
+    for (std::size_t k = 0; k < kicks.size(); ++k) {
+        const auto before =
+            std::lower_bound(phase_ref.begin(), phase_ref.end(), kicks[k].t - o.half_width);
+        if (before == phase_ref.begin())
+            throw Failure("kick " + std::to_string(k) + ": no phase-reference edge before it");
+        const double tau = std::fmod(kicks[k].t - *(before - 1), s.period);
+        const double shift = c[offsets + drift + k] * 1e-12;
+        s.kicks.push_back({tau, shift, shift / kicks[k].q});
+    }
+    // A twin is compared with the partner's h carried to the twin's phase along the line to the
+    // nearest single kick on that side: the ring's drift moves the twin a few ps.
+    const auto wrapped = [&](double d) { return d - s.period * std::round(d / s.period); };
+    for (int k = 0; k < count; ++k) {
+        const int partner = kicks[k].twin;
+        if (partner < 0) continue;
+        const double dtau = wrapped(s.kicks[k].tau - s.kicks[partner].tau);
+        double h_ref = s.kicks[partner].h;
+        int nearest = -1;
+        double nearest_d = 0;
+        for (int j = 0; j < count; ++j) {
+            if (j == partner || kicks[j].twin >= 0) continue;
+            const double d = wrapped(s.kicks[j].tau - s.kicks[partner].tau);
+            if (d == 0 || (d > 0) != (dtau > 0)) continue;
+            if (nearest < 0 || std::fabs(d) < std::fabs(nearest_d)) {
+                nearest = j;
+                nearest_d = d;
+            }
+        }
+        if (dtau != 0 && nearest >= 0)
+            h_ref += (s.kicks[nearest].h - h_ref) * dtau / nearest_d;
+        if (h_ref == 0) throw Failure("kick " + std::to_string(partner) + " shifted nothing");
+        s.twins.push_back({k, partner, s.kicks[k].h / h_ref, dtau});
+    }
+    return s;
+}
+
+namespace {
+
+// Samples on [0, period), sorted, equal phases averaged; linear between, wrapping round.
+struct Periodic {
+    std::vector<double> tau;
+    std::vector<double> value;
+    double period;
+
+    double at(double x) const {
+        x = std::fmod(x, period);
+        if (x < 0) x += period;
+        if (tau.size() == 1) return value[0];
+        const auto upper = std::upper_bound(tau.begin(), tau.end(), x);
+        std::size_t k = static_cast<std::size_t>(upper - tau.begin());
+        double a_tau, b_tau, a, b;
+        if (k == 0 || k == tau.size()) {  // between the last sample and the first, a period on
+            a_tau = tau.back();
+            b_tau = tau.front() + period;
+            a = value.back();
+            b = value.front();
+            if (k == 0) x += period;
+        } else {
+            a_tau = tau[k - 1];
+            b_tau = tau[k];
+            a = value[k - 1];
+            b = value[k];
+        }
+        return a + (b - a) * (x - a_tau) / (b_tau - a_tau);
+    }
+};
+
+Periodic periodic(const std::vector<PhaseSample>& samples, double period, const std::string& what,
+                  bool amplitude) {
+    if (samples.empty()) throw Failure(what + ": no samples");
+    std::vector<PhaseSample> s;
+    for (const auto& sample : samples) {
+        if (!std::isfinite(sample.tau) || !std::isfinite(sample.value))
+            throw Failure(what + ": a sample is not finite");
+        if (amplitude && sample.value < 0) throw Failure(what + ": a noise level is negative");
+        double tau = std::fmod(sample.tau, period);
+        if (tau < 0) tau += period;
+        s.push_back({tau, amplitude ? std::sqrt(sample.value) : sample.value});
+    }
+    std::sort(s.begin(), s.end(),
+              [](const PhaseSample& a, const PhaseSample& b) { return a.tau < b.tau; });
+    Periodic p{{}, {}, period};
+    std::vector<int> count;
+    for (const auto& sample : s) {
+        if (!p.tau.empty() && sample.tau - p.tau.back() <= 1e-9 * period) {
+            p.value.back() += sample.value;
+            ++count.back();
+        } else {
+            p.tau.push_back(sample.tau);
+            p.value.push_back(sample.value);
+            count.push_back(1);
+        }
+    }
+    for (std::size_t k = 0; k < p.value.size(); ++k) p.value[k] /= count[k];
+    return p;
+}
+
+}  // namespace
+
+RingJitter ring_jitter(const std::vector<NodeNoise>& kinds, double period, int nodes) {
+    if (!(period > 0)) throw Failure("period must be positive");
+    if (nodes < 1) throw Failure("each kind needs at least one node");
+    if (kinds.empty()) throw Failure("no node kinds");
+    RingJitter r{};
+    double flicker_sum = 0;
+    for (std::size_t k = 0; k < kinds.size(); ++k) {
+        const std::string name = "kind " + std::to_string(k);
+        const Periodic h = periodic(kinds[k].h, period, name + " sensitivity", false);
+        // white level linear in tau; flicker as its amplitude sqrt(K), linear in tau
+        const Periodic white = periodic(kinds[k].white, period, name + " white level", false);
+        const Periodic root_k = periodic(kinds[k].flicker, period, name + " flicker", true);
+        for (const double w : white.value)
+            if (w < 0) throw Failure(name + " white level: a noise level is negative");
+        std::vector<double> grid = h.tau;
+        grid.insert(grid.end(), white.tau.begin(), white.tau.end());
+        grid.insert(grid.end(), root_k.tau.begin(), root_k.tau.end());
+        std::sort(grid.begin(), grid.end());
+        grid.erase(std::unique(grid.begin(), grid.end()), grid.end());
+        grid.push_back(grid.front() + period);
+        // Simpson on each piece: exact for h^2 S (cubic) and h sqrt(K) (quadratic)
+        double variance = 0, c = 0;
+        for (std::size_t g = 1; g < grid.size(); ++g) {
+            const double a = grid[g - 1], b = grid[g], m = (a + b) / 2;
+            const auto hs = [&](double x) { return h.at(x) * h.at(x) * white.at(x); };
+            const auto hk = [&](double x) { return h.at(x) * root_k.at(x); };
+            variance += (b - a) / 6 * (hs(a) + 4 * hs(m) + hs(b));
+            c += (b - a) / 6 * (hk(a) + 4 * hk(m) + hk(b));
+        }
+        r.white_variance.push_back(variance / 2);
+        r.flicker_c.push_back(c);
+        r.period_variance += nodes * variance / 2;
+        flicker_sum += nodes * c * c;
+    }
+    r.flicker_h = flicker_sum / (period * period);
+    return r;
+}
+
+Spectrum spectrum_of(const Table& table, const std::string& column) {
+    Spectrum s{table.columns[0], table.column(column)};
+    for (std::size_t k = 0; k < s.f.size(); ++k)
+        if (!(s.density[k] > 0)) {
+            char text[120];
+            std::snprintf(text, sizeof text, "%s is not positive at %.4g Hz (%.4g)", column.c_str(),
+                          s.f[k], s.density[k]);
+            throw Failure(text);
+        }
+    return s;
+}
+
+double band_power(const Spectrum& s, double from, double to) {
+    if (!(from > 0) || !(to > from)) throw Failure("band: need 0 < from < to");
+    const double slack = 1e-9;
+    if (from < s.f.front() * (1 - slack) || to > s.f.back() * (1 + slack)) {
+        char text[140];
+        std::snprintf(text, sizeof text, "the spectrum (%.4g to %.4g Hz) does not cover %.4g to %.4g Hz",
+                      s.f.front(), s.f.back(), from, to);
+        throw Failure(text);
+    }
+    double power = 0;
+    for (std::size_t k = 1; k < s.f.size(); ++k) {
+        const double f1 = s.f[k - 1], f2 = s.f[k];
+        const double x1 = std::max(from, f1), x2 = std::min(to, f2);
+        if (!(x2 > x1)) continue;
+        const double p1 = s.density[k - 1] * s.density[k - 1];
+        const double p2 = s.density[k] * s.density[k];
+        const double a = std::log(p2 / p1) / std::log(f2 / f1);
+        if (std::fabs(a + 1) < 1e-9)
+            power += p1 * f1 * std::log(x2 / x1);
+        else
+            power += p1 * f1 / (a + 1) * (std::pow(x2 / f1, a + 1) - std::pow(x1 / f1, a + 1));
+    }
+    return power;
+}
+
+NoiseLevels noise_levels(const Spectrum& s, double white_from, double white_to,
+                         double flicker_from, double flicker_to) {
+    if (!(white_to > white_from) || !(flicker_to > flicker_from))
+        throw Failure("bands: need from < to");
+    std::vector<std::vector<double>> rows;
+    std::vector<double> y;
+    int white_points = 0, flicker_points = 0;
+    for (std::size_t k = 0; k < s.f.size(); ++k) {
+        const double f = s.f[k];
+        const bool white = f >= white_from && f <= white_to;
+        const bool flicker = f >= flicker_from && f <= flicker_to;
+        if (!white && !flicker) continue;
+        white_points += white;
+        flicker_points += flicker;
+        const double p = s.density[k] * s.density[k];
+        rows.push_back({1 / p, 1 / (f * p)});
+        y.push_back(1);
+    }
+    if (white_points < 2) throw Failure("fewer than two points in the white band");
+    if (flicker_points < 2) throw Failure("fewer than two points in the flicker band");
+    const auto c = least_squares(rows, y);
+    NoiseLevels n{c[0], c[1], 0};
+    if (!(n.white > 0)) throw Failure("the fitted white level is not positive");
+    if (n.flicker < 0) {
+        // a flat spectrum fits a K of either sign near zero
+        if (-n.flicker / flicker_from > 0.02 * n.white)
+            throw Failure("the spectrum falls toward low frequency: no flicker noise to fit");
+        n.flicker = 0;
+    }
+    for (std::size_t i = 0; i < rows.size(); ++i)
+        n.misfit = std::max(n.misfit, std::fabs(n.white * rows[i][0] + n.flicker * rows[i][1] - 1));
+    return n;
+}
+
+InputNoise input_noise(const Spectrum& input, const Spectrum& output, double from) {
+    if (input.f != output.f) throw Failure("input and output spectra differ in frequency");
+    std::size_t first = 0;
+    while (first < input.f.size() && input.f[first] < from) ++first;
+    if (first >= input.f.size()) throw Failure("no frequency at or above the band's start");
+    const double g0 = output.density[first] / input.density[first];
+    for (std::size_t k = first + 1; k < input.f.size(); ++k) {
+        const double g = output.density[k] / input.density[k];
+        if (g >= g0 / std::sqrt(2.0)) continue;
+        const double g_prev = output.density[k - 1] / input.density[k - 1];
+        const double x = std::log(g0 / std::sqrt(2.0) / g_prev) / std::log(g / g_prev);
+        const double bandwidth =
+            input.f[k - 1] * std::pow(input.f[k] / input.f[k - 1], x);
+        return {g0, bandwidth, std::sqrt(band_power(input, input.f[first], bandwidth))};
+    }
+    throw Failure("the gain does not fall 3 dB within the spectrum");
+}
+
+Slew slew_rates(const std::vector<double>& time, const std::vector<double>& v, double threshold,
+                Window window) {
+    Slew s{0, 0, 0, 0};
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        const bool was_high = v[k - 1] >= threshold;
+        const bool is_high = v[k] >= threshold;
+        if (was_high == is_high) continue;
+        const double t = time[k - 1] + (threshold - v[k - 1]) * (time[k] - time[k - 1]) /
+                                           (v[k] - v[k - 1]);
+        if (!window.holds(t)) continue;
+        const double slope = (v[k] - v[k - 1]) / (time[k] - time[k - 1]);
+        if (is_high) {
+            s.rise += slope;
+            ++s.rise_count;
+        } else {
+            s.fall -= slope;
+            ++s.fall_count;
+        }
+    }
+    if (s.rise_count == 0 || s.fall_count == 0)
+        throw Failure("too few edges: a slew needs a rising and a falling crossing");
+    s.rise /= s.rise_count;
+    s.fall /= s.fall_count;
     return s;
 }
 

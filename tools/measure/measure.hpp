@@ -2,6 +2,7 @@
 #pragma once
 
 #include <limits>
+#include <string>
 #include <vector>
 
 #include "table.hpp"
@@ -19,6 +20,9 @@ struct Window {
 // Threshold crossings, linearly interpolated; a sample at the threshold counts as high.
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& v,
                               double threshold, Edge edge, Window window = {});
+
+// y at t, linear between points, held past the ends.
+double interpolate(const std::vector<double>& time, const std::vector<double>& y, double t);
 
 // Mean period over the whole cycles between the first and last edge.
 double mean_period(const std::vector<double>& rising);
@@ -117,5 +121,111 @@ struct Steps {
     int count;
 };
 Steps time_steps(const std::vector<double>& time, Window window);
+
+// --- noise: impulse sensitivity, device noise and the jitter they give ------------------------
+
+// Least squares by Householder QR; fails when a column is a combination of the others.
+std::vector<double> least_squares(const std::vector<std::vector<double>>& rows,
+                                  const std::vector<double>& y);
+
+// A short current pulse into a ring node: its centre, its charge (either sign), and the earlier
+// kick it repeats at another charge (-1: none).
+struct Kick {
+    double t;
+    double q;
+    int twin;
+};
+struct KickOptions {
+    double half_width;  // an edge from t - half_width on is after the kick
+    double settle;      // edges this soon after a kick are not used
+    int drift_order;    // polynomial order of a slow drift between the two rings, 0 = none
+    double tolerance;   // largest edge residual the fit may leave
+};
+// tau: kick centre less the last phase-reference edge before it; shift > 0: later edges late.
+struct KickShift {
+    double tau;
+    double shift;
+    double h;  // shift per charge, s/C
+};
+struct Twin {
+    int kick;
+    int partner;
+    double ratio;  // its h over the partner's, carried to its phase (measure.cpp)
+    double dtau;
+};
+struct Sensitivity {
+    std::vector<KickShift> kicks;
+    std::vector<Twin> twins;
+    double period;
+    double residual_rms;
+    double residual_max;
+    int edges_used;
+};
+// The kicked ring's edges against a free copy's in the same transient (one time grid for both),
+// each series in time order: the difference at each free edge is fitted as an offset for each
+// series + a drift + the sum of the shifts of the kicks before it ("A General Theory of Phase
+// Noise in Electrical Oscillators", the impulse sensitivity function, in time units). The
+// period is the phase reference's mean.
+Sensitivity impulse_sensitivity(const std::vector<std::vector<double>>& kicked,
+                                const std::vector<std::vector<double>>& free,
+                                const std::vector<double>& phase_ref,
+                                const std::vector<Kick>& kicks, const KickOptions& options);
+
+// A quantity sampled at phases of the period: taken periodic and linear between samples.
+struct PhaseSample {
+    double tau;
+    double value;
+};
+// One node kind: its sensitivity h (s/C), the white level (A^2/Hz, one-sided) and the flicker
+// coefficient K (A^2, S = K/f) of its short-circuit noise current.
+struct NodeNoise {
+    std::vector<PhaseSample> h;
+    std::vector<PhaseSample> white;
+    std::vector<PhaseSample> flicker;
+};
+// Over one period, for each kind: white variance (1/2) * integral of h^2 S_w, and flicker
+// c = integral of h sqrt(K); each kind counts `nodes` times, uncorrelated.
+struct RingJitter {
+    std::vector<double> white_variance;  // s^2, one node of each kind
+    std::vector<double> flicker_c;       // s, one node of each kind
+    double period_variance;              // s^2, all nodes
+    double flicker_h;                    // S_y(f) = h / f, y = dT / T
+};
+RingJitter ring_jitter(const std::vector<NodeNoise>& kinds, double period, int nodes);
+
+// A .noise spectral density (unit per sqrt(Hz)) against frequency, every point positive.
+struct Spectrum {
+    std::vector<double> f;
+    std::vector<double> density;
+};
+Spectrum spectrum_of(const Table& table, const std::string& column);
+// Integral of density^2 over [from, to], a power law between points.
+double band_power(const Spectrum& s, double from, double to);
+// S = white + flicker / f, fitted in relative error over the two bands.
+struct NoiseLevels {
+    double white;
+    double flicker;
+    double misfit;  // largest |fit / S - 1| over the points used
+};
+NoiseLevels noise_levels(const Spectrum& s, double white_from, double white_to,
+                         double flicker_from, double flicker_to);
+// Gain = output over input density; bandwidth where it first falls 3 dB below its value at
+// `from`; the input density's power up to there.
+struct InputNoise {
+    double gain;
+    double bandwidth;
+    double input_rms;
+};
+InputNoise input_noise(const Spectrum& input, const Spectrum& output, double from);
+
+// Slope at each threshold crossing: the chord of the two samples around it.
+struct Slew {
+    double rise;  // mean, V/s
+    double fall;  // mean magnitude, V/s
+    int rise_count;
+    int fall_count;
+};
+Slew slew_rates(const std::vector<double>& time, const std::vector<double>& v, double threshold,
+                Window window);
 
 }  // namespace lanephase::measure

@@ -143,6 +143,25 @@ Table parse_wrdata(const std::string& text, const std::string& source) {
 
 Table read_wrdata(const std::string& path) { return parse_wrdata(slurp(path), path); }
 
+Table parse_frequency_data(const std::string& text, const std::string& source) {
+    Table table = parse(text, source, split_space);
+    if (lower(table.names[0]) != "frequency")
+        throw Failure(source + ": first column is '" + table.names[0] + "', not frequency");
+    const auto& f = table.columns[0];
+    for (std::size_t k = 0; k < f.size(); ++k) {
+        if (!(f[k] > 0)) throw Failure(source + ": frequency not positive at data row " +
+                                       std::to_string(k + 1));
+        if (k > 0 && !(f[k] > f[k - 1]))
+            throw Failure(source + ": frequency does not rise at data row " + std::to_string(k + 1));
+    }
+    if (f.size() < 2) throw Failure(source + ": fewer than two frequencies");
+    return table;
+}
+
+Table read_frequency_data(const std::string& path) {
+    return parse_frequency_data(slurp(path), path);
+}
+
 Table parse_csv(const std::string& text, const std::string& source) {
     return parse(text, source, split_comma);
 }

@@ -29,6 +29,10 @@ struct Table {
 Table parse_wrdata(const std::string& text, const std::string& source);
 Table read_wrdata(const std::string& path);
 
+// The same layout from a .noise analysis: the first column is frequency, rising.
+Table parse_frequency_data(const std::string& text, const std::string& source);
+Table read_frequency_data(const std::string& path);
+
 // Comma-separated table with a header line of names.
 Table parse_csv(const std::string& text, const std::string& source);
 Table read_csv(const std::string& path);
