@@ -733,14 +733,16 @@ struct KickCase {
     std::vector<double> unlisted_t;  // shifts in the edges that the kick list leaves out
     std::vector<double> unlisted_shift;
     double drift_ps = 1.5;        // both rings, cubic and quadratic over the run
-    double divergence_ps = 0;     // the kicked ring's own, linear over the run
+    double divergence_ps = 0;     // the kicked ring's own, linear from its first kick
 
     double drift(double t) const {
         const double x = (t - 12 * ns) / (10 * ns);
         return drift_ps * ps * (x * x * x + 0.5 * x * x);
     }
     double displacement(double t) const {
-        double d = drift(t) + divergence_ps * ps * (t - 12 * ns) / (10 * ns);
+        double d = drift(t);
+        if (!this->t.empty() && t > this->t[0])
+            d += divergence_ps * ps * (t - this->t[0]) / (10 * ns);
         for (std::size_t k = 0; k < this->t.size(); ++k)
             if (t > this->t[k]) d += shift[k];
         for (std::size_t k = 0; k < unlisted_t.size(); ++k)
@@ -755,11 +757,22 @@ struct KickCase {
         }
         return e;
     }
+    // rising edges as edges(), falling 700 ps of nominal time later, each moved as at its time
+    std::vector<Crossing> wave(int phase, bool kicked) const {
+        std::vector<Crossing> c;
+        for (int j = 0; j < 15; ++j) {
+            const double rise = 1 * ns + phase * period / 8 + j * period;
+            const double fall = rise + 700 * ps;
+            c.push_back({rise + (kicked ? displacement(rise) : drift(rise)), true});
+            c.push_back({fall + (kicked ? displacement(fall) : drift(fall)), false});
+        }
+        return c;
+    }
     std::string files(const std::string& name) const {
         Wave w = grid(26 * ns);
         for (int p = 0; p < 8; ++p) {
-            w.add("v(ph" + std::to_string(p) + ")", clock(edges(p), 700 * ps));
-            w.add("v(fr" + std::to_string(p) + ")", clock(edges(p, false), 700 * ps));
+            w.add("v(ph" + std::to_string(p) + ")", wave(p, true));
+            w.add("v(fr" + std::to_string(p) + ")", wave(p, false));
         }
         std::string csv = "t_ns,q_fc,twin\n";
         char row[80];
@@ -866,7 +879,7 @@ void test_isf() {
     check_fails(isf("isf_dropped"), "a list short of the kicks in the edges fails");
 
     KickCase late = c;
-    late.t.push_back(24.0 * ns);
+    late.t.push_back(24.6 * ns);
     late.q_fc.push_back(4);
     late.shift.push_back(0);
     late.twin.push_back(-1);

@@ -69,17 +69,18 @@ const char* const usage =
     "        [--drift-order N] [--from S] [--to S] [--csv CSV] KICKED:FREE...\n"
     "      impulse sensitivity from one transient holding a kicked ring and a free copy:\n"
     "      CSV header t_ns,q_fc,twin (pulse centre, charge, the earlier kick it repeats or\n"
-    "      -1). Each rising edge of a FREE signal in the window, less those from half-width\n"
-    "      before a kick to settle after it, is paired with the nearest of its KICKED\n"
-    "      signal; the differences are fitted as an offset for each pair + a drift of order\n"
-    "      N (default 0: none) + the shifts of the kicks before them, every residual within\n"
-    "      tolerance. tau = kick centre less the last rising edge of --ref before the kick,\n"
-    "      modulo its mean period; shift > 0: later edges late. tau_ps_K, shift_ps_K,\n"
-    "      h_ps_per_fc_K for each kick, and for a kick that repeats one: linearity_ratio_K\n"
-    "      (its h over the other's, carried to its phase along the line to the nearest\n"
-    "      single kick that side) and twin_dtau_ps_K; linearity_err_pct (largest\n"
-    "      |ratio - 1|), period_ps, residual_rms_ps, residual_max_ps, edges_used,\n"
-    "      kick_count; CSV rows kick,tau_ps,q_fc,shift_ps,h_ps_per_fc\n"
+    "      -1). Each edge of a FREE signal in the window (rising and falling), less those\n"
+    "      from half-width before a kick to settle after it, is paired with the nearest\n"
+    "      like edge of its KICKED signal; the differences (zero before the first kick)\n"
+    "      are fitted as a drift from the first kick of order N (default 0: none) + the\n"
+    "      shifts of the kicks before them, every residual within tolerance. tau = kick\n"
+    "      centre less the last rising edge of --ref before it, modulo that signal's mean\n"
+    "      period; shift > 0: later edges late. tau_ps_K, shift_ps_K, h_ps_per_fc_K for\n"
+    "      each kick, and for a kick that repeats one: linearity_ratio_K (its h over the\n"
+    "      other's, carried to its phase along the line to the nearest single kick that\n"
+    "      side) and twin_dtau_ps_K; linearity_err_pct (largest |ratio - 1|), period_ps,\n"
+    "      residual_rms_ps, residual_max_ps, edges_used, kick_count; CSV rows\n"
+    "      kick,tau_ps,q_fc,shift_ps,h_ps_per_fc\n"
     "  ringjitter --period S --nodes N --traversals N ISF_CSV NOISE_CSV [ISF_CSV NOISE_CSV...]\n"
     "      one pair for each node kind: ISF_CSV columns tau_ps,h_ps_per_fc; NOISE_CSV columns\n"
     "      tau_ps,white_pa2_per_hz,flicker_pa2 (S = white + flicker / f, one-sided), each\n"
@@ -399,11 +400,15 @@ Figures isf_command(const Command& c) {
         const auto colon = pair.find(':');
         if (colon == std::string::npos || colon == 0 || colon + 1 == pair.size())
             throw UsageError("expected KICKED:FREE, not '" + pair + "'");
-        kicked.push_back(rising(wave, pair.substr(0, colon), vdd));
-        free.push_back(rising(wave, pair.substr(colon + 1), vdd, c.window()));
-        if (free.back().size() < 2) throw Failure("too few edges: " + pair + " in the window");
+        // both edges: a kick moves one of the ring's two waves first, and the other follows
+        // over periods; their mean settles within half a period
+        for (const Edge edge : {Edge::rising, Edge::falling}) {
+            kicked.push_back(edges_of(wave, pair.substr(0, colon), vdd, edge, Window{}));
+            free.push_back(edges_of(wave, pair.substr(colon + 1), vdd, edge, c.window()));
+            if (free.back().size() < 2) throw Failure("too few edges: " + pair + " in the window");
+        }
     }
-    const auto ref = rising(wave, c.text("--ref"), vdd, c.window());
+    const auto ref = rising(wave, c.text("--ref"), vdd);
     const auto s = impulse_sensitivity(kicked, free, ref, kicks, o);
     Figures f;
     std::vector<std::string> rows;

@@ -409,20 +409,19 @@ Sensitivity impulse_sensitivity(const std::vector<std::vector<double>>& kicked,
             throw Failure(k == 0 ? "no settled edge before the first kick"
                                  : "kick " + std::to_string(k - 1) + ": no settled edge after it");
     }
-    double t_low = used.front().t, t_high = t_low;
-    for (const auto& u : used) {
-        t_low = std::min(t_low, u.t);
-        t_high = std::max(t_high, u.t);
-    }
-    const std::size_t offsets = free.size();
+    double t_high = used.front().t;
+    for (const auto& u : used) t_high = std::max(t_high, u.t);
+    // No offset: the two rings are one circuit twice on one time grid, the same until the
+    // first kick.
+    const std::size_t offsets = 0;
     const std::size_t drift = static_cast<std::size_t>(o.drift_order);
     const std::size_t unknowns = offsets + drift + kicks.size();
     std::vector<std::vector<double>> rows;
     std::vector<double> y;
     for (const auto& u : used) {
         std::vector<double> x(unknowns, 0.0);
-        x[u.series] = 1;
-        const double w = 2 * (u.t - t_low) / (t_high - t_low) - 1;
+        // a drift between the rings can only start at the first kick
+        const double w = std::max(0.0, u.t - kicks.front().t) / (t_high - kicks.front().t);
         for (std::size_t d = 0; d < drift; ++d) x[offsets + d] = std::pow(w, d + 1);
         for (std::size_t k = 0; k < kicks.size(); ++k) x[offsets + drift + k] = u.t > kicks[k].t ? 1 : 0;
         rows.push_back(x);

@@ -138,7 +138,7 @@ struct Kick {
 struct KickOptions {
     double half_width;  // an edge from t - half_width on is after the kick
     double settle;      // edges this soon after a kick are not used
-    int drift_order;    // polynomial order of a slow drift between the two rings, 0 = none
+    int drift_order;    // polynomial order of a drift between the rings from the first kick
     double tolerance;   // largest edge residual the fit may leave
 };
 // tau: kick centre less the last phase-reference edge before it; shift > 0: later edges late.
@@ -161,9 +161,9 @@ struct Sensitivity {
     double residual_max;
     int edges_used;
 };
-// The kicked ring's edges against a free copy's in the same transient (one time grid for both),
-// each series in time order: the difference at each free edge is fitted as an offset for each
-// series + a drift + the sum of the shifts of the kicks before it ("A General Theory of Phase
+// The kicked ring's edges against a free copy's in the same transient (one time grid for both,
+// the same until the first kick), each series in time order: the difference at each free edge
+// is fitted as a drift + the sum of the shifts of the kicks before it ("A General Theory of Phase
 // Noise in Electrical Oscillators", the impulse sensitivity function, in time units). The
 // period is the phase reference's mean.
 Sensitivity impulse_sensitivity(const std::vector<std::vector<double>>& kicked,
