@@ -1,0 +1,602 @@
+"""Noise parameters of the loop model at the bench's corner. Every figure is an estimate from
+simulated sensitivities and device noise: no transient here carries a noise source."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from codes import CODE_PORTS, code_levels  # noqa: E402
+from spicerun import SUPPLY, BenchError, figures_of, includes, lpmeasure  # noqa: E402
+
+TAPS = ["1", "2", "3", "4", "1b", "2b", "3b", "4b"]
+STAGE_NODES = [f"s{tap}" for tap in TAPS]
+
+
+def node(tag, name):
+    """A ring's node, by its copy's tag: f for a free ring, k for a kicked one."""
+    return f"{tag}_{name}"
+
+
+def inner(tag, name):
+    """A node inside the middle stage (stage 2) of the copy's line."""
+    return f"xline_{tag}.xstage2.{name}"
+
+
+PHASE_REFERENCE = "s3"
+
+# Node kinds, both on the middle stage's side a: its output, and the inner node y that the
+# keepers hold. ring: the node in a ring copy; cell: the node in the one-stage deck of
+# device_noise; drivers: the nodes whose devices drive it, by their names in the two.
+KINDS = {
+    "out": {"ring": lambda tag: node(tag, "s3"), "cell": "out",
+            "drivers": {"xs.ya": lambda tag: inner(tag, "ya"), "outb": lambda tag: node(tag, "s3b")}},
+    "inner": {"ring": lambda tag: inner(tag, "ya"), "cell": "xs.ya",
+              "drivers": {"xs.ma": lambda tag: inner(tag, "ma"), "xs.kda": lambda tag: inner(tag, "kda")}},
+}
+STAGE_INPUTS = {"in": lambda tag: node(tag, "s2"), "inb": lambda tag: node(tag, "s2b")}
+# The model counts eight nodes of each kind in the ring (four stages, two sides), each with the
+# middle stage's sensitivity and noise shifted in phase.
+NODES_PER_KIND = 8
+TRAVERSALS_PER_PERIOD = 8
+
+# The ring starts from a kicked reference pair; the free ring's first whole period after START
+# gives the bias points and the phase origin of the kicks. The kicked runs hold a free copy,
+# so the ring's slow settling from its start (0.2 % in period) needs no waiting.
+SELECT_RELEASE = 0.6e-9
+START = 1.8e-9
+
+# Each sensitivity run holds the kicked ring and a free copy on one time grid: the kick's
+# breakpoints and step changes fall on both, and so does the ring's slow settling from its
+# start. Kicks of no charge then move nothing (1e-5 ps); into one ring alone they moved the
+# edges by up to 0.36 ps at this step and 0.03 ps at 270 steps a period, and a polynomial fit of
+# the settling left up to 0.1 ps in the shifts. The loop's step; the free ring alone runs at it
+# too, so that its phases hold in the kicked runs up to the first kick.
+STEPS_PER_PERIOD = 90
+
+# Kicks: a 5 ps ramp, 5 ps flat and 5 ps ramp, charge = amplitude * 10 ps. A kick moves one of
+# the ring's two waves (rising and falling edges) first and the other follows over a period or
+# two; the fit takes both edges of every stage output, whose mean settles within a third of a
+# period (at tt, a fit of rising edges alone left 0.06 ps of a 0.3 ps shift in the kicks that
+# followed 0.75 of a period later). Edges from 10 ps before a kick's centre to 0.35 of a period
+# after it are not used. Charges: the response bends in proportion to the charge (twice 1 fC on
+# the output gave 1.073 of twice the shift at ss; the inner node sits in the keepers'
+# regenerative loop, and twice 0.5 fC there gave 1.053 and 0.956 at tt), while the solver's
+# tolerances leave about 0.005 ps in a shift.
+KICK_RAMP = 5e-12
+KICK_CHARGE = {"out": 0.5e-15, "inner": 0.25e-15}
+KICK_HALF_WIDTH = 10e-12
+SETTLE_PERIODS = 0.35
+SPACING_PERIODS = 0.5
+TRANSITION_SPAN = 0.08
+KICKS_PER_TRANSITION = 7
+KICKS_PER_LEVEL = 2
+FIT_TOLERANCE = 0.2e-12
+LINEARITY_LIMIT_PCT = 5.0
+
+# Device noise at 8 instants across each of the node's transitions (levels of the swing) and
+# the middle of each flat level.
+NOISE_LEVELS = [0.03, 0.17, 0.31, 0.45, 0.55, 0.69, 0.83, 0.97]
+WHITE_BAND = ("100meg", "1g")
+FLICKER_BAND = ("1k", "100k")
+
+
+def _wave_names(names):
+    return " ".join(f"v({name})" for name in names)
+
+
+def ring_copy(tag):
+    """One ring: line with its tap buffers, window taps and tap copies, and the phase buffers,
+    started from the shared kick and select sources through kit buffers, its codes through kit
+    inverters. The lane samplers sit behind the phase buffers and are left out."""
+    n = lambda name: node(tag, name)  # noqa: E731
+    lines = [f"* ring {tag}",
+             f"xkp_{tag} kick 0 0 vlog vlog {n('refp')} sky130_fd_sc_hd__buf_1",
+             f"xkn_{tag} kick 0 0 vlog vlog {n('refn')} sky130_fd_sc_hd__inv_1",
+             f"xks_{tag} selsrc 0 0 vlog vlog {n('sel')} sky130_fd_sc_hd__buf_1",
+             f"xksb_{tag} selsrc 0 0 vlog vlog {n('selb')} sky130_fd_sc_hd__inv_1",
+             f"xline_{tag} " + " ".join(n(x) for x in ["refp", "refn", "sel", "selb"] + STAGE_NODES
+                                        + [f"t{tap}" for tap in TAPS] + ["topen", "s1n", "s4bn"]
+                                        + CODE_PORTS) + f" {SUPPLY} 0 line"]
+    for phase, tap in enumerate(TAPS):
+        lines.append(f"xph{phase}_{tag} {n('t' + tap)} {n(f'ph{phase}')} {SUPPLY} 0 phbuf")
+    for port in CODE_PORTS:
+        lines.append(f"xlv_{tag}_{port} lv_{port} 0 0 vlog vlog {n(port)} sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def ring_lines(run, band, f0, stop, step, tags, saves, kicks=None, kicked=None):
+    """A deck of ring copies from one start; kicks into the node `kicked`."""
+    lines = [f"* rings at band {band}, F {f0}", *includes(run),
+             f"vsupply {SUPPLY} 0 {{vdd}}", "vlog vlog 0 {vdd}",
+             "* a reference pulse pair through kit buffers starts each ring differentially",
+             "vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd})",
+             f"vsel selsrc 0 pwl(0 {{vdd}} {SELECT_RELEASE:.4g} {{vdd}} "
+             f"{SELECT_RELEASE + 50e-12:.4g} 0)",
+             "* code levels, each copy's ports through its own kit inverters"]
+    levels = code_levels(band, f0)
+    for port in CODE_PORTS:
+        lines.append(f"vlv_{port} lv_{port} 0 {'0' if levels[port] else '{vdd}'}")
+    for tag in tags:
+        lines += ring_copy(tag)
+    if kicks:
+        points = ["0 0"]
+        for t, q, _ in kicks:
+            amplitude = q / (2 * KICK_RAMP)
+            points.append(f"{t - 1.5 * KICK_RAMP:.7e} 0 {t - 0.5 * KICK_RAMP:.7e} {amplitude:.6e} "
+                          f"{t + 0.5 * KICK_RAMP:.7e} {amplitude:.6e} {t + 1.5 * KICK_RAMP:.7e} 0")
+        lines += ["* kick stimulus: a kit-free current pulse into the node, a measurement, "
+                  "not a block", f"ikick 0 {kicked} pwl({' '.join(points)})"]
+    lines += [".option klu", ".control", "set num_threads=1", f"save {_wave_names(saves)}",
+              f"tran 10p {stop:.6e} 0 {step:.4g} uic",
+              "set wr_singlescale", "set wr_vecnames"]
+    return lines
+
+
+def _crossings(data, signal, level, falling, start, stop):
+    args = ["crossings", data, signal, "--level", level, "--from", start, "--to", stop]
+    if falling:
+        args.append("--falling")
+    figures = lpmeasure(*args)
+    return [figures[f"crossing_ps_{k}"] * 1e-12 for k in range(int(figures["crossing_count"]))]
+
+
+def free_ring(run, vdd, band, f0, period_ps):
+    """The unkicked ring to a whole period after START and a little beyond: its waveform, period
+    and the phases of each node kind's transitions against the phase reference's rising edge."""
+    t_guess = period_ps * 1e-12
+    step = t_guess / STEPS_PER_PERIOD
+    stop = START + 2.7 * t_guess
+    tag = "f"
+    saves = [node(tag, name) for name in STAGE_NODES] + [inner(tag, x) for x in ("ya", "ma", "kda")]
+    lines = ring_lines(run, band, f0, stop, step, [tag], saves)
+    lines += [f"wrdata free_ring.dat {_wave_names(saves)}", ".endc", ".end"]
+    run.ngspice("free_ring", lines)
+    data = run.path("free_ring.dat")
+    rising = _crossings(data, node(tag, PHASE_REFERENCE), vdd / 2, False, START, stop)
+    if len(rising) < 2:
+        raise BenchError("the free ring has no whole period after its start")
+    t_a, t_b = rising[0], rising[1]
+    period = t_b - t_a
+    if abs(period / t_guess - 1) > 0.02:
+        raise BenchError(f"the free ring runs at {period * 1e12:.1f} ps, not near {period_ps} ps: "
+                         "not the corner's 640 MHz code")
+    if stop - t_b < 0.6 * period:
+        raise BenchError("the free ring stops too soon after its last whole period")
+    ring = {"data": data, "tag": tag, "t_a": t_a, "t_b": t_b, "period": period, "stop": stop,
+            "step": step, "plan_period": t_guess, "transitions": {}}
+    for kind, spec in KINDS.items():
+        signal = spec["ring"](tag)
+        found = {}
+        for falling in (False, True):
+            middle = _crossings(data, signal, vdd / 2, falling, t_a - 1e-12, t_b - 1e-12)
+            if len(middle) != 1:
+                raise BenchError(f"{signal} crosses VDD/2 {len(middle)} times a period "
+                                 f"{'falling' if falling else 'rising'}")
+            t_c = middle[0]
+            times = []
+            for level in NOISE_LEVELS:
+                at = _crossings(data, signal, level * vdd, falling,
+                                t_c - period / 2, t_c + period / 2)
+                times.append(min(at, key=lambda t: abs(t - t_c)))
+            found["fall" if falling else "rise"] = {"centre": t_c, "times": sorted(times)}
+        ring["transitions"][kind] = found
+    run.log(f"free ring: period {period * 1e12:.2f} ps, reference edge {t_a * 1e9:.4f} ns")
+    return ring
+
+
+def _phase(ring, t):
+    return (t - ring["t_a"]) % ring["period"]
+
+
+def kick_phases(ring, kind):
+    """(tau, sign of h expected): dense across each transition (its VDD/2 crossing 0.08 of a
+    period either side: the inner node's slow top and tail, out to 0.2 of a period from its
+    crossing, carry little sensitivity), sparse across each level. A charge that helps a rising
+    node brings the edges early."""
+    period = ring["period"]
+    spans = []
+    for name in ("rise", "fall"):
+        centre = ring["transitions"][kind][name]["centre"]
+        spans.append((centre - TRANSITION_SPAN * period, centre + TRANSITION_SPAN * period))
+    phases = []
+    for (low, high), sign in zip(spans, (-1, 1)):
+        for k in range(KICKS_PER_TRANSITION):
+            phases.append((_phase(ring, low + (high - low) * k / (KICKS_PER_TRANSITION - 1)), sign))
+    for (_, end), (begin, _) in ((spans[0], spans[1]), (spans[1], spans[0])):
+        gap = (begin - end) % period
+        for k in range(KICKS_PER_LEVEL):
+            phases.append((_phase(ring, end + gap * (k + 1) / (KICKS_PER_LEVEL + 1)), 1))
+    return phases
+
+
+def kick_schedule(ring, kind):
+    """Kicks from the free ring's first reference edge on, each the soonest one that keeps the
+    spacing, the charges' signs alternating the expected shifts. The kick nearest each
+    transition's centre is repeated a period later at twice the charge, for the linearity check,
+    and again a period on at its own charge. Rows: (t, q, the kick repeated or -1). The phases advance on the loop's period at this code
+    (period_ps); the free ring's first period is not yet settled."""
+    period = ring["plan_period"]
+    pending = kick_phases(ring, kind)
+    repeated = set()
+    for name in ("rise", "fall"):
+        centre = _phase(ring, ring["transitions"][kind][name]["centre"])
+        repeated.add(min(pending, key=lambda p: abs((p[0] - centre + period / 2) % period
+                                                    - period / 2)))
+    kicks = []
+    t_last = ring["t_a"]
+    while pending:
+        def soonest(phase):
+            earliest = t_last + SPACING_PERIODS * period
+            return earliest + (ring["t_a"] + phase[0] - earliest) % period
+        phase = min(pending, key=soonest)
+        pending.remove(phase)
+        t = soonest(phase)
+        q = (1 if len(kicks) % 2 == 0 else -1) * phase[1] * KICK_CHARGE[kind]
+        kicks.append((t, q, -1))
+        t_last = t
+        if phase in repeated:
+            # the twin, and a period later the partner's charge again: the ring's period drifts
+            # from the plan, so the twin lands a ps or two off its partner's phase, and the
+            # linearity check carries h to the twin's phase between these two
+            kicks.append((t + period, 2 * q, len(kicks) - 1))
+            kicks.append((t + 2 * period, q, -1))
+            t_last = t + 2 * period
+    return kicks
+
+
+def isf(run, vdd, band, f0, period_ps, ring=None):
+    """Impulse sensitivity of the free ring's node kinds ("A General Theory of Phase Noise in
+    Electrical Oscillators", Hajimiri and Lee, the impulse sensitivity function), in time: the
+    shift of all later edges per charge into the node at phase tau after the middle stage
+    output's rising edge (ps/fC). One transient a kind, holding the kicked ring and a free
+    copy, the kicks spread over a period; an estimate from simulated sensitivities."""
+    if ring is None:
+        ring = free_ring(run, vdd, band, f0, period_ps)
+    period = ring["period"]
+    result = {"ring": ring, "kinds": {}}
+    pairs = [f"{node('k', name)}:{node('f', name)}" for name in STAGE_NODES]
+    for kind, spec in KINDS.items():
+        kicks = kick_schedule(ring, kind)
+        stop = kicks[-1][0] + 0.7 * period
+        name = f"isf_{kind}"
+        saves = [node(tag, x) for tag in ("k", "f") for x in STAGE_NODES]
+        lines = ring_lines(run, band, f0, stop, ring["step"], ["k", "f"], saves, kicks,
+                           spec["ring"]("k"))
+        lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
+        cpu = run.cpu_seconds
+        run.ngspice(name, lines)
+        kicks_csv = run.path(f"{name}_kicks.csv")
+        with open(kicks_csv, "w") as handle:
+            handle.write("t_ns,q_fc,twin\n")
+            for t, q, twin in kicks:
+                handle.write(f"{t * 1e9:.7f},{q * 1e15:.6g},{twin}\n")
+        table = run.path(f"{name}.csv")
+        figures = lpmeasure("isf", run.path(f"{name}.dat"), "--vdd", vdd, "--kicks", kicks_csv,
+                            "--ref", node("k", PHASE_REFERENCE), "--settle",
+                            SETTLE_PERIODS * period, "--half-width", KICK_HALF_WIDTH,
+                            "--tolerance", FIT_TOLERANCE, "--from", ring["t_a"] - period / 2,
+                            "--csv", table, *pairs)
+        points = [(figures[f"tau_ps_{k}"], figures[f"h_ps_per_fc_{k}"], kicks[k][1] * 1e15)
+                  for k in range(len(kicks))]
+        linearity = {k: (figures[f"linearity_ratio_{k}"], figures[f"twin_dtau_ps_{k}"])
+                     for k in range(len(kicks)) if kicks[k][2] >= 0}
+        result["kinds"][kind] = {"table": table, "points": points, "linearity": linearity,
+                                 "linearity_err_pct": figures["linearity_err_pct"],
+                                 "period_ps": figures["period_ps"],
+                                 "residual_rms_ps": figures["residual_rms_ps"],
+                                 "residual_max_ps": figures["residual_max_ps"],
+                                 "cpu_seconds": run.cpu_seconds - cpu}
+        run.log(f"isf {kind}: {len(kicks)} kicks, residual rms {figures['residual_rms_ps']:.3f} "
+                f"ps, linearity {figures['linearity_err_pct']:.2f} %")
+        if figures["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
+            raise BenchError(f"isf {kind}: twice the charge moves the edges "
+                             f"{figures['linearity_err_pct']:.1f} % off twice the shift: "
+                             "the kicks are not small")
+    return result
+
+
+def _sample(data, t, signals):
+    figures = lpmeasure("sample", data, "--at", t, *[f"v({s})" for s in signals])
+    return {s: figures["value_" + s.replace(".", "_")] for s in signals}
+
+
+def noise_instants(ring, kind):
+    """Times in the free ring's whole period: eight across each transition, one in the middle
+    of each level."""
+    period = ring["period"]
+    rise = ring["transitions"][kind]["rise"]["times"]
+    fall = ring["transitions"][kind]["fall"]["times"]
+    high = rise[-1] + ((fall[0] - rise[-1]) % period) / 2
+    low = fall[-1] + ((rise[0] - fall[-1]) % period) / 2
+    return [ring["t_a"] + _phase(ring, t) for t in rise + [high] + fall + [low]]
+
+
+def device_noise(run, vdd, band, f0, period_ps, ring=None):
+    """Short-circuit noise current of each node kind at the cycle's bias points: one stage, the
+    node held at its ring voltage by a source through a 0 V probe, the stage's inputs and the
+    nodes that drive the devices on the node held at theirs, the codes at their levels; .noise
+    of the probe current through a current-controlled voltage source (noiseless), on the
+    default solver (KLU breaks .noise). White level from 100 MHz to 1 GHz and flicker
+    coefficient from 1 kHz to 100 kHz at each instant. The next stage's mux pass devices also
+    touch the output node; their noise enters between the output and the next stage's mux
+    node, which move together through the pass device, and is left out."""
+    if ring is None:
+        ring = free_ring(run, vdd, band, f0, period_ps)
+    levels = code_levels(band, f0)
+    # the middle stage's code ports, named as the line names them
+    ports = ([f"c{bit}" for bit in range(4)] + [f"cb{bit}" for bit in range(4)]
+             + [f"fnb2_{bit}" for bit in range(4)] + [f"ft2_{bit}" for bit in range(7)]
+             + [f"ftb2_{bit}" for bit in range(7)])
+    tag = ring["tag"]
+    result = {}
+    for kind, spec in KINDS.items():
+        holds = {cell: name(tag) for cell, name in STAGE_INPUTS.items()}
+        holds.update({cell: name(tag) for cell, name in spec["drivers"].items()})
+        instants = noise_instants(ring, kind)
+        held = spec["ring"](tag)
+        signals = [held] + list(holds.values())
+        lines = [f"* {kind} node noise at the ring's bias points", *includes(run),
+                 f"vsupply {SUPPLY} 0 {{vdd}}",
+                 "* the middle stage; its mux's reference side tied off as in the line",
+                 f"xs in inb 0 {SUPPLY} 0 {SUPPLY} out outb {' '.join(ports)} {SUPPLY} 0 dstage"]
+        for port in ports:
+            lines.append(f"vc_{port} {port} 0 {'{vdd}' if levels[port] else '0'}")
+        lines += ["* the node, through the probe; its drivers and the stage inputs",
+                  "vhold hold 0 dc 0 ac 1", f"vprobe hold {spec['cell']} 0",
+                  "hsense sense 0 vprobe 1"]
+        names = {}
+        for index, cell_node in enumerate(holds):
+            names[cell_node] = f"vd{index}"
+            lines.append(f"vd{index} {cell_node} 0 dc 0")
+        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        rows = []
+        for index, t in enumerate(instants):
+            values = _sample(ring["data"], t, signals)
+            control.append(f"alter vhold dc = {values[held]:.6f}")
+            for cell_node, ring_signal in holds.items():
+                control.append(f"alter {names[cell_node]} dc = {values[ring_signal]:.6f}")
+            control += ["noise v(sense) vhold dec 10 1k 10g", "setplot previous",
+                        f"wrdata noise_{kind}_{index}.dat onoise_spectrum"]
+            rows.append((_phase(ring, t), values[held]))
+        control += [".endc", ".end"]
+        cpu = run.cpu_seconds
+        run.ngspice(f"noise_{kind}", lines + control)
+        table = run.path(f"noise_{kind}.csv")
+        points = []
+        with open(table, "w") as handle:
+            handle.write("tau_ps,white_pa2_per_hz,flicker_pa2\n")
+            for index, (tau, volts) in enumerate(rows):
+                fit = lpmeasure("noisefit", run.path(f"noise_{kind}_{index}.dat"),
+                                "--white-from", WHITE_BAND[0], "--white-to", WHITE_BAND[1],
+                                "--flicker-from", FLICKER_BAND[0], "--flicker-to", FLICKER_BAND[1])
+                handle.write(f"{tau * 1e12:.4f},{fit['white_pa2_per_hz']:.6g},{fit['flicker_pa2']:.6g}\n")
+                points.append((tau * 1e12, volts, fit["white_pa2_per_hz"], fit["flicker_pa2"],
+                               fit["misfit_pct"]))
+        result[kind] = {"table": table, "points": points, "cpu_seconds": run.cpu_seconds - cpu}
+    return result
+
+
+def ring_jitter(isf_result, noise_result):
+    """White jitter of a stage traversal and the flicker of the ring's fractional period, from
+    the sensitivities and the device noise (an estimate from simulated sensitivities)."""
+    period = sum(k["period_ps"] for k in isf_result["kinds"].values()) / len(isf_result["kinds"])
+    tables = []
+    for kind in KINDS:
+        tables += [isf_result["kinds"][kind]["table"], noise_result[kind]["table"]]
+    # eight nodes of each kind in the ring, eight traversals a period
+    figures = lpmeasure("ringjitter", "--period", period * 1e-12, "--nodes", NODES_PER_KIND,
+                        "--traversals", TRAVERSALS_PER_PERIOD, *tables)
+    return {"white_ps": figures["white_ps"], "flicker_h": figures["flicker_h_ppm2"] * 1e-12,
+            "period_sigma_ps": figures["period_sigma_ps"],
+            "kinds": {kind: {"white_var_fs2": figures[f"white_var_fs2_{k}"],
+                             "flicker_c_fs": figures[f"flicker_c_fs_{k}"]}
+                      for k, kind in enumerate(KINDS)}}
+
+
+# --- buffers and detector --------------------------------------------------------------------
+
+EDGE_STEP = 1e-12
+BUFFER_BAND = ("1k", "10g")
+
+
+def _tap_load(tap, tag, replica=True):
+    """A tap buffer output's load in the line: a divider clock inverter copy, a detector
+    replica pass (t4b feeds the detector itself instead), and its phase buffer with the lane
+    loads."""
+    lines = [f"xtl_ck_{tag} {tap} {SUPPLY} 0 selgen_tap",
+             f"xtl_ph_{tag} {tap} ph_{tag} {SUPPLY} 0 phbuf", *_lane_load(f"ph_{tag}", tag)]
+    if replica:
+        lines.append(f"xtl_pd_{tag} {tap} dp_{tag} dy_{tag} {SUPPLY} 0 bbpd_pass")
+    return lines
+
+
+def _lane_load(phase, tag):
+    lines = [f"xwire_{tag} {phase} phf_{tag} 0 wire50f"]
+    for lane in range(4):
+        lines.append(f"xlane_{tag}_{lane} phf_{tag} {SUPPLY} 0 lanesampler")
+    return lines
+
+
+def _selgen_load(ref, tag, reset=False):
+    """selgen on the reference buffer's output, its other inputs held by kit inverters: armed
+    with the window open, or in reset (so that none of its latches sits at its metastable
+    point while the reference is held at mid-rail; its gates on the reference are the same)."""
+    inputs = {"st7": 1, "wtap": 0, "s1n": 1, "s4bn": 1, "park": 0, "inj": 1,
+              "rstb": 0 if reset else 1}
+    lines = []
+    for name, level in inputs.items():
+        lines += [f"vsg_{name}_{tag} sgk_{name}_{tag} 0 {'0' if level else '{vdd}'}",
+                  f"xsg_{name}_{tag} sgk_{name}_{tag} 0 0 vlog vlog sg_{name}_{tag} "
+                  "sky130_fd_sc_hd__inv_1"]
+    ports = " ".join(f"sg_{name}_{tag}" for name in inputs)
+    outputs = " ".join(f"sgo_{name}_{tag}" for name in
+                       ("refp", "refn", "sel", "selb", "injected", "parked", "late", "pre"))
+    lines.append(f"xsg_{tag} {ref} {ports} {outputs} {SUPPLY} 0 selgen")
+    return lines
+
+
+def _trip_points(run, vdd, cells):
+    """Each bare buffer's input level where its output crosses VDD/2: a coarse and a fine DC
+    sweep. The loads are gates only and leave the DC transfer as it is; a sweep with selgen on
+    the reference buffer took 30 ms a point."""
+    half = vdd / 2
+    lines = ["* buffer trip points", *includes(run), f"vsupply {SUPPLY} 0 {{vdd}}"]
+    control = [".control", "set num_threads=1"]
+    for cell in cells:
+        lines += [f"vin_{cell} in_{cell} 0 dc 0", f"x_{cell} in_{cell} out_{cell} {SUPPLY} 0 {cell}"]
+        control += [f"dc vin_{cell} 0 {vdd} 10m",
+                    f"meas dc coarse_{cell} when v(out_{cell})={half}",
+                    f"let low = coarse_{cell} - 0.004", f"let high = coarse_{cell} + 0.004",
+                    f"dc vin_{cell} $&low $&high 20u",
+                    f"meas dc trip_{cell} when v(out_{cell})={half}",
+                    f"echo \"{cell} = $&trip_{cell}\" >> trips.txt"]
+    if os.path.exists(run.path("trips.txt")):
+        os.remove(run.path("trips.txt"))
+    run.ngspice("buffer_trips", lines + control + [".endc", ".end"])
+    trips = _read_bias(run, "trips.txt")
+    for cell in cells:
+        if cell not in trips or not 0 < trips[cell] < vdd:
+            raise BenchError(f"{cell}: no trip point found")
+    return trips
+
+
+def _buffer_noise(run, vdd, name, cell, load, trip):
+    """Output noise of one buffer with its load, its input held by a source at the trip point;
+    the spectrum file."""
+    half = vdd / 2
+    lines = [f"* {name} at its switching bias", *includes(run), f"vsupply {SUPPLY} 0 {{vdd}}",
+             "vlog vlog 0 {vdd}", f"vin in 0 dc {trip:.7f} ac 1", f"xb in out {SUPPLY} 0 {cell}",
+             *load, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "op", "let bias = v(out)", f"echo \"bias = $&bias\" > bias_{name}.txt",
+             "noise v(out) vin dec 10 1k 10g", "setplot previous",
+             f"wrdata noise_{name}.dat onoise_spectrum", ".endc", ".end"]
+    run.ngspice(f"noise_{name}", lines)
+    bias = _read_bias(run, f"bias_{name}.txt")["bias"]
+    if abs(bias - half) > 0.05 * vdd:
+        raise BenchError(f"{name}: the output sits at {bias:.3f} V at the trip point")
+    return run.path(f"noise_{name}.dat")
+
+
+def _read_bias(run, name):
+    return figures_of(open(run.path(name)).read())
+
+
+def buffer_jitter(run, vdd):
+    """Additive jitter of the reference buffer (refbuf_ps) and of the phase path (phbuf_ps, the
+    tap buffer's and the phase buffer's in RSS): each buffer's output noise at its switching
+    bias (input held where the output crosses VDD/2), integrated from 1 kHz to 10 GHz, over the
+    output's slope at VDD/2 on a real edge into the same load. An estimate from device noise:
+    the noise at the crossing stands for the noise along the edge."""
+    trips = _trip_points(run, vdd, ["refbuf", "tapbuf", "phbuf"])
+    spectra = {"refbuf": _buffer_noise(run, vdd, "refbuf", "refbuf",
+                                       _selgen_load("out", "n", reset=True), trips["refbuf"]),
+               "tapbuf": _buffer_noise(run, vdd, "tapbuf", "tapbuf", _tap_load("out", "n"),
+                                       trips["tapbuf"]),
+               "phbuf": _buffer_noise(run, vdd, "phbuf", "phbuf", _lane_load("out", "n"),
+                                      trips["phbuf"])}
+    lines = ["* buffers on real edges: kit buffers from a PWL source, the reference through its",
+             "* buffer into selgen, the phase path through a tap buffer loaded as a ring tap",
+             *includes(run), f"vsupply {SUPPLY} 0 {{vdd}}", "vlog vlog 0 {vdd}",
+             "vedge edge 0 pwl(0 0 0.3n 0 0.35n {vdd} 1n {vdd} 1.05n 0)",
+             "xde_r edge 0 0 vlog vlog ein_r sky130_fd_sc_hd__buf_2",
+             f"xe_r ein_r eout_r {SUPPLY} 0 refbuf", *_selgen_load("eout_r", "r"),
+             "xde_t edge 0 0 vlog vlog ein_t sky130_fd_sc_hd__buf_2",
+             f"xe_t ein_t eout_t {SUPPLY} 0 tapbuf", *_tap_load("eout_t", "t"),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran 0.1p 1.7n 0 {EDGE_STEP:.3g}",
+             "wrdata buffer_edges.dat v(eout_r) v(eout_t) v(ph_t)", ".endc", ".end"]
+    run.ngspice("buffer_edges", lines)
+    edges = {"refbuf": "eout_r", "tapbuf": "eout_t", "phbuf": "ph_t"}
+    result = {}
+    for name, spectrum in spectra.items():
+        rms_uv = lpmeasure("noiserms", spectrum, "--from", BUFFER_BAND[0],
+                           "--to", BUFFER_BAND[1])["rms_uv"]
+        slew = lpmeasure("slew", run.path("buffer_edges.dat"), edges[name], "--vdd", vdd)
+        result[name] = {"rms_uv": rms_uv, "rise_mv_per_ps": slew["rise_mv_per_ps"],
+                        "fall_mv_per_ps": slew["fall_mv_per_ps"],
+                        "jitter_ps": rms_uv * 1e-3 / slew["rise_mv_per_ps"]}
+    return {"refbuf_ps": result["refbuf"]["jitter_ps"],
+            "phbuf_ps": math.hypot(result["tapbuf"]["jitter_ps"], result["phbuf"]["jitter_ps"]),
+            "buffers": result}
+
+
+def detector_noise(run, vdd):
+    """The detector's input-referred noise in time (det_noise_ps), an estimate from device
+    noise: its input pair at the decision bias (both replica nodes held at VDD/2 by sources,
+    the clock at evaluation, the latch balanced), the output noise across the latch nodes
+    referred to the input through the gain from the pair's gate, integrated from 1 kHz up to
+    where that gain has fallen 3 dB (the regeneration bandwidth), over the slope of the data
+    edge at the pair's gate at VDD/2 (the ring tap buffer's edge through the replica pass).
+    The noise of a decision is taken as that of the balanced small-signal circuit; the latch's
+    growth after it is left out."""
+    half = vdd / 2
+    lines = ["* detector at its decision bias, and on a real data edge", *includes(run),
+             f"vsupply {SUPPLY} 0 {{vdd}}", "vlog vlog 0 {vdd}",
+             "* noise copy: reference high, its complement low, data high; the pair's gates held",
+             "vn_clk nclk 0 {vdd}", "vn_clkb nclkb 0 0", "vn_d nd 0 {vdd}",
+             f"xn nclk nclkb nd nearly {SUPPLY} 0 bbpd",
+             f"vn_rd xn.rd 0 dc {half} ac 1", f"vn_rc xn.rc 0 dc {half}",
+             "* edge copy: the clock held at evaluation by kit inverters; the data from t4b's",
+             "* tap buffer with its loads, driven by a kit buffer",
+             "vk_hi khi 0 0", "vk_lo klo 0 {vdd}",
+             "xk_clk khi 0 0 vlog vlog eclk sky130_fd_sc_hd__inv_1",
+             "xk_clkb klo 0 0 vlog vlog eclkb sky130_fd_sc_hd__inv_1",
+             "vedge edge 0 pwl(0 0 0.3n 0 0.35n {vdd} 1n {vdd} 1.05n 0)",
+             "xde edge 0 0 vlog vlog etin sky130_fd_sc_hd__buf_2",
+             f"xet etin et {SUPPLY} 0 tapbuf", *_tap_load("et", "dt", replica=False),
+             f"xe eclk eclkb et eearly {SUPPLY} 0 bbpd",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran 0.1p 1.6n 0 {EDGE_STEP:.3g}",
+             "wrdata detector_edge.dat v(et) v(xe.rd)",
+             "op", "let skew = v(xn.on) - v(xn.op)",
+             "echo \"skew = $&skew\" > bias_detector.txt",
+             "noise v(xn.on, xn.op) vn_rd dec 20 1k 1t", "setplot previous",
+             "wrdata noise_detector.dat inoise_spectrum onoise_spectrum", ".endc", ".end"]
+    run.ngspice("detector", lines)
+    skew = _read_bias(run, "bias_detector.txt")["skew"]
+    if abs(skew) > 0.01 * vdd:
+        raise BenchError(f"detector: the latch is not balanced at the decision bias ({skew:.3f} V)")
+    noise = lpmeasure("detnoise", run.path("noise_detector.dat"), "--from", "1k")
+    gate = lpmeasure("slew", run.path("detector_edge.dat"), "xe.rd", "--vdd", vdd)
+    tap = lpmeasure("slew", run.path("detector_edge.dat"), "et", "--vdd", vdd)
+    return {"det_noise_ps": noise["input_rms_uv"] * 1e-3 / gate["rise_mv_per_ps"],
+            "input_rms_uv": noise["input_rms_uv"], "gain": noise["gain"],
+            "bandwidth_mhz": noise["bandwidth_mhz"], "gate_mv_per_ps": gate["rise_mv_per_ps"],
+            "tap_mv_per_ps": tap["rise_mv_per_ps"]}
+
+
+def noise_parameters(run, vdd, band, f0, period_ps):
+    """The five noise parameters of the loop model at the corner, with what they come from and
+    each function's CPU seconds. Estimates from simulated sensitivities and device noise."""
+    cpu = {}
+
+    def timed(name, call, *args):
+        start = run.cpu_seconds
+        value = call(*args)
+        cpu[name] = run.cpu_seconds - start
+        return value
+
+    ring = timed("free_ring", free_ring, run, vdd, band, f0, period_ps)
+    sensitivity = timed("isf", isf, run, vdd, band, f0, period_ps, ring)
+    device = timed("device_noise", device_noise, run, vdd, band, f0, period_ps, ring)
+    jitter = ring_jitter(sensitivity, device)
+    buffers = timed("buffer_jitter", buffer_jitter, run, vdd)
+    detector = timed("detector_noise", detector_noise, run, vdd)
+    return {"white_ps": jitter["white_ps"], "flicker_h": jitter["flicker_h"],
+            "refbuf_ps": buffers["refbuf_ps"], "phbuf_ps": buffers["phbuf_ps"],
+            "det_noise_ps": detector["det_noise_ps"],
+            "ring": jitter, "isf": sensitivity, "device": device, "buffers": buffers,
+            "detector": detector, "cpu_seconds": cpu}
+
+
+def print_figures(parameters):
+    print("# noise parameters: estimates from simulated sensitivities and device noise")
+    for name in ("white_ps", "flicker_h", "refbuf_ps", "phbuf_ps", "det_noise_ps"):
+        print(f"{name} = {parameters[name]:.6g}")
+    print(f"ring_period_sigma_ps = {parameters['ring']['period_sigma_ps']:.6g}")
+    print(f"ring_sigma_8_cycles_ps = {math.sqrt(64) * parameters['white_ps']:.6g}")
+    for kind, data in parameters["isf"]["kinds"].items():
+        print(f"isf_{kind}_linearity_err_pct = {data['linearity_err_pct']:.4g}")
+    for name, seconds in parameters["cpu_seconds"].items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
