@@ -78,7 +78,12 @@ def measure(run, vdd, whole):
         values["supply_ps_per_v"] = sense["supply_ps_per_v"]
         values["temp_ps_per_k"] = sense["temp_ps_per_k"]
         import noise
-        values |= noise.parameters(run, vdd, band, f0, period0)
+        found_noise = noise.noise_parameters(run, vdd, band, f0, period0)
+        for key in ("white_ps", "flicker_h", "refbuf_ps", "phbuf_ps", "det_noise_ps"):
+            values[key] = found_noise[key]
+        run.progress("noise (estimates from simulated sensitivities and device noise): "
+                     + ", ".join(f"{key} {values[key]:.4g}" for key in
+                                 ("white_ps", "flicker_h", "refbuf_ps", "phbuf_ps", "det_noise_ps")))
     else:
         # the comparison with a noiseless transistor run is noiseless
         values |= {"white_ps": 0, "flicker_h": 0, "refbuf_ps": 0, "phbuf_ps": 0, "det_noise_ps": 0}
