@@ -733,14 +733,14 @@ Figures ringjitter_command(const Command& c) {
     return f;
 }
 
-Spectrum spectrum_file(const Command& c, const std::string& fallback) {
+NoiseSpectrum spectrum_file(const Command& c, const std::string& fallback) {
     want_positional(c, 1, "FILE");
     const Table table = read_frequency_data(c.positional[0]);
     return spectrum_of(table, c.has("--column") ? c.text("--column") : fallback);
 }
 
 Figures noisefit_command(const Command& c) {
-    const Spectrum s = spectrum_file(c, "onoise_spectrum");
+    const NoiseSpectrum s = spectrum_file(c, "onoise_spectrum");
     const auto n = noise_levels(s, c.number("--white-from"), c.number("--white-to"),
                                 c.number("--flicker-from"), c.number("--flicker-to"));
     return {{"white_pa2_per_hz", n.white * 1e24},
@@ -750,7 +750,7 @@ Figures noisefit_command(const Command& c) {
 }
 
 Figures noiserms_command(const Command& c) {
-    const Spectrum s = spectrum_file(c, "onoise_spectrum");
+    const NoiseSpectrum s = spectrum_file(c, "onoise_spectrum");
     return {{"rms_uv", std::sqrt(band_power(s, c.number("--from"), c.number("--to"))) * 1e6}};
 }
 

@@ -823,8 +823,8 @@ RingJitter ring_jitter(const std::vector<NodeNoise>& kinds, double period, int n
     return r;
 }
 
-Spectrum spectrum_of(const Table& table, const std::string& column) {
-    Spectrum s{table.columns[0], table.column(column)};
+NoiseSpectrum spectrum_of(const Table& table, const std::string& column) {
+    NoiseSpectrum s{table.columns[0], table.column(column)};
     for (std::size_t k = 0; k < s.f.size(); ++k)
         if (!(s.density[k] > 0)) {
             char text[120];
@@ -835,7 +835,7 @@ Spectrum spectrum_of(const Table& table, const std::string& column) {
     return s;
 }
 
-double band_power(const Spectrum& s, double from, double to) {
+double band_power(const NoiseSpectrum& s, double from, double to) {
     if (!(from > 0) || !(to > from)) throw Failure("band: need 0 < from < to");
     const double slack = 1e-9;
     if (from < s.f.front() * (1 - slack) || to > s.f.back() * (1 + slack)) {
@@ -860,7 +860,7 @@ double band_power(const Spectrum& s, double from, double to) {
     return power;
 }
 
-NoiseLevels noise_levels(const Spectrum& s, double white_from, double white_to,
+NoiseLevels noise_levels(const NoiseSpectrum& s, double white_from, double white_to,
                          double flicker_from, double flicker_to) {
     if (!(white_to > white_from) || !(flicker_to > flicker_from))
         throw Failure("bands: need from < to");
@@ -894,7 +894,7 @@ NoiseLevels noise_levels(const Spectrum& s, double white_from, double white_to,
     return n;
 }
 
-InputNoise input_noise(const Spectrum& input, const Spectrum& output, double from) {
+InputNoise input_noise(const NoiseSpectrum& input, const NoiseSpectrum& output, double from) {
     if (input.f != output.f) throw Failure("input and output spectra differ in frequency");
     std::size_t first = 0;
     while (first < input.f.size() && input.f[first] < from) ++first;

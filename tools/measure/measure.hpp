@@ -284,20 +284,20 @@ struct RingJitter {
 RingJitter ring_jitter(const std::vector<NodeNoise>& kinds, double period, int nodes);
 
 // A .noise spectral density (unit per sqrt(Hz)) against frequency, every point positive.
-struct Spectrum {
+struct NoiseSpectrum {
     std::vector<double> f;
     std::vector<double> density;
 };
-Spectrum spectrum_of(const Table& table, const std::string& column);
+NoiseSpectrum spectrum_of(const Table& table, const std::string& column);
 // Integral of density^2 over [from, to], a power law between points.
-double band_power(const Spectrum& s, double from, double to);
+double band_power(const NoiseSpectrum& s, double from, double to);
 // S = white + flicker / f, fitted in relative error over the two bands.
 struct NoiseLevels {
     double white;
     double flicker;
     double misfit;  // largest |fit / S - 1| over the points used
 };
-NoiseLevels noise_levels(const Spectrum& s, double white_from, double white_to,
+NoiseLevels noise_levels(const NoiseSpectrum& s, double white_from, double white_to,
                          double flicker_from, double flicker_to);
 // Gain = output over input density; bandwidth where it first falls 3 dB below its value at
 // `from`; the input density's power up to there.
@@ -306,7 +306,7 @@ struct InputNoise {
     double bandwidth;
     double input_rms;
 };
-InputNoise input_noise(const Spectrum& input, const Spectrum& output, double from);
+InputNoise input_noise(const NoiseSpectrum& input, const NoiseSpectrum& output, double from);
 
 // Slope at each threshold crossing: the chord of the two samples around it.
 struct Slew {
