@@ -117,7 +117,13 @@ def loop_bench(run, corner, vdd):
     params = write_params(run, corner, values, periods)
     band, f0 = values["band"], extra["f0"]
     table = lpmodel_stages(params)
-    f_settle = min(max(f0 + SETTLE_STEP, 0), F_MAX_CODE)
+    # the fine curve is not monotonic at every carry, so the start is taken from the balance
+    # the model finds on the measured curve, not from the ring's 640 MHz code
+    predicted = lpmodel("lock", params, "--f-start", min(max(f0 + SETTLE_STEP, 0), F_MAX_CODE),
+                        "--kisel", KISEL, "--lock-count", SETTLE_LOCK_COUNT)
+    if predicted["locked"] != 1:
+        raise BenchError("the model does not lock on the measured parameters")
+    f_settle = min(max(round(predicted["f_balance"]) + SETTLE_STEP, 0), F_MAX_CODE)
     run.progress(f"settle run: behavioural line and div8, from F {f_settle}")
     # the behavioural stage 0 takes an injected edge in D_0 - d_inj; the cycles after it run
     # after_injection_ps longer than free ones, so it lumps both into its injected edge
