@@ -8,7 +8,9 @@
 * Keeper weights are binary in strength. The n keepers are about a quarter of the p width (the
 * nfet is about three times stronger), so both edges slow alike and neither side latches first.
 * Binary DCVs are NOR gates whose enable pfet sits at the supply and whose long input pfet
-* sits beside the unit output, so a unit turned off floats that pfet's channel. With the input
+* sits beside the unit output; a unit turned off has its enable node held low by the enable
+* nfet, so the input pfet's channel stays off. Floating there, the node crept down for hundreds
+* of ns after every start and the ring's period with it (2.6 ps at tt, band 10). With the input
 * nfet beside the output instead, the held output kept the nfet's channel formed and 64 LSB
 * moved the stage -0.3 ps. The NAND form steps as far for two thirds of the fixed load.
 * The ring is one loop of eight non-inverting stages carrying a rising and a falling edge, held
@@ -52,22 +54,22 @@ xma_k3_pg ya cb3 kpa3 vdd sky130_fd_pr__pfet_01v8 w=8.6436 l=0.15 ad=2.507 as=2.
 xma_k3_n kna3 kda vss vss sky130_fd_pr__nfet_01v8 w=1.7024 l=0.15 ad=0.4937 as=0.4937 pd=3.985 ps=3.985
 xma_k3_ng ya c3 kna3 vss sky130_fd_pr__nfet_01v8 w=1.9546 l=0.15 ad=0.5668 as=0.5668 pd=4.489 ps=4.489
 * side a: binary DCVs, the NOR form (active-low enables fnb)
-xma_dn0_pe pna0 fnb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ enable pfet at the supply: fnb high floats the input pfet's channel
+xma_dn0_pe pna0 fnb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ enable pfet at the supply
 xma_dn0_pi da0 out pna0 vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.5 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ input pfet beside the unit output, L=0.5, the switching device; 0.69 um, not an eighth of 6.72: the unit's fixed nfets add their own share
 xma_dn0_ni da0 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed load only
-xma_dn0_ne da0 fnb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the unit output low when off
+xma_dn0_ne pna0 fnb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the enable node low when off: the input pfet's channel stays off instead of floating
 xma_dn1_pe pna1 fnb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xma_dn1_pi da1 out pna1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 16 LSB
 xma_dn1_ni da1 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xma_dn1_ne da1 fnb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma_dn1_ne pna1 fnb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma_dn2_pe pna2 fnb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xma_dn2_pi da2 out pna2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 32 LSB
 xma_dn2_ni da2 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xma_dn2_ne da2 fnb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma_dn2_ne pna2 fnb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma_dn3_pe pna3 fnb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xma_dn3_pi da3 out pna3 vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 64 LSB
 xma_dn3_ni da3 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xma_dn3_ne da3 fnb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma_dn3_ne pna3 fnb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * side a: tri-state DCVs
 xma_dt0_pe tpa0 ftb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 LSB units, 0.07 ps each at tt
 xma_dt0_pi ta0 out tpa0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet input beside the unit output: with the nfet there the unit was 0.15 ps, twice an 8 LSB unit's share
@@ -135,19 +137,19 @@ xmb_k3_ng yb c3 knb3 vss sky130_fd_pr__nfet_01v8 w=1.9546 l=0.15 ad=0.5668 as=0.
 xmb_dn0_pe pnb0 fnb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
 xmb_dn0_pi db0 outb pnb0 vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.5 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
 xmb_dn0_ni db0 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb_dn0_ne db0 fnb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb_dn0_ne pnb0 fnb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb_dn1_pe pnb1 fnb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmb_dn1_pi db1 outb pnb1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmb_dn1_ni db1 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb_dn1_ne db1 fnb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb_dn1_ne pnb1 fnb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb_dn2_pe pnb2 fnb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmb_dn2_pi db2 outb pnb2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmb_dn2_ni db2 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb_dn2_ne db2 fnb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb_dn2_ne pnb2 fnb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb_dn3_pe pnb3 fnb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xmb_dn3_pi db3 outb pnb3 vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xmb_dn3_ni db3 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb_dn3_ne db3 fnb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb_dn3_ne pnb3 fnb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * side b: tri-state DCVs
 xmb_dt0_pe tpb0 ftb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb_dt0_pi tb0 outb tpb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
