@@ -112,10 +112,11 @@ def netlist(vdd, lanes=False):
             out.append('xwire%d ph%d lane%d vss wire50f' % (k, k, k))
             for lane in range(4):
                 out.append('xsampler%d_%d lane%d supply vss lanesampler' % (k, lane, k))
-    # Newton alone finds the operating point of each case at tt; gmin stepping took 1 s a case
-    # there. KLU: 0.58 of Sparse 1.3's analysis time, with the same iterations and the same
-    # period to the last digit (ff, band 1, F 0, 50 and 200 steps a period)
-    out.append('.option method=trap itl1=500 klu')
+    # noopiter: Newton from the last case's end ran its 500 iterations and failed in nearly every
+    # case (1 s a case at tt); the gmin stepping that followed finds the same point without it.
+    # KLU: 0.58 of Sparse 1.3's analysis time, with the same iterations and the same period to
+    # the last digit (ff, band 1, F 0, 50 and 200 steps a period)
+    out.append('.option method=trap itl1=500 klu noopiter')
     return out
 
 
@@ -124,12 +125,13 @@ def set_codes(band, f, vdd):
 
 
 def control_head(vdd):
-    return ['.control', 'set num_threads=1', 'set wr_singlescale', 'set wr_vecnames',
+    # t1 alone is read
+    return ['.control', 'set num_threads=1', 'save t1', 'set wr_singlescale', 'set wr_vecnames',
             'let half = %g' % (vdd / 2), 'set half = "$&half"']
 
 
-# CPU seconds of the ngspice runs of this bench
-cpu_seconds = [0.0]
+# CPU seconds of each deck of this bench
+cpu_seconds = {}
 
 
 def simulate(tag, lines):
@@ -143,7 +145,7 @@ def simulate(tag, lines):
     with open(log, 'w') as handle:
         result = subprocess.run(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=d)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds[0] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu_seconds[tag] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise RuntimeError('ngspice failed on %s (see %s)' % (tag, log))
     with open(log) as handle:
@@ -457,7 +459,9 @@ def main():
     print('startup_ok = %d' % startup_ok)
     print('dead_start = %d' % dead_start)
     print('run_minutes = %.2f' % ((time.time() - began) / 60))
-    print('cpu_minutes = %.2f' % (cpu_seconds[0] / 60))
+    for tag, seconds in cpu_seconds.items():
+        print('note: deck %s %.2f CPU-minutes' % (tag, seconds / 60))
+    print('cpu_minutes = %.2f' % (sum(cpu_seconds.values()) / 60))
 
 
 if __name__ == '__main__':
