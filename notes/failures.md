@@ -640,3 +640,37 @@ the ring relaxes from, is the circuit's to mend.
 0 and act only on edges, so an asynchronous reset held low from time 0 was never seen. The model
 gives the logic one clk_div pulse with rst_n low at power-up, as the Icarus reset test drives a
 real 1 to 0 reset edge.
+
+**The ring's period crept for hundreds of ns after every start.** A binary DCV turned off floated
+its enable node (between the enable pfet at the supply and the input pfet): it came up near
+1.4 V and crept down toward the input pfet's threshold, and with it the unit's load, so the
+free ring at tt, band 10, F 163 ran 1562.6 ps at 5 to 15 ns and 1560.0 ps at 300 to 400 ns. The
+fitted settle run then balanced 20 LSB from the transistor run (F 152 against 175.6 at tt), whose
+windows come 400 ns after its start. The enable nfet now holds that node low instead of the unit
+output: the same ring runs 1559.0 ps from 5 ns to 400 ns. The line bench's rows moved little
+(ss: f_max 768.2 to 770.9 MHz, overlap -3.95 to -3.60 %, fine_step 4.76 to 5.18; ff: overlap
+-7.52 to -7.17 %, fine_step 1.72 to 1.64). The tri-state units still float their output and inner
+nodes when off, as a tri-state inverter must; a free ring does not drift from them, but a case's
+start (operating point or supply ramp) sets their charge for at least 30 cycles, which moves the
+line bench's carry figures (below).
+
+## CI's CPU time, revision 4
+
+Three more attempts on the line bench (development runs beside the unchanged bench under the same
+load, `signoff sim signoff/mdll.toml line --corner C`):
+
+4. *Operating points without the failing Newton pass* (`.option noopiter`, straight to gmin
+   stepping; Newton from the last case's end failed in nearly every case), and t1 saved alone.
+   Kept: 7.55 to 7.01, 6.33 to 5.40 and 19.29 to 18.04 CPU-minutes at tt, ss and ff, figures
+   equal to the last digit at tt and ff; at ss bands 11 to 15 moved by at most 0.13 % (overlap
+   -3.952 to -3.935 %).
+5. *Every case from a supply ramp with uic* (the plan's lever), select held to 1.5 ns. Not kept:
+   ff took 10.1 CPU-minutes (7.9 at 100 steps a period in the band cases), but the carry figures
+   moved by several LSB (tt: dnl_min -2.43 to -7.64, fine_step 3.10 to 1.62; ss: fine_step 4.76 to
+   1.45): the off tri-state units' floating nodes keep their starting charge.
+6. *Any other start of ff's operating points.* Not kept: each case's figure depends on how its
+   operating point ended (true gmin, source stepping or the transient operating point; band 15
+   F 0 read 2144.8 ps in the bench and 2185.5 ps alone).
+
+At 50 steps a period the ring reads about 0.8 % long against 200 (tt band 7 F 0: 1285.9 against
+1275.3 ps); the band cases are read at 50 and the carry sweep at 200.
