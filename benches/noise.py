@@ -59,14 +59,14 @@ STEPS_PER_PERIOD = 90
 # two; the fit takes both edges of every stage output, whose mean settles within a third of a
 # period (at tt, a fit of rising edges alone left 0.06 ps of a 0.3 ps shift in the kicks that
 # followed 0.75 of a period later). Edges from 10 ps before a kick's centre to 0.35 of a period
-# after it are not used. At ff that is too soon: about a tenth of a shift arrived a period
-# later, with the edge's next pass through the kicked stage, and the linearity check fails
-# there (15.6 %); a settle past one period would double the sensitivity runs. Charges: the response bends in proportion to the charge (twice 1 fC on
-# the output gave 1.073 of twice the shift at ss; the inner node sits in the keepers'
-# regenerative loop, and twice 0.5 fC there gave 1.053 and 0.956 at tt), while the solver's
-# tolerances leave about 0.005 ps in a shift.
+# after it are not used. At ff about a tenth of a shift arrives a period later, with the edge's
+# next pass through the kicked stage; a settle past one period would double the sensitivity
+# runs. Charges: the response bends in proportion to the charge (twice 1 fC on the output gave
+# 1.073 of twice the shift at ss, twice 0.5 fC 8.2 % off at ff; the inner node sits in the
+# keepers' regenerative loop, and twice 0.5 fC there gave 1.053 and 0.956 at tt), while the
+# solver's tolerances leave about 0.005 ps in a shift.
 KICK_RAMP = 5e-12
-KICK_CHARGE = {"out": 0.5e-15, "inner": 0.25e-15}
+KICK_CHARGE = {"out": 0.25e-15, "inner": 0.25e-15}
 KICK_HALF_WIDTH = 10e-12
 SETTLE_PERIODS = 0.35
 SPACING_PERIODS = 0.5
