@@ -140,7 +140,7 @@ def loop_bench(run, corner, vdd):
     figures |= {f"tr_{key}": value for key, value in tran.items()}
     locked = int(settled["locked"] == 1 and tran.get("locked", 0) == 1)
     figures["locked"] = locked
-    if tran.get("locked", 0) == 1:
+    if "tie_pp_ps" in tran:
         figures["tie_pp_ps"] = tran["tie_pp_ps"]
         figures["power_mw"] = tran["power_mw"]
         figures["injection_pull_ps"] = tran["injection_pull_ps"]

@@ -60,16 +60,20 @@ STEPS_PER_PERIOD = 90
 # period (at tt, a fit of rising edges alone left 0.06 ps of a 0.3 ps shift in the kicks that
 # followed 0.75 of a period later). Edges from 10 ps before a kick's centre to 0.35 of a period
 # after it are not used. At ff about a tenth of a shift arrives a period later, with the edge's
-# next pass through the kicked stage; a settle past one period would double the sensitivity
-# runs. Charges: the response bends in proportion to the charge (twice 1 fC on the output gave
-# 1.073 of twice the shift at ss, twice 0.5 fC 8.2 % off at ff; the inner node sits in the
-# keepers' regenerative loop, and twice 0.5 fC there gave 1.053 and 0.956 at tt), while the
-# solver's tolerances leave about 0.005 ps in a shift.
+# next pass through the kicked stage, so the linearity check failed there (8.2 % with 0.5 fC on
+# the output, 13.7 % with 0.25 fC: not the charge); a kind that fails it runs again with the
+# kicks a period and a quarter apart and read a period after each. Charges: the response bends
+# in proportion to the charge (twice 1 fC on the output gave 1.073 of twice the shift at ss;
+# the inner node sits in the keepers' regenerative loop, and twice 0.5 fC there gave 1.053 and
+# 0.956 at tt), while the solver's tolerances leave about 0.005 ps in a shift.
 KICK_RAMP = 5e-12
-KICK_CHARGE = {"out": 0.25e-15, "inner": 0.25e-15}
+KICK_CHARGE = {"out": 0.5e-15, "inner": 0.25e-15}
 KICK_HALF_WIDTH = 10e-12
 SETTLE_PERIODS = 0.35
 SPACING_PERIODS = 0.5
+# the run again of a kind whose shifts arrive late: (settle, spacing) in periods
+LATE_SETTLE_PERIODS = 1.1
+LATE_SPACING_PERIODS = 1.25
 TRANSITION_SPAN = 0.08
 KICKS_PER_TRANSITION = 7
 KICKS_PER_LEVEL = 2
@@ -212,7 +216,7 @@ def kick_phases(ring, kind):
     return phases
 
 
-def kick_schedule(ring, kind):
+def kick_schedule(ring, kind, spacing=SPACING_PERIODS):
     """Kicks from the free ring's first reference edge on, each the soonest one that keeps the
     spacing, the charges' signs alternating the expected shifts. The kick nearest each
     transition's centre is repeated a period later at twice the charge, for the linearity check,
@@ -229,7 +233,7 @@ def kick_schedule(ring, kind):
     t_last = ring["t_a"]
     while pending:
         def soonest(phase):
-            earliest = t_last + SPACING_PERIODS * period
+            earliest = t_last + spacing * period
             return earliest + (ring["t_a"] + phase[0] - earliest) % period
         phase = min(pending, key=soonest)
         pending.remove(phase)
@@ -259,42 +263,48 @@ def isf(run, vdd, band, f0, period_ps, ring=None):
     result = {"ring": ring, "kinds": {}}
     pairs = [f"{node('k', name)}:{node('f', name)}" for name in STAGE_NODES]
     for kind, spec in KINDS.items():
-        kicks = kick_schedule(ring, kind)
-        stop = kicks[-1][0] + 0.7 * period
-        name = f"isf_{kind}"
-        saves = [node(tag, x) for tag in ("k", "f") for x in STAGE_NODES]
-        lines = ring_lines(run, band, f0, stop, ring["step"], ["k", "f"], saves, kicks,
-                           spec["ring"]("k"))
-        lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
-        cpu = run.cpu_seconds
-        run.ngspice(name, lines)
-        kicks_csv = run.path(f"{name}_kicks.csv")
-        with open(kicks_csv, "w") as handle:
-            handle.write("t_ns,q_fc,twin\n")
-            for t, q, twin in kicks:
-                handle.write(f"{t * 1e9:.7f},{q * 1e15:.6g},{twin}\n")
-        table = run.path(f"{name}.csv")
-        figures = lpmeasure("isf", run.path(f"{name}.dat"), "--vdd", vdd, "--kicks", kicks_csv,
-                            "--ref", node("k", PHASE_REFERENCE), "--settle",
-                            SETTLE_PERIODS * period, "--half-width", KICK_HALF_WIDTH,
-                            "--tolerance", FIT_TOLERANCE, "--from", ring["t_a"] - period / 2,
-                            "--csv", table, *pairs)
-        points = [(figures[f"tau_ps_{k}"], figures[f"h_ps_per_fc_{k}"], kicks[k][1] * 1e15)
-                  for k in range(len(kicks))]
-        linearity = {k: (figures[f"linearity_ratio_{k}"], figures[f"twin_dtau_ps_{k}"])
-                     for k in range(len(kicks)) if kicks[k][2] >= 0}
-        result["kinds"][kind] = {"table": table, "points": points, "linearity": linearity,
-                                 "linearity_err_pct": figures["linearity_err_pct"],
-                                 "period_ps": figures["period_ps"],
-                                 "residual_rms_ps": figures["residual_rms_ps"],
-                                 "residual_max_ps": figures["residual_max_ps"],
-                                 "cpu_seconds": run.cpu_seconds - cpu}
-        run.log(f"isf {kind}: {len(kicks)} kicks, residual rms {figures['residual_rms_ps']:.3f} "
-                f"ps, linearity {figures['linearity_err_pct']:.2f} %")
-        if figures["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
-            raise BenchError(f"isf {kind}: twice the charge moves the edges "
-                             f"{figures['linearity_err_pct']:.1f} % off twice the shift: "
-                             "the kicks are not small")
+        for settle, spacing in ((SETTLE_PERIODS, SPACING_PERIODS),
+                                (LATE_SETTLE_PERIODS, LATE_SPACING_PERIODS)):
+            kicks = kick_schedule(ring, kind, spacing)
+            stop = kicks[-1][0] + (settle + 0.35) * period
+            name = f"isf_{kind}" if spacing == SPACING_PERIODS else f"isf_{kind}_late"
+            saves = [node(tag, x) for tag in ("k", "f") for x in STAGE_NODES]
+            lines = ring_lines(run, band, f0, stop, ring["step"], ["k", "f"], saves, kicks,
+                               spec["ring"]("k"))
+            lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
+            cpu = run.cpu_seconds
+            run.ngspice(name, lines)
+            kicks_csv = run.path(f"{name}_kicks.csv")
+            with open(kicks_csv, "w") as handle:
+                handle.write("t_ns,q_fc,twin\n")
+                for t, q, twin in kicks:
+                    handle.write(f"{t * 1e9:.7f},{q * 1e15:.6g},{twin}\n")
+            table = run.path(f"{name}.csv")
+            figures = lpmeasure("isf", run.path(f"{name}.dat"), "--vdd", vdd, "--kicks", kicks_csv,
+                                "--ref", node("k", PHASE_REFERENCE), "--settle",
+                                settle * period, "--half-width", KICK_HALF_WIDTH,
+                                "--tolerance", FIT_TOLERANCE, "--from", ring["t_a"] - period / 2,
+                                "--csv", table, *pairs)
+            points = [(figures[f"tau_ps_{k}"], figures[f"h_ps_per_fc_{k}"], kicks[k][1] * 1e15)
+                      for k in range(len(kicks))]
+            linearity = {k: (figures[f"linearity_ratio_{k}"], figures[f"twin_dtau_ps_{k}"])
+                         for k in range(len(kicks)) if kicks[k][2] >= 0}
+            result["kinds"][kind] = {"table": table, "points": points, "linearity": linearity,
+                                     "linearity_err_pct": figures["linearity_err_pct"],
+                                     "period_ps": figures["period_ps"],
+                                     "residual_rms_ps": figures["residual_rms_ps"],
+                                     "residual_max_ps": figures["residual_max_ps"],
+                                     "cpu_seconds": run.cpu_seconds - cpu}
+            run.log(f"isf {kind}: {len(kicks)} kicks, residual rms {figures['residual_rms_ps']:.3f} "
+                    f"ps, linearity {figures['linearity_err_pct']:.2f} %")
+            if figures["linearity_err_pct"] <= LINEARITY_LIMIT_PCT:
+                break
+            if spacing == LATE_SPACING_PERIODS:
+                raise BenchError(f"isf {kind}: twice the charge moves the edges "
+                                 f"{figures['linearity_err_pct']:.1f} % off twice the shift: "
+                                 "the kicks are not small")
+            run.log(f"isf {kind}: linearity {figures['linearity_err_pct']:.2f} %, run again with "
+                    f"the kicks {LATE_SPACING_PERIODS} periods apart")
     return result
 
 

@@ -230,11 +230,15 @@ def transistor(run, vdd, band, f_start, kisel):
     cross = next((r["window"] for r in table[2:] if (r["e_ps"] > e_mean) != above), -1)
     # every window but the last (its cycle runs past the end) injects with eight output cycles
     right_count = all(r["injected"] == 1 and (r["out_cycles"] == 8 or r is table[-1]) for r in table)
-    # F holds over the first two windows, then rises on every decision until the crossing (a
-    # start on the fast side)
-    before = [r for r in table[2:] if cross < 0 or r["window"] < cross]
+    # F holds over the first two windows, then rises on every decision while e is below its
+    # locked mean by more than the flagged windows' own spread (a start on the fast side): the
+    # detector's decision may turn a window before the mean, within the limit cycle
+    band = max(abs(r["e_ps"] - e_mean) for r in flagged)
+    climbing = [r for r in table[2:] if r["e_ps"] < e_mean - band and (cross < 0 or r["window"] < cross)]
+    by_window = {r["window"]: r for r in table}
     right_sign = table[0]["f_exact"] == f_start and table[1]["f_exact"] == f_start and all(
-        b["f_exact"] > a["f_exact"] for a, b in zip([table[1]] + before, before))
+        r["window"] - 1 in by_window and r["f_exact"] > by_window[r["window"] - 1]["f_exact"]
+        for r in climbing)
     fig |= {"f_start": f_start, "f_balance": f_lock, "step_lsb": step, "e_mean_ps": e_mean,
             "e_first_ps": e_first, "e_first_rel_ps": e_first - e_mean, "cross_windows": cross,
             "right_count": int(right_count), "right_sign": int(right_sign),
@@ -243,6 +247,7 @@ def transistor(run, vdd, band, f_start, kisel):
     if step > -STEP_MIN:
         raise BenchError(f"the transistor run's step is {step:+.2f} LSB (F start {f_start} against "
                          f"its own balance {f_lock:.2f}): under {STEP_MIN} LSB or on the slow side")
+    fig["sign_band_ps"] = band
     fig["locked"] = int(right_count and right_sign and cross > 0)
     run.progress(f"transistor run: flag at window {fig['flag_window']}, balance F {f_lock:.2f}, "
                  f"step {step:+.2f} LSB, mean e {e_mean:+.2f} ps, TIE {fig['tie_pp_ps']:.2f} ps, "
