@@ -674,3 +674,21 @@ load, `signoff sim signoff/mdll.toml line --corner C`):
 
 At 50 steps a period the ring reads about 0.8 % long against 200 (tt band 7 F 0: 1285.9 against
 1275.3 ps); the band cases are read at 50 and the carry sweep at 200.
+
+Three attempts on the loop's own share (development runs, `signoff sim signoff/mdll.toml loop
+--corner C`, each printing its CPU time):
+
+1. *The loop in two runs.* The single run from park to lock took 39 to 60 CPU-minutes a corner
+   (CI's run of d995ee2); the settle run (behavioural line and div8 fitted in the bench's own run)
+   takes 5.3 to 8.8 and the transistor run from F 8 LSB below the settled balance 13 to 16, with
+   the bench's own measurements (640 MHz code, curve, the core's open-loop run, the logic's
+   delay) about 6. Kept.
+2. *The settle run from the model's balance.* Started 16 LSB below the ring's 640 MHz code, the
+   tt settle run balanced at F 152, 5 LSB above its start (a carry near the code steps back), and
+   failed its travel test; started 16 LSB below the balance the model finds on the measured
+   curve it travels 15 LSB. Kept.
+3. *The held DCV enable node* (above). Before it, the tt transistor run started 31.6 LSB below
+   its own balance and ran 50 windows (34.6 CPU-minutes for the bench); after it, 13.4 LSB and
+   30 windows (27.4). Kept. The settle run still balances 5.6, 10.5 and -1.3 LSB from the
+   transistor run at tt, ss and ff: the off tri-state units' floating nodes keep the history of a
+   run's start, and the transistor run's windows come after 350 ns of park.
