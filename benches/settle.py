@@ -2,11 +2,11 @@
 behavioural (fitted by the caller to its own ring runs at the corner) and refbuf, selgen, bbpd,
 the tap buffers and window taps they read as transistors, the logic in d_cosim."""
 
-import csv
 import os
 
-from spicerun import (BenchError, CODE_PORTS, F_MAX_CODE, ROOT, STEP_TRACK, SUPPLY, T_OUT, T_REF,
-                      includes, last_time, logic_lines, lpmeasure, pwl_codes, read_logic_log)
+from spicerun import (BenchError, CODE_PORTS, F_MAX_CODE, ROOT, STEP_TRACK, SUPPLY, T_REF,
+                      includes, join_windows, last_time, logic_lines, lpmeasure, pwl_codes,
+                      window_table)
 import codes
 
 BEHAV_LINE = os.path.join(ROOT, "benches", "behav", "dstage.spice")
@@ -171,52 +171,11 @@ def deck(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_
     return lines
 
 
-def join_windows(windows, counts, rows):
-    """One row per window: (t_ref_ns, e_ps) from the detector's inputs, the output cycles that
-    followed it, and the logic's row at the last clk_div edge before the next window."""
-    table = []
-    for index, (t_ref, e_ps) in enumerate(windows):
-        t_next = windows[index + 1][0] if index + 1 < len(windows) else t_ref + T_REF * 1e9
-        sample = [r for r in rows if t_ref < r["time_ns"] < t_next]
-        if not sample:
-            continue
-        row = max(sample, key=lambda r: r["time_ns"])
-        table.append({"cycle": index, "t_ref_ns": t_ref, "e_ps": e_ps,
-                      "out_cycles": counts.get(round(t_ref, 3), -1), "early": row["early"],
-                      "injected": row["injected"], "locked": row["locked"], "state": row["state"],
-                      "f": row["f"], "f_exact": row["f"] + row["frac"] / 16})
-    if not table:
-        raise BenchError("no window after the unpark")
-    return table
-
-
-# parked may pulse while the supply ramps (ss: high 1.0 to 1.3 ns, then from 1.5 ns), so the
-# unpark is parked's first fall after the reset's release
-UNPARK_FROM = 10e-9
-
-
-def cycle_table(run, vdd, data):
-    rows = read_logic_log(run)
-    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling", "--from", UNPARK_FROM)
-    if parked.get("edge_count", 0) < 1:
-        raise BenchError("the line never left park")
-    unpark = parked["edge_ps_0"] * 1e-12
-    errors_csv = run.path("settle_e.csv")
-    lpmeasure("deterr", data, "--vdd", vdd, "--ref", "v(refp)", "--own", "v(s4b)",
-              "--from", unpark + T_OUT, "--out", errors_csv)
-    windows = [(float(r["t_ref_ns"]), float(r["e_ps"])) for r in csv.DictReader(open(errors_csv))]
-    cycles_csv = run.path("settle_out_cycles.csv")
-    lpmeasure("cycles", data, "--vdd", vdd, "--ref", "v(refp)", "--out", "v(ph0)",
-              "--from", unpark + T_OUT, "--csv", cycles_csv)
-    counts = {round(float(r["t_ref_ns"]), 3): int(float(r["cycles"])) for r in csv.DictReader(open(cycles_csv))}
-    return join_windows(windows, counts, rows), unpark
-
-
 def write_table(path, table):
     with open(path, "w") as handle:
         handle.write("cycle,injected,out_cycles,lock_flag,early,f,f_exact,e_ps,t_ref_ns\n")
         for r in table:
-            handle.write(f"{r['cycle']},{r['injected']},{r['out_cycles']},{r['locked']},{r['early']},"
+            handle.write(f"{r['window']},{r['injected']},{r['out_cycles']},{r['locked']},{r['early']},"
                          f"{r['f']},{r['f_exact']:.4f},{r['e_ps']:.3f},{r['t_ref_ns']:.3f}\n")
 
 
@@ -224,9 +183,9 @@ def summary(table, lock, f_start, last=LAST):
     """The run's figures from its table and the lock test over its last rows."""
     if len(table) < last:
         raise BenchError(f"{len(table)} windows after the unpark, fewer than the {last} the lock test reads")
-    table = sorted(table, key=lambda r: r["cycle"])
+    table = sorted(table, key=lambda r: r["window"])
     tail = table[-last:]
-    flagged = [r["cycle"] for r in table if r["locked"] == 1]
+    flagged = [r["window"] for r in table if r["locked"] == 1]
     f_balance = sum(r["f_exact"] for r in tail) / len(tail)
     return {"locked": int(lock["locked"]), "f_start": f_start, "f_balance": f_balance,
             "travel_lsb": f_balance - f_start, "f_back_min_lsb": lock["f_back_min_lsb"],
@@ -239,7 +198,7 @@ def summary(table, lock, f_start, last=LAST):
 def reduce(run, vdd, f_start):
     """The run's table and figures from settle.dat and the logic's log in the run folder."""
     data = run.path("settle.dat")
-    table, unpark = cycle_table(run, vdd, data)
+    table, unpark = window_table(run, vdd, data, "v(refp)", "v(s4b)", "settle")
     steps = lpmeasure("steps", data, "--from", unpark, "--to", last_time(data))
     if steps["step_max_ps"] > STEP * 1e12 * 1.001:
         raise BenchError(f"the run took steps up to {steps['step_max_ps']:.2f} ps, not "
@@ -250,7 +209,7 @@ def reduce(run, vdd, f_start):
                      "--f-step", -START_BELOW, "--back-min", TRAVEL_MIN, "--early-min", 30,
                      "--early-max", 70, "--max-dev", 15)
     for r in table:
-        run.progress(f"  cycle {r['cycle']:2d}: F {r['f_exact']:7.2f} e {r['e_ps']:+7.2f} ps "
+        run.progress(f"  cycle {r['window']:2d}: F {r['f_exact']:7.2f} e {r['e_ps']:+7.2f} ps "
                      f"{'early' if r['early'] else 'late '} injected {r['injected']} "
                      f"out {r['out_cycles']} lock {r['locked']}")
     fig = summary(table, lock, f_start)
@@ -392,12 +351,12 @@ def test():
     windows = [(100.0, -7.5), (112.5, 4.0), (125.0, 1.0)]
     for ordered in (rows, rows[::-1]):
         table = join_windows(windows, {100.0: 8, 112.5: 7}, ordered)
-        assert [(r["cycle"], r["f"], r["early"], r["out_cycles"]) for r in table] == \
+        assert [(r["window"], r["f"], r["early"], r["out_cycles"]) for r in table] == \
             [(0, 101, 0, 8), (1, 102, 1, 7)], table
     _expect_error(join_windows, windows, {}, [])
     # summary: balance over the last rows, travel from the start, skipped windows and the
     # first flagged cycle (a later flag first in the list does not count first)
-    table = [{"cycle": k, "e_ps": 10.0 - k, "f_exact": 100.0 + min(k, 10), "injected": 0 if k == 2 else 1,
+    table = [{"window": k, "e_ps": 10.0 - k, "f_exact": 100.0 + min(k, 10), "injected": 0 if k == 2 else 1,
               "locked": 1 if k >= 8 else 0} for k in range(25)]
     lock = {"locked": 1, "f_back_min_lsb": 9, "e_mean_ps": 0.5, "e_dev_max_ps": 1.0, "early_pct": 50}
     fig = summary(table, lock, 99, last=20)

@@ -293,3 +293,50 @@ def read_logic_log(run):
     if not rows:
         raise BenchError("mdll_logic.log is empty")
     return rows
+
+
+# --- a closed-loop run's windows ----------------------------------------------------------------
+
+def join_windows(windows, counts, rows):
+    """One row per window: (t_ref_ns, e_ps) from the detector's inputs, the output cycles that
+    followed it, and the logic's row at the last clk_div edge before the next window."""
+    table = []
+    for index, (t_ref, e_ps) in enumerate(windows):
+        t_next = windows[index + 1][0] if index + 1 < len(windows) else t_ref + T_REF * 1e9
+        sample = [r for r in rows if t_ref < r["time_ns"] < t_next]
+        if not sample:
+            continue
+        row = max(sample, key=lambda r: r["time_ns"])
+        table.append({"window": index, "t_ref_ns": t_ref, "e_ps": e_ps,
+                      "out_cycles": counts.get(round(t_ref, 3), -1), "early": row["early"],
+                      "injected": row["injected"], "locked": row["locked"], "state": row["state"],
+                      "f": row["f"], "f_exact": row["f"] + row["frac"] / 16})
+    if not table:
+        raise BenchError("no window after the unpark")
+    return table
+
+
+# parked may pulse while the supply ramps (ss: high 1.0 to 1.3 ns, then from 1.5 ns), so the
+# unpark is parked's first fall after the reset's release
+UNPARK_FROM = 10e-9
+
+
+def window_table(run, vdd, data, ref, own, prefix):
+    """The windows after the unpark of a closed-loop run's waveforms (data) and the logic's log:
+    e of the reference edge (ref) against the own edge (own) at the mux, ph0's cycles."""
+    import csv
+    rows = read_logic_log(run)
+    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling", "--from", UNPARK_FROM)
+    if parked.get("edge_count", 0) < 1:
+        raise BenchError("the line never left park")
+    unpark = parked["edge_ps_0"] * 1e-12
+    errors_csv = run.path(f"{prefix}_e.csv")
+    lpmeasure("deterr", data, "--vdd", vdd, "--ref", ref, "--own", own,
+              "--from", unpark + T_OUT, "--out", errors_csv)
+    windows = [(float(r["t_ref_ns"]), float(r["e_ps"])) for r in csv.DictReader(open(errors_csv))]
+    cycles_csv = run.path(f"{prefix}_out_cycles.csv")
+    lpmeasure("cycles", data, "--vdd", vdd, "--ref", ref, "--out", "v(ph0)",
+              "--from", unpark + T_OUT, "--csv", cycles_csv)
+    counts = {round(float(r["t_ref_ns"]), 3): int(float(r["cycles"]))
+              for r in csv.DictReader(open(cycles_csv))}
+    return join_windows(windows, counts, rows), unpark

@@ -2,11 +2,10 @@
 d_cosim. `transistor` is the second of the loop's two runs (started near lock, read over its
 flagged cycles); `full` is the single run from park to lock (make loop-full)."""
 
-import csv
 import os
 
-from spicerun import (BenchError, CODE_PORTS, F_MAX_CODE, ROOT, STEP_TRACK, SUPPLY, T_OUT, T_REF,
-                      lane_loads, last_time, logic_lines, lpmeasure, read_logic_log)
+from spicerun import (BenchError, CODE_PORTS, ROOT, STEP_TRACK, SUPPLY, T_OUT, T_REF,
+                      includes, lane_loads, last_time, logic_lines, lpmeasure, window_table)
 
 # lock count register of the transistor run: the flag rises about the 14th window of a start
 # 8 LSB off at Ki = 1
@@ -66,7 +65,6 @@ def probed_core(run):
 def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
     """The whole transistor deck from reset and park. It ends `after_flag` after the lock flag
     rises, or at `stop`."""
-    from spicerun import includes
     probed, blocks = probed_core(run)
     currents = [f"i(v.xmdll.vprobe_{block})" for block in blocks] + ["i(vsupply)", "i(vlanes)"]
     lines = ["* closed loop from park", *includes(run, parts=[probed]), f".param vdd={vdd}",
@@ -102,35 +100,8 @@ def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
 
 
 def cycle_table(run, vdd, data):
-    """One row per window after the unpark: the reference edge, e, the output cycles, and the
-    logic's row at the clk_div edge after that window."""
-    rows = read_logic_log(run)
-    # parked pulses while the supply ramps (ss): the unpark is its first fall after that
-    parked = lpmeasure("edges", data, "v(parked)", "--vdd", vdd, "--falling", "--from", 10e-9)
-    unpark = parked["edge_ps_0"] * 1e-12 if parked.get("edge_count", 0) >= 1 else None
-    if unpark is None:
-        raise BenchError("the line never left park")
-    errors_csv = run.path("e_per_cycle.csv")
-    lpmeasure("deterr", data, "--vdd", vdd, "--ref", "v(xmdll.refp)", "--own", "v(xmdll.s4b)",
-              "--from", unpark + T_OUT, "--out", errors_csv)
-    windows = [(float(r["t_ref_ns"]), float(r["e_ps"])) for r in csv.DictReader(open(errors_csv))]
-    cycles_csv = run.path("cycles.csv")
-    lpmeasure("cycles", data, "--vdd", vdd, "--ref", "v(xmdll.refp)", "--out", "v(ph0)",
-              "--from", unpark + T_OUT, "--csv", cycles_csv)
-    counts = {round(float(r["t_ref_ns"]), 3): int(float(r["cycles"])) for r in csv.DictReader(open(cycles_csv))}
-    table = []
-    for index, (t_ref, e_ps) in enumerate(windows):
-        t_next = windows[index + 1][0] if index + 1 < len(windows) else t_ref + T_REF * 1e9
-        sample = [r for r in rows if t_ref < r["time_ns"] < t_next]
-        if not sample:
-            continue
-        row = sample[-1]
-        table.append({"window": index, "t_ref_ns": t_ref, "e_ps": e_ps,
-                      "out_cycles": counts.get(round(t_ref, 3), -1), "early": row["early"],
-                      "injected": row["injected"], "locked": row["locked"], "state": row["state"],
-                      "f": row["f"], "f_exact": row["f"] + row["frac"] / 16})
-    if not table:
-        raise BenchError("no window after the unpark")
+    """One row per window after the unpark (spicerun.window_table), also in windows.csv."""
+    table, unpark = window_table(run, vdd, data, "v(xmdll.refp)", "v(xmdll.s4b)", "transistor")
     with open(run.path("windows.csv"), "w") as handle:
         handle.write("window,t_ref_ns,e_ps,out_cycles,early,injected,lock_flag,f,f_exact\n")
         for r in table:
@@ -192,6 +163,13 @@ def ki_of(row, kisel):
     return 1.0
 
 
+def show(run, table, kisel):
+    for r in table:
+        run.progress(f"  window {r['window']:2d}: F {r['f_exact']:7.2f} e {r['e_ps']:+7.2f} ps "
+                     f"{'early' if r['early'] else 'late '} injected {r['injected']} "
+                     f"out {r['out_cycles']} lock {r['locked']} Ki {ki_of(r, kisel):g}")
+
+
 def transistor(run, vdd, band, f_start, kisel):
     """The second of the loop's two runs. Started 8 LSB below the settled balance, so F must
     climb to its own balance: every window injects with eight output cycles (the right count)
@@ -203,10 +181,7 @@ def transistor(run, vdd, band, f_start, kisel):
     run.ngspice("closedloop", lines, logic=True)
     data = run.path("closedloop.dat")
     table, unpark = cycle_table(run, vdd, data)
-    for r in table:
-        run.progress(f"  window {r['window']:2d}: F {r['f_exact']:7.2f} e {r['e_ps']:+7.2f} ps "
-                     f"{'early' if r['early'] else 'late '} injected {r['injected']} "
-                     f"out {r['out_cycles']} lock {r['locked']} Ki {ki_of(r, kisel):g}")
+    show(run, table, kisel)
     flagged = [r for r in table if r["locked"]]
     fig = {"flag_window": flagged[0]["window"] if flagged else -1,
            "flagged_windows": len(flagged)}
@@ -265,10 +240,7 @@ def full(run, vdd, band, f_start, kisel, f_predicted):
     run.ngspice("closedloop", lines, logic=True)
     data = run.path("closedloop.dat")
     table, unpark = cycle_table(run, vdd, data)
-    for r in table:
-        run.progress(f"  window {r['window']:2d}: F {r['f_exact']:7.2f} e {r['e_ps']:+7.2f} ps "
-                     f"{'early' if r['early'] else 'late '} injected {r['injected']} "
-                     f"out {r['out_cycles']} lock {r['locked']}")
+    show(run, table, kisel)
     lock_csv = run.path("lock_table.csv")
     with open(lock_csv, "w") as handle:
         handle.write("cycle,injected,out_cycles,lock_flag,early,f,e_ps\n")
