@@ -79,21 +79,31 @@ runs behind them; `doc/design_review.rst` keeps the review's cases and what cove
 
 ## Commands
 
-The closed loop at the typical corner (transistor blocks, logic in d_cosim):
+The closed loop at the typical corner: the bench's own block measurements, the settle run
+(behavioural line and divider fitted in the same run, every other block as transistors, the
+logic in d_cosim), the transistor run (the whole transistor deck with every load, from F 8 LSB
+below the settled balance to ten windows past the lock flag) and the model's step response
+against it. It shows which run it is in and, in the two loop runs, each reference cycle's F and
+lock flag as the logic takes them; e of every window is shown when each run ends.
 
     make loop-tt
 
-The tests, as CI runs them (unit tests of the measurement code and the logic, then the whole
-sign-off run):
+The tests, as CI runs them (unit tests of the measurement code, the logic and the model, then
+the whole sign-off run):
 
     make test
+
+`make model-tt` runs the model's bench at tt (its block parameters and the random-jitter and
+bandwidth estimates), and `make loop-full` the single run from park to lock on transistors
+alone at each corner, outside CI (its figures are in the datasheet).
 
 The sign-off command `signoff` is a tool this project needs; it must be installed on the
 machine. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends
 SIGNOFF OPEN has failed only on items listed in `signoff/pending`, which CI prints.
 
-Other tools the project uses: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, g++ and
-python3, with the SKY130 kit under `$PDK_ROOT`.
+Other tools the project uses: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator
+(the model is built around the Verilated logic), g++ and python3, with the SKY130 kit under
+`$PDK_ROOT`; `doc/plots.py` needs matplotlib.
 
 ## Layout of the repository
 
@@ -102,8 +112,9 @@ python3, with the SKY130 kit under `$PDK_ROOT`.
 | spice/ | the blocks, one subcircuit a file; `line.spice` and `mdll.spice` are the levels above them |
 | rtl/ | the logic |
 | benches/ | benches (ngspice decks and command benches), bench parts, the co-simulation wrapper |
-| tools/measure/ | the C++ measurement code (`lpmeasure`) |
-| tests/ | tests of the measurement code and their cases |
+| tools/measure/ | the C++ measurement code (`lpmeasure`), which the model and the benches share |
+| model/ | the event-driven loop model (`lpmodel`) around the Verilated logic |
+| tests/ | tests of the measurement code and the model, their cases, and the fault patches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet and design-review coverage |
 | notes/ | design failures and their fixes |
