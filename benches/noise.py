@@ -245,9 +245,11 @@ def kick_schedule(ring, kind, spacing=SPACING_PERIODS):
             # the twin, and a period later the partner's charge again: the ring's period drifts
             # from the plan, so the twin lands a ps or two off its partner's phase, and the
             # linearity check carries h to the twin's phase between these two
-            kicks.append((t + period, 2 * q, len(kicks) - 1))
-            kicks.append((t + 2 * period, q, -1))
-            t_last = t + 2 * period
+            # whole periods on, at least the spacing
+            apart = math.ceil(spacing) * period
+            kicks.append((t + apart, 2 * q, len(kicks) - 1))
+            kicks.append((t + 2 * apart, q, -1))
+            t_last = t + 2 * apart
     return kicks
 
 
