@@ -238,3 +238,40 @@ schematics with estimated wire loads; each names the run that printed it.
      - e at the first window -34.75, 82.20 and -77.89 ps at tt, ss and ff, 0, 0 and 0 windows
        skipped, F travelled 33, 16 and 44 LSB (CI's run of d995ee2). At ss the first window
        after a park comes late, so its e reads high
+   * - R11 the transistor run's step was counted from the behavioural balance
+     - high
+     - the step is F_start less the transistor run's own mean F over its flagged windows; the model
+       takes that measured step from its own lock; a step under 4 LSB or on the slow side fails
+       the bench; the fitted curve has every LSB within +-8 of the 640 MHz code
+     - loop bench (model_agreement): both balances, the step and both responses at every corner
+     - see the datasheet's loop section: the settle run's balance and the transistor run's are
+       printed side by side with the step at every corner
+   * - R12 a reference-to-output jitter transfer measures the injection, not the integral loop
+     - high
+     - loop_bandwidth is the -3 dB point of F's correction against tones on the ring's free
+       period, at the locked Ki with device noise; the zero-order hold's point is printed beside
+       it (zoh_bw_mhz)
+     - row loop_bandwidth at every corner; model test of a loop with a known integral bandwidth
+       (tests/model, ``make model-test``), which doubles with t_f; fault fine_unit_wide
+     - see the datasheet's model section
+   * - R13 CI's CPU budget did not close
+     - high
+     - the loop in two runs; the park cut to the sequencer's fewest parked clk_div cycles (reset
+       synchroniser, one parked edge that loads the presets, one that unparks); the loop bench
+       measures only its own runs' parameters; the line's operating points without the failing
+       Newton pass
+     - ``.ci/run`` prints wall and CPU time, every bench its own CPU minutes
+     - open (ci_cpu): see signoff/pending and notes/failures.md
+   * - R14 the pull row contradicted the detector's budget, and the pull read low
+     - high
+     - one bound, abs(mean e + d_inj) at most 5 ps, and the injection pull from the cycles at
+       least two after an injection (lpmeasure pull)
+     - the transistor run prints mean e, d_inj and the pull at every corner; project row
+       injection_pull
+     - open: the pull misses at every corner; its circuit mend belongs to the stage revision
+   * - R15 det_jitter was read in TRACK at Ki = 1
+     - medium
+     - the transistor run's lock count register set to 8, so the flag rises within its first
+       windows, then ten windows at the locked Ki; TIE, pull and power over flagged windows only
+     - the transistor run prints the flag's window and the Ki of every window it reads
+     - det_jitter is read over the ten windows past the flag at Ki = 1/8 at every corner
