@@ -241,16 +241,18 @@ def full(run, vdd, band, f_start, kisel, f_predicted):
     data = run.path("closedloop.dat")
     table, unpark = cycle_table(run, vdd, data)
     show(run, table, kisel)
+    # the run's end cuts its last window, whose output cycles cannot be counted whole
+    whole = table[:-1] if table and table[-1]["out_cycles"] == -1 else table
     lock_csv = run.path("lock_table.csv")
     with open(lock_csv, "w") as handle:
         handle.write("cycle,injected,out_cycles,lock_flag,early,f,e_ps\n")
-        for r in table:
+        for r in whole:
             handle.write(f"{r['window']},{r['injected']},{r['out_cycles']},{r['locked']},"
                          f"{r['early']},{r['f']},{r['e_ps']:.3f}\n")
     lock = lpmeasure("lockcheck", lock_csv, "--last", 20, "--f-start", f_start,
                      "--f-step", f_start - f_predicted, "--back-min", 8, "--early-min", 30,
                      "--early-max", 70, "--max-dev", 15)
-    last = table[-20:]
+    last = whole[-20:]
     t_from = last[0]["t_ref_ns"] * 1e-9
     t_to = min(last[-1]["t_ref_ns"] * 1e-9 + T_REF, last_time(data))
     check_steps(data, unpark, t_to)
@@ -260,5 +262,5 @@ def full(run, vdd, band, f_start, kisel, f_predicted):
             "f_travel_lsb": lock["f_back_min_lsb"], "e_mean_ps": lock["e_mean_ps"],
             "e_dev_max_ps": lock["e_dev_max_ps"], "early_pct": lock["early_pct"],
             "e_first_ps": table[0]["e_ps"], "skipped_windows": sum(1 for r in table if r["injected"] != 1),
-            "windows": len(table)}
+            "windows": len(whole)}
     return fig, table
