@@ -59,21 +59,27 @@ STEPS_PER_PERIOD = 90
 # two; the fit takes both edges of every stage output, whose mean settles within a third of a
 # period (at tt, a fit of rising edges alone left 0.06 ps of a 0.3 ps shift in the kicks that
 # followed 0.75 of a period later). Edges from 10 ps before a kick's centre to 0.35 of a period
-# after it are not used. At ff about a tenth of a shift arrives a period later, with the edge's
-# next pass through the kicked stage, so the linearity check failed there (8.2 % with 0.5 fC on
-# the output, 13.7 % with 0.25 fC: not the charge); a kind that fails it runs again with the
-# kicks a period and a quarter apart and read a period after each. Charges: the response bends
-# in proportion to the charge (twice 1 fC on the output gave 1.073 of twice the shift at ss;
-# the inner node sits in the keepers' regenerative loop, and twice 0.5 fC there gave 1.053 and
-# 0.956 at tt), while the solver's tolerances leave about 0.005 ps in a shift.
+# after it are not used. At ff (band 13, F 70) the free ring's cycle is unstable in one
+# direction: the difference a single 0.5 fC kick makes grows about 7 % a period (0.16 ps after
+# the kick, 0.51 ps 16 periods on, 23 ps after 90; the same growth from a kick 80 ns after the
+# start), so in one kicked copy every kick carries the growth of the ones before it and the
+# twins read 8 to 10 % off twice the shift whatever the charge or the spacing (0.25 fC gave
+# 13.7 %). A kind that fails the check runs again with each kick in a copy of its own, read
+# over one period after its settle time, where the growth adds at most about a tenth of that
+# mode's share. Charges: the response bends in proportion to the charge (twice 1 fC on the
+# output gave 1.073 of twice the shift at ss; the inner node sits in the keepers' regenerative
+# loop, and twice 0.5 fC there gave 1.053 and 0.956 at tt), while the solver's tolerances leave
+# about 0.005 ps in a shift.
 KICK_RAMP = 5e-12
 KICK_CHARGE = {"out": 0.5e-15, "inner": 0.25e-15}
 KICK_HALF_WIDTH = 10e-12
 SETTLE_PERIODS = 0.35
 SPACING_PERIODS = 0.5
-# the run again of a kind whose shifts arrive late: (settle, spacing) in periods
-LATE_SETTLE_PERIODS = 1.1
-LATE_SPACING_PERIODS = 1.25
+# the run again with each kick in a copy of its own: edges read this long after the settle time
+COPY_READ_PERIODS = 1.0
+# kicked copies a deck beside its free copy: a ring copy takes about 0.65 GB in ngspice (21 in
+# one deck took 14 GB, and one at ss was killed for memory)
+COPIES_PER_DECK = 4
 TRANSITION_SPAN = 0.08
 KICKS_PER_TRANSITION = 7
 KICKS_PER_LEVEL = 2
@@ -111,8 +117,19 @@ def ring_copy(tag):
     return lines
 
 
-def ring_lines(run, band, f0, stop, step, tags, saves, kicks=None, kicked=None):
-    """A deck of ring copies from one start; kicks into the node `kicked`."""
+def _kick_source(name, target, kicks):
+    points = ["0 0"]
+    for t, q, _ in kicks:
+        amplitude = q / (2 * KICK_RAMP)
+        points.append(f"{t - 1.5 * KICK_RAMP:.7e} 0 {t - 0.5 * KICK_RAMP:.7e} {amplitude:.6e} "
+                      f"{t + 0.5 * KICK_RAMP:.7e} {amplitude:.6e} {t + 1.5 * KICK_RAMP:.7e} 0")
+    return ["* kick stimulus: a kit-free current pulse into the node, a measurement, not a block",
+            f"{name} 0 {target} pwl({' '.join(points)})"]
+
+
+def ring_lines(run, band, f0, stop, step, tags, saves, kicks=None, kicked=None, sources=None):
+    """A deck of ring copies from one start; kicks into the node `kicked`, and each of
+    `sources` (name, node, kicks) into its own node."""
     lines = [f"* rings at band {band}, F {f0}", *includes(run),
              f"vsupply {SUPPLY} 0 {{vdd}}", "vlog vlog 0 {vdd}",
              "* a reference pulse pair through kit buffers starts each ring differentially",
@@ -126,13 +143,9 @@ def ring_lines(run, band, f0, stop, step, tags, saves, kicks=None, kicked=None):
     for tag in tags:
         lines += ring_copy(tag)
     if kicks:
-        points = ["0 0"]
-        for t, q, _ in kicks:
-            amplitude = q / (2 * KICK_RAMP)
-            points.append(f"{t - 1.5 * KICK_RAMP:.7e} 0 {t - 0.5 * KICK_RAMP:.7e} {amplitude:.6e} "
-                          f"{t + 0.5 * KICK_RAMP:.7e} {amplitude:.6e} {t + 1.5 * KICK_RAMP:.7e} 0")
-        lines += ["* kick stimulus: a kit-free current pulse into the node, a measurement, "
-                  "not a block", f"ikick 0 {kicked} pwl({' '.join(points)})"]
+        lines += _kick_source("ikick", kicked, kicks)
+    for name, target, copy_kicks in sources or []:
+        lines += _kick_source(name, target, copy_kicks)
     lines += [".option klu", ".control", "set num_threads=1", f"save {_wave_names(saves)}",
               f"tran 10p {stop:.6e} 0 {step:.4g} uic",
               "set wr_singlescale", "set wr_vecnames"]
@@ -216,6 +229,17 @@ def kick_phases(ring, kind):
     return phases
 
 
+def _repeated_phases(ring, kind, phases):
+    """The phases nearest each transition's centre: the linearity check repeats them."""
+    period = ring["plan_period"]
+    repeated = set()
+    for name in ("rise", "fall"):
+        centre = _phase(ring, ring["transitions"][kind][name]["centre"])
+        repeated.add(min(phases, key=lambda p: abs((p[0] - centre + period / 2) % period
+                                                   - period / 2)))
+    return repeated
+
+
 def kick_schedule(ring, kind, spacing=SPACING_PERIODS):
     """Kicks from the free ring's first reference edge on, each the soonest one that keeps the
     spacing, the charges' signs alternating the expected shifts. The kick nearest each
@@ -224,11 +248,7 @@ def kick_schedule(ring, kind, spacing=SPACING_PERIODS):
     (period_ps); the free ring's first period is not yet settled."""
     period = ring["plan_period"]
     pending = kick_phases(ring, kind)
-    repeated = set()
-    for name in ("rise", "fall"):
-        centre = _phase(ring, ring["transitions"][kind][name]["centre"])
-        repeated.add(min(pending, key=lambda p: abs((p[0] - centre + period / 2) % period
-                                                    - period / 2)))
+    repeated = _repeated_phases(ring, kind, pending)
     kicks = []
     t_last = ring["t_a"]
     while pending:
@@ -253,60 +273,135 @@ def kick_schedule(ring, kind, spacing=SPACING_PERIODS):
     return kicks
 
 
+def _linearity_pct(linearity):
+    return 100 * max(abs(ratio - 1) for ratio, _ in linearity.values())
+
+
+def _isf_spread(run, vdd, band, f0, ring, kind):
+    """The kicks spread over the kicked copy, SPACING_PERIODS apart, beside a free copy."""
+    period = ring["period"]
+    kicks = kick_schedule(ring, kind, SPACING_PERIODS)
+    stop = kicks[-1][0] + (SETTLE_PERIODS + 0.35) * period
+    name = f"isf_{kind}"
+    saves = [node(tag, x) for tag in ("k", "f") for x in STAGE_NODES]
+    pairs = [f"{node('k', x)}:{node('f', x)}" for x in STAGE_NODES]
+    lines = ring_lines(run, band, f0, stop, ring["step"], ["k", "f"], saves, kicks,
+                       KINDS[kind]["ring"]("k"))
+    lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
+    cpu = run.cpu_seconds
+    run.ngspice(name, lines)
+    kicks_csv = run.path(f"{name}_kicks.csv")
+    with open(kicks_csv, "w") as handle:
+        handle.write("t_ns,q_fc,twin\n")
+        for t, q, twin in kicks:
+            handle.write(f"{t * 1e9:.7f},{q * 1e15:.6g},{twin}\n")
+    table = run.path(f"{name}.csv")
+    figures = lpmeasure("isf", run.path(f"{name}.dat"), "--vdd", vdd, "--kicks", kicks_csv,
+                        "--ref", node("k", PHASE_REFERENCE), "--settle", SETTLE_PERIODS * period,
+                        "--half-width", KICK_HALF_WIDTH, "--tolerance", FIT_TOLERANCE,
+                        "--from", ring["t_a"] - period / 2, "--csv", table, *pairs)
+    points = [(figures[f"tau_ps_{k}"], figures[f"h_ps_per_fc_{k}"], kicks[k][1] * 1e15)
+              for k in range(len(kicks))]
+    linearity = {k: (figures[f"linearity_ratio_{k}"], figures[f"twin_dtau_ps_{k}"])
+                 for k in range(len(kicks)) if kicks[k][2] >= 0}
+    return {"table": table, "points": points, "linearity": linearity,
+            "linearity_err_pct": figures["linearity_err_pct"], "period_ps": figures["period_ps"],
+            "residual_rms_ps": figures["residual_rms_ps"],
+            "residual_max_ps": figures["residual_max_ps"], "kicks": len(kicks),
+            "copies": False, "cpu_seconds": run.cpu_seconds - cpu}
+
+
+def _isf_copies(run, vdd, band, f0, ring, kind):
+    """Each kick in a kicked copy of its own, in the period after the free ring's first whole
+    one, COPIES_PER_DECK copies a deck beside a free copy; each read over COPY_READ_PERIODS
+    after its settle time. The kicks nearest the transitions' centres are repeated at twice
+    the charge in two more copies, at the same instant."""
+    period = ring["period"]
+    phases = kick_phases(ring, kind)
+    repeated = _repeated_phases(ring, kind, phases)
+    copies = []  # (tag, t, q, the copy it repeats or -1)
+    for k, (tau, sign) in enumerate(phases):
+        copies.append((f"k{k}", ring["t_b"] + tau, sign * KICK_CHARGE[kind], -1))
+    for k, phase in enumerate(phases):
+        if phase in repeated:
+            copies.append((f"k{len(copies)}", copies[k][1], 2 * copies[k][2], k))
+    read = (SETTLE_PERIODS + COPY_READ_PERIODS) * period
+    # decks of a free copy and COPIES_PER_DECK kicked ones, in the order of their kicks
+    order = sorted(range(len(copies)), key=lambda k: copies[k][1])
+    groups = [order[g:g + COPIES_PER_DECK] for g in range(0, len(order), COPIES_PER_DECK)]
+    found = {}
+    cpu = run.cpu_seconds
+    for g, group in enumerate(groups):
+        members = [copies[k] for k in group]
+        stop = max(t for _, t, _, _ in members) + read + 0.1 * period
+        tags = ["f"] + [tag for tag, _, _, _ in members]
+        saves = [node(tag, x) for tag in tags for x in STAGE_NODES]
+        sources = [(f"ikick_{tag}", KINDS[kind]["ring"](tag), [(t, q, -1)])
+                   for tag, t, q, _ in members]
+        name = f"isf_{kind}_copies_{g}"
+        lines = ring_lines(run, band, f0, stop, ring["step"], tags, saves, sources=sources)
+        lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
+        run.ngspice(name, lines)
+        for k in group:
+            tag, t, q, _ = copies[k]
+            kicks_csv = run.path(f"{name}_{tag}_kicks.csv")
+            with open(kicks_csv, "w") as handle:
+                handle.write(f"t_ns,q_fc,twin\n{t * 1e9:.7f},{q * 1e15:.6g},-1\n")
+            pairs = [f"{node(tag, x)}:{node('f', x)}" for x in STAGE_NODES]
+            found[k] = lpmeasure("isf", run.path(f"{name}.dat"), "--vdd", vdd, "--kicks",
+                                 kicks_csv, "--ref", node(tag, PHASE_REFERENCE), "--settle",
+                                 SETTLE_PERIODS * period, "--half-width", KICK_HALF_WIDTH,
+                                 "--tolerance", FIT_TOLERANCE, "--from",
+                                 ring["t_a"] - period / 2, "--to", t + read, *pairs)
+    points, rows, rms, worst, periods = [], [], [], 0.0, []
+    for k, (tag, t, q, _) in enumerate(copies):
+        figures = found[k]
+        points.append((figures["tau_ps_0"], figures["h_ps_per_fc_0"], q * 1e15))
+        rows.append(f"{k},{figures['tau_ps_0']:.4f},{q * 1e15:.6g},{figures['shift_ps_0']:.5f},"
+                    f"{figures['h_ps_per_fc_0']:.6f}")
+        rms.append(figures["residual_rms_ps"])
+        worst = max(worst, figures["residual_max_ps"])
+        periods.append(figures["period_ps"])
+    # a twin against its partner, at the same instant and so the same phase
+    linearity = {k: (points[k][1] / points[partner][1], points[k][0] - points[partner][0])
+                 for k, (_, _, _, partner) in enumerate(copies) if partner >= 0}
+    table = run.path(f"isf_{kind}_copies.csv")
+    with open(table, "w") as handle:
+        handle.write("kick,tau_ps,q_fc,shift_ps,h_ps_per_fc\n" + "\n".join(rows) + "\n")
+    return {"table": table, "points": points, "linearity": linearity,
+            "linearity_err_pct": _linearity_pct(linearity),
+            "period_ps": sum(periods) / len(periods),
+            "residual_rms_ps": math.sqrt(sum(r * r for r in rms) / len(rms)),
+            "residual_max_ps": worst, "kicks": len(copies), "copies": True,
+            "cpu_seconds": run.cpu_seconds - cpu}
+
+
 def isf(run, vdd, band, f0, period_ps, ring=None):
     """Impulse sensitivity of the free ring's node kinds ("A General Theory of Phase Noise in
     Electrical Oscillators", Hajimiri and Lee, the impulse sensitivity function), in time: the
     shift of all later edges per charge into the node at phase tau after the middle stage
     output's rising edge (ps/fC). One transient a kind, holding the kicked ring and a free
-    copy, the kicks spread over a period; an estimate from simulated sensitivities."""
+    copy, the kicks spread over a period; a kind whose twins fail the linearity check runs
+    again with each kick in a copy of its own. An estimate from simulated sensitivities."""
     if ring is None:
         ring = free_ring(run, vdd, band, f0, period_ps)
-    period = ring["period"]
     result = {"ring": ring, "kinds": {}}
-    pairs = [f"{node('k', name)}:{node('f', name)}" for name in STAGE_NODES]
-    for kind, spec in KINDS.items():
-        for settle, spacing in ((SETTLE_PERIODS, SPACING_PERIODS),
-                                (LATE_SETTLE_PERIODS, LATE_SPACING_PERIODS)):
-            kicks = kick_schedule(ring, kind, spacing)
-            stop = kicks[-1][0] + (settle + 0.35) * period
-            name = f"isf_{kind}" if spacing == SPACING_PERIODS else f"isf_{kind}_late"
-            saves = [node(tag, x) for tag in ("k", "f") for x in STAGE_NODES]
-            lines = ring_lines(run, band, f0, stop, ring["step"], ["k", "f"], saves, kicks,
-                               spec["ring"]("k"))
-            lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
-            cpu = run.cpu_seconds
-            run.ngspice(name, lines)
-            kicks_csv = run.path(f"{name}_kicks.csv")
-            with open(kicks_csv, "w") as handle:
-                handle.write("t_ns,q_fc,twin\n")
-                for t, q, twin in kicks:
-                    handle.write(f"{t * 1e9:.7f},{q * 1e15:.6g},{twin}\n")
-            table = run.path(f"{name}.csv")
-            figures = lpmeasure("isf", run.path(f"{name}.dat"), "--vdd", vdd, "--kicks", kicks_csv,
-                                "--ref", node("k", PHASE_REFERENCE), "--settle",
-                                settle * period, "--half-width", KICK_HALF_WIDTH,
-                                "--tolerance", FIT_TOLERANCE, "--from", ring["t_a"] - period / 2,
-                                "--csv", table, *pairs)
-            points = [(figures[f"tau_ps_{k}"], figures[f"h_ps_per_fc_{k}"], kicks[k][1] * 1e15)
-                      for k in range(len(kicks))]
-            linearity = {k: (figures[f"linearity_ratio_{k}"], figures[f"twin_dtau_ps_{k}"])
-                         for k in range(len(kicks)) if kicks[k][2] >= 0}
-            result["kinds"][kind] = {"table": table, "points": points, "linearity": linearity,
-                                     "linearity_err_pct": figures["linearity_err_pct"],
-                                     "period_ps": figures["period_ps"],
-                                     "residual_rms_ps": figures["residual_rms_ps"],
-                                     "residual_max_ps": figures["residual_max_ps"],
-                                     "cpu_seconds": run.cpu_seconds - cpu}
-            run.log(f"isf {kind}: {len(kicks)} kicks, residual rms {figures['residual_rms_ps']:.3f} "
-                    f"ps, linearity {figures['linearity_err_pct']:.2f} %")
-            if figures["linearity_err_pct"] <= LINEARITY_LIMIT_PCT:
-                break
-            if spacing == LATE_SPACING_PERIODS:
+    for kind in KINDS:
+        data = _isf_spread(run, vdd, band, f0, ring, kind)
+        run.log(f"isf {kind}: {data['kicks']} kicks, residual rms {data['residual_rms_ps']:.3f} "
+                f"ps, linearity {data['linearity_err_pct']:.2f} %")
+        if data["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
+            run.log(f"isf {kind}: linearity {data['linearity_err_pct']:.2f} %, run again with "
+                    "each kick in a copy of its own")
+            data = _isf_copies(run, vdd, band, f0, ring, kind)
+            run.log(f"isf {kind}: {data['kicks']} copies, residual rms "
+                    f"{data['residual_rms_ps']:.3f} ps, linearity "
+                    f"{data['linearity_err_pct']:.2f} %")
+            if data["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
                 raise BenchError(f"isf {kind}: twice the charge moves the edges "
-                                 f"{figures['linearity_err_pct']:.1f} % off twice the shift: "
-                                 "the kicks are not small")
-            run.log(f"isf {kind}: linearity {figures['linearity_err_pct']:.2f} %, run again with "
-                    f"the kicks {LATE_SPACING_PERIODS} periods apart")
+                                 f"{data['linearity_err_pct']:.1f} % off twice the shift, "
+                                 "each kick in a copy of its own: the kicks are not small")
+        result["kinds"][kind] = data
     return result
 
 
@@ -612,5 +707,6 @@ def print_figures(parameters):
     print(f"ring_sigma_8_cycles_ps = {math.sqrt(64) * parameters['white_ps']:.6g}")
     for kind, data in parameters["isf"]["kinds"].items():
         print(f"isf_{kind}_linearity_err_pct = {data['linearity_err_pct']:.4g}")
+        print(f"isf_{kind}_own_copies = {1 if data['copies'] else 0}")
     for name, seconds in parameters["cpu_seconds"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")

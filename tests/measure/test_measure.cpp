@@ -1129,10 +1129,13 @@ struct KickCase {
             if (t > unlisted_t[k]) d += unlisted_shift[k];
         return d;
     }
+    double start_early_ps = 0;    // both rings' first edges come this much early (a start)
+
     std::vector<double> edges(int phase, bool kicked = true) const {
         std::vector<double> e;
         for (int j = 0; j < 15; ++j) {
-            const double nominal = 1 * ns + phase * period / 8 + j * period;
+            const double nominal = 1 * ns + phase * period / 8 + j * period -
+                                   (j == 0 ? start_early_ps * ps : 0.0);
             e.push_back(nominal + (kicked ? displacement(nominal) : drift(nominal)));
         }
         return e;
@@ -1141,7 +1144,8 @@ struct KickCase {
     std::vector<Crossing> wave(int phase, bool kicked) const {
         std::vector<Crossing> c;
         for (int j = 0; j < 15; ++j) {
-            const double rise = 1 * ns + phase * period / 8 + j * period;
+            const double rise = 1 * ns + phase * period / 8 + j * period -
+                                (j == 0 ? start_early_ps * ps : 0.0);
             const double fall = rise + 700 * ps;
             c.push_back({rise + (kicked ? displacement(rise) : drift(rise)), true});
             c.push_back({fall + (kicked ? displacement(fall) : drift(fall)), false});
@@ -1230,6 +1234,19 @@ void test_isf() {
                      "kick phase against the reference edge before it");
     check_csv_start(scratch + "/isf.csv", "kick,tau_ps,q_fc,shift_ps,h_ps_per_fc", "0,",
                     "isf csv");
+
+    // a ring's short first period from its start: the window keeps it out of the period
+    KickCase started = c;
+    started.start_early_ps = 400;
+    started.files("isf_started");
+    const Run st = isf("isf_started", {"--from", "2n"});
+    const auto started_ref = started.edges(2);
+    const double settled_period = (started_ref.back() - started_ref[1]) / (started_ref.size() - 2);
+    check_figure(st, "period_ps", settled_period / ps, 1e-4,
+                 "the reference's mean period over the window, not from the start");
+    check_figure(st, "shift_ps_3", c.shift[3] / ps, 1e-5, "the shifts as without the start");
+    check(std::fabs(isf("isf_started").figure("period_ps") - mean_period / ps) > 20,
+          "without the window the start's short period shortens the mean");
 
     // the kicked ring drifting off the free one: a drift term takes it
     KickCase diverging = c;

@@ -110,7 +110,7 @@ const char* const usage =
     "      are fitted as a drift from the first kick of order N (default 0: none) + the\n"
     "      shifts of the kicks before them, every residual within tolerance. tau = kick\n"
     "      centre less the last rising edge of --ref before it, modulo that signal's mean\n"
-    "      period; shift > 0: later edges late. tau_ps_K, shift_ps_K, h_ps_per_fc_K for\n"
+    "      period in the window; shift > 0: later edges late. tau_ps_K, shift_ps_K, h_ps_per_fc_K for\n"
     "      each kick, and for a kick that repeats one: linearity_ratio_K (its h over the\n"
     "      other's, carried to its phase along the line to the nearest single kick that\n"
     "      side) and twin_dtau_ps_K; linearity_err_pct (largest |ratio - 1|), period_ps,\n"
@@ -654,7 +654,8 @@ Figures isf_command(const Command& c) {
             if (free.back().size() < 2) throw Failure("too few edges: " + pair + " in the window");
         }
     }
-    const auto ref = rising(wave, c.text("--ref"), vdd);
+    // the reference's edges in the window too: a ring's first period from its start is short
+    const auto ref = rising(wave, c.text("--ref"), vdd, c.window());
     const auto s = impulse_sensitivity(kicked, free, ref, kicks, o);
     Figures f;
     std::vector<std::string> rows;

@@ -654,6 +654,50 @@ nodes when off, as a tri-state inverter must; a free ring does not drift from th
 start (operating point or supply ramp) sets their charge for at least 30 cycles, which moves the
 line bench's carry figures (below).
 
+**CI failed on the model fault, which could catch nothing.** The fault fine_unit_wide is caught
+by loop_bandwidth, and the model bench stopped at ff on its own ISF linearity check (9.8 %
+against 5 %), so the row failed without the fault too and signoff failed the faults check (CI's
+run of 3f53186, exit 2). The cause is below; with the model bench measuring at ff the row passes
+without the fault.
+
+**At ff the free ring's cycle is unstable in one direction.** A single 0.5 fC kick on the
+middle stage's output (ff, band 13, F 70) moved the later edges 0.156 ps, and the difference
+then grew about 7 % a period: 0.51 ps 16 periods on, 23 ps after 90; a kick 80 ns after the
+start grew at the same rate, so it is the cycle's, not the start's (development runs of the
+model bench's ISF deck with one kick). The two copies' periods stay equal (1564.1 ps) while the
+difference grows. With all kicks in one copy, every kick carried the growth of those before it:
+two single kicks at the same phase two periods apart read h = 0.319 and 0.379 ps/fC, and the
+twins 8.2 % off twice the shift with the kicks half a period apart, 9.8 % with them a period and
+a quarter apart, 13.7 % at half the charge. Two fits were tried on these runs and not kept: a
+ramp beside each kick's shift (the ramp within the settled edges between kicks cannot be told
+from the next kick's shift, and at two periods apart the rising and falling waves' own
+difference, 0.05 ps rms, swamps it), and the whole schedule again at twice the charge (ratios
+0.73 to 1.09 kick by kick, the growth again). The bench now runs a kind that fails the check
+again with each kick in a copy of its own, read over one period after its settle time. In the
+loop an injection sets the ring's edge every eight periods, over which the mode grows about 1.7
+times; that growth is not in the model's noise, whose ff figures are estimates from the ISF's
+first period after each kick. With each kick in a copy of its own the twins read 0.11 % off
+twice the shift at ff and 0.13 % at ss on the output node, where the spread kicks had read 8.2
+and 6.1 % (model bench, development runs). All twenty copies in one deck took 14 GB, and the
+same deck at ss was killed for memory; four kicked copies a deck beside a free one take about
+3.3 GB. The stage revision takes up the mode. The
+first of these runs were made without the run folder's ngspice start file (compatibility mode
+hsa), and the same deck then ran 1583.7 ps a period against 1564.1: a deck run by hand must
+start from that file.
+
+**The ISF's phases were read modulo a period that held the ring's start.** lpmeasure isf took
+the phase reference's mean period over all its edges, the start's short first period too (1153
+against 1564 ps at ff), so over a 15-period run the period read about 27 ps short and a kick in
+the last 27 ps before the reference's rising edge was placed just after it; in a short deck of
+kicked copies the error would have been about 100 ps. The reference's edges are now taken in the
+window (--from, --to), as the free edges are, with a test of a ring started early.
+
+**The single run's lock test read the window the run's end cuts.** make loop-full's lock test
+took the last 20 windows, and the last had no whole count of output cycles (-1), so every
+corner read locked = 0 although the flag rose at window 32 at tt and F held within a LSB for 24
+windows (development runs of 3f53186). The table now ends at the last whole window, as the
+transistor run's count already did; the same tables read locked = 1 at tt, ss and ff.
+
 ## CI's CPU time, revision 4
 
 Three more attempts on the line bench (development runs beside the unchanged bench under the same
