@@ -253,7 +253,8 @@ schematics with estimated wire loads; each names the run that printed it.
        it (zoh_bw_mhz)
      - row loop_bandwidth at every corner; model test of a loop with a known integral bandwidth
        (tests/model, ``make model-test``), which doubles with t_f; fault fine_unit_wide
-     - see the datasheet's model section
+     - 3.38, 1.98 and 3.34 MHz at tt, ss and ff, the zero-order hold's 35.4 MHz beside it (CI's
+       run of 55afccf); with fine_unit_wide planted the tt bench reads 4.40 MHz
    * - R13 CI's CPU budget did not close
      - high
      - the loop in two runs; the park cut to the sequencer's fewest parked clk_div cycles (reset

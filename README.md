@@ -39,43 +39,47 @@ integrates the detector's decisions into the fine code.
 
 ## Results
 
-Every figure is from the schematic (hand-written netlists with junction areas and estimated
-wire loads); no block is drawn and the loop model is not built, so there are no extracted or
-model figures yet. Each was printed by CI's run of commit d995ee2 (`bash .ci/run` on a clean
-clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23; it ended
-SIGNOFF OPEN). Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
+Figures are from the schematic (hand-written netlists with junction areas and estimated wire
+loads) or from the event-driven loop model run on block parameters that its bench measures on
+the schematic; no block is drawn yet, so there are no extracted figures. Each was printed by
+CI's run of commit 55afccf (`bash .ci/run` on a clean clone, which runs `make test` and so
+`signoff run signoff/mdll.toml`, 2026-12-24). Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff
+1.89 V -40 C. The loop figures come from the loop bench's transistor run (the whole transistor
+deck, ten windows at the locked Ki past the lock flag), lock also from its settle run.
 
-| row | limit | tt | ss | ff | bench |
+| row | limit | tt | ss | ff | bench (source) |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 393.8 MHz | 279.9 MHz | 422.3 MHz | line |
-| range_high | at least 740 MHz | 1025 MHz | 768.2 MHz | 1357 MHz | line |
-| band_overlap | at least 3 % | -1.60 %, missed | -3.95 %, missed | -7.52 %, missed | line |
-| fine_step (project row) | at most 1.5 mean steps | 3.10, missed | 4.76, missed | 1.72, missed | line |
-| lock_tt | 1 at tt | 1 | | | loop |
-| lock | 1 | 1 | 1 | 1 | loop |
-| det_jitter | at most 25 ps | 15.4 ps | 27.5 ps, missed | 43.9 ps, missed | loop |
-| power | at most 12 mW at tt | 11.69 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 120.9 ps | 108.3 ps | 140.0 ps | selgen |
-| window_close (project row) | 250 to 450 ps | 338.6 ps | 398.4 ps | 299.9 ps | selgen |
-| window_timeout (project row) | 250 to 650 ps | 425.2 ps | 601.1 ps | 283.3 ps | selgen |
-| window_arming (project row) | at least 10 % | 37.0 % | 24.6 % | 43.2 % | selgen |
+| range_low | at most 540 MHz | 393.5 MHz | 279.8 MHz | 422.3 MHz | line (schematic) |
+| range_high | at least 740 MHz | 1028 MHz | 770.9 MHz | 1360 MHz | line (schematic) |
+| band_overlap | at least 3 % | -1.09 %, missed | -3.54 %, missed | -7.17 %, missed | line (schematic) |
+| fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
+| lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
+| lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
+| det_jitter | at most 25 ps | 16.7 ps | 26.2 ps, missed | 41.3 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +10.1 ps, missed | -9.2 ps, missed | +43.7 ps, missed | loop, transistor run (schematic) |
+| power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
+| rand_jitter | at most 10 ps | 2.00 ps | 3.12 ps | 1.43 ps | model (estimate from simulated sensitivities) |
+| loop_bandwidth | at most 4 MHz | 3.38 MHz | 1.98 MHz | 3.34 MHz | model |
+| model_agreement | within 20 % | 26.3 %, missed | 41.7 %, missed | 7.3 % | loop (model against the transistor run) |
+| window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
+| window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
+| window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |
+| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
+| cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
+| phase_spacing, relock, min_pulse, logic_bench, flow rows | | not built yet | | | |
 
-The fastest band runs 122.0, 162.7 and 92.1 ps a stage at tt, ss and ff, the slowest 317.4,
-446.6 and 296.0 ps. The loop locks at every corner from a start 16 LSB on the fast side of the
-code its own ring search predicts: F travels 33, 16 and 44 LSB at tt, ss and ff, no window is
-skipped, and the detector holds e within 1.57, 2.40 and 5.02 ps of its mean (5.44, 10.60 and
--1.98 ps). In lock the window closes 301.9, 351.9 and 256.5 ps after the own edge. The loop
-balances 17 and 29 LSB above the free ring's 640 MHz code at tt and ff: the edge injected from
-the reference leaves the mux early against the detector's replicas, so the free ring sits slow
-in lock and each injection pulls it back, which is most of the time-interval error at ff
-(notes/failures.md). The deterministic jitter of the loop run is a noiseless transient's
-time-interval error; it is not random jitter. CI's run took 3975 s of wall time and
-244.5 CPU-minutes, 64.5 over the 180 CI may use: the loop takes 144.9 of them (46.5, 38.7 and
-59.7 at tt, ss and ff), the line 54.8 (signoff/pending, ci_cpu). `signoff/pending` lists every
-open row with its reason, and `doc/datasheet.md` gives the block figures, the plots and the
-runs behind them; `doc/design_review.rst` keeps the review's cases and what covers them.
+The loop locks at every corner in both runs. The settle run balances at F 170.8, 314.1 and
+73.3 and the transistor run at 176.4, 324.6 and 72.0 at tt, ss and ff; the transistor run starts
+13.4, 18.6 and 7.0 LSB below its own balance and its flag rises at window 19, 24 and 14. The
+injection pulls the free ring back every reference cycle (+10.1, -9.2 and +43.7 ps), which
+sets most of the deterministic jitter; the deterministic jitter is a noiseless transient's
+time-interval error, not random jitter. The model's noiseless run reads a TIE of 10.9, 24.3
+and 37.9 ps and a pull of +8.1, -25.7 and +39.4 ps beside the transistor run's 16.7, 26.2 and
+41.3 ps and +10.1, -9.2 and +43.7 ps. CI's run took 5066 s of wall time and 356.1 CPU-minutes, against 45 minutes and 180 CPU-minutes (signoff/pending, ci_cpu): the loop bench 40.9, 41.1 and 46.1 minutes at tt, ss and ff, the model bench 15.1, 26.2 and 32.4, the line 9.5, 8.9 and 29.3, and the faults 37.1 (each bench's wall time, first to last file written, nine benches side by side). `signoff/pending` lists every open row
+with its reason, and `doc/datasheet.md` gives the model's parameters, the two runs, the single
+run from park to lock (`make loop-full`), the block figures, the plots and the runs behind them;
+`doc/design_review.rst` keeps the review's cases and what covers them.
 
 ## Commands
 

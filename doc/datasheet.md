@@ -1,13 +1,113 @@
-# lanephase MDLL for SKY130: datasheet (schematic)
+# lanephase MDLL for SKY130: datasheet (schematic and model)
 
 Multiplying delay-locked loop: 80 MHz reference in, eight phases of 640 MHz out, 195.3 ps apart,
 for the four lanes of a SerDes receive macro. Supply 1.8 V +-5 %, -40 to 125 C.
 
 Every figure below names its source and the run that made it. "Schematic" means the
-hand-written transistor netlists of `spice/` with junction areas and estimated wire loads.
-No block is drawn yet, so there are no extracted figures, and the event-driven loop model is
-not built yet, so there are no model figures. Corners: tt (tt, 1.80 V, 25 C), ss (ss, 1.71 V,
-125 C, res and cap high), ff (ff, 1.89 V, -40 C, low).
+hand-written transistor netlists of `spice/` with junction areas and estimated wire loads;
+"model" means the event-driven loop model (`model/`, `lpmodel`) around the Verilated logic, run
+on block parameters that the model bench measures on the schematic at the same corner. No
+block is drawn yet, so there are no extracted figures. Corners: tt (tt, 1.80 V, 25 C), ss (ss,
+1.71 V, 125 C, res and cap high), ff (ff, 1.89 V, -40 C, low).
+
+## Revision 4: the model and the loop in two runs
+
+### Model bench
+
+`signoff sim signoff/mdll.toml model --corner C` (make model-tt at tt): development runs of
+commit 3fbaf5c, whose benches and circuits are those of CI's run below. Every figure is the
+model's, on parameters the bench measured on the schematic in its own run folder. Random jitter
+is an estimate from simulated sensitivities (the ISF of the stage's output and inner node from
+small charge kicks, device noise from .noise at the cycle's bias points, the buffers' and the
+detector's noise from their .noise), integrated from 100 kHz to 40 MHz over a noisy run with
+the noiseless run's tones removed; it is not a noise simulation of the transistor deck.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rand_jitter, rms, 100 kHz to 40 MHz (limit 10 ps) | 2.00 ps | 3.12 ps | 1.43 ps |
+| of it: ring / reference buffer / phase buffer / detector / dither | 0.60 / 0.69 / 1.86 / 0.53 / 0.65 ps | 0.46 / 0.91 / 3.00 / 0.40 / 0.40 ps | 0.94 / 0.22 / 1.02 / 0.53 / 0.59 ps |
+| loop_bandwidth, the integral loop's (limit 4 MHz) | 3.38 MHz | 1.98 MHz | 3.34 MHz |
+| the injection's zero-order hold, printed beside it (R12) | 35.4 MHz | 35.4 MHz | 35.4 MHz |
+| model's noiseless run: locked / balance F / TIE p-p / injection pull | 1 / 171.9 / 11.9 ps / +9.6 ps | 1 / 313.6 / 24.9 ps / -26.6 ps | 1 / 73.8 / 34.6 ps / +38.1 ps |
+| CPU time of the bench (its own count) | 13.4 min | 22.3 min | 27.9 min |
+
+The model's parameters as the bench measured them (schematic, same runs):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| 640 MHz code (ring search) | band 10 | band 4 | band 13 |
+| d_inj, injected edge against an own edge at the mux | -4.18 ps | -26.86 ps | +19.46 ps |
+| the cycle after an injection, against a free cycle | -6.96 ps | +10.55 ps | -22.23 ps |
+| first period after an unpark, excess | +6.61 ps | +84.91 ps | +3.56 ps |
+| detector's zero | -5.77 ps | -11.08 ps | +2.73 ps |
+| detector's input-referred noise | 0.70 ps | 0.64 ps | 0.72 ps |
+| window: opening lead / close / timeout | 120.9 / 306.9 / 424.3 ps | 105.0 / 363.5 / 601.3 ps | 141.7 / 254.5 / 280.9 ps |
+| tap buffer / div8 / logic clock / phase buffer delays | 114 / 293 / 562 / 222 ps | 141 / 400 / 646 / 279 ps | 96 / 219 / 517 / 179 ps |
+| supply and temperature sensitivity of the period | -1222 ps/V, +0.78 ps/K | -1358 ps/V, +0.77 ps/K | -1187 ps/V, -1.37 ps/K |
+| white jitter of a stage traversal | 0.067 ps | 0.051 ps | 0.158 ps |
+| flicker of the fractional period, h (S_y = h/f) | 8.8e-11 | 6.8e-11 | 2.2e-11 |
+| reference buffer / phase buffer additive jitter | 0.51 / 5.09 ps | 0.94 / 8.18 ps | 0.26 / 2.80 ps |
+| ISF runs (output node / inner node) | spread kicks / spread kicks | own copies / own copies | own copies / own copies |
+
+The phase buffer's figure is an upper estimate: its .noise is integrated over 1 kHz to 10 GHz.
+At ss and ff the spread kicks (all in one kicked copy, half a period apart) failed the ISF's own
+linearity check (6.1 and 8.2 % on the output node, against 5 %), and the bench ran each kick in
+a ring copy of its own (twins then 0.13 and 0.11 % off). At ff the free ring's cycle is unstable
+in one direction: the difference a kick makes grows about 7 % a period, so the figure at ff
+leaves out that growth between injections (notes/failures.md; signoff/pending, ring_mode_ff).
+
+### The loop in two runs
+
+The loop bench (`signoff sim signoff/mdll.toml loop --corner C`, make loop-tt at tt) measures the
+640 MHz code, the fine curve and the open-loop core in its own run, then runs the settle run
+(behavioural line and div8 fitted in the same run; transistor refbuf, selgen, bbpd and the tap
+buffers they read; the logic in d_cosim) from the fast side to lock and 24 cycles beyond, and
+the transistor run (the whole transistor deck with every load) from F 8 LSB below the settled
+balance, a short park, the lock count register at 8, and ten windows at the locked Ki past the
+flag. det_jitter, power, mean e, d_inj and the injection pull come from the transistor run's
+flagged windows. Figures from CI's run of 55afccf (schematic; each figure names its run).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settle run: locked / F start / balance / e at the first window / mean e | 1 / 156 / 170.8 / -24.9 ps / +3.62 ps | 1 / 298 / 314.1 / -28.0 ps / +11.69 ps | 1 / 58 / 73.3 / -37.0 ps / -5.54 ps |
+| transistor run: locked / F start / balance / step / flag at window | 1 / 163 / 176.4 / -13.4 LSB / 19 | 1 / 306 / 324.6 / -18.6 LSB / 24 | 1 / 65 / 72.0 / -7.0 LSB / 14 |
+| transistor run: worst phase's TIE, flagged windows (det_jitter) | 16.7 ps (ph7; ph0 to ph6 10.2 to 13.0) | 26.2 ps (ph7; 8.9 to 10.9) | 41.3 ps (ph5; 35.3 to 41.0) |
+| transistor run: mean e / d_inj / mean e + d_inj / injection pull | +6.91 / -4.28 / +2.63 / +10.10 ps | +11.16 / -21.34 / -10.18 / -9.22 ps | -3.49 / +19.17 / +15.68 / +43.69 ps |
+| transistor run: free period in lock / phase spacing error, mean / single interval | 1563.8 ps / 1.42 / 11.52 ps | 1561.4 ps / 0.99 / 14.99 ps | 1568.0 ps / 3.07 / 22.22 ps |
+| transistor run: window opens before / closes after the own edge | 121.0 / 300.6 ps | 104.4 / 351.7 ps | 141.6 / 258.3 ps |
+| transistor run: reference pair at the mux, rising / falling | +8.19 / -10.53 ps | +17.51 / -22.32 ps | -1.70 / -3.55 ps |
+| power by block: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.68 / 8.67 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.006 mW | 8.81 / 5.82 / 1.93 / 0.40 / 0.40 / 0.17 / 0.06 / 0.005 mW | 15.25 / 12.16 / 1.98 / 0.46 / 0.37 / 0.20 / 0.07 / 0.006 mW |
+| model against the transistor run (R11): e at the first window less the locked mean | -21.3 against -16.9 ps | +35.0 against +60.0 ps | -24.4 against -22.7 ps |
+| model against the transistor run: windows until e first crosses the mean | 17 against 16 | 22 against 22 | 10 against 10 |
+| model_agreement (limit 20 %) | 26.3 %, missed | 41.7 %, missed | 7.3 % |
+| model's noiseless run in the bench: balance / TIE / pull | 171.4 / 10.9 ps / +8.1 ps | 313.6 / 24.3 ps / -25.7 ps | 73.6 / 37.9 ps / +39.4 ps |
+| CPU time: settle run / whole bench (its own count, nine benches side by side) | 7.6 / 40.5 min | 7.2 / 40.7 min | 11.2 / 45.7 min |
+
+The transistor run's CPU time is the bench's less the settle run and the bench's own
+measurements (about 6 CPU-minutes). The settle run balances 5.6 and 10.5 LSB below the
+transistor run at tt and ss and 1.3 above it at ff: the off tri-state units' floating nodes keep
+the history of a run's start (notes/failures.md).
+
+### The single run from park to lock (make loop-full)
+
+`make loop-full` (benches/study.toml, bench loop_full, outside CI) on commit c4b4177, whose
+circuits, logic and loop benches are those of CI's run: the whole transistor deck from park,
+16 LSB on the fast side of the ring search's code, lock count 16, to 24 windows past the flag
+(schematic). The lock test reads the last 20 whole windows.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| locked (every window injected, 8 output cycles, F back and steady, early 30 to 70 %) | 1 | 1 | 1 |
+| F start / balance (mean of the last 20) / travel | 159 / 175.8 / 16 LSB | 313 / 324.1 / 10 LSB | 54 / 73.7 / 19 LSB |
+| e at the first window / mean e / largest deviation | -14.3 / +5.18 / 1.26 ps | +86.5 / +10.15 / 2.39 ps | -43.2 / -3.32 / 6.72 ps |
+| worst phase's TIE p-p, last 20 windows (ph7; ph0 to ph6) | 14.8 ps (7.5 to 10.3) | 28.1 ps (10.1 to 12.0) | 44.8 ps (39.1 to 44.3) |
+| injection pull / d_inj | +7.97 / -4.40 ps | -10.00 / -21.08 ps | +43.42 / +18.94 ps |
+| phase spacing error, mean / single interval | 1.23 / 11.54 ps | 0.99 / 15.95 ps | 3.69 / 24.19 ps |
+| power: whole / line / phase buffers / selgen / div8 / lanes | 11.68 / 8.67 / 1.95 / 0.43 / 0.18 / 0.37 mW | 8.80 mW | 15.26 mW |
+| CPU time of the bench (its own count) | 27.8 min | 25.7 min | 32.2 min |
+
+The deterministic jitter of these runs is a noiseless transient's time-interval error, not
+random jitter.
 
 ## Revision 3: the stage and its loads
 
@@ -75,30 +175,33 @@ line outside CI on the netlists of commit bfc7013; run once and recorded). Every
 
 ## Rows of the specification
 
-From the benches named, on the schematic, in CI's run of commit d995ee2 (`bash .ci/run` on a
-clean clone, which runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-23; SIGNOFF
-OPEN).
+From the benches named, in CI's run of commit 55afccf (`bash .ci/run` on a clean clone, which
+runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-24).
 
-| row | limit | tt | ss | ff | bench |
+| row | limit | tt | ss | ff | bench (source) |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 393.8 MHz | 279.9 MHz | 422.3 MHz | line |
-| range_high | at least 740 MHz | 1025 MHz | 768.2 MHz | 1357 MHz | line |
-| band_overlap | at least 3 % | -1.60 %, missed | -3.95 %, missed | -7.52 %, missed | line |
-| fine_step (project row) | at most 1.5 mean steps | 3.10, missed | 4.76, missed | 1.72, missed | line |
-| lock_tt | 1 at tt | 1 | | | loop |
-| lock | 1 | 1 | 1 | 1 | loop |
-| det_jitter | at most 25 ps | 15.4 ps | 27.5 ps, missed | 43.9 ps, missed | loop |
-| power | at most 12 mW at tt | 11.69 mW | | | loop |
-| window_open (project row) | 100 to 150 ps | 120.9 ps | 108.3 ps | 140.0 ps | selgen |
-| window_close (project row) | 250 to 450 ps | 338.6 ps | 398.4 ps | 299.9 ps | selgen |
-| window_timeout (project row) | 250 to 650 ps | 425.2 ps | 601.1 ps | 283.3 ps | selgen |
-| window_arming (project row) | at least 10 % | 37.0 % | 24.6 % | 43.2 % | selgen |
+| range_low | at most 540 MHz | 393.5 MHz | 279.8 MHz | 422.3 MHz | line (schematic) |
+| range_high | at least 740 MHz | 1028 MHz | 770.9 MHz | 1360 MHz | line (schematic) |
+| band_overlap | at least 3 % | -1.09 %, missed | -3.54 %, missed | -7.17 %, missed | line (schematic) |
+| fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
+| lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
+| lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
+| det_jitter | at most 25 ps | 16.7 ps | 26.2 ps, missed | 41.3 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +10.1 ps, missed | -9.2 ps, missed | +43.7 ps, missed | loop, transistor run (schematic) |
+| power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
+| rand_jitter | at most 10 ps | 2.00 ps | 3.12 ps | 1.43 ps | model (estimate from simulated sensitivities) |
+| loop_bandwidth | at most 4 MHz | 3.38 MHz | 1.98 MHz | 3.34 MHz | model |
+| model_agreement | within 20 % | 26.3 %, missed | 41.7 %, missed | 7.3 % | loop (model against the transistor run) |
+| window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
+| window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
+| window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |
+| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
+| cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| phase_spacing, rand_jitter, relock, min_pulse, loop_bandwidth, model_agreement, logic_bench, flow rows | | not built yet | | | |
+| phase_spacing, relock, min_pulse, logic_bench, flow rows | | not built yet | | | |
 
-The deterministic jitter of the loop run is a noiseless transient's time-interval error; it is
-not random jitter. The loop runs at one step limit of T/90 from its start to its end (90 steps
-an output cycle, checked), not the 200 the plan asks over the locked window.
+The loop runs at one step limit of T/90 from its start to its end (90 steps an output cycle,
+checked), not the 200 the plan asks over the locked window (signoff/pending, loop_tie_steps).
 
 ## Block figures
 
@@ -165,6 +268,9 @@ attempts and why the loop run stays over (signoff/pending, ci_cpu).
   24217e6; revision 2's stage, not drawn again for revision 3 yet).
 - `doc/lock_tt.png`: the closed loop from park to its balance at tt (loop bench, schematic,
   CI's run of 661e245; revision 2's stage, not drawn again for revision 3 yet).
+- `doc/phase_noise_tt.png`: phase noise of ph0 by source at tt (model, an estimate from
+  simulated sensitivities; the model bench's run of 3fbaf5c, `signoff sim signoff/mdll.toml
+  model --corner tt`, its model_psd.csv drawn by `python3 doc/plots.py noise`).
 
 ## Ports
 
@@ -174,7 +280,7 @@ attempts and why the loop run stays over (signoff/pending, ci_cpu).
 | rstb | in | asynchronous reset, low active; forces park |
 | ph0..ph7 | out | eight phases, 45 degrees apart, each loaded by four lane samplers and 50 fF of wire |
 | c0..c3, cb0..cb3 | in (from the logic) | coarse band (gated keepers), shared by the four stages |
-| fn*_*, ft*_*, ftb*_* | in (from the logic) | fine code of each stage: four binary NAND DCV bits, seven tri-state units |
+| fnb*_*, ft*_*, ftb*_* | in (from the logic) | fine code of each stage: four binary NOR-form DCV bits (enable low active), seven tri-state units |
 | park, inj | in (from the logic) | park request, injection enable |
 | clk_div | out (to the logic) | divided clock, 80 MHz |
 | early, injected, late, parked | out (to the logic) | detector decision and selgen status |
