@@ -5,23 +5,29 @@ vdl vdl 0 {vdd}
 * clk_div ~80 MHz, real edges, through a kit buffer
 vclk clk_src 0 pulse(0 {vdd} 5n 50p 50p 6.2n 12.5n)
 xclk clk_src 0 0 vdd vdd clk_div sky130_fd_sc_hd__buf_1
-* reset released at 36 ns; parked falls at 86 ns, after unpark
+* the reference, 80 MHz, for the logic's reference monitor
+vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 6.2n 12.5n)
+xref ref_src 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_1
+* reset released at 36 ns; the presets load at 67.5 ns, reach the line at 80 ns and unpark at
+* 92.5 ns; parked falls at 98 ns, after the unpark
 vrst rst_n 0 pwl(0 0 36n 0 36.05n {vdd})
-vpark parked 0 pwl(0 {vdd} 86n {vdd} 86.05n 0)
+vpark parked 0 pwl(0 {vdd} 98n {vdd} 98.05n 0)
 * early for 1 us (F ramps up), then alternating (F dithers, lock)
 vearly early 0 pulse({vdd} 0 998n 50p 50p 12.45n 25n)
 vinj injected 0 {vdd}
 vlate late 0 0
 
-abridge [clk_div rst_n early injected parked late vdd 0] [d_clk d_rst_n d_early d_injected d_parked d_late d_hi d_lo] bridge_in
+abridge [clk_div rst_n early injected parked late vdd 0 ref_in] [d_clk d_rst_n d_early d_injected d_parked d_late d_hi d_lo d_ref] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-* din: clk rst_n early injected parked late, coarse 5, F 100, kisel 2 (Ki 1/4), lock count 64
+* din: clk rst_n early injected parked late, coarse 5, F 100, kisel 2 (Ki 1/4), lock count 64,
+* the reference, start from the presets
 acosim [d_clk d_rst_n d_early d_injected d_parked d_late
 + d_hi d_lo d_hi d_lo
 + d_lo d_lo d_hi d_lo d_lo d_hi d_hi d_lo d_lo
 + d_lo d_hi
-+ d_lo d_lo d_lo d_lo d_lo d_lo d_hi]
++ d_lo d_lo d_lo d_lo d_lo d_lo d_hi
++ d_ref d_hi]
 + [d_park d_inj d_c0 d_c1 d_c2 d_c3 d_cb0 d_cb1 d_cb2 d_cb3
 + d_fnb0_0 d_fnb0_1 d_fnb0_2 d_fnb0_3 d_ft0_0 d_ft0_1 d_ft0_2 d_ft0_3 d_ft0_4 d_ft0_5 d_ft0_6
 + d_ftb0_0 d_ftb0_1 d_ftb0_2 d_ftb0_3 d_ftb0_4 d_ftb0_5 d_ftb0_6

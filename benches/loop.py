@@ -108,8 +108,24 @@ def model_bench(run, corner, vdd):
     figures["model_tie_pp_ps"] = locking["tie_pp_ps"]
     figures["model_pull_ps"] = locking["pull_ps"]
     figures["model_f_balance"] = locking["f_balance"]
+    run.progress("model: relock and pulse cases, then the logic bench's cases")
+    events = lpmodel("events", params, "--log", run.path("events.log"))
+    for key in ("relock_us", "min_pulse_pct", "event_cases", "event_failures"):
+        figures[key] = events[key]
+    show_cases(run, run.path("events.log"))
+    logic = lpmodel("logic-bench", params, "--log", run.path("logic_cases.log"))
+    figures["logic_failures"] = logic["failures"]
+    figures["logic_cases"] = logic["cases"]
+    show_cases(run, run.path("logic_cases.log"))
     figures |= {key: value for key, value in values.items()}
     return figures
+
+
+def show_cases(run, path):
+    """A case log's lines in the progress file."""
+    with open(path) as handle:
+        for line in handle:
+            run.progress("  " + line.rstrip())
 
 
 def loop_bench(run, corner, vdd):

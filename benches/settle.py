@@ -345,7 +345,7 @@ def test():
     assert abs(expected_period_ps(stages, 10, 165) - 2 * (193.0 * 3 + 190.0)) < 1e-9
     # windows: each takes the logic's last row before the next window, whatever the rows'
     # order; a window with no row is left out; none at all fails
-    rows = [{"time_ns": t, "state": "1", "f": f, "frac": 0, "early": early, "injected": 1,
+    rows = [{"time_ns": t, "state": "3", "f": f, "frac": 0, "early": early, "injected": 1,
              "late": 0, "locked": 0} for t, f, early in ((105.0, 100, 1), (110.0, 101, 0),
                                                           (118.0, 102, 1), (140.0, 103, 0))]
     windows = [(100.0, -7.5), (112.5, 4.0), (125.0, 1.0)]

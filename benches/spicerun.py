@@ -230,7 +230,8 @@ def last_time(path):
 
 # The logic's outputs leave the wrapper in this order (benches/cosim/mdll_logic_cosim.sv).
 LOGIC_OUTPUTS = ["park", "inj"] + CODE_PORTS + ["locked"]
-LOGIC_INPUTS = ["clk_div", "early", "injected", "parked", "late"]
+# ref_in is the reference at the macro's pin, which clocks the logic's reference monitor
+LOGIC_INPUTS = ["clk_div", "early", "injected", "parked", "late", "ref_in"]
 COSIM_IMAGE = os.path.join(ROOT, "build", "cosim", "mdll_logic_cosim.vvp")
 
 
@@ -246,8 +247,9 @@ def logic_lines(run, band, f_start, kisel, lock_count):
     shutil.copy(COSIM_IMAGE, run.folder)
     presets = ([(band >> bit) & 1 for bit in range(4)] + [(f_start >> bit) & 1 for bit in range(9)]
                + [(kisel >> bit) & 1 for bit in range(2)] + [(lock_count >> bit) & 1 for bit in range(7)])
+    # start_preset = 1: the run tracks from its presets, with no calibration
     inputs = ["d_clk", "d_rstn", "d_early", "d_inj", "d_parked", "d_late"] + \
-        [("d_one" if bit else "d_zero") for bit in presets]
+        [("d_one" if bit else "d_zero") for bit in presets] + ["d_ref", "d_one"]
     outputs = [f"dq{k}" for k in range(len(LOGIC_OUTPUTS))]
     lines = ["* logic inputs: wire, kit buffer, then analog to digital at VDD/2"]
     for name in LOGIC_INPUTS:
@@ -258,7 +260,7 @@ def logic_lines(run, band, f_start, kisel, lock_count):
               ".model lg_one d_pullup", ".model lg_zero d_pulldown",
               "alg_one d_one lg_one", "alg_zero d_zero lg_zero",
               "aadc [rstb " + " ".join("li_" + n for n in LOGIC_INPUTS) + "] "
-              "[d_rstn d_clk d_early d_inj d_parked d_late] lg_adc",
+              "[d_rstn d_clk d_early d_inj d_parked d_late d_ref] lg_adc",
               ".model lg_cosim d_cosim(simulation=\"ivlng\" delay=200p "
               "sim_args=[\"mdll_logic_cosim.vvp\" \"+log+mdll_logic.log\"])",
               "acosim [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] lg_cosim",

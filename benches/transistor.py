@@ -158,8 +158,8 @@ def flagged_figures(run, vdd, data, blocks, t_from, t_to):
 
 def ki_of(row, kisel):
     """The gain the logic applies at this window's update, in LSB."""
-    if row["state"] == "2":
-        return {0: 1 / 16, 1: 1 / 8, 2: 1 / 4}.get(kisel, 1.0)
+    if row["state"] == "4":  # LOCKED
+        return {0: 1 / 16, 1: 1 / 8, 2: 1 / 4}.get(kisel, 1 / 16)
     return 1.0
 
 

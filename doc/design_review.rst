@@ -37,8 +37,11 @@ schematics with estimated wire loads; each names the run that printed it.
      - TRACK only through park and unpark, which presets div8
      - loop run enters TRACK through park and unpark; entries at other slot offsets belong to
        the logic bench around the model
-     - the tt loop parks from reset, unparks, and injects from its first window; other slot
-       offsets not run (model pending)
+     - the tt loop parks from reset, unparks, and injects from its first window; the logic
+       bench's cold starts with the reference at 1/8, 3/8, 5/8 and 7/8 of its period all lock
+       at tt, ss and ff, and inject from the first window after the unpark at tt and ff; at ss
+       that window reads late (unpark_ps 84.9 ps against a lead of 105.0 ps), a listed miss of
+       logic_bench (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - O3 dead common-mode state at power-up
      - high
      - reset forces park; the parked line is driven by the reference pair
@@ -64,8 +67,11 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - self-timed window close; park at a window opening; div8 keeps its state
      - div8 bench stops the clock 1 us high and low; row window_timeout on the selgen bench;
-       longer stops belong to the model and the logic bench
-     - met: a window with no reference edge closes 460.8, 620.3 and 353.8 ps after the own edge at tt, ss and ff (selgen bench, CI's run of 661e245); the div8 bench was not rerun for this revision (div8 is unchanged)
+       longer stops belong to the model and the logic bench (stops high and low at eight
+       phases, a truncated stop, 1 us and 1 ms)
+     - the model's stops at eight phases, high and low, truncated and 1 ms park, hold F and
+       relock at every corner (events; relock of these cases 0.39 to 1.2 us at tt); 
+       met: a window with no reference edge closes 460.8, 620.3 and 353.8 ps after the own edge at tt, ss and ff (selgen bench, CI's run of 661e245); the div8 bench was not rerun for this revision (div8 is unchanged)
    * - L3 a cut reference pulse passed the window
      - medium
      - the edge latch makes one clean pulse per edge
@@ -81,7 +87,10 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - calibrated bit, band hop, retry, F clamped
      - logic unit tests ``spread_and_clamp`` and ``preset_clamp``; the rest in the logic bench
-     - clamp tests pass; band hop, retry and the calibrated bit not built (logic_sequencer)
+     - clamp tests pass; logic bench cases calibration_fails_retry (a new search 2^16
+       clk_div cycles after the flag), calibration_fails_host_rearm, clamp_low, clamp_high and
+       band_hop_under_drift pass at tt; at ss clamp_low and the hop, at ff the clamps and the
+       hop fail (listed under logic_bench) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - B1 fine bank did not fit 150 devices
      - high
      - binary DCVs over seven tri-state units
@@ -91,8 +100,9 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - one fixed update edge, gear shift, lock from F's window and injection
      - logic unit tests; loop run TIE at the locked Ki; bandwidth belongs to the model
-     - partial: the logic unit tests pass and the loop runs use kisel 2 (1/4 LSB); kisel 0 and
-       1 are not yet exercised in a loop run, and the bandwidth needs the model
+     - partial: the logic unit tests pass (locked Ki decodes to 1/16, 1/8, 1/4; 3 and unknown
+       to 1/16); the loop runs use kisel 2 (1/4 LSB) and the logic bench's cases kisel 1 (1/8);
+       the model's bandwidth row is met (model bench)
    * - B3 fastest band carries the bank's fixed capacitance
      - high
      - latch-type cell, lvt nfets, leaner bank (revision 2)
@@ -112,19 +122,25 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - skipped windows after unpark: ignore the detector, recount coarse and F over about 512
        reference cycles, park and unpark again
-     - row relock with supply and temperature drift while parked
-     - not built (logic_sequencer, model)
+     - row relock with supply and temperature drift while parked; logic bench
+       drift_while_parked
+     - relock 15.5 us at tt (worst case: supply drift while parked, which recounts); at ss
+       40 K of warming and at ff -50 mV with +20 K do not relock (the unpark at ss, the band
+       gap at ff; listed under relock) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - C2 short reference gap
      - high
      - loss of lock with reference edges present keeps the codes, parks, unparks and resumes
        TRACK
-     - row relock with gaps of one to six edges
-     - not built (logic_sequencer, model)
+     - row relock with gaps of one to six edges; logic bench gap_3_edges, gap_4_edges and
+       loss_of_lock
+     - gaps of one to three edges keep the lock, four to six set ref_lost and relock, four
+       one-edge gaps in 16 lose lock with the reference counting, park and relock, at every
+       corner (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - C3 park in the ring's high half
      - medium
      - park only at a window opening with the edge latch idle
      - selgen bench case with the reference high at park (park_ok); row min_pulse in the model
-     - park_ok = 1, 1 and 1 at tt, ss and ff (selgen bench, CI's run of 661e245); the model's min_pulse row is not built
+     - park_ok = 1, 1 and 1 at tt, ss and ff (selgen bench, CI's run of 661e245); min_pulse in the model is 42.1 and 43.2 % at tt and ss, 38.9 % at ff (a -141 ps reference step taken by the 141.7 ps lead; listed)
    * - C4 window opens only 40 ps early
      - high
      - rows window_open (100 to 150 ps) and window_close
@@ -133,8 +149,9 @@ schematics with estimated wire loads; each names the run that printed it.
    * - C5 band hop in lock
      - medium
      - the new band's F shift trimmed by the detector before the full switch
-     - the model's jitter and lock checks with a hop after full drift
-     - not built (logic_sequencer, model)
+     - the model's jitter and lock checks with a hop after full drift (logic bench
+       band_hop_under_drift)
+     - as R3
    * - C6 large fine steps at carries
      - medium
      - project row fine_step: every step of the carry sweep at most 1.5 mean steps
@@ -144,7 +161,9 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - a clamp in TRACK or LOCKED moves one band toward it with a fresh step, or recounts
      - logic bench and model cases with frozen F near each end and drift while parked
-     - not built (logic_sequencer, model)
+     - clamp_low and clamp_high move a band and relock at tt; at ss clamp_low recounts
+       without end (the unpark at ss) and at ff no band covers the drift (band gaps); listed
+       under logic_bench (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - R2 close and unpark bounds equal the corner spread
      - high
      - close and unpark when the injected edge reaches s2; a gate timeout of 250 to 650 ps
@@ -155,7 +174,10 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - trials of 1, 2, 4 and 8 cycles in eight, F held during trials
      - the model's hop after full temperature drift
-     - not built (logic_sequencer, model)
+     - at tt the hop from band 10 to 11 keeps every window injected, the flag up and e within
+       25 ps of its mean; at ss the first trial window reads 37.6 ps (the search's band step is
+       stale for the hop's pair) and at ff bands 13 and 14 leave a gap; listed under logic_bench
+       (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - R4 mean e within 10 ps left no room for the plan's offsets
      - medium
      - lock judged on movement and balance; mean e printed as the static offset, its cost in

@@ -1,6 +1,7 @@
 # Logic: RTL, its Icarus tests and the d_cosim build for the loop decks.
 
-LOGIC_RTL := rtl/mdll_pkg.sv rtl/reset_sync.sv rtl/sequencer.sv \
+LOGIC_RTL := rtl/mdll_pkg.sv rtl/reset_sync.sv rtl/ref_monitor.sv rtl/divider.sv \
+             rtl/registers.sv rtl/sequencer.sv \
              rtl/fine_integrator.sv rtl/lock_detector.sv rtl/mdll_logic.sv
 IVERILOG  ?= iverilog
 VVP       ?= vvp

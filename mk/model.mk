@@ -12,7 +12,7 @@ MODEL_VLIBS := $(MODEL_VDIR)/libVmdll_logic.a $(MODEL_VDIR)/libverilated.a
 MODEL_VROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 
 MODEL_LIB_SRC := model/params.cpp model/stages.cpp model/noise.cpp model/logic.cpp \
-                 model/loop.cpp model/figures.cpp model/experiments.cpp model/commands.cpp \
+                 model/loop.cpp model/figures.cpp model/experiments.cpp model/scenarios.cpp model/commands.cpp \
                  tools/measure/psd.cpp tools/measure/table.cpp tools/measure/measure.cpp
 MODEL_LIB_OBJ := $(MODEL_LIB_SRC:%.cpp=$(MODEL_OBJ)/%.o)
 MODEL_TEST_SRC := $(sort $(wildcard tests/model/*.cpp))

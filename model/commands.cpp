@@ -10,6 +10,7 @@
 
 #include "experiments.hpp"
 #include "params.hpp"
+#include "scenarios.hpp"
 #include "stages.hpp"
 #include "table.hpp"
 
@@ -128,6 +129,29 @@ const char* const usage =
     "      |correction / tone|, interpolated in log f. zoh_bw_mhz: the -3 dB point of the\n"
     "      zero-order hold from reference phase to output phase (informational: the\n"
     "      injection's transfer, whatever Ki)\n"
+    "  logic-bench PARAMS [--log FILE]\n"
+    "      the logic's cases around the model, each a run of its own with noise, Ki 1/8 once\n"
+    "      locked: cold starts (calibration) with the reference at 1/8, 3/8, 5/8 and 7/8 of\n"
+    "      its period, a calibration that can't succeed (no band reaches a reference 10 %\n"
+    "      slower than the slowest band's end: flag, slowest band held, a new search 2^16\n"
+    "      clk_div cycles later, and at once on a host rearm), the reference stopped high\n"
+    "      and low at eight phases of the locked cycle and back 1 us later, a 1 ms stop, gaps\n"
+    "      of 3 and 4 edges, loss of lock (four one-edge gaps in 16 cycles), F frozen 12 LSB\n"
+    "      from each end with temperature drift while parked carrying the balance 20 LSB past\n"
+    "      it, drift of supply and temperature while parked from a calibrated lock, a band hop\n"
+    "      under a temperature ramp in lock, a reset in mid run, and the status read on the\n"
+    "      host port. failures = the cases with a failed check; ok_NAME = 1 or 0; the log\n"
+    "      gives each failed check\n"
+    "  events PARAMS [--log FILE]\n"
+    "      relock_us: the worst time from the first returning reference edge to the lock flag\n"
+    "      over stops high and low at eight phases, a truncated stop, a 1 ms stop, gaps of one\n"
+    "      to six edges and drift while parked (supply +-90 mV, temperature +-40 K, and -50 mV\n"
+    "      with +20 K), each from a calibrated lock where it drifts; a case that does not\n"
+    "      relock within 100 us counts 100. min_pulse_pct: the shortest high or low pulse of\n"
+    "      any phase, % of t_ref/8, from each case's first event on, over those cases, entry\n"
+    "      to TRACK from presets off the balance by up to 2 % in steps moving the first\n"
+    "      window's reference edge about 20 ps, and a reference phase step in lock swept\n"
+    "      across the window in 20 ps steps\n"
     "  stages PARAMS\n"
     "      `stage_delay_ps STAGE CODE VALUE` for every stage and code of the loop band's\n"
     "      measured F range\n"
@@ -348,6 +372,43 @@ Figures bandwidth_command(const Command& command) {
     return figures;
 }
 
+void write_cases(const std::string& path, const std::vector<CaseResult>& cases) {
+    std::ofstream log(path);
+    if (!log) throw Failure(path + ": cannot write");
+    for (const CaseResult& c : cases) {
+        log << (c.failed.empty() ? "pass " : "FAIL ") << c.name;
+        if (c.relock_us >= 0) log << "  relock " << number_text(c.relock_us) << " us";
+        if (c.min_pulse_pct >= 0) log << "  shortest pulse " << number_text(c.min_pulse_pct) << " %";
+        if (!c.note.empty()) log << "  (" << c.note << ")";
+        log << '\n';
+        for (const auto& why : c.failed) log << "    " << why << '\n';
+    }
+    if (!log) throw Failure(path + ": write error");
+}
+
+Figures logic_bench_command(const Command& command) {
+    const Model model(command.positional[0]);
+    const LogicBench bench = logic_bench(model.params, model.delays);
+    if (command.has("--log")) write_cases(command.options.at("--log"), bench.cases);
+    Figures figures{{"corner", model.params.corner}};
+    add(figures, "cases", static_cast<double>(bench.cases.size()));
+    add(figures, "failures", bench.failures());
+    for (const CaseResult& c : bench.cases) add(figures, "ok_" + c.name, c.failed.empty() ? 1 : 0);
+    return figures;
+}
+
+Figures events_command(const Command& command) {
+    const Model model(command.positional[0]);
+    const EventFigures result = events(model.params, model.delays);
+    if (command.has("--log")) write_cases(command.options.at("--log"), result.cases);
+    Figures figures{{"corner", model.params.corner}};
+    add(figures, "relock_us", result.relock_us);
+    add(figures, "min_pulse_pct", result.min_pulse_pct);
+    add(figures, "event_cases", static_cast<double>(result.cases.size()));
+    add(figures, "event_failures", result.failures);
+    return figures;
+}
+
 std::vector<std::string> stages_command(const Command& command) {
     const Model model(command.positional[0]);
     std::vector<std::string> lines;
@@ -391,6 +452,10 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
             figures = jitter_command(parse(args, with({"--cycles", "--csv-prefix"}), {}));
         else if (args[0] == "bandwidth")
             figures = bandwidth_command(parse(args, with({}), {}));
+        else if (args[0] == "logic-bench")
+            figures = logic_bench_command(parse(args, {"--log"}, {}));
+        else if (args[0] == "events")
+            figures = events_command(parse(args, {"--log"}, {}));
         else if (args[0] == "stages")
             lines = stages_command(parse(args, {}, {}));
         else

@@ -90,6 +90,14 @@ Jitter jitter(const Params& params, const StageDelays& delays, const Schedule& s
     const auto spectrum = [&](const NoiseSwitches& noise) {
         Loop loop(params, delays, config(f_start, schedule, noise));
         const int flag = run_past_flag(loop, settle_windows + windows + 1);
+        // a jitter record is taken in lock: a skipped window or a lost flag ends it
+        for (std::size_t k = static_cast<std::size_t>(flag); k < loop.cycles().size(); ++k) {
+            if (!loop.cycles()[k].injected)
+                throw Failure("window " + std::to_string(k) + " of a jitter run did not inject");
+            if (!loop.cycles()[k].locked)
+                throw Failure("the lock flag fell at window " + std::to_string(k) +
+                              " of a jitter run");
+        }
         return lanephase::measure::psd_hann(
             ph0_tie(loop, flag + settle_windows, windows, params.t_ref_ps), sample_hz);
     };

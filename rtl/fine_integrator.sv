@@ -8,14 +8,15 @@ module fine_integrator
 (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        load,        // preset F (park)
+  input  logic        load,        // F set, fraction cleared
   input  logic        update,
   input  logic        early,
   input  logic        injected,
   input  logic        late,
-  input  logic [8:0]  preset,
+  input  logic [8:0]  load_value,
   input  logic [4:0]  ki,          // 1/16 LSB
   output logic [8:0]  f_int,
+  output logic [12:0] f_exact,     // F with its fraction
   output logic [8:0]  code_next    // dithered code of the coming cycle
 );
 
@@ -29,12 +30,13 @@ module fine_integrator
   logic [9:0]         code_sum;
   logic [8:0]         preset_clamped;
 
-  assign preset_clamped = (preset > 9'(F_MAX)) ? 9'(F_MAX) : preset;
+  assign preset_clamped = (load_value > 9'(F_MAX)) ? 9'(F_MAX) : load_value;
 
   logic signed [14:0] f_signed;
   logic signed [14:0] step;
 
   assign f_int    = f[12:4];
+  assign f_exact  = f;
   assign f_signed = $signed({2'b00, f});
   assign step     = $signed({10'd0, ki});
   assign sum      = (injected && early) ? f_signed + step

@@ -2,8 +2,10 @@
 // d_cosim top for ngspice (ivlng): bit k of the bracket is din[k] / dout[k].
 // ivlng keeps each port in one 32-bit word, so dout is cut into three ports
 // of at most 32 bits; ascending ranges make the bracket order the bit order.
+// The host port is idle and the hop codes are not brought out: a transistor
+// run is far shorter than anything that would hop a band.
 module mdll_logic_cosim (
-  input  logic [0:27]  din,
+  input  logic [0:29]  din,
   output logic [0:31]  dout_0,
   output logic [32:63] dout_32,
   output logic [64:82] dout_64
@@ -14,6 +16,12 @@ module mdll_logic_cosim (
   logic [3:0][3:0]  fnb;
   logic [3:0][6:0]  ft, ftb;
   logic             park, inj, locked;
+  logic [3:0][3:0]  fnb_hop;
+  logic [3:0][6:0]  ft_hop, ftb_hop;
+  logic [3:0]       c_hop, state_out;
+  logic [7:0]       hop_mask;
+  logic [15:0]      host_rdata;
+  logic             host_ack, lock_lost, ref_lost, calibrated, cal_failed;
 
   mdll_logic u_logic (
     .clk_div       (din[0]),
@@ -26,6 +34,24 @@ module mdll_logic_cosim (
     .preset_fine   ({din[18], din[17], din[16], din[15], din[14], din[13], din[12], din[11], din[10]}),
     .kisel         ({din[20], din[19]}),
     .lock_count    ({din[27], din[26], din[25], din[24], din[23], din[22], din[21]}),
+    .ref_clk       (din[28]),
+    .start_preset  (din[29]),
+    .host_req      (1'b0),
+    .host_write    (1'b0),
+    .host_addr     (3'd0),
+    .host_wdata    (16'd0),
+    .host_ack      (host_ack),
+    .host_rdata    (host_rdata),
+    .hop_mask      (hop_mask),
+    .c_hop         (c_hop),
+    .fnb_hop       (fnb_hop),
+    .ft_hop        (ft_hop),
+    .ftb_hop       (ftb_hop),
+    .state_out     (state_out),
+    .lock_lost     (lock_lost),
+    .ref_lost      (ref_lost),
+    .calibrated    (calibrated),
+    .cal_failed    (cal_failed),
     .park          (park),
     .inj           (inj),
     .c             (c),

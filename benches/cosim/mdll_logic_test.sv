@@ -9,10 +9,21 @@ module mdll_logic_test;
   logic [8:0]      preset_fine = 9'd100;
   logic [1:0]      kisel = 2'd2;
   logic [6:0]      lock_count = 7'd64;
+  logic            start_preset = 1'b1;
+  logic            ref_clk = 1'b0;
+  logic            host_req = 1'b0, host_write = 1'b0;
+  logic [2:0]      host_addr = 3'd0;
+  logic [15:0]     host_wdata = 16'd0;
+  logic            host_ack;
+  logic [15:0]     host_rdata;
   logic            park, inj, locked;
-  logic [3:0]      c, cb;
-  logic [3:0][3:0] fnb;
-  logic [3:0][6:0] ft, ftb;
+  logic [3:0]      c, cb, c_hop;
+  logic [3:0][3:0] fnb, fnb_hop;
+  logic [3:0][6:0] ft, ftb, ft_hop, ftb_hop;
+  logic [7:0]      hop_mask;
+  logic [3:0]      state_out;
+  logic            lock_lost, ref_lost, calibrated, cal_failed;
+  logic            reference_on = 1'b1;
 
   mdll_logic dut (.*);
 
@@ -39,11 +50,13 @@ module mdll_logic_test;
     errors = 0;
   endtask
 
-  // one reference cycle: inputs set mid cycle, clk_div rises, outputs settle
+  // one reference cycle: inputs set mid cycle, clk_div rises, outputs settle; the reference
+  // rises at the cycle's start unless it is stopped
   task automatic cycle(input logic e, input logic i, input logic l);
     early = e; injected = i; late = l;
+    if (reference_on) ref_clk = 1'b1;
     #6000 clk_div = 1'b1;
-    #300;
+    #300 ref_clk = 1'b0;
     #6200 clk_div = 1'b0;
   endtask
 
@@ -70,17 +83,39 @@ module mdll_logic_test;
     return (^{park, inj, c, cb, fnb, ft, ftb, locked}) !== 1'bx;
   endfunction
 
+  // parked: eight reference edges pass the line for each clk_div edge
+  task automatic parked_cycle();
+    for (int k = 0; k < 8; k++) begin
+      #700 ref_clk = 1'b1;
+      #700 ref_clk = 1'b0;
+    end
+    clk_div = 1'b1;
+    #1000 clk_div = 1'b0;
+  endtask
+
+  // a host access through the toggle handshake, clk_div running meanwhile
+  task automatic host_access(input logic write, input logic [2:0] addr, input logic [15:0] data);
+    logic ack0;
+    ack0 = host_ack;
+    host_write = write; host_addr = addr; host_wdata = data;
+    #100 host_req = !host_req;
+    for (int k = 0; k < 8 && host_ack == ack0; k++) cycle(k % 2, 1, 0);
+    expect_true(host_ack != ack0, $sformatf("no ack for address %0d", addr));
+  endtask
+
   function automatic int f_int();
     return int'(dut.u_fine.f[12:4]);
   endfunction
 
-  // reset, release, a park cycle that loads the presets and one that unparks; parked falls
+  // reset, release, a park cycle that loads the presets, one that takes the band to the line
+  // and one that unparks; parked falls
   // before the next edge
   task automatic start(input int fine, input logic [1:0] ks);
     preset_fine = 9'(fine); kisel = ks; parked = 1'b1;
     rst_n = 1'b0; #1000 rst_n = 1'b1;
     repeat (2) cycle(0, 0, 0);    // reset release
     cycle(0, 0, 0);               // park seen: presets
+    cycle(0, 0, 0);               // the band reaches the line
     cycle(0, 0, 0);               // unpark
     parked = 1'b0;
     cycle(1, 1, 0);               // first edge with parked = 0: ignored
@@ -100,7 +135,8 @@ module mdll_logic_test;
     expect_spread(254, "reset");
     finish_test("reset_clock_still");
 
-    // after release the first edge that sees parked loads the presets, the next unparks
+    // after release the first edge that sees parked loads the presets, the next takes the
+    // band to the line, the third unparks
     rst_n = 1'b1;
     parked = 1'b0;
     repeat (2) cycle(0, 0, 0);
@@ -109,11 +145,15 @@ module mdll_logic_test;
     expect_true(park && !inj, "unparked before the line was parked");
     parked = 1'b1;
     cycle(0, 0, 0);
-    expect_true(f_int() == 100 && c == 4'd5 && cb == 4'd10, "preset not loaded in park");
+    expect_true(f_int() == 100, "preset F not loaded in park");
     expect_spread(100, "park");
+    expect_true(c == 4'd8, "the band reached the line with its F's edge");
     expect_true(park && !inj, "unparked at the edge that loaded the presets");
     cycle(0, 0, 0);
-    expect_true(!park && inj, "not unparked with injection at the second parked edge");
+    expect_true(c == 4'd5 && cb == 4'd10, "preset band not at the line at the second parked edge");
+    expect_true(park && !inj, "unparked before the band reached the line");
+    cycle(0, 0, 0);
+    expect_true(!park && inj, "not unparked with injection at the third parked edge");
     cycle(1, 1, 0);               // parked still 1: no update
     expect_true(f_int() == 100, "update while parked");
     parked = 1'b0;
@@ -127,8 +167,10 @@ module mdll_logic_test;
     expect_true(f_int() == 101, "no update on the fourth unparked edge");
     finish_test("park_unpark_sequence");
 
-    // sign: early -> up (slower), not early -> down, skipped -> down, none -> hold
+    // sign: early -> up (slower), not early -> down, skipped -> down, none -> hold; past the
+    // updates after the unpark, in which a skipped window starts a recount
     start(100, 2'd2);
+    for (int k = 0; k < 8; k++) cycle(k % 2 == 0, 1, 0);
     cycle(1, 1, 0); expect_true(f_int() == 101, "early did not raise F");
     cycle(0, 1, 0); expect_true(f_int() == 100, "injected, not early, did not lower F");
     cycle(0, 0, 1); expect_true(f_int() == 99, "skipped window did not lower F");
@@ -145,7 +187,7 @@ module mdll_logic_test;
     end
     expect_true(f_int() == 508, "upper clamp");
     for (int k = 507; k >= -12; k--) begin
-      cycle(0, 0, 1);
+      cycle(0, 1, 0);
       expect_spread(k < 0 ? 0 : k, "ramp down");
     end
     expect_true(f_int() == 0, "lower clamp");
@@ -164,7 +206,7 @@ module mdll_logic_test;
       expect_true(!locked, $sformatf("locked after %0d cycles", k));
     end
     cycle(0, 1, 0);
-    expect_true(locked && dut.state == 2'd2, "not locked after 64 cycles");
+    expect_true(locked && state_out == 4'd4, "not locked after 64 cycles");
     finish_test("lock_after_64");
 
     // a lock count of 8 locks at the 8th cycle
@@ -228,16 +270,109 @@ module mdll_logic_test;
     end
     finish_test("locked_gain_dither");
 
-    // gain 1 when kisel = 3
+    // the unused code 3 and an unknown code give 1/16
     start(200, 2'd3);
     for (int k = 1; k <= 64; k++) cycle(k % 2, 1, 0);
     begin
       int f0;
-      f0 = f_int();
+      f0 = int'(dut.u_fine.f);
       cycle(1, 1, 0);
-      expect_true(locked && f_int() == f0 + 1 && dut.u_fine.f[3:0] == 0, "kisel 3 step is not 1 LSB");
+      expect_true(locked && int'(dut.u_fine.f) == f0 + 1, "kisel 3 step is not 1/16 LSB");
+      kisel = 2'bx1;
+      f0 = int'(dut.u_fine.f);
+      cycle(1, 1, 0);
+      expect_true(int'(dut.u_fine.f) == f0 + 1, "unknown kisel step is not 1/16 LSB");
+      kisel = 2'd2;
     end
-    finish_test("locked_gain_one");
+    finish_test("locked_gain_unused_codes");
+
+    // registers: a write waits for clk_div, reads back, and the straps stand until written
+    start(200, 2'd2);
+    host_access(1'b0, 3'd1, 16'd0);
+    expect_true(host_rdata == {3'd0, 9'd200, 4'd5}, $sformatf("preset read %h, not the straps", host_rdata));
+    host_access(1'b1, 3'd1, {3'd0, 9'd77, 4'd3});
+    host_access(1'b0, 3'd1, 16'd0);
+    expect_true(host_rdata == {3'd0, 9'd77, 4'd3}, $sformatf("preset read back %h", host_rdata));
+    host_access(1'b0, 3'd3, 16'd0);
+    expect_true(host_rdata[3:0] == 4'd3 && host_rdata[12:9] == 4'd5,
+                $sformatf("status %h: not TRACK in band 5", host_rdata));
+    host_access(1'b0, 3'd4, 16'd0);
+    expect_true(int'(host_rdata[12:4]) - f_int() <= 1 && f_int() - int'(host_rdata[12:4]) <= 1,
+                $sformatf("F read %h, F now %0d", host_rdata, f_int()));
+    begin
+      logic ack0;
+      ack0 = host_ack;
+      host_write = 1'b1; host_addr = 3'd2; host_wdata = 16'h0101;
+      #100 host_req = !host_req;
+      #20000;                     // clk_div still: no ack
+      expect_true(host_ack == ack0, "ack without clk_div");
+      cycle(0, 1, 0); cycle(0, 1, 0); cycle(0, 1, 0);
+      expect_true(host_ack != ack0, "no ack once clk_div ran");
+    end
+    finish_test("register_handshake");
+
+    // the reference stops: four still counts freeze F and park; eight returning edges
+    // parked unpark into TRACK from the frozen codes
+    start(200, 2'd2);
+    for (int k = 0; k < 20; k++) cycle(k % 2, 1, 0);
+    begin
+      int f_frozen, k_hold;
+      reference_on = 1'b0;
+      k_hold = -1;
+      for (int k = 0; k < 10 && k_hold < 0; k++) begin
+        cycle(0, 0, 0);
+        if (state_out == 4'd6) k_hold = k;
+      end
+      expect_true(k_hold >= 4 && k_hold <= 7, $sformatf("HOLD after %0d still cycles", k_hold + 1));
+      expect_true(park && !inj && ref_lost && !locked, "HOLD: park, inj, ref_lost, locked");
+      f_frozen = f_int();
+      cycle(1, 1, 0); cycle(1, 1, 0);
+      expect_true(f_int() == f_frozen, "F moved in HOLD");
+      parked = 1'b1;
+      reference_on = 1'b1;
+      parked_cycle(); parked_cycle(); parked_cycle(); parked_cycle();
+      expect_true(state_out == 4'd3 && !park && inj && f_int() == f_frozen,
+                  $sformatf("not back in TRACK from F %0d: state %0d F %0d", f_frozen, state_out, f_int()));
+      expect_true(ref_lost, "ref_lost is not sticky");
+      parked = 1'b0;
+    end
+    finish_test("reference_loss_and_return");
+
+    // locked, 4 skipped windows in 16: lock lost, park and unpark at once with F kept
+    start(200, 2'd2);
+    for (int k = 1; k <= 64; k++) cycle(k % 2, 1, 0);
+    expect_true(locked, "not locked");
+    begin
+      int f_kept;
+      cycle(0, 0, 0); cycle(1, 1, 0); cycle(0, 0, 0); cycle(1, 1, 0); cycle(0, 0, 0);
+      expect_true(locked, "lock lost after 3 skips");
+      f_kept = f_int();
+      cycle(0, 0, 0);
+      expect_true(!locked && lock_lost && park && state_out == 4'd0, "4 skips in 16: lock kept");
+      parked = 1'b1;
+      cycle(0, 0, 0); cycle(0, 0, 0); cycle(0, 0, 0);
+      expect_true(!park && inj && state_out == 4'd3 && f_int() == f_kept,
+                  $sformatf("no unpark into TRACK at F %0d (F %0d)", f_kept, f_int()));
+      parked = 1'b0;
+    end
+    finish_test("loss_of_lock_skips");
+
+    // a skipped window right after an unpark: the ring drifted, so recount free-running
+    start(200, 2'd2);
+    cycle(1, 1, 0); cycle(0, 0, 1);
+    expect_true(state_out == 4'd5 && !inj && !park, $sformatf("no recount: state %0d", state_out));
+    finish_test("skip_after_unpark_recounts");
+
+    // F clamped for 16 updates: one band toward the clamp, F mid, recount
+    start(500, 2'd2);
+    for (int k = 0; k < 8; k++) cycle(1, 1, 0);
+    expect_true(f_int() == 508, "not at the clamp");
+    for (int k = 0; k < 16 && state_out != 4'd5; k++) cycle(1, 1, 0);
+    cycle(0, 0, 0);               // the band reaches the line
+    expect_true(state_out == 4'd5 && c == 4'd6 && cb == 4'd9, $sformatf("clamp: state %0d band %0d", state_out, c));
+    cycle(0, 0, 0); cycle(0, 0, 0);
+    expect_true(f_int() == 254, $sformatf("clamp: F %0d, not mid", f_int()));
+    finish_test("clamp_moves_band");
 
     // reset asserted mid run acts without a clock edge
     rst_n = 1'b0;

@@ -10,8 +10,10 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <numeric>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "cli.hpp"
@@ -406,6 +408,62 @@ void test_tie() {
     check(near(mean / tie.size(), 0, 1e-18), "least-squares offset gives zero mean TIE");
     check(near(tie.front(), -12.5 * ps, 1e-18) && near(tie.back(), 12.5 * ps, 1e-18),
           "a drifting grid runs from -12.5 to +12.5 ps");
+
+    // Rising edges on the grid, high time 700 ps + h (p-p 100 ps); and falling edges on the
+    // grid, rising edges moved by d (p-p 24 ps), so the wrong edge reads 100 or 0.
+    const double h[8] = {0, 60, -20, 40, -40, 20, 10, -30};
+    const double d[8] = {0, 15, -9, 6, -9, 12, 3, -6};
+    std::vector<double> on_grid, moved;
+    std::vector<Crossing> high_varies, rise_moves;
+    for (int k = 0; k < 32; ++k) {
+        const double t = 300 * ps + k * period;
+        on_grid.push_back(t);
+        moved.push_back(t + d[k % 8] * ps);
+        high_varies.push_back({t, true});
+        high_varies.push_back({t + (700 + h[k % 8]) * ps, false});
+        rise_moves.push_back({t + d[k % 8] * ps, true});
+        rise_moves.push_back({t + 700 * ps, false});
+    }
+    Wave v = grid(34 * period);
+    v.add("v(hv)", high_varies);
+    v.add("v(rm)", rise_moves);
+    const std::string edge_file = write("tie_edges.txt", v.text());
+    const auto tie_of = [&](std::vector<std::string> signals) {
+        std::vector<std::string> a = {"tie", edge_file, "--vdd", "1.8", "--period", "1.5625n",
+                                      "--from", "0", "--to", "60n"};
+        a.insert(a.end(), signals.begin(), signals.end());
+        return run(a);
+    };
+    const Run hv = tie_of({"hv"});
+    check_figure(hv, "tie_pp_ps_hv", 0, 1e-3, "rising edges on the grid: TIE 0 whatever the high time");
+    check_figure(hv, "tie_pp_ps", 0, 1e-3, "worst of one signal on the grid is 0");
+    const Run rm = tie_of({"rm"});
+    check_figure(rm, "tie_pp_ps_rm", 24, 1e-3, "rising edges moved 24 ps p-p, falling on the grid");
+    const Run hv_rm = tie_of({"hv", "rm"});
+    check_figure(hv_rm, "tie_pp_ps", 24, 1e-3, "worst TIE, moved edges last");
+    check_figure(hv_rm, "tie_pp_ps_hv", 0, 1e-3, "grid edges beside moved ones stay 0");
+    const Run rm_hv = tie_of({"rm", "hv"});
+    check_figure(rm_hv, "tie_pp_ps", 24, 1e-3, "worst TIE, moved edges first");
+
+    // the case tells the edges apart: its falling edges read the other pattern
+    const auto falling_pp = [&](const std::string& signal) {
+        const m::Table t = m::read_wrdata(edge_file);
+        return m::peak_to_peak(m::time_interval_error(
+            m::crossings(t.columns[0], t.column(signal), vdd / 2, m::Edge::falling), period));
+    };
+    check(near(falling_pp("hv"), 100 * ps, 1e-15), "falling edges of the varied high time move 100 ps");
+    check(near(falling_pp("rm"), 0, 1e-15), "falling edges of the moved rising edges sit on the grid");
+    check(near(m::peak_to_peak(m::time_interval_error(on_grid, period)), 0, 1e-18),
+          "edges on the grid have no TIE");
+
+    // TIE is late minus ideal: each edge reads its own move less the mean move
+    double d_mean = 0;
+    for (const double x : d) d_mean += x / 8;
+    const auto moved_tie = m::time_interval_error(moved, period);
+    bool each = moved_tie.size() == moved.size();
+    for (std::size_t k = 0; each && k < moved.size(); ++k)
+        each = near(moved_tie[k], (d[k % 8] - d_mean) * ps, 1e-16);
+    check(each, "a late edge has positive TIE, an early one negative");
 }
 
 // ref at 80 MHz; eight own edges a reference cycle, the first e[k] after ref k.
@@ -654,6 +712,29 @@ std::string cycles_file(int drop_cycle, int extra_cycle) {
     return write("cycles.txt", w.text());
 }
 
+// Reference edges at 1 ns + k * 12.5 ns (k 0..4); output edges at ref + 400 ps + j * T
+// (eight a cycle), less those in drop, plus extra; 150 ps high so close edges stay apart.
+std::vector<double> boundary_edges(const std::vector<double>& drop,
+                                   const std::vector<double>& extra) {
+    std::vector<double> out;
+    for (int k = 0; k < 5; ++k)
+        for (int j = 0; j < 8; ++j) {
+            const double t = 1 * ns + k * ref_period + 400 * ps + j * period;
+            if (std::none_of(drop.begin(), drop.end(), [&](double x) { return near(x, t, ps); }))
+                out.push_back(t);
+        }
+    out.insert(out.end(), extra.begin(), extra.end());
+    std::sort(out.begin(), out.end());
+    return out;
+}
+
+std::string boundary_file(const std::vector<double>& out) {
+    Wave w = grid(5 * ref_period + 2 * ns);
+    w.add("v(refp)", clock(ring_edges(1 * ns, 5, ref_period), 6 * ns));
+    w.add("v(t1)", clock(out, 150 * ps));
+    return write("boundary.txt", w.text());
+}
+
 void test_cycles() {
     const auto count = [](int drop, int extra) {
         return run({"cycles", cycles_file(drop, extra), "--vdd", "1.8", "--ref", "refp", "--out",
@@ -669,19 +750,91 @@ void test_cycles() {
     const Run last = count(3, 0);
     check_figure(last, "cycles_min", 7, 0, "short cycle last");
     check_figure(last, "cycles_max", 9, 0, "long cycle first");
+
+    // An output edge 20 ps from reference edge 2 (26 ns): after it, it counts in cycle 2;
+    // before it, in cycle 1. The per-cycle counts come from the CSV.
+    const std::vector<double> t_ref_ns = {1, 13.5, 26, 38.5};
+    const auto per_cycle = [&](const std::vector<double>& out, const std::vector<int>& want,
+                               const std::string& what) {
+        const std::string csv = scratch + "/boundary.csv";
+        const Run r = run({"cycles", boundary_file(out), "--vdd", "1.8", "--ref", "refp", "--out",
+                           "t1", "--csv", csv});
+        const int low = *std::min_element(want.begin(), want.end());
+        const int high = *std::max_element(want.begin(), want.end());
+        check_figure(r, "cycles_min", low, 0, what + ": cycles_min");
+        check_figure(r, "cycles_max", high, 0, what + ": cycles_max");
+        check_figure(r, "ref_cycles", 4, 0, what + ": ref_cycles");
+        bool rows = false;
+        if (r.status == 0) {
+            const m::Table t = m::read_csv(csv);
+            const auto& n = t.column("cycles");
+            const auto& at = t.column("t_ref_ns");
+            rows = n.size() == want.size() && at.size() == t_ref_ns.size();
+            for (std::size_t k = 0; rows && k < want.size(); ++k)
+                rows = n[k] == want[k] && near(at[k], t_ref_ns[k], 1e-6);
+        }
+        check(rows, what + ": per-cycle counts");
+    };
+    const double ref2 = 26 * ns;
+    const double last_of_1 = 13.5 * ns + 400 * ps + 7 * period;
+    per_cycle(boundary_edges({}, {ref2 + 20 * ps}), {8, 8, 9, 8},
+              "extra edge just after a reference edge: 8 then 9");
+    per_cycle(boundary_edges({}, {ref2 - 20 * ps}), {8, 9, 8, 8},
+              "extra edge just before a reference edge: 9 then 8");
+    per_cycle(boundary_edges({last_of_1}, {ref2 + 20 * ps}), {8, 7, 9, 8},
+              "last edge moved past a reference edge: 7 then 9");
+    per_cycle(boundary_edges({last_of_1}, {ref2 - 20 * ps}), {8, 8, 8, 8},
+              "last edge moved up to just before a reference edge: 8 then 8");
+    per_cycle(boundary_edges({}, {1 * ns - 20 * ps}), {8, 8, 8, 8},
+              "an edge just before the first reference edge counts nowhere");
+
+    // [ref_k, ref_k+1): an edge at a reference edge opens its cycle
+    const auto at_edges = m::cycles_per_reference({0, 10 * ns, 20 * ns}, {0, 10 * ns, 15 * ns});
+    check(at_edges.size() == 2 && at_edges[0].cycles == 1 && at_edges[1].cycles == 2,
+          "an output edge on a reference edge counts in the cycle it starts");
 }
 
-// Period (ps) = start[band] + 2 t_f F with t_f = 0.25 ps; band 1 has every fourth code.
-std::string tuning_csv(const std::vector<double>& start, double bump_at_100 = 0) {
-    std::string csv = "band,fine,freq_mhz\n";
+// Period (ps) = start[band] + 2 t_f F with t_f = 0.25 ps; band 1 has every fourth code, the
+// period at bump_fine shortened by bump ps. Rows band and fine ascending.
+std::vector<std::string> tuning_rows(const std::vector<double>& start, double bump = 0,
+                                     int bump_fine = 100) {
+    std::vector<std::string> rows;
     char row[64];
     for (std::size_t band = 0; band < start.size(); ++band)
         for (int fine = 0; fine <= 508; fine += band == 1 ? 4 : 508) {
-            const double p = start[band] + 0.5 * fine - (band == 1 && fine == 100 ? bump_at_100 : 0);
-            std::snprintf(row, sizeof row, "%zu,%d,%.9f\n", band, fine, 1e6 / p);
-            csv += row;
+            const double p = start[band] + 0.5 * fine - (band == 1 && fine == bump_fine ? bump : 0);
+            std::snprintf(row, sizeof row, "%zu,%d,%.9f", band, fine, 1e6 / p);
+            rows.push_back(row);
         }
+    return rows;
+}
+
+std::string tuning_file(const std::vector<std::string>& rows) {
+    std::string csv = "band,fine,freq_mhz\n";
+    for (const auto& r : rows) csv += r + "\n";
     return write("tuning.csv", csv);
+}
+
+std::string tuning_csv(const std::vector<double>& start, double bump_at_100 = 0) {
+    return tuning_file(tuning_rows(start, bump_at_100));
+}
+
+// The same rows reversed, bands descending (fine ascending in each), and shuffled.
+std::vector<std::pair<std::string, std::vector<std::string>>> tuning_orders(
+    const std::vector<std::string>& rows) {
+    std::vector<std::string> reversed(rows.rbegin(), rows.rend());
+    std::map<int, std::vector<std::string>> by_band;
+    for (const auto& r : rows) by_band[std::stoi(r)].push_back(r);
+    std::vector<std::string> descending;
+    for (auto b = by_band.rbegin(); b != by_band.rend(); ++b)
+        descending.insert(descending.end(), b->second.begin(), b->second.end());
+    // row k * stride mod n: a fixed shuffle that visits every row once
+    std::size_t stride = 37;
+    while (std::gcd(stride, rows.size()) != 1) ++stride;
+    std::vector<std::string> shuffled;
+    for (std::size_t k = 0; k < rows.size(); ++k) shuffled.push_back(rows[k * stride % rows.size()]);
+    return {{"ascending", rows}, {"reversed", reversed}, {"bands descending", descending},
+            {"shuffled", shuffled}};
 }
 
 void test_tuning() {
@@ -705,6 +858,48 @@ void test_tuning() {
     const Run dip = run({"tuning", tuning_csv({1000, 1200, 1440}, -2.0)});
     check_figure(dip, "step_max_lsb", 2, 1e-5, "a double step before the zero step, large step first");
     check_figure(dip, "dnl_min_lsb", -1, 1e-5, "a zero step gives DNL -1");
+
+    // Every figure the same whatever the row order; each worst (least overlap, largest
+    // step, fastest and slowest row) both first and last in the file.
+    const auto every_order = [](const std::vector<std::string>& rows,
+                                const std::map<std::string, double>& want, const std::string& what) {
+        for (const auto& [order, ordered] : tuning_orders(rows)) {
+            const Run r = run({"tuning", tuning_file(ordered)});
+            for (const auto& [name, value] : want)
+                check_figure(r, name, value, name == "linearity_band" ? 0 : 1e-5,
+                             what + ", rows " + order + ": " + name);
+        }
+    };
+    every_order(tuning_rows({1000, 1200, 1440}),
+                {{"f_min_mhz", 590.318772}, {"f_max_mhz", 1000}, {"overlap_min_pct", 0.967519},
+                 {"linearity_band", 1}, {"t_f_ps", 0.25}, {"dnl_min_lsb", 0},
+                 {"step_max_lsb", 1}},
+                "uniform bands, least overlap between bands 1 and 2");
+    every_order(tuning_rows({1000, 1240, 1440}), {{"overlap_min_pct", 1.122694}},
+                "least overlap between bands 0 and 1");
+    every_order(tuning_rows({1000, 1300}),
+                {{"overlap_min_pct", -3.602193}, {"f_max_mhz", 1000}, {"f_min_mhz", 1e6 / 1554}},
+                "a gap between two bands");
+    // bands 0 and 1 tie on three codes, t_f 0.25 and 0.3 ps; band 2 has two
+    std::vector<std::string> tie_rows;
+    for (const auto& [band, start, slope] :
+         {std::tuple{0, 1000.0, 0.5}, std::tuple{1, 1200.0, 0.6}, std::tuple{2, 1440.0, 0.5}})
+        for (int fine = 0; fine <= 508; fine += band == 2 ? 508 : 254) {
+            char row[64];
+            std::snprintf(row, sizeof row, "%d,%d,%.9f", band, fine, 1e6 / (start + slope * fine));
+            tie_rows.push_back(row);
+        }
+    every_order(tie_rows, {{"linearity_band", 0}, {"t_f_ps", 0.25}},
+                "two bands tie on the most codes: the lower");
+    every_order(tuning_rows({1000, 1200, 1440}, -2.0, 4),
+                {{"step_max_lsb", 2}, {"dnl_min_lsb", -1}, {"t_f_ps", 0.25}},
+                "double step at the band's first step");
+    every_order(tuning_rows({1000, 1200, 1440}, 2.0, 504),
+                {{"step_max_lsb", 2}, {"dnl_min_lsb", -1}, {"t_f_ps", 0.25}},
+                "double step at the band's last step");
+    every_order(tuning_rows({1000, 1200, 1440}, 1.0),
+                {{"step_max_lsb", 1.5}, {"dnl_min_lsb", -0.5}},
+                "half step then a step and a half");
 
     check_fails(run({"tuning", tuning_csv({1000})}), "one band fails");
     check_fails(run({"tuning", write("one_fine.csv", "band,fine,freq_mhz\n0,0,900\n0,508,700\n"
@@ -738,10 +933,37 @@ struct LockTable {
         rows[k] = std::to_string(k) + "," + fields;
         return *this;
     }
-    std::string file() const {
-        std::string csv = "cycle,injected,out_cycles,lock_flag,early,f,e_ps\n";
-        for (const auto& r : rows) csv += r + "\n";
+    std::string file() const { return file_without(-1); }
+    // the table with one column left out of the header and every row (-1: none)
+    std::string file_without(int column) const {
+        std::string csv = edit(header, column, nullptr) + "\n";
+        for (const auto& r : rows) csv += edit(r, column, nullptr) + "\n";
         return write("lock.csv", csv);
+    }
+    // cycle k's row with field column (0 the cycle) replaced by text
+    LockTable& field(int k, int column, const std::string& text) {
+        rows[k] = edit(rows[k], column, &text);
+        return *this;
+    }
+
+    static constexpr const char* header = "cycle,injected,out_cycles,lock_flag,early,f,e_ps";
+
+  private:
+    // field column replaced by text, or left out where text is null; empty fields kept
+    static std::string edit(const std::string& line, int column, const std::string* text) {
+        std::vector<std::string> kept;
+        std::string::size_type start = 0;
+        for (int k = 0;; ++k) {
+            const auto comma = line.find(',', start);
+            const std::string f = line.substr(start, comma - start);
+            if (k != column) kept.push_back(f);
+            else if (text) kept.push_back(*text);
+            if (comma == std::string::npos) break;
+            start = comma + 1;
+        }
+        std::string joined;
+        for (std::size_t k = 0; k < kept.size(); ++k) joined += (k ? "," : "") + kept[k];
+        return joined;
     }
 };
 
@@ -824,6 +1046,34 @@ void test_lockcheck() {
                                                 "0,1,8,1,292,0\n"),
                           "8", "300", "1"),
                 "a table without early fails");
+
+    // each required column left out in turn
+    const std::vector<std::string> columns = {"cycle", "injected", "out_cycles", "lock_flag",
+                                              "early", "f", "e_ps"};
+    for (std::size_t k = 0; k < columns.size(); ++k)
+        check_fails(lockcheck(LockTable().file_without(static_cast<int>(k))),
+                    "a table without " + columns[k] + " fails");
+    // a non-number in each field of a judged row, and of a row before the judged ones
+    for (std::size_t k = 0; k < columns.size(); ++k) {
+        check_fails(lockcheck(LockTable().field(20, static_cast<int>(k), "x").file()),
+                    "a non-number in " + columns[k] + " fails");
+        check_fails(lockcheck(LockTable().field(1, static_cast<int>(k), "1x").file()),
+                    "a garbled " + columns[k] + " before the judged rows fails");
+        check_fails(lockcheck(LockTable().field(23, static_cast<int>(k), "").file()),
+                    "an empty " + columns[k] + " in the last row fails");
+    }
+    check_fails(lockcheck(LockTable().field(20, 6, "nan").file()), "an e_ps of nan fails");
+    check_fails(lockcheck(LockTable().field(20, 2, "8.5").file()), "a fractional out_cycles fails");
+    check_fails(lockcheck(LockTable().field(20, 3, "0.5").file()), "a lock_flag of 0.5 fails");
+    check_fails(lockcheck(LockTable().field(20, 1, "-1").file()), "an injected of -1 fails");
+    // rows with too few or too many fields
+    check_fails(lockcheck(LockTable().set(23, "1,8,1,0,292").file()), "a short last row fails");
+    check_fails(lockcheck(LockTable().set(1, "1,8,1,0,292").file()),
+                "a short row before the judged rows fails");
+    LockTable cycle_only;
+    cycle_only.rows[23] = "23";
+    check_fails(lockcheck(cycle_only.file()), "a row of only the cycle fails");
+    check_fails(lockcheck(LockTable().set(20, "1,8,1,1,293,5,0").file()), "a long row fails");
     const Run no_step = run({"lockcheck", LockTable().file(), "--last", "20", "--f-start", "300",
                              "--back-min", "6", "--early-min", "30", "--early-max", "70",
                              "--max-dev", "15"});

@@ -67,7 +67,10 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
 | cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| phase_spacing, relock, min_pulse, logic_bench, flow rows | | not built yet | | | |
+| relock | at most 20 us | 15.5 us | 100 (a case does not relock), missed | 100 (a case does not relock), missed | model events (model parameters of CI's run of 55afccf) |
+| min_pulse | at least 40 % | 42.1 % | 43.2 % | 38.9 %, missed | model events (same parameters) |
+| logic_bench | 0 failures | 0 of 32 | 6 of 32, missed | 4 of 32, missed | logic (the logic's cases around the model at each corner's parameters) |
+| phase_spacing, flow rows | | not built yet | | | |
 
 The loop locks at every corner in both runs. The settle run balances at F 170.8, 314.1 and
 73.3 and the transistor run at 176.4, 324.6 and 72.0 at tt, ss and ff; the transistor run starts

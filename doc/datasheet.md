@@ -272,6 +272,40 @@ attempts and why the loop run stays over (signoff/pending, ci_cpu).
   simulated sensitivities; the model bench's run of 3fbaf5c, `signoff sim signoff/mdll.toml
   model --corner tt`, its model_psd.csv drawn by `python3 doc/plots.py noise`).
 
+## Logic
+
+The logic (rtl/, synthesisable SystemVerilog, clocked by clk_div) holds the sequencer, the
+fine integrator, the lock detector, the reference monitor and the register block.
+
+| state (state_out) | what it does |
+|---|---|
+| PARK (0) | line parked; codes loaded at the first parked edge reach the line at the second; unpark at the third |
+| ACQ_COARSE (1) | ring free (no injection); binary search on the band, counting reference edges over 2048 clk_div cycles at F 254 |
+| ACQ_FINE (2) | the same count on F, to within 6 counts (0.3 %); the first two trials give the count's slope, the search's last two band trials the band step; one retry in the next band at either end; no band within 0.3 %: cal_failed, the best band held, a new search 2^16 cycles later or on a rearm |
+| TRACK (3) | injection on, F integrates at 1 LSB a window after two settling windows; a skipped window in the first eight after an unpark starts a recount; lock after lock_count injected windows with F inside +-4 LSB and off its clamps |
+| LOCKED (4) | F at the locked Ki (1/16, 1/8, 1/4); four skipped windows in 16 with the reference counting: lose lock, park and unpark at once from the frozen codes; F at its clamp for 16 windows: a band toward it and a recount; F in its outer eighth: band hop (trials on 1, 2 and 4 output cycles of eight, F shift trimmed by the detector, then the switch) |
+| RECOUNT (5) | ring free for 512 clk_div cycles at the frozen codes; F moved by the counted error over the slope, a band over past an end (at most two moves), then park and unpark into TRACK |
+| HOLD (6) | the reference monitor saw four clk_div cycles without a reference edge: codes frozen, parked, ref_lost set; eight returning edges unpark into TRACK from the frozen codes (or restart the search if not calibrated) |
+
+The reference monitor is an 8-bit Gray counter on the reference, read through two flops in the
+clk_div domain. Host registers are reached by a toggle handshake (host_req toggled, host_ack
+follows after two-flop synchronisation); the straps hold until a register is written.
+
+| address | register | bits |
+|---|---|---|
+| 0 | CONTROL (write) | [0] start from the presets, [1] rearm the search, [2] clear lock_lost and ref_lost |
+| 1 | PRESET | [3:0] band, [12:4] F |
+| 2 | LOOP | [1:0] locked Ki (1: 1/8, 2: 1/4, others 1/16), [8:2] lock count (2 to 64; others 64) |
+| 3 | STATUS (read) | [3:0] state, [4] locked, [5] lock lost, [6] reference lost, [7] calibrated, [8] calibration failed, [12:9] band |
+| 4 | FINE (read) | F with four fraction bits |
+
+Logic bench and model events (bash benches/logic.sh and lpmodel events on the model parameters
+of CI's run of 55afccf in tests/cases/model, development runs of the logic's commit; model
+figures): relock 15.5 us at tt, shortest pulse 42.1, 43.2 and 38.9 % at tt, ss and ff; at ss
+and ff one relock case each does not relock (signoff/pending gives why); the logic bench's 32
+cases pass at tt and fail 6 at ss and 4 at ff. The transistor runs never hop bands: the line
+has no second code set yet (hop_mux in signoff/pending).
+
 ## Ports
 
 | port | direction | meaning |

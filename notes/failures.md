@@ -736,3 +736,44 @@ Three attempts on the loop's own share (development runs, `signoff sim signoff/m
    30 windows (27.4). Kept. The settle run still balances 5.6, 10.5 and -1.3 LSB from the
    transistor run at tt, ss and ff: the off tri-state units' floating nodes keep the history of a
    run's start, and the transistor run's windows come after 350 ns of park.
+
+## The whole logic: sequencer, reference monitor, registers, band hop
+
+Found by the logic bench and the model's event cases (`lpmodel logic-bench` and `lpmodel events`
+on tests/cases/model/ci_{tt,ss,ff}.params, the model parameters of CI's run of 55afccf;
+development runs before the logic's commit).
+
+- *The lock count survived a park.* The lock detector held its count while TRACK was left, so
+  after a stopped reference returned the flag rose 54 ns after the unpark (relock read 0.38 us).
+  Cause: the detector only stopped counting when not enabled. Fix: a disabled detector drops its
+  count, so every entry to TRACK counts afresh.
+- *A failed calibration never retried.* The retry timer counted only in TRACK, while a part
+  whose band can't reach the reference spends most cycles clamping and recounting. Fix: the
+  timer counts in every state but the search, and its expiry raises the same request a host
+  rearm does.
+- *A band came to the line one edge before its F.* The coarse code left the sequencer's flop
+  directly, while F's enables pass one more flop; a band switch at the end of a hop ran one
+  cycle on the new band with the old F (e read 842 ps). Fix: the band, its complement, the hop
+  mask and the hop band are registered beside the enables, and PARK waits two parked edges so
+  the preset band reaches the line before the unpark (cosim_smoke's parked edge moved to match).
+- *The hop's first trial was 89 LSB off.* A fixed first F shift of 256 LSB against the 345 the tt
+  bands need put 26 ps into every trial window. Fix: the search's last two coarse trials are
+  always neighbouring bands at F_MID, so their counts over the fine search's slope give the
+  band step in LSB, divided once the slope is known (the search may end there: the first try
+  only divided while the fine search was still running, and never did at tt); the trim's step
+  starts at 32 LSB and halves at each sign change; a hop that finds no sign change in eight
+  first-level windows gives up. Left: at ss the step between the search's bands (334 LSB) is
+  not the step the hop takes (241), so the first trial window still reads 37.6 ps.
+- *A limit cycle touching the clamp never recovered.* At ff after drift the balance sat at F 1
+  of band 13; F touched 0 every few windows, which reset both the lock count and the clamp
+  count, so TRACK ran on with neither lock nor recovery. Fix: the clamp count runs until F moves
+  clear of its end (8 LSB), so a cycle that keeps touching the clamp moves a band. The case still
+  fails at ff, where bands 12 and 13 leave a gap (band_overlap).
+- *A window can open before the stage that times it.* At ff the band search runs bands whose
+  stage (135 ps) is shorter than the window's lead (141.7 ps), and the model refused the run.
+  Fix in the model: with injection off the window opens with the edge before the own edge
+  (nothing integrates its decision); with injection on the run still fails.
+- *Open: the unpark's first period at ss.* unpark_ps is 84.9 ps at ss against a lead of
+  105.0 ps, so after a calibration the first window reads late and does not inject, and after a
+  few LSB of drift every window skips and the recount (13 LSB a count) can't resolve it. The
+  fix belongs to selgen's unpark path.
