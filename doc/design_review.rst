@@ -39,9 +39,9 @@ schematics with estimated wire loads; each names the run that printed it.
        the logic bench around the model
      - the tt loop parks from reset, unparks, and injects from its first window; the logic
        bench's cold starts with the reference at 1/8, 3/8, 5/8 and 7/8 of its period all lock
-       at tt, ss and ff, and inject from the first window after the unpark at tt and ff; at ss
-       that window reads late (unpark_ps 84.9 ps against a lead of 105.0 ps), a listed miss of
-       logic_bench (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       at tt, ss and ff and inject from the first window after the unpark (the count's codes
+       enter TRACK 24 LSB on the fast side, as the unpark's delay at ss, 84.9 ps, leaves a late
+       edge only 20 ps of the 105.0 ps lead) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - O3 dead common-mode state at power-up
      - high
      - reset forces park; the parked line is driven by the reference pair
@@ -89,8 +89,8 @@ schematics with estimated wire loads; each names the run that printed it.
      - logic unit tests ``spread_and_clamp`` and ``preset_clamp``; the rest in the logic bench
      - clamp tests pass; logic bench cases calibration_fails_retry (a new search 2^16
        clk_div cycles after the flag), calibration_fails_host_rearm, clamp_low, clamp_high and
-       band_hop_under_drift pass at tt; at ss clamp_low and the hop, at ff the clamps and the
-       hop fail (listed under logic_bench) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       band_hop_under_drift pass at tt and ss; at ff the clamps and the hop need a period in a
+       gap between bands (listed under logic_bench) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - B1 fine bank did not fit 150 devices
      - high
      - binary DCVs over seven tri-state units
@@ -124,9 +124,9 @@ schematics with estimated wire loads; each names the run that printed it.
        reference cycles, park and unpark again
      - row relock with supply and temperature drift while parked; logic bench
        drift_while_parked
-     - relock 15.5 us at tt (worst case: supply drift while parked, which recounts); at ss
-       40 K of warming and at ff -50 mV with +20 K do not relock (the unpark at ss, the band
-       gap at ff; listed under relock) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+     - relock 15.7 and 15.5 us at tt and ss (worst case: supply drift while parked, which
+       recounts in the next band), 15.8 us at ff over the cases that relock; at ff -50 mV with
+       +20 K needs a period in a band gap and does not relock (listed under relock) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - C2 short reference gap
      - high
      - loss of lock with reference edges present keeps the codes, parks, unparks and resumes
@@ -140,7 +140,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - park only at a window opening with the edge latch idle
      - selgen bench case with the reference high at park (park_ok); row min_pulse in the model
-     - park_ok = 1, 1 and 1 at tt, ss and ff (selgen bench, CI's run of 661e245); min_pulse in the model is 42.1 and 43.2 % at tt and ss, 38.9 % at ff (a -141 ps reference step taken by the 141.7 ps lead; listed)
+     - park_ok = 1, 1 and 1 at tt, ss and ff (selgen bench, CI's run of 661e245); min_pulse in the model is 42.1 and 42.7 % at tt and ss, 38.9 % at ff (a -141 ps reference step taken by the 141.7 ps lead; listed)
    * - C4 window opens only 40 ps early
      - high
      - rows window_open (100 to 150 ps) and window_close
@@ -161,9 +161,8 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - a clamp in TRACK or LOCKED moves one band toward it with a fresh step, or recounts
      - logic bench and model cases with frozen F near each end and drift while parked
-     - clamp_low and clamp_high move a band and relock at tt; at ss clamp_low recounts
-       without end (the unpark at ss) and at ff no band covers the drift (band gaps); listed
-       under logic_bench (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+     - clamp_low and clamp_high move a band and relock at tt and ss; at ff no band covers
+       the drift (band gaps); listed under logic_bench (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - R2 close and unpark bounds equal the corner spread
      - high
      - close and unpark when the injected edge reaches s2; a gate timeout of 250 to 650 ps
@@ -174,9 +173,10 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - trials of 1, 2, 4 and 8 cycles in eight, F held during trials
      - the model's hop after full temperature drift
-     - at tt the hop from band 10 to 11 keeps every window injected, the flag up and e within
-       25 ps of its mean; at ss the first trial window reads 37.6 ps (the search's band step is
-       stale for the hop's pair) and at ff bands 13 and 14 leave a gap; listed under logic_bench
+     - at tt and ss the hop to the next band keeps every window injected, the flag up and e
+       within 25 ps of its mean (the first shift is the step the calibration counts between the
+       found band and its neighbour); at ff bands 13 and 14 leave a gap, the trial skips a
+       window and is given up; listed under logic_bench
        (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
    * - R4 mean e within 10 ps left no room for the plan's offsets
      - medium

@@ -14,6 +14,7 @@ package mdll_pkg;
   localparam int unsigned COUNT_SETTLE   = 4;     // clk_div cycles after a code change
   localparam int unsigned STOP_CYCLES    = 4;     // unchanged reference count: lost
   localparam int unsigned RETURN_COUNTS  = 8;     // reference edges seen parked: back
+  localparam int unsigned FAST_SIDE      = 24;    // LSB below a count's F that TRACK starts from
 
   // loss of lock and clamp
   localparam int unsigned UNPARK_CHECK  = 8;      // updates after an unpark that may not skip

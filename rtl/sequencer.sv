@@ -88,8 +88,12 @@ module sequencer
   logic [13:0] count_bit1;     // the count of the bit-1 trial
   logic [13:0] band_counts;    // counts between the last two trials' bands
   logic        step_pending;
+  logic        step_counting;  // the found band's neighbour counted at F 256 for its step
+  logic [3:0]  cal_band;       // the codes the search found, while the neighbour counts
+  logic [8:0]  cal_fine;
   logic        step_dividing;
-  logic [8:0]  hop_base;       // the new band's F shift, LSB; HOP_SHIFT until measured
+  logic [8:0]  hop_base;       // a band's step in F, LSB (the hop's first shift, a recount's
+                               // band move); HOP_SHIFT until a search measures it
 
   // --- recount -------------------------------------------------------------------------
   logic        dividing;
@@ -98,6 +102,8 @@ module sequencer
   logic [15:0] quotient;
   logic        recount_slow;
   logic [1:0]  recount_moves;
+  logic        recount_null;   // the last recount read within a count of its target: a
+                               // recount again would find the same codes
   logic [15:0] numerator;
 
   // --- band hop ------------------------------------------------------------------------
@@ -107,6 +113,8 @@ module sequencer
   logic [8:0]         hop_windows;
   logic               hop_last_early;
   logic [12:0]        hop_holdoff;
+  logic               hop_blocked;  // a trial failed: no other until the band changes or F
+                                    // comes back to the middle half
   logic signed [11:0] hop_sum;
   logic [5:0]         hop_step;   // trim step, halved at each sign change
 
@@ -209,6 +217,7 @@ module sequencer
       divider_start  <= 1'b0;
       recount_slow   <= 1'b0;
       recount_moves  <= 2'd0;
+      recount_null   <= 1'b0;
       numerator      <= 16'd0;
       hop_level      <= 2'd0;
       hop_shift      <= 11'sd0;
@@ -216,10 +225,14 @@ module sequencer
       hop_windows    <= 9'd0;
       hop_last_early <= 1'b0;
       hop_holdoff    <= 13'd0;
+      hop_blocked    <= 1'b0;
       hop_step       <= 6'd0;
       count_bit1     <= 14'd0;
       band_counts    <= 14'd0;
       step_pending   <= 1'b0;
+      step_counting  <= 1'b0;
+      cal_band       <= COARSE_MID;
+      cal_fine       <= 9'(F_MID);
       step_dividing  <= 1'b0;
       hop_base       <= 9'(HOP_SHIFT);
       c_hop          <= COARSE_MID;
@@ -331,7 +344,13 @@ module sequencer
             end
           end
 
-          ACQ_FINE: if (count_done) begin
+          ACQ_FINE: if (count_done && step_counting) begin
+            // the neighbour's count at F 256 against the found band's: one band's step
+            step_counting <= 1'b0;
+            band_counts   <= distance(count_now, count_256);
+            step_pending  <= 1'b1;
+            enter_track(cal_band, cal_fine);
+          end else if (count_done) begin
             if (search_error < best_error) begin
               best_error  <= search_error;
               best_coarse <= coarse;
@@ -347,7 +366,17 @@ module sequencer
             if (search_error <= 14'(SEARCH_TOL)) begin
               calibrated <= 1'b1;
               cal_failed <= 1'b0;
-              enter_track(coarse, trial_fine);
+              // then the band a hop or a recount would move to first (up with F in the
+              // upper half) is counted at F 256 for the step between the two
+              step_counting <= 1'b1;
+              cal_band      <= coarse;
+              cal_fine      <= trial_fine;
+              if ((trial_fine > 9'(F_MID) && coarse != 4'd15) || coarse == 4'd0)
+                set_coarse(coarse + 4'd1);
+              else
+                set_coarse(coarse - 4'd1);
+              set_trial(9'd256);
+              start_count(12'(SEARCH_CYCLES));
             end else if (bit_index != 4'd0) begin
               set_trial(((count_now > 14'(SEARCH_CYCLES)) ? trial_fine & ~(9'd1 << bit_index) : trial_fine)
                         | (9'd1 << (bit_index - 4'd1)));
@@ -384,7 +413,7 @@ module sequencer
               if (since_unpark != 4'(UNPARK_CHECK)) since_unpark <= since_unpark + 4'd1;
               else                                  skips <= skips_next[SKIP_HISTORY-2:0];
 
-              if (since_unpark != 4'(UNPARK_CHECK) && skipped) begin
+              if (since_unpark != 4'(UNPARK_CHECK) && skipped && !recount_null) begin
                 // the ring drifted while parked
                 start_recount(coarse, f_int, 1'b0);
               end else if (since_unpark == 4'(UNPARK_CHECK) && ones(skips_next) >= 5'(SKIP_LIMIT)
@@ -402,8 +431,9 @@ module sequencer
                 else
                   start_recount(coarse, f_int, 1'b1);
               end else if (state == TRACK && lock_hit) begin
-                state  <= LOCKED;
-                locked <= 1'b1;
+                state        <= LOCKED;
+                locked       <= 1'b1;
+                recount_null <= 1'b0;
               end else if (state == LOCKED) begin
                 band_hop();
               end
@@ -413,6 +443,10 @@ module sequencer
           RECOUNT: begin
             if (count_done) begin
               recount_slow  <= count_now > 14'(RECOUNT_CYCLES);
+              // a count within one of its target can't place F better than TRACK does: the
+              // next unpark's skipped windows are left to TRACK (late ones lower F) and the
+              // loss-of-lock rule, which parks and unparks from the codes TRACK reached
+              recount_null  <= recount_distance <= 14'd1;
               numerator     <= (recount_distance > 14'd127) ? 16'd65024
                              : {recount_distance[6:0], 9'd0};
               divider_start <= 1'b1;
@@ -456,8 +490,9 @@ module sequencer
   endtask
 
   task automatic set_coarse(input logic [3:0] value);
-    coarse   <= value;
-    coarse_b <= ~value;
+    coarse      <= value;
+    coarse_b    <= ~value;
+    hop_blocked <= 1'b0;
   endtask
 
   task automatic set_trial(input logic [8:0] value);
@@ -490,6 +525,8 @@ module sequencer
     best_error  <= 14'h3fff;
     slope_valid <= 1'b0;
     hop_base       <= 9'(HOP_SHIFT);
+    recount_null   <= 1'b0;
+    step_counting  <= 1'b0;
     step_pending   <= 1'b0;
     step_dividing  <= 1'b0;
     bit_index   <= 4'd3;
@@ -500,10 +537,14 @@ module sequencer
   endtask
 
   // codes set, then park while the ring runs and unpark into TRACK
+  // from a count's codes, TRACK starts FAST_SIDE LSB below them: the count leaves F within
+  // its resolution either side, and the window takes an early own edge (up to its close) far
+  // more readily than a late one (up to its lead, less the unpark's own delay), so the first
+  // window injects and F walks up to the balance
   task automatic enter_track(input logic [3:0] band, input logic [8:0] fine);
     set_coarse(band);
     f_set       <= 1'b1;
-    f_set_value <= fine;
+    f_set_value <= (fine > 9'(FAST_SIDE)) ? fine - 9'(FAST_SIDE) : 9'd0;
     park_at_once();
   endtask
 
@@ -523,7 +564,6 @@ module sequencer
     skips        <= '0;
     clamp_run    <= 5'd0;
     hop_level    <= 2'd0;
-    hop_holdoff  <= 13'd0;
   endtask
 
   task automatic lose_lock();
@@ -544,19 +584,36 @@ module sequencer
     start_count(12'(RECOUNT_CYCLES));
   endtask
 
-  // F moved by the counted error over the slope; past an end, a band over and count again
+  // F moved by the counted error over the slope; past an end, one band over (two if one band's
+  // step from the search does not bring F back into range) and count again there; past an
+  // end again, one more band and into TRACK
   task automatic finish_recount();
     logic signed [11:0] target;
+    logic signed [11:0] band_step;
     logic [8:0]         step;
-    step   = (quotient > 16'(F_MAX)) ? 9'(F_MAX) : quotient[8:0];
-    target = recount_slow ? $signed({3'b000, f_int}) - $signed({3'b000, step})
-                          : $signed({3'b000, f_int}) + $signed({3'b000, step});
-    if (target < 0 && coarse != 4'd0 && recount_moves != 2'd2) begin
-      recount_moves <= recount_moves + 2'd1;
-      start_recount(coarse - 4'd1, clamp_fine(target + 12'sd508), 1'b1);
-    end else if (target > $signed(12'(F_MAX)) && coarse != 4'd15 && recount_moves != 2'd2) begin
-      recount_moves <= recount_moves + 2'd1;
-      start_recount(coarse + 4'd1, clamp_fine(target - 12'sd508), 1'b1);
+    step      = (quotient > 16'(F_MAX)) ? 9'(F_MAX) : quotient[8:0];
+    band_step = $signed({3'b000, hop_base});
+    target    = recount_slow ? $signed({3'b000, f_int}) - $signed({3'b000, step})
+                             : $signed({3'b000, f_int}) + $signed({3'b000, step});
+    if (target < 0 && coarse != 4'd0 && recount_moves == 2'd1) begin
+      // a second move: a band over and into TRACK (a skip there recounts again)
+      recount_moves <= 2'd2;
+      enter_track(coarse - 4'd1, clamp_fine(target + band_step));
+    end else if (target > $signed(12'(F_MAX)) && coarse != 4'd15 && recount_moves == 2'd1) begin
+      recount_moves <= 2'd2;
+      enter_track(coarse + 4'd1, clamp_fine(target - band_step));
+    end else if (target < 0 && coarse != 4'd0 && recount_moves == 2'd0) begin
+      recount_moves <= 2'd1;
+      if (target + band_step < 0 && coarse != 4'd1)
+        start_recount(coarse - 4'd2, clamp_fine(target + band_step + band_step), 1'b1);
+      else
+        start_recount(coarse - 4'd1, clamp_fine(target + band_step), 1'b1);
+    end else if (target > $signed(12'(F_MAX)) && coarse != 4'd15 && recount_moves == 2'd0) begin
+      recount_moves <= 2'd1;
+      if (target - band_step > $signed(12'(F_MAX)) && coarse != 4'd14)
+        start_recount(coarse + 4'd2, clamp_fine(target - band_step - band_step), 1'b1);
+      else
+        start_recount(coarse + 4'd1, clamp_fine(target - band_step), 1'b1);
     end else begin
       enter_track(coarse, clamp_fine(target));
     end
@@ -566,8 +623,11 @@ module sequencer
   // eight with F held, its F shift trimmed by the detector at each level, then the switch
   task automatic band_hop();
     if (hop_level == 2'd0) begin
+      if (f_int >= 9'(2 * HOP_EDGE) && f_int <= 9'(F_MAX - 2 * HOP_EDGE)) hop_blocked <= 1'b0;
       if (hop_holdoff != 13'd0) begin
         hop_holdoff <= hop_holdoff - 13'd1;
+      end else if (hop_blocked) begin
+        // a failed trial is not repeated at this band and end
       end else if (f_int > 9'(F_MAX - HOP_EDGE) && coarse != 4'd15) begin
         hop_level   <= 2'd1;
         c_hop       <= coarse + 4'd1;
@@ -583,7 +643,11 @@ module sequencer
         hop_changes <= 3'd0;
         hop_windows <= 9'd0;
       end
-    end else if (injected) begin
+    end else if (!injected) begin
+      // a trial that costs a window: given up at once
+      hop_level   <= 2'd0;
+      hop_blocked <= 1'b1;
+    end else begin
       // early: the trial cycles run fast, so the new band wants a higher F
       hop_shift      <= early ? hop_shift + $signed({5'd0, hop_step})
                               : hop_shift - $signed({5'd0, hop_step});
@@ -598,7 +662,7 @@ module sequencer
       if (f_hop == 9'd0 || f_hop == 9'(F_MAX) || hop_windows == 9'(HOP_WINDOWS - 1)
           || (hop_level == 2'd1 && hop_changes == 3'd0 && hop_windows == 9'(HOP_ONE_WAY - 1))) begin
         hop_level   <= 2'd0;
-        hop_holdoff <= 13'(HOP_HOLDOFF);
+        hop_blocked <= 1'b1;
       end else if (hop_changes == 3'(HOP_CHANGES)) begin
         hop_changes <= 3'd0;
         hop_windows <= 9'd0;

@@ -67,9 +67,9 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
 | cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| relock | at most 20 us | 15.5 us | 100 (a case does not relock), missed | 100 (a case does not relock), missed | model events (model parameters of CI's run of 55afccf) |
-| min_pulse | at least 40 % | 42.1 % | 43.2 % | 38.9 %, missed | model events (same parameters) |
-| logic_bench | 0 failures | 0 of 32 | 6 of 32, missed | 4 of 32, missed | logic (the logic's cases around the model at each corner's parameters) |
+| relock | at most 20 us | 15.7 us | 15.5 us | 100 (one case does not relock: band gap), missed | model events (model parameters of CI's run of 55afccf) |
+| min_pulse | at least 40 % | 42.1 % | 42.7 % | 38.9 %, missed | model events (same parameters) |
+| logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters) |
 | phase_spacing, flow rows | | not built yet | | | |
 
 The loop locks at every corner in both runs. The settle run balances at F 170.8, 314.1 and

@@ -281,10 +281,10 @@ fine integrator, the lock detector, the reference monitor and the register block
 |---|---|
 | PARK (0) | line parked; codes loaded at the first parked edge reach the line at the second; unpark at the third |
 | ACQ_COARSE (1) | ring free (no injection); binary search on the band, counting reference edges over 2048 clk_div cycles at F 254 |
-| ACQ_FINE (2) | the same count on F, to within 6 counts (0.3 %); the first two trials give the count's slope, the search's last two band trials the band step; one retry in the next band at either end; no band within 0.3 %: cal_failed, the best band held, a new search 2^16 cycles later or on a rearm |
+| ACQ_FINE (2) | the same count on F, to within 6 counts (0.3 %); the first two trials give the count's slope; then the found band's neighbour, counted at F 256, gives a band's step in F (the band hop's first shift and a recount's band move); one retry in the next band at either end; no band within 0.3 %: cal_failed, the best band held, a new search 2^16 cycles later or on a rearm |
 | TRACK (3) | injection on, F integrates at 1 LSB a window after two settling windows; a skipped window in the first eight after an unpark starts a recount; lock after lock_count injected windows with F inside +-4 LSB and off its clamps |
 | LOCKED (4) | F at the locked Ki (1/16, 1/8, 1/4); four skipped windows in 16 with the reference counting: lose lock, park and unpark at once from the frozen codes; F at its clamp for 16 windows: a band toward it and a recount; F in its outer eighth: band hop (trials on 1, 2 and 4 output cycles of eight, F shift trimmed by the detector, then the switch) |
-| RECOUNT (5) | ring free for 512 clk_div cycles at the frozen codes; F moved by the counted error over the slope, a band over past an end (at most two moves), then park and unpark into TRACK |
+| RECOUNT (5) | ring free for 512 clk_div cycles at the frozen codes; F moved by the counted error over the slope; past an end, one band over (two if one band's step is not enough) and a count there, past an end again one more band; then park and unpark into TRACK, 24 LSB on the fast side of the count's F |
 | HOLD (6) | the reference monitor saw four clk_div cycles without a reference edge: codes frozen, parked, ref_lost set; eight returning edges unpark into TRACK from the frozen codes (or restart the search if not calibrated) |
 
 The reference monitor is an 8-bit Gray counter on the reference, read through two flops in the
@@ -301,10 +301,13 @@ follows after two-flop synchronisation); the straps hold until a register is wri
 
 Logic bench and model events (bash benches/logic.sh and lpmodel events on the model parameters
 of CI's run of 55afccf in tests/cases/model, development runs of the logic's commit; model
-figures): relock 15.5 us at tt, shortest pulse 42.1, 43.2 and 38.9 % at tt, ss and ff; at ss
-and ff one relock case each does not relock (signoff/pending gives why); the logic bench's 32
-cases pass at tt and fail 6 at ss and 4 at ff. The transistor runs never hop bands: the line
-has no second code set yet (hop_mux in signoff/pending).
+figures): relock 15.7, 15.5 and 15.8 us at tt, ss and ff over the cases that relock (the worst a
+supply drift while parked that moves the band), with one ff case that cannot relock (a band
+gap); shortest pulse 42.1, 42.7 and 38.9 %; the logic bench's 32 cases pass at tt and ss and
+fail 4 at ff, all four needing a period inside a gap between ff bands. A count's codes enter
+TRACK 24 LSB on the fast side, since the window takes an early own edge up to its close but a
+late one only up to its lead less the unpark's delay (84.9 ps at ss). The transistor runs never
+hop bands: the line has no second code set yet (hop_mux in signoff/pending).
 
 ## Ports
 

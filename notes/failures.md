@@ -757,13 +757,27 @@ development runs before the logic's commit).
   mask and the hop band are registered beside the enables, and PARK waits two parked edges so
   the preset band reaches the line before the unpark (cosim_smoke's parked edge moved to match).
 - *The hop's first trial was 89 LSB off.* A fixed first F shift of 256 LSB against the 345 the tt
-  bands need put 26 ps into every trial window. Fix: the search's last two coarse trials are
-  always neighbouring bands at F_MID, so their counts over the fine search's slope give the
-  band step in LSB, divided once the slope is known (the search may end there: the first try
-  only divided while the fine search was still running, and never did at tt); the trim's step
-  starts at 32 LSB and halves at each sign change; a hop that finds no sign change in eight
-  first-level windows gives up. Left: at ss the step between the search's bands (334 LSB) is
-  not the step the hop takes (241), so the first trial window still reads 37.6 ps.
+  bands need put 26 ps into every trial window. First fix: the search's last two coarse trials
+  are always neighbouring bands at F_MID, so their counts over the fine search's slope give a
+  band step in LSB (the first try divided only while the fine search still ran, and never did
+  at tt, where the search ends at the slope's trial). That step is the wrong pair's at ss (334
+  LSB between bands 5 and 6 where the hop from 4 to 5 needs 241), and the first trial window
+  read 37.6 ps. Second fix: after the search the found band's neighbour (up with F in the upper
+  half) is counted at F 256 against the found band's own count there, one more count of 2048
+  cycles. The trim's step starts at 32 LSB and halves at each sign change; a trial that skips a
+  window, or finds no sign change in eight first-level windows, is given up and not tried again
+  until the band changes or F comes back to its middle half (at ff, where bands 13 and 14 leave
+  a gap, each retry cost a loss of lock).
+- *A relock at ss recounted without end.* At ss the unpark's first period is 84.9 ps long
+  against a lead of 105.0 ps, so after a recount (13 LSB a count) the first window often read
+  late; every window then skipped, a recount found the same codes, and the case never relocked.
+  Fixes: a count's codes enter TRACK 24 LSB on the fast side (the window takes an early own edge
+  up to its close, about 300 ps, and a late one only up to its lead), as the loop runs already
+  start on the fast side; a recount that reads within one count of its target leaves the next
+  unpark's skips to TRACK and the loss-of-lock rule. A recount whose F leaves the band moves by
+  the calibrated band step (two bands if one is not enough) instead of a whole band's range,
+  and a second move goes into TRACK without a third count: supply drift at ss moved two bands
+  in three recounts (21.1 us), now in two (15.5 us).
 - *A limit cycle touching the clamp never recovered.* At ff after drift the balance sat at F 1
   of band 13; F touched 0 every few windows, which reset both the lock count and the clamp
   count, so TRACK ran on with neither lock nor recovery. Fix: the clamp count runs until F moves
@@ -773,7 +787,7 @@ development runs before the logic's commit).
   stage (135 ps) is shorter than the window's lead (141.7 ps), and the model refused the run.
   Fix in the model: with injection off the window opens with the edge before the own edge
   (nothing integrates its decision); with injection on the run still fails.
-- *Open: the unpark's first period at ss.* unpark_ps is 84.9 ps at ss against a lead of
-  105.0 ps, so after a calibration the first window reads late and does not inject, and after a
-  few LSB of drift every window skips and the recount (13 LSB a count) can't resolve it. The
-  fix belongs to selgen's unpark path.
+- *Open: the ff bands' gaps.* At ff bands 12, 13 and 14 leave gaps, so a drift that needs a
+  period inside one (clamp cases, -50 mV with +20 K while parked, the hop from band 13) has no
+  band; the logic moves bands and recounts, and the cases stay listed misses of logic_bench and
+  relock until the stage revision closes the gaps (band_overlap).
