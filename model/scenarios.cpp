@@ -511,14 +511,19 @@ CaseResult drift_case(const Params& params, const StageDelays& delays, double dv
     });
 }
 
-std::vector<CaseResult> relock_cases(const Params& params, const StageDelays& delays) {
-    std::vector<CaseResult> cases;
+// the reference stopped high and low at eight phases of the locked cycle, back 1 us later
+void add_stops(const Params& params, const StageDelays& delays, std::vector<CaseResult>& cases) {
     for (int eighth = 0; eighth < 8; ++eighth)
         for (const auto level : {ReferenceEvent::Level::high, ReferenceEvent::Level::low})
             cases.push_back(stop_case(params, delays, eighth, level, 1 * us,
                                       std::string("stop_") +
                                           (level == ReferenceEvent::Level::high ? "high" : "low") +
                                           "_" + std::to_string(eighth) + "of8"));
+}
+
+std::vector<CaseResult> relock_cases(const Params& params, const StageDelays& delays) {
+    std::vector<CaseResult> cases;
+    add_stops(params, delays, cases);
     cases.push_back(stop_case(params, delays, 3, ReferenceEvent::Level::truncated, 1 * us,
                               "stop_truncated_3of8"));
     cases.push_back(stop_case(params, delays, 5, ReferenceEvent::Level::low, 1000 * us, "stop_1ms"));
@@ -546,12 +551,7 @@ LogicBench logic_bench(const Params& params, const StageDelays& delays) {
     for (const int eighth : {1, 3, 5, 7}) cases.push_back(cold_start_case(params, delays, eighth));
     cases.push_back(calibration_fails_case(params, delays, false));
     cases.push_back(calibration_fails_case(params, delays, true));
-    for (int eighth = 0; eighth < 8; ++eighth)
-        for (const auto level : {ReferenceEvent::Level::high, ReferenceEvent::Level::low})
-            cases.push_back(stop_case(params, delays, eighth, level, 1 * us,
-                                      std::string("stop_") +
-                                          (level == ReferenceEvent::Level::high ? "high" : "low") +
-                                          "_" + std::to_string(eighth) + "of8"));
+    add_stops(params, delays, cases);
     cases.push_back(stop_case(params, delays, 2, ReferenceEvent::Level::low, 1000 * us, "stop_1ms"));
     for (const int edges : {3, 4}) cases.push_back(gap_case(params, delays, edges));
     cases.push_back(loss_of_lock_case(params, delays));

@@ -313,15 +313,7 @@ module sequencer
             end
             if (parked && loaded == 2'd2) begin
               preset_pending <= 1'b0;
-              park           <= 1'b0;
-              if (next_track && !rearm_pending) begin
-                state <= TRACK;
-                inj   <= 1'b1;
-                begin_tracking();
-              end else begin
-                rearm_pending <= 1'b0;
-                start_search();
-              end
+              unpark(next_track);
             end
           end
 
@@ -460,17 +452,7 @@ module sequencer
           HOLD: begin
             if (parked) begin
               count_refs <= (count_now > 14'd255) ? 14'd255 : count_now;
-              if (count_now >= 14'(RETURN_COUNTS)) begin
-                park <= 1'b0;
-                if (calibrated && !rearm_pending) begin
-                  state <= TRACK;
-                  inj   <= 1'b1;
-                  begin_tracking();
-                end else begin
-                  rearm_pending <= 1'b0;
-                  start_search();
-                end
-              end
+              if (count_now >= 14'(RETURN_COUNTS)) unpark(calibrated);
             end
           end
 
@@ -555,6 +537,20 @@ module sequencer
     next_track <= 1'b1;
     armed      <= 1'b0;
     hop_level  <= 2'd0;
+  endtask
+
+  // the line released: into TRACK from the codes at the line, or a new search (a rearm asked,
+  // or no calibrated codes)
+  task automatic unpark(input logic to_track);
+    park <= 1'b0;
+    if (to_track && !rearm_pending) begin
+      state <= TRACK;
+      inj   <= 1'b1;
+      begin_tracking();
+    end else begin
+      rearm_pending <= 1'b0;
+      start_search();
+    end
   endtask
 
   task automatic begin_tracking();
