@@ -41,7 +41,7 @@ schematics with estimated wire loads; each names the run that printed it.
        bench's cold starts with the reference at 1/8, 3/8, 5/8 and 7/8 of its period all lock
        at tt, ss and ff and inject from the first window after the unpark (the count's codes
        enter TRACK 24 LSB on the fast side, as the unpark's delay at ss, 84.9 ps, leaves a late
-       edge only 20 ps of the 105.0 ps lead) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       edge only 20 ps of the 105.0 ps lead) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of 6bff903)
    * - O3 dead common-mode state at power-up
      - high
      - reset forces park; the parked line is driven by the reference pair
@@ -90,7 +90,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - clamp tests pass; logic bench cases calibration_fails_retry (a new search 2^16
        clk_div cycles after the flag), calibration_fails_host_rearm, clamp_low, clamp_high and
        band_hop_under_drift pass at tt and ss; at ff the clamps and the hop need a period in a
-       gap between bands (listed under logic_bench) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       gap between bands (listed under logic_bench) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of 6bff903)
    * - B1 fine bank did not fit 150 devices
      - high
      - binary DCVs over seven tri-state units
@@ -126,7 +126,7 @@ schematics with estimated wire loads; each names the run that printed it.
        drift_while_parked
      - relock 15.7 and 15.5 us at tt and ss (worst case: supply drift while parked, which
        recounts in the next band), 15.8 us at ff over the cases that relock; at ff -50 mV with
-       +20 K needs a period in a band gap and does not relock (listed under relock) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       +20 K needs a period in a band gap and does not relock (listed under relock) (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of 6bff903)
    * - C2 short reference gap
      - high
      - loss of lock with reference edges present keeps the codes, parks, unparks and resumes
@@ -135,7 +135,7 @@ schematics with estimated wire loads; each names the run that printed it.
        loss_of_lock
      - gaps of one to three edges keep the lock, four to six set ref_lost and relock, four
        one-edge gaps in 16 lose lock with the reference counting, park and relock, at every
-       corner (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       corner (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of 6bff903)
    * - C3 park in the ring's high half
      - medium
      - park only at a window opening with the edge latch idle
@@ -162,7 +162,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - a clamp in TRACK or LOCKED moves one band toward it with a fresh step, or recounts
      - logic bench and model cases with frozen F near each end and drift while parked
      - clamp_low and clamp_high move a band and relock at tt and ss; at ff no band covers
-       the drift (band gaps); listed under logic_bench (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       the drift (band gaps); listed under logic_bench (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of 6bff903)
    * - R2 close and unpark bounds equal the corner spread
      - high
      - close and unpark when the injected edge reaches s2; a gate timeout of 250 to 650 ps
@@ -177,7 +177,7 @@ schematics with estimated wire loads; each names the run that printed it.
        within 25 ps of its mean (the first shift is the step the calibration counts between the
        found band and its neighbour); at ff bands 13 and 14 leave a gap, the trial skips a
        window and is given up; listed under logic_bench
-       (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of the logic's commit)
+       (``bash benches/logic.sh`` and ``lpmodel events`` on the model parameters of CI's run of 55afccf, development runs of 6bff903)
    * - R4 mean e within 10 ps left no room for the plan's offsets
      - medium
      - lock judged on movement and balance; mean e printed as the static offset, its cost in

@@ -42,8 +42,11 @@ integrates the detector's decisions into the fine code.
 Figures are from the schematic (hand-written netlists with junction areas and estimated wire
 loads) or from the event-driven loop model run on block parameters that its bench measures on
 the schematic; no block is drawn yet, so there are no extracted figures. Each was printed by
-CI's run of commit 55afccf (`bash .ci/run` on a clean clone, which runs `make test` and so
-`signoff run signoff/mdll.toml`, 2026-12-24). Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff
+CI's run of commit 6bff903 (`bash .ci/run` on a clean clone, which runs `make test` and so
+`signoff run signoff/mdll.toml`, 2026-12-24; that run ended SIGNOFF FAIL because the model
+fault ran past signoff's 60 minutes on a machine about 1.8 times slower than before, see
+ci_cpu in signoff/pending). The model figures come from the model bench's own parameters of
+that run; the logic bench's from the parameters of CI's run of 55afccf in tests/cases/model. Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff
 1.89 V -40 C. The loop figures come from the loop bench's transistor run (the whole transistor
 deck, ten windows at the locked Ki past the lock flag), lock also from its settle run.
 
@@ -55,31 +58,31 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
 | lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
 | lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
-| det_jitter | at most 25 ps | 16.7 ps | 26.2 ps, missed | 41.3 ps, missed | loop, transistor run (schematic) |
-| injection_pull (project row) | within +-5 ps | +10.1 ps, missed | -9.2 ps, missed | +43.7 ps, missed | loop, transistor run (schematic) |
+| det_jitter | at most 25 ps | 15.4 ps | 26.8 ps, missed | 42.2 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +7.3 ps, missed | -9.9 ps, missed | +45.3 ps, missed | loop, transistor run (schematic) |
 | power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
-| rand_jitter | at most 10 ps | 2.00 ps | 3.12 ps | 1.43 ps | model (estimate from simulated sensitivities) |
-| loop_bandwidth | at most 4 MHz | 3.38 MHz | 1.98 MHz | 3.34 MHz | model |
-| model_agreement | within 20 % | 26.3 %, missed | 41.7 %, missed | 7.3 % | loop (model against the transistor run) |
+| rand_jitter | at most 10 ps | 1.96 ps | 3.13 ps | 1.38 ps | model (estimate from simulated sensitivities) |
+| loop_bandwidth | at most 4 MHz | 2.51 MHz | 1.95 MHz | 3.56 MHz | model |
+| model_agreement | within 20 % | 5.9 % | 37.8 %, missed | 51.5 %, missed | loop (model against the transistor run) |
 | window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
 | window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
 | window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |
 | window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
 | cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| relock | at most 20 us | 15.7 us | 15.5 us | 100 (one case does not relock: band gap), missed | model events (model parameters of CI's run of 55afccf) |
-| min_pulse | at least 40 % | 42.1 % | 42.7 % | 38.9 %, missed | model events (same parameters) |
-| logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters) |
+| relock | at most 20 us | 15.9 us | 15.5 us | 100 (one case does not relock: band gap), missed | model (events) |
+| min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.2 %, missed | model (events) |
+| logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters of CI's run of 55afccf) |
 | phase_spacing, flow rows | | not built yet | | | |
 
-The loop locks at every corner in both runs. The settle run balances at F 170.8, 314.1 and
-73.3 and the transistor run at 176.4, 324.6 and 72.0 at tt, ss and ff; the transistor run starts
-13.4, 18.6 and 7.0 LSB below its own balance and its flag rises at window 19, 24 and 14. The
-injection pulls the free ring back every reference cycle (+10.1, -9.2 and +43.7 ps), which
+The loop locks at every corner in both runs. The settle run balances at F 170.4, 314.0 and
+72.3 and the transistor run at 175.5, 324.2 and 72.5 at tt, ss and ff; the transistor run starts
+13.5, 18.2 and 8.5 LSB below its own balance and its flag rises at window 24, 29 and 14. The
+injection pulls the free ring back every reference cycle (+7.3, -9.9 and +45.3 ps), which
 sets most of the deterministic jitter; the deterministic jitter is a noiseless transient's
-time-interval error, not random jitter. The model's noiseless run reads a TIE of 10.9, 24.3
-and 37.9 ps and a pull of +8.1, -25.7 and +39.4 ps beside the transistor run's 16.7, 26.2 and
-41.3 ps and +10.1, -9.2 and +43.7 ps. CI's run took 5066 s of wall time and 356.1 CPU-minutes, against 45 minutes and 180 CPU-minutes (signoff/pending, ci_cpu): the loop bench 40.9, 41.1 and 46.1 minutes at tt, ss and ff, the model bench 15.1, 26.2 and 32.4, the line 9.5, 8.9 and 29.3, and the faults 37.1 (each bench's wall time, first to last file written, nine benches side by side). `signoff/pending` lists every open row
+time-interval error, not random jitter. The model's noiseless run reads a TIE of 9.3, 26.6
+and 39.9 ps and a pull of +7.1, -27.3 and +39.4 ps beside the transistor run's 15.4, 26.8 and
+42.2 ps and +7.3, -9.9 and +45.3 ps. CI's run took 8953 s of wall time and 620.9 CPU-minutes, against 45 minutes and 180 CPU-minutes, on a machine about 1.8 times slower than CI's run of 55afccf (5066 s, 356.1 CPU-minutes; signoff/pending, ci_cpu): the loop bench 79.5, 79.6 and 86.4 minutes at tt, ss and ff, the model bench 27.9, 44.9 and 52.7, the line 18.1, 18.2 and 54.2, the logic bench 1.0, and the model fault past its 60 minutes (each bench's wall time, first to last file written, nine benches side by side). `signoff/pending` lists every open row
 with its reason, and `doc/datasheet.md` gives the model's parameters, the two runs, the single
 run from park to lock (`make loop-full`), the block figures, the plots and the runs behind them;
 `doc/design_review.rst` keeps the review's cases and what covers them.

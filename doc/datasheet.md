@@ -300,14 +300,18 @@ follows after two-flop synchronisation); the straps hold until a register is wri
 | 4 | FINE (read) | F with four fraction bits |
 
 Logic bench and model events (bash benches/logic.sh and lpmodel events on the model parameters
-of CI's run of 55afccf in tests/cases/model, development runs of the logic's commit; model
+of CI's run of 55afccf in tests/cases/model, development runs of 6bff903; model
 figures): relock 15.7, 15.5 and 15.8 us at tt, ss and ff over the cases that relock (the worst a
 supply drift while parked that moves the band), with one ff case that cannot relock (a band
 gap); shortest pulse 42.1, 42.7 and 38.9 %; the logic bench's 32 cases pass at tt and ss and
 fail 4 at ff, all four needing a period inside a gap between ff bands. A count's codes enter
 TRACK 24 LSB on the fast side, since the window takes an early own edge up to its close but a
-late one only up to its lead less the unpark's delay (84.9 ps at ss). The transistor runs never
-hop bands: the line has no second code set yet (hop_mux in signoff/pending).
+late one only up to its lead less the unpark's delay (84.9 ps at ss). In CI's run of 6bff903 the model
+bench, on its own parameters of that run, reads relock 15.9, 15.5 and 100 us (the ff band gap),
+shortest pulse 42.5, 42.7 and 39.2 %, and fails 0, 1 and 4 of the logic bench's cases (at ss
+the band hop's first trial window reads e 26.3 ps from its mean against 25); the logic bench
+itself fails 0, 0 and 4. The transistor runs never hop bands: the line has no second code set
+yet (hop_mux in signoff/pending).
 
 ## Ports
 
