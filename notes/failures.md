@@ -741,7 +741,7 @@ Three attempts on the loop's own share (development runs, `signoff sim signoff/m
 
 Found by the logic bench and the model's event cases (`lpmodel logic-bench` and `lpmodel events`
 on tests/cases/model/ci_{tt,ss,ff}.params, the model parameters of CI's run of 55afccf;
-development runs before the logic's commit).
+development runs before cda076d).
 
 - *The lock count survived a park.* The lock detector held its count while TRACK was left, so
   after a stopped reference returned the flag rose 54 ns after the unpark (relock read 0.38 us).
