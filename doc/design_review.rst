@@ -274,15 +274,18 @@ schematics with estimated wire loads; each names the run that printed it.
        period, at the locked Ki with device noise; the zero-order hold's point is printed beside
        it (zoh_bw_mhz)
      - row loop_bandwidth at every corner; model test of a loop with a known integral bandwidth
-       (tests/model, ``make model-test``), which doubles with t_f; fault fine_unit_wide
+       (tests/model, ``make model-test``), which doubles with t_f; fault fine_unit_wide on
+       the row's tt copy loop_bandwidth_tt, so the fault runs the model bench at one corner
      - 3.38, 1.98 and 3.34 MHz at tt, ss and ff, the zero-order hold's 35.4 MHz beside it (CI's
-       run of 55afccf); with fine_unit_wide planted the tt bench reads 4.40 MHz
+       run of 55afccf); with fine_unit_wide planted the tt bench reads 4.44 MHz (development
+       run of 598eb85, ``signoff sim signoff/mdll.toml model --corner tt`` on a patched copy)
    * - R13 CI's CPU budget did not close
      - high
      - the loop in two runs; the park cut to the sequencer's fewest parked clk_div cycles (reset
-       synchroniser, one parked edge that loads the presets, one that unparks); the loop bench
-       measures only its own runs' parameters; the line's operating points without the failing
-       Newton pass
+       synchroniser, one parked edge that loads the presets, one at which the band registered
+       beside F's enables reaches the line, one that unparks); the loop bench measures only its
+       own runs' parameters; the line's operating points without the failing Newton pass; the
+       model fault on the model bench at one corner (loop_bandwidth_tt)
      - ``.ci/run`` prints wall and CPU time, every bench its own CPU minutes
      - open (ci_cpu): see signoff/pending and notes/failures.md
    * - R14 the pull row contradicted the detector's budget, and the pull read low
