@@ -42,10 +42,9 @@ integrates the detector's decisions into the fine code.
 Figures are from the schematic (hand-written netlists with junction areas and estimated wire
 loads) or from the event-driven loop model run on block parameters that its bench measures on
 the schematic; no block is drawn yet, so there are no extracted figures. Each was printed by
-CI's run of commit 6bff903 (`bash .ci/run` on a clean clone, which runs `make test` and so
-`signoff run signoff/mdll.toml`, 2026-12-24; that run ended SIGNOFF FAIL because the model
-fault ran past signoff's 60 minutes on a machine about 1.8 times slower than before, see
-ci_cpu in signoff/pending). The model figures come from the model bench's own parameters of
+CI's run of commit 42cae22 (`bash .ci/run` on a clean clone, which runs `make test` and so
+`signoff run signoff/mdll.toml`, 2026-12-24, SIGNOFF OPEN: every miss is listed in
+signoff/pending; CI's run of 6bff903 printed the same figures to the last digit). The model figures come from the model bench's own parameters of
 that run; the logic bench's from the parameters of CI's run of 55afccf in tests/cases/model. Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff
 1.89 V -40 C. The loop figures come from the loop bench's transistor run (the whole transistor
 deck, ten windows at the locked Ki past the lock flag), lock also from its settle run.
@@ -63,6 +62,7 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
 | rand_jitter | at most 10 ps | 1.96 ps | 3.13 ps | 1.38 ps | model (estimate from simulated sensitivities) |
 | loop_bandwidth | at most 4 MHz | 2.51 MHz | 1.95 MHz | 3.56 MHz | model |
+| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 2.51 MHz | | | model (the model fault's row) |
 | model_agreement | within 20 % | 5.9 % | 37.8 %, missed | 51.5 %, missed | loop (model against the transistor run) |
 | window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
 | window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
@@ -72,6 +72,7 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
 | relock | at most 20 us | 15.9 us | 15.5 us | 100 (one case does not relock: band gap), missed | model (events) |
 | min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.2 %, missed | model (events) |
+| logic_bench_tt (project row) | 0 failures at tt's parameters | 0 of 32 | | | logic (the logic fault's row) |
 | logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters of CI's run of 55afccf) |
 | phase_spacing, flow rows | | not built yet | | | |
 
@@ -82,7 +83,7 @@ injection pulls the free ring back every reference cycle (+7.3, -9.9 and +45.3 p
 sets most of the deterministic jitter; the deterministic jitter is a noiseless transient's
 time-interval error, not random jitter. The model's noiseless run reads a TIE of 9.3, 26.6
 and 39.9 ps and a pull of +7.1, -27.3 and +39.4 ps beside the transistor run's 15.4, 26.8 and
-42.2 ps and +7.3, -9.9 and +45.3 ps. CI's run took 8953 s of wall time and 620.9 CPU-minutes, against 45 minutes and 180 CPU-minutes, on a machine about 1.8 times slower than CI's run of 55afccf (5066 s, 356.1 CPU-minutes; signoff/pending, ci_cpu): the loop bench 79.5, 79.6 and 86.4 minutes at tt, ss and ff, the model bench 27.9, 44.9 and 52.7, the line 18.1, 18.2 and 54.2, the logic bench 1.0, and the model fault past its 60 minutes (each bench's wall time, first to last file written, nine benches side by side). `signoff/pending` lists every open row
+42.2 ps and +7.3, -9.9 and +45.3 ps. CI's run took 6354 s of wall time and 510.5 CPU-minutes, against 45 minutes and 180 CPU-minutes (signoff/pending, ci_cpu): the loop bench 72.9, 73.8 and 79.6 minutes at tt, ss and ff, the model bench 23.8, 37.7 and 50.4, the line 15.0, 14.4 and 46.1, selgen 7.4, 7.3 and 8.4, the logic bench 0.9 and the faults 24.7 (each bench's wall time, first to last file written, eight benches side by side on eight cores). `signoff/pending` lists every open row
 with its reason, and `doc/datasheet.md` gives the model's parameters, the two runs, the single
 run from park to lock (`make loop-full`), the block figures, the plots and the runs behind them;
 `doc/design_review.rst` keeps the review's cases and what covers them.

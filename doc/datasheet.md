@@ -14,8 +14,8 @@ block is drawn yet, so there are no extracted figures. Corners: tt (tt, 1.80 V, 
 
 ### Model bench
 
-`signoff sim signoff/mdll.toml model --corner C` (make model-tt at tt): development runs of
-commit 3fbaf5c, whose benches and circuits are those of CI's run below. Every figure is the
+The model bench in CI's run of 42cae22 (`signoff sim signoff/mdll.toml model --corner C`, make
+model-tt at tt, runs the same bench alone; CI's run of 6bff903 printed the same figures). Every figure is the
 model's, on parameters the bench measured on the schematic in its own run folder. Random jitter
 is an estimate from simulated sensitivities (the ISF of the stage's output and inner node from
 small charge kicks, device noise from .noise at the cycle's bias points, the buffers' and the
@@ -24,25 +24,25 @@ the noiseless run's tones removed; it is not a noise simulation of the transisto
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rand_jitter, rms, 100 kHz to 40 MHz (limit 10 ps) | 2.00 ps | 3.12 ps | 1.43 ps |
-| of it: ring / reference buffer / phase buffer / detector / dither | 0.60 / 0.69 / 1.86 / 0.53 / 0.65 ps | 0.46 / 0.91 / 3.00 / 0.40 / 0.40 ps | 0.94 / 0.22 / 1.02 / 0.53 / 0.59 ps |
-| loop_bandwidth, the integral loop's (limit 4 MHz) | 3.38 MHz | 1.98 MHz | 3.34 MHz |
+| rand_jitter, rms, 100 kHz to 40 MHz (limit 10 ps) | 1.96 ps | 3.13 ps | 1.38 ps |
+| of it: ring / reference buffer / phase buffer / detector / dither | 0.46 / 0.55 / 1.87 / 0.38 / 0.33 ps | 0.43 / 0.92 / 3.01 / 0.40 / 0.47 ps | 0.88 / 0.60 / 1.02 / 0.59 / 0.59 ps |
+| loop_bandwidth, the integral loop's (limit 4 MHz) | 2.51 MHz | 1.95 MHz | 3.56 MHz |
 | the injection's zero-order hold, printed beside it (R12) | 35.4 MHz | 35.4 MHz | 35.4 MHz |
-| model's noiseless run: locked / balance F / TIE p-p / injection pull | 1 / 171.9 / 11.9 ps / +9.6 ps | 1 / 313.6 / 24.9 ps / -26.6 ps | 1 / 73.8 / 34.6 ps / +38.1 ps |
-| CPU time of the bench (its own count) | 13.4 min | 22.3 min | 27.9 min |
+| model's noiseless run: locked / balance F / TIE p-p / injection pull | 1 / 171.0 / 8.2 ps / +7.1 ps | 1 / 313.4 / 26.6 ps / -27.3 ps | 1 / 73.8 / 34.6 ps / +38.1 ps |
+| CPU time of the bench (its own count, eight benches side by side) | 22.7 min | 36.8 min | 48.2 min |
 
 The model's parameters as the bench measured them (schematic, same runs):
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | 640 MHz code (ring search) | band 10 | band 4 | band 13 |
-| d_inj, injected edge against an own edge at the mux | -4.18 ps | -26.86 ps | +19.46 ps |
-| the cycle after an injection, against a free cycle | -6.96 ps | +10.55 ps | -22.23 ps |
-| first period after an unpark, excess | +6.61 ps | +84.91 ps | +3.56 ps |
-| detector's zero | -5.77 ps | -11.08 ps | +2.73 ps |
+| d_inj, injected edge against an own edge at the mux | -4.22 ps | -27.10 ps | +19.12 ps |
+| the cycle after an injection, against a free cycle | -6.23 ps | +10.40 ps | -20.60 ps |
+| first period after an unpark, excess | +6.83 ps | +86.56 ps | +0.20 ps |
+| detector's zero | -4.41 ps | -10.53 ps | +2.09 ps |
 | detector's input-referred noise | 0.70 ps | 0.64 ps | 0.72 ps |
-| window: opening lead / close / timeout | 120.9 / 306.9 / 424.3 ps | 105.0 / 363.5 / 601.3 ps | 141.7 / 254.5 / 280.9 ps |
-| tap buffer / div8 / logic clock / phase buffer delays | 114 / 293 / 562 / 222 ps | 141 / 400 / 646 / 279 ps | 96 / 219 / 517 / 179 ps |
+| window: opening lead / close / timeout | 121.1 / 306.5 / 424.2 ps | 105.1 / 364.4 / 601.3 ps | 141.1 / 254.5 / 280.9 ps |
+| tap buffer / div8 / logic clock / phase buffer delays | 115 / 293 / 562 / 222 ps | 141 / 400 / 646 / 279 ps | 96 / 219 / 517 / 179 ps |
 | supply and temperature sensitivity of the period | -1222 ps/V, +0.78 ps/K | -1358 ps/V, +0.77 ps/K | -1187 ps/V, -1.37 ps/K |
 | white jitter of a stage traversal | 0.067 ps | 0.051 ps | 0.158 ps |
 | flicker of the fractional period, h (S_y = h/f) | 8.8e-11 | 6.8e-11 | 2.2e-11 |
@@ -51,8 +51,8 @@ The model's parameters as the bench measured them (schematic, same runs):
 
 The phase buffer's figure is an upper estimate: its .noise is integrated over 1 kHz to 10 GHz.
 At ss and ff the spread kicks (all in one kicked copy, half a period apart) failed the ISF's own
-linearity check (6.1 and 8.2 % on the output node, against 5 %), and the bench ran each kick in
-a ring copy of its own (twins then 0.13 and 0.11 % off). At ff the free ring's cycle is unstable
+linearity check (6.1 and 8.2 % on the output node, 10.1 and 5.2 % on the inner node, against
+5 %), and the bench ran each kick in a ring copy of its own (then 0.13 and 0.11 %, 2.7 and 0.6 %). At ff the free ring's cycle is unstable
 in one direction: the difference a kick makes grows about 7 % a period, so the figure at ff
 leaves out that growth between injections (notes/failures.md; signoff/pending, ring_mode_ff).
 
@@ -65,28 +65,29 @@ buffers they read; the logic in d_cosim) from the fast side to lock and 24 cycle
 the transistor run (the whole transistor deck with every load) from F 8 LSB below the settled
 balance, a short park, the lock count register at 8, and ten windows at the locked Ki past the
 flag. det_jitter, power, mean e, d_inj and the injection pull come from the transistor run's
-flagged windows. Figures from CI's run of 55afccf (schematic; each figure names its run).
+flagged windows. Figures from CI's run of 42cae22 (schematic; each figure names its run; CI's
+run of 6bff903 printed the same figures).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| settle run: locked / F start / balance / e at the first window / mean e | 1 / 156 / 170.8 / -24.9 ps / +3.62 ps | 1 / 298 / 314.1 / -28.0 ps / +11.69 ps | 1 / 58 / 73.3 / -37.0 ps / -5.54 ps |
-| transistor run: locked / F start / balance / step / flag at window | 1 / 163 / 176.4 / -13.4 LSB / 19 | 1 / 306 / 324.6 / -18.6 LSB / 24 | 1 / 65 / 72.0 / -7.0 LSB / 14 |
-| transistor run: worst phase's TIE, flagged windows (det_jitter) | 16.7 ps (ph7; ph0 to ph6 10.2 to 13.0) | 26.2 ps (ph7; 8.9 to 10.9) | 41.3 ps (ph5; 35.3 to 41.0) |
-| transistor run: mean e / d_inj / mean e + d_inj / injection pull | +6.91 / -4.28 / +2.63 / +10.10 ps | +11.16 / -21.34 / -10.18 / -9.22 ps | -3.49 / +19.17 / +15.68 / +43.69 ps |
-| transistor run: free period in lock / phase spacing error, mean / single interval | 1563.8 ps / 1.42 / 11.52 ps | 1561.4 ps / 0.99 / 14.99 ps | 1568.0 ps / 3.07 / 22.22 ps |
-| transistor run: window opens before / closes after the own edge | 121.0 / 300.6 ps | 104.4 / 351.7 ps | 141.6 / 258.3 ps |
-| transistor run: reference pair at the mux, rising / falling | +8.19 / -10.53 ps | +17.51 / -22.32 ps | -1.70 / -3.55 ps |
-| power by block: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.68 / 8.67 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.006 mW | 8.81 / 5.82 / 1.93 / 0.40 / 0.40 / 0.17 / 0.06 / 0.005 mW | 15.25 / 12.16 / 1.98 / 0.46 / 0.37 / 0.20 / 0.07 / 0.006 mW |
-| model against the transistor run (R11): e at the first window less the locked mean | -21.3 against -16.9 ps | +35.0 against +60.0 ps | -24.4 against -22.7 ps |
-| model against the transistor run: windows until e first crosses the mean | 17 against 16 | 22 against 22 | 10 against 10 |
-| model_agreement (limit 20 %) | 26.3 %, missed | 41.7 %, missed | 7.3 % |
-| model's noiseless run in the bench: balance / TIE / pull | 171.4 / 10.9 ps / +8.1 ps | 313.6 / 24.3 ps / -25.7 ps | 73.6 / 37.9 ps / +39.4 ps |
-| CPU time: settle run / whole bench (its own count, nine benches side by side) | 7.6 / 40.5 min | 7.2 / 40.7 min | 11.2 / 45.7 min |
+| settle run: locked / F start / balance / e at the first window / mean e | 1 / 155 / 170.4 / -23.1 ps / +3.68 ps | 1 / 297 / 314.0 / -30.3 ps / +11.76 ps | 1 / 58 / 72.3 / -36.4 ps / -7.38 ps |
+| transistor run: locked / F start / balance / step / flag at window | 1 / 162 / 175.5 / -13.5 LSB / 24 | 1 / 306 / 324.2 / -18.2 LSB / 29 | 1 / 64 / 72.5 / -8.5 LSB / 14 |
+| transistor run: worst phase's TIE, flagged windows (det_jitter) | 15.4 ps (ph7; ph0 to ph6 8.3 to 10.6) | 26.8 ps (ph7; 9.8 to 11.4) | 42.2 ps (ph4; 35.9 to 42.1) |
+| transistor run: mean e / d_inj / mean e + d_inj / injection pull | +4.91 / -4.33 / +0.58 / +7.28 ps | +11.00 / -21.30 / -10.30 / -9.93 ps | -2.06 / +18.77 / +16.71 / +45.34 ps |
+| transistor run: free period in lock / phase spacing error, mean / single interval | 1563.4 ps / 1.20 / 11.13 ps | 1561.3 ps / 0.98 / 14.90 ps | 1568.2 ps / 2.88 / 21.81 ps |
+| transistor run: window opens before / closes after the own edge | 121.0 / 301.5 ps | 104.9 / 351.6 ps | 141.2 / 256.1 ps |
+| transistor run: reference pair at the mux, rising / falling | +8.40 / -10.46 ps | +17.44 / -22.36 ps | -0.44 / -3.53 ps |
+| power by block: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.68 / 8.67 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.005 mW | 8.81 / 5.82 / 1.93 / 0.40 / 0.40 / 0.17 / 0.07 / 0.005 mW | 15.25 / 12.17 / 1.98 / 0.46 / 0.37 / 0.19 / 0.07 / 0.006 mW |
+| model against the transistor run (R11): e at the first window less the locked mean | -19.9 against -19.1 ps | +38.0 against +61.2 ps | -36.5 against -24.1 ps |
+| model against the transistor run: windows until e first crosses the mean | 16 against 17 | 22 against 22 | 12 against 11 |
+| model_agreement (limit 20 %) | 5.9 % | 37.8 %, missed | 51.5 %, missed |
+| model's noiseless run in the bench: balance / TIE / pull | 171.0 / 9.3 ps / +7.1 ps | 313.4 / 26.6 ps / -27.3 ps | 73.8 / 39.9 ps / +39.4 ps |
+| CPU time: settle run / whole bench (its own count, eight benches side by side) | 13.9 / 71.3 min | 12.9 / 72.3 min | 18.6 / 78.1 min |
 
-The transistor run's CPU time is the bench's less the settle run and the bench's own
-measurements (about 6 CPU-minutes). The settle run balances 5.6 and 10.5 LSB below the
-transistor run at tt and ss and 1.3 above it at ff: the off tri-state units' floating nodes keep
-the history of a run's start (notes/failures.md).
+The transistor run takes 44 to 47 CPU-minutes of the bench (its 918 ns at tt, half of them
+parked, at the fixed step of T/90), the bench's own measurements 14 to 17. The settle run
+balances 5.1 and 10.2 LSB below the transistor run at tt and ss and 0.2 below it at ff: the off
+tri-state units' floating nodes keep the history of a run's start (notes/failures.md).
 
 ### The single run from park to lock (make loop-full)
 
@@ -175,8 +176,10 @@ line outside CI on the netlists of commit bfc7013; run once and recorded). Every
 
 ## Rows of the specification
 
-From the benches named, in CI's run of commit 55afccf (`bash .ci/run` on a clean clone, which
-runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-24).
+From the benches named, in CI's run of commit 42cae22 (`bash .ci/run` on a clean clone, which
+runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-24, SIGNOFF OPEN); the model
+rows on the model bench's own parameters of that run, the logic bench's on those of CI's run of
+55afccf (tests/cases/model).
 
 | row | limit | tt | ss | ff | bench (source) |
 |---|---|---|---|---|---|
@@ -186,19 +189,24 @@ runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-24).
 | fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
 | lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
 | lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
-| det_jitter | at most 25 ps | 16.7 ps | 26.2 ps, missed | 41.3 ps, missed | loop, transistor run (schematic) |
-| injection_pull (project row) | within +-5 ps | +10.1 ps, missed | -9.2 ps, missed | +43.7 ps, missed | loop, transistor run (schematic) |
+| det_jitter | at most 25 ps | 15.4 ps | 26.8 ps, missed | 42.2 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +7.3 ps, missed | -9.9 ps, missed | +45.3 ps, missed | loop, transistor run (schematic) |
 | power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
-| rand_jitter | at most 10 ps | 2.00 ps | 3.12 ps | 1.43 ps | model (estimate from simulated sensitivities) |
-| loop_bandwidth | at most 4 MHz | 3.38 MHz | 1.98 MHz | 3.34 MHz | model |
-| model_agreement | within 20 % | 26.3 %, missed | 41.7 %, missed | 7.3 % | loop (model against the transistor run) |
+| rand_jitter | at most 10 ps | 1.96 ps | 3.13 ps | 1.38 ps | model (estimate from simulated sensitivities) |
+| loop_bandwidth | at most 4 MHz | 2.51 MHz | 1.95 MHz | 3.56 MHz | model |
+| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 2.51 MHz | | | model (the model fault's row) |
+| model_agreement | within 20 % | 5.9 % | 37.8 %, missed | 51.5 %, missed | loop (model against the transistor run) |
 | window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
 | window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
 | window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |
 | window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
 | cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| phase_spacing, relock, min_pulse, logic_bench, flow rows | | not built yet | | | |
+| relock | at most 20 us | 15.9 us | 15.5 us | 100 (one case does not relock: band gap), missed | model (events) |
+| min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.2 %, missed | model (events) |
+| logic_bench_tt (project row) | 0 failures at tt's parameters | 0 of 32 | | | logic (the logic fault's row) |
+| logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters of CI's run of 55afccf) |
+| phase_spacing, flow rows | | not built yet | | | |
 
 The loop runs at one step limit of T/90 from its start to its end (90 steps an output cycle,
 checked), not the 200 the plan asks over the locked window (signoff/pending, loop_tie_steps).
@@ -306,7 +314,7 @@ supply drift while parked that moves the band), with one ff case that cannot rel
 gap); shortest pulse 42.1, 42.7 and 38.9 %; the logic bench's 32 cases pass at tt and ss and
 fail 4 at ff, all four needing a period inside a gap between ff bands. A count's codes enter
 TRACK 24 LSB on the fast side, since the window takes an early own edge up to its close but a
-late one only up to its lead less the unpark's delay (84.9 ps at ss). In CI's run of 6bff903 the model
+late one only up to its lead less the unpark's delay (84.9 ps at ss). In CI's run of 42cae22 the model
 bench, on its own parameters of that run, reads relock 15.9, 15.5 and 100 us (the ff band gap),
 shortest pulse 42.5, 42.7 and 39.2 %, and fails 0, 1 and 4 of the logic bench's cases (at ss
 the band hop's first trial window reads e 26.3 ps from its mean against 25); the logic bench
