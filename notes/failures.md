@@ -737,6 +737,15 @@ Three attempts on the loop's own share (development runs, `signoff sim signoff/m
    transistor run at tt, ss and ff: the off tri-state units' floating nodes keep the history of a
    run's start, and the transistor run's windows come after 350 ns of park.
 
+**CI did not finish in its 120 minutes (CI's run of 6bff903).** The fault fine_unit_wide,
+caught by loop_bandwidth, ran the model bench again at every corner; with the model bench's new
+event and logic cases and a machine about 1.8 times slower, the fault passed signoff's 60
+minutes and the whole run took 8953 s. Fix: the project row loop_bandwidth_tt (the same bound at
+tt alone), on which the fault is caught, so the fault runs the model bench once (4.44 MHz with
+the slip against 2.51 clean, development run of 598eb85). CI's run of 42cae22 then took 6354 s,
+the faults 24.7 minutes of it, SIGNOFF OPEN; its longest chain is still the loop bench at ff
+(79.6 minutes), and the run stays over the 45 minutes and 180 CPU-minutes it may use (ci_cpu).
+
 ## The whole logic: sequencer, reference monitor, registers, band hop
 
 Found by the logic bench and the model's event cases (`lpmodel logic-bench` and `lpmodel events`
