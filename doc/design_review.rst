@@ -276,8 +276,8 @@ schematics with estimated wire loads; each names the run that printed it.
      - row loop_bandwidth at every corner; model test of a loop with a known integral bandwidth
        (tests/model, ``make model-test``), which doubles with t_f; fault fine_unit_wide on
        the row's tt copy loop_bandwidth_tt, so the fault runs the model bench at one corner
-     - 3.38, 1.98 and 3.34 MHz at tt, ss and ff, the zero-order hold's 35.4 MHz beside it (CI's
-       run of 55afccf); with fine_unit_wide planted the tt bench reads 4.44 MHz (development
+     - 2.51, 1.95 and 3.56 MHz at tt, ss and ff, the zero-order hold's 35.4 MHz beside it (CI's
+       run of 42cae22); with fine_unit_wide planted the tt bench reads 4.44 MHz (development
        run of 598eb85, ``signoff sim signoff/mdll.toml model --corner tt`` on a patched copy)
    * - R13 CI's CPU budget did not close
      - high
