@@ -14,7 +14,8 @@ import core  # noqa: E402
 import ring  # noqa: E402
 import settle  # noqa: E402
 import transistor  # noqa: E402
-from spicerun import BenchError, F_MAX_CODE, Run, T_REF, lpmodel  # noqa: E402
+from spicerun import (BACKGROUND_NICE, BenchError, F_MAX_CODE, Run, T_REF, lpmodel,  # noqa: E402
+                      side_by_side)
 
 # The settle run starts 16 LSB on the fast side of the ring's 640 MHz code at every corner:
 # the open window holds a fast ring's own edge for the reference up to its timeout, while a
@@ -51,8 +52,17 @@ def measure(run, vdd, whole):
     periods = {(band, f_code): period for f_code, period in curve["curve"].items()}
     period0 = curve["curve"][f0]
     run.progress(f"curve: {len(periods)} points, {period0:.2f} ps at F {f0}")
-    opened = core.core(run, vdd, band, f0, period0)
-    delay = core.logic_delay(run, vdd)
+    # the core's run, the logic's delay and (model bench) the rest need only the curve: they run
+    # side by side
+    jobs = [("core", core.core, (vdd, band, f0, period0), False),
+            ("logic", core.logic_delay, (vdd,), False)]
+    if whole:
+        import noise
+        jobs += [("ends", ring.band_ends, (vdd, found["mid_periods_ps"]), False),
+                 ("sense", ring.sensitivities, (vdd, band, f0, period0), False),
+                 ("noise", noise.noise_parameters, (vdd, band, f0, period0), False)]
+    done, _ = side_by_side(run, jobs)
+    opened, delay = done["core"], done["logic"]
     windows = opened["windows"]
     # the first window after the unpark against the later on-time ones: its reference edge
     # came offset_ps later than eight free periods after the unpark edge
@@ -70,15 +80,13 @@ def measure(run, vdd, whole):
                  f"{values['timeout_ps']:.1f} ps")
     extra = {"curve": curve, "core": opened, "f0": f0, "period0": period0}
     if whole:
-        ends = ring.band_ends(run, vdd, found["mid_periods_ps"])
-        for end_band, points in ends["ends_ps"].items():
+        for end_band, points in done["ends"]["ends_ps"].items():
             for f_code, period in points.items():
                 periods.setdefault((end_band, f_code), period)
-        sense = ring.sensitivities(run, vdd, band, f0, period0)
+        sense = done["sense"]
         values["supply_ps_per_v"] = sense["supply_ps_per_v"]
         values["temp_ps_per_k"] = sense["temp_ps_per_k"]
-        import noise
-        found_noise = noise.noise_parameters(run, vdd, band, f0, period0)
+        found_noise = done["noise"]
         for key in ("white_ps", "flicker_h", "refbuf_ps", "phbuf_ps", "det_noise_ps"):
             values[key] = found_noise[key]
         run.progress("noise (estimates from simulated sensitivities and device noise): "
@@ -140,18 +148,27 @@ def loop_bench(run, corner, vdd):
     if predicted["locked"] != 1:
         raise BenchError("the model does not lock on the measured parameters")
     f_settle = min(max(round(predicted["f_balance"]) + SETTLE_STEP, 0), F_MAX_CODE)
-    run.progress(f"settle run: behavioural line and div8, from F {f_settle}")
+    # The transistor run starts 8 LSB below the same balance, beside the settle run: in CI's run
+    # of 42cae22 the settle run's balance fell within 1.5 LSB of the model's at every corner
+    # (170.4 / 314.0 / 72.3 against 171 / 313 / 74, rounded, at tt / ss / ff), while the transistor
+    # run's own sat 5.1 / 10.2 / 0.2 LSB from the settle run's, so waiting for the settle run
+    # gave the transistor run no better start and cost 13 to 19 minutes of the bench's chain.
+    f_start = round(predicted["f_balance"]) - transistor.STEP_LSB
+    run.progress(f"settle run (folder settle): behavioural line and div8, from F {f_settle}; "
+                 f"transistor run beside it from F {f_start}")
     # the behavioural stage 0 takes an injected edge in D_0 - d_inj; the cycles after it run
     # after_injection_ps longer than free ones, so it lumps both into its injected edge
-    settled, _ = settle.settle(run, vdd, band, f_settle, table,
-                            values["d_inj_ps"] - values["after_injection_ps"],
-                            {"rise_ps": extra["curve"]["rise_s4b_ps"],
-                             "fall_ps": extra["curve"]["fall_s4b_ps"]},
-                            values["div8_ps"], KISEL, SETTLE_LOCK_COUNT)
+    done, _ = side_by_side(run, [
+        ("settle", settle.settle,
+         (vdd, band, f_settle, table, values["d_inj_ps"] - values["after_injection_ps"],
+          {"rise_ps": extra["curve"]["rise_s4b_ps"], "fall_ps": extra["curve"]["fall_s4b_ps"]},
+          values["div8_ps"], KISEL, SETTLE_LOCK_COUNT), True),
+        ("transistor", transistor.transistor, (vdd, band, f_start, KISEL), False)],
+        background=("settle",))
+    settled, _ = done["settle"]
+    tran, _ = done["transistor"]
     run.progress(f"settle run: locked {settled['locked']}, balance F {settled['f_balance']:.2f}, "
                  f"mean e {settled['e_mean_ps']:+.2f} ps, {settled['cpu_minutes']:.1f} CPU-min")
-    f_start = round(settled["f_balance"]) - transistor.STEP_LSB
-    tran, _ = transistor.transistor(run, vdd, band, f_start, KISEL)
     figures = {f"settle_{key}": value for key, value in settled.items() if not isinstance(value, (list, dict))}
     figures |= {f"tr_{key}": value for key, value in tran.items()}
     locked = int(settled["locked"] == 1 and tran.get("locked", 0) == 1)
@@ -198,7 +215,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["model", "loop", "full"])
     args = parser.parse_args()
-    run = Run(os.environ["SIGNOFF_DIR"])
+    # the model bench's decks run at a lower priority than the loop bench's (spicerun.BACKGROUND_NICE)
+    run = Run(os.environ["SIGNOFF_DIR"], nice=BACKGROUND_NICE if args.bench == "model" else 0)
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.time()

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from codes import CODE_PORTS, code_levels  # noqa: E402
-from spicerun import SUPPLY, BenchError, figures_of, includes, lpmeasure  # noqa: E402
+from spicerun import SUPPLY, BenchError, figures_of, includes, lpmeasure, side_by_side  # noqa: E402
 
 TAPS = ["1", "2", "3", "4", "1b", "2b", "3b", "4b"]
 STAGE_NODES = [f"s{tap}" for tap in TAPS]
@@ -329,9 +329,10 @@ def _isf_copies(run, vdd, band, f0, ring, kind):
     # decks of a free copy and COPIES_PER_DECK kicked ones, in the order of their kicks
     order = sorted(range(len(copies)), key=lambda k: copies[k][1])
     groups = [order[g:g + COPIES_PER_DECK] for g in range(0, len(order), COPIES_PER_DECK)]
-    found = {}
     cpu = run.cpu_seconds
-    for g, group in enumerate(groups):
+
+    def one_deck(deck_run, g, group):
+        """A free copy and the group's kicked copies in one deck, each kicked copy read."""
         members = [copies[k] for k in group]
         stop = max(t for _, t, _, _ in members) + read + 0.1 * period
         tags = ["f"] + [tag for tag, _, _, _ in members]
@@ -339,20 +340,29 @@ def _isf_copies(run, vdd, band, f0, ring, kind):
         sources = [(f"ikick_{tag}", KINDS[kind]["ring"](tag), [(t, q, -1)])
                    for tag, t, q, _ in members]
         name = f"isf_{kind}_copies_{g}"
-        lines = ring_lines(run, band, f0, stop, ring["step"], tags, saves, sources=sources)
+        lines = ring_lines(deck_run, band, f0, stop, ring["step"], tags, saves, sources=sources)
         lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
-        run.ngspice(name, lines)
+        deck_run.ngspice(name, lines)
+        read_copies = {}
         for k in group:
             tag, t, q, _ = copies[k]
-            kicks_csv = run.path(f"{name}_{tag}_kicks.csv")
+            kicks_csv = deck_run.path(f"{name}_{tag}_kicks.csv")
             with open(kicks_csv, "w") as handle:
                 handle.write(f"t_ns,q_fc,twin\n{t * 1e9:.7f},{q * 1e15:.6g},-1\n")
             pairs = [f"{node(tag, x)}:{node('f', x)}" for x in STAGE_NODES]
-            found[k] = lpmeasure("isf", run.path(f"{name}.dat"), "--vdd", vdd, "--kicks",
-                                 kicks_csv, "--ref", node(tag, PHASE_REFERENCE), "--settle",
-                                 SETTLE_PERIODS * period, "--half-width", KICK_HALF_WIDTH,
-                                 "--tolerance", FIT_TOLERANCE, "--from",
-                                 ring["t_a"] - period / 2, "--to", t + read, *pairs)
+            read_copies[k] = lpmeasure("isf", deck_run.path(f"{name}.dat"), "--vdd", vdd, "--kicks",
+                                       kicks_csv, "--ref", node(tag, PHASE_REFERENCE), "--settle",
+                                       SETTLE_PERIODS * period, "--half-width", KICK_HALF_WIDTH,
+                                       "--tolerance", FIT_TOLERANCE, "--from",
+                                       ring["t_a"] - period / 2, "--to", t + read, *pairs)
+        return read_copies
+
+    # the decks side by side, up to the bench's ngspice slots
+    done, _ = side_by_side(run, [(f"copies_{g}", one_deck, (g, group), False)
+                                 for g, group in enumerate(groups)])
+    found = {}
+    for read_copies in done.values():
+        found |= read_copies
     points, rows, rms, worst, periods = [], [], [], 0.0, []
     for k, (tag, t, q, _) in enumerate(copies):
         figures = found[k]
@@ -385,24 +395,29 @@ def isf(run, vdd, band, f0, period_ps, ring=None):
     again with each kick in a copy of its own. An estimate from simulated sensitivities."""
     if ring is None:
         ring = free_ring(run, vdd, band, f0, period_ps)
-    result = {"ring": ring, "kinds": {}}
-    for kind in KINDS:
-        data = _isf_spread(run, vdd, band, f0, ring, kind)
-        run.log(f"isf {kind}: {data['kicks']} kicks, residual rms {data['residual_rms_ps']:.3f} "
-                f"ps, linearity {data['linearity_err_pct']:.2f} %")
+    done, _ = side_by_side(run, [(kind, _isf_kind, (vdd, band, f0, ring, kind), False)
+                                 for kind in KINDS])
+    return {"ring": ring, "kinds": {kind: done[kind] for kind in KINDS}}
+
+
+def _isf_kind(run, vdd, band, f0, ring, kind):
+    """One node kind's ISF: the kicks spread over one kicked copy, or, where its twins fail the
+    linearity check, each kick in a copy of its own."""
+    data = _isf_spread(run, vdd, band, f0, ring, kind)
+    run.log(f"isf {kind}: {data['kicks']} kicks, residual rms {data['residual_rms_ps']:.3f} "
+            f"ps, linearity {data['linearity_err_pct']:.2f} %")
+    if data["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
+        run.log(f"isf {kind}: linearity {data['linearity_err_pct']:.2f} %, run again with "
+                "each kick in a copy of its own")
+        data = _isf_copies(run, vdd, band, f0, ring, kind)
+        run.log(f"isf {kind}: {data['kicks']} copies, residual rms "
+                f"{data['residual_rms_ps']:.3f} ps, linearity "
+                f"{data['linearity_err_pct']:.2f} %")
         if data["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
-            run.log(f"isf {kind}: linearity {data['linearity_err_pct']:.2f} %, run again with "
-                    "each kick in a copy of its own")
-            data = _isf_copies(run, vdd, band, f0, ring, kind)
-            run.log(f"isf {kind}: {data['kicks']} copies, residual rms "
-                    f"{data['residual_rms_ps']:.3f} ps, linearity "
-                    f"{data['linearity_err_pct']:.2f} %")
-            if data["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
-                raise BenchError(f"isf {kind}: twice the charge moves the edges "
-                                 f"{data['linearity_err_pct']:.1f} % off twice the shift, "
-                                 "each kick in a copy of its own: the kicks are not small")
-        result["kinds"][kind] = data
-    return result
+            raise BenchError(f"isf {kind}: twice the charge moves the edges "
+                             f"{data['linearity_err_pct']:.1f} % off twice the shift, "
+                             "each kick in a copy of its own: the kicks are not small")
+    return data
 
 
 def _sample(data, t, signals):
@@ -679,19 +694,19 @@ def noise_parameters(run, vdd, band, f0, period_ps):
     """The five noise parameters of the loop model at the corner, with what they come from and
     each function's CPU seconds. Estimates from simulated sensitivities and device noise."""
     cpu = {}
-
-    def timed(name, call, *args):
-        start = run.cpu_seconds
-        value = call(*args)
-        cpu[name] = run.cpu_seconds - start
-        return value
-
-    ring = timed("free_ring", free_ring, run, vdd, band, f0, period_ps)
-    sensitivity = timed("isf", isf, run, vdd, band, f0, period_ps, ring)
-    device = timed("device_noise", device_noise, run, vdd, band, f0, period_ps, ring)
+    start = run.cpu_seconds
+    ring = free_ring(run, vdd, band, f0, period_ps)
+    cpu["free_ring"] = run.cpu_seconds - start
+    # the rest needs only the free ring: side by side
+    done, seconds = side_by_side(run, [
+        ("isf", isf, (vdd, band, f0, period_ps, ring), False),
+        ("device_noise", device_noise, (vdd, band, f0, period_ps, ring), False),
+        ("buffer_jitter", buffer_jitter, (vdd,), False),
+        ("detector_noise", detector_noise, (vdd,), False)])
+    cpu |= seconds
+    sensitivity, device = done["isf"], done["device_noise"]
+    buffers, detector = done["buffer_jitter"], done["detector_noise"]
     jitter = ring_jitter(sensitivity, device)
-    buffers = timed("buffer_jitter", buffer_jitter, run, vdd)
-    detector = timed("detector_noise", detector_noise, run, vdd)
     return {"white_ps": jitter["white_ps"], "flicker_h": jitter["flicker_h"],
             "refbuf_ps": buffers["refbuf_ps"], "phbuf_ps": buffers["phbuf_ps"],
             "det_noise_ps": detector["det_noise_ps"],

@@ -7,6 +7,7 @@ import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
@@ -38,18 +39,40 @@ STEP_TRACK = T_OUT / 90
 PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 
 
+# ngspice runs a bench keeps going at once, each on one thread: a bench's independent decks run
+# side by side (side_by_side), so its longest chain, not the sum of its decks, sets its wall
+# time. Three leave room for the other benches signoff runs beside it on an eight-core machine,
+# and for memory (a deck of five ring copies takes about 3.3 GB).
+PARALLEL = 3
+# niceness of the runs that no other bench waits on (the model bench's decks, the settle run),
+# so that on a machine full of benches the loop bench's transistor run, the longest chain of
+# CI, keeps its core
+BACKGROUND_NICE = 5
+
+
 class BenchError(Exception):
     pass
 
 
 class Run:
-    """The bench's run folder, its log, and the CPU time of every ngspice run in it."""
+    """The bench's run folder, its log, and the CPU time of every ngspice run in it. A child
+    (child) runs one job of the bench beside others: in the same folder, or in a folder of its
+    own where its decks' files would meet another job's (the logic's log of a co-simulation);
+    it shares the bench's ngspice slots, and side_by_side adds its CPU time to the bench's."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, parent=None, tag="", nice=0):
         self.folder = folder
+        self.nice = parent.nice if parent and not nice else nice
+        os.makedirs(folder, exist_ok=True)
         self.cpu_seconds = 0.0
         self.runs = 0
+        self.parent = parent
+        self.tag = tag
         self.progress_path = os.path.join(folder, "progress.log")
+        self.slots = parent.slots if parent else threading.BoundedSemaphore(PARALLEL)
+
+    def child(self, tag, own_folder=False, nice=0):
+        return Run(self.path(tag) if own_folder else self.folder, self, tag, nice)
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -59,10 +82,13 @@ class Run:
             handle.write(message + "\n")
 
     def progress(self, message):
-        """A line for whoever follows the run (make loop-tt shows this file as it grows)."""
+        """A line for whoever follows the run (make loop-tt shows this file as it grows); a
+        child in a folder of its own also writes it to the bench's, after its tag."""
         self.log(message)
         with open(self.progress_path, "a") as handle:
             handle.write(message + "\n")
+        if self.parent and self.parent.folder != self.folder:
+            self.parent.progress(f"[{self.tag}] {message}")
 
     def follow_logic(self, done):
         """Copies each clk_div edge of the logic's log into the progress file while a deck runs."""
@@ -90,15 +116,16 @@ class Run:
         path = self.path(deck_name + ".sp")
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
-        started = time.time()
         done = threading.Event()
         follower = threading.Thread(target=self.follow_logic, args=(done,)) if logic else None
         if follower:
             if os.path.exists(self.path("mdll_logic.log")):
                 os.remove(self.path("mdll_logic.log"))
             follower.start()
-        with open(self.path(deck_name + ".log"), "w") as out:
-            child = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=out,
+        with self.slots, open(self.path(deck_name + ".log"), "w") as out:
+            started = time.time()
+            nice = ["nice", "-n", str(self.nice)] if self.nice else []
+            child = subprocess.Popen(nice + ["ngspice", "-b", path], cwd=self.folder, stdout=out,
                                      stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(child.pid, 0)
         if follower:
@@ -111,8 +138,36 @@ class Run:
         text = open(self.path(deck_name + ".log")).read()
         if code != 0 or re.search(r"^\s*Error", text, re.M) or "simulation(s) aborted" in text:
             raise BenchError(f"ngspice failed on {deck_name}; see {deck_name}.log")
-        self.log(f"{deck_name}: {time.time() - started:.1f} s wall, {cpu:.1f} s CPU")
+        self.log(f"{deck_name}: {time.time() - started:.1f} s wall, {cpu:.1f} s CPU, "
+                 f"{usage.ru_maxrss / 1024:.0f} MB at most")
         return text
+
+
+def side_by_side(run, jobs, background=()):
+    """Runs jobs (name, function, args, own_folder) side by side, each function called as
+    function(child, *args) on a child run of its own (the jobs named in background at
+    BACKGROUND_NICE); the bench's ngspice slots bound how many decks run at once. Returns each
+    job's result and CPU seconds by name, once all have ended; a job's error is raised then
+    (the first in the list's order)."""
+    children = {name: run.child(name, own_folder, BACKGROUND_NICE if name in background else 0)
+                for name, _, _, own_folder in jobs}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(function, children[name], *args)
+                   for name, function, args, _ in jobs}
+        outcomes = {}
+        for name, future in futures.items():
+            try:
+                outcomes[name] = (future.result(), None)
+            except Exception as error:  # raised below, after every job has ended
+                outcomes[name] = (None, error)
+    for child in children.values():
+        run.cpu_seconds += child.cpu_seconds
+        run.runs += child.runs
+    for name, (_, error) in outcomes.items():
+        if error is not None:
+            raise error
+    return ({name: result for name, (result, _) in outcomes.items()},
+            {name: child.cpu_seconds for name, child in children.items()})
 
 
 def figures_of(text):

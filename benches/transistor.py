@@ -12,7 +12,8 @@ from spicerun import (BenchError, CODE_PORTS, ROOT, STEP_TRACK, SUPPLY, T_OUT, T
 LOCK_COUNT = 8
 # windows read at the locked Ki after the flag
 LOCKED_WINDOWS = 10
-# start below the settled balance (the fast side), and the least step the run must show
+# start below the model's balance on the bench's measured parameters (the fast side), and the
+# least step the run must show
 STEP_LSB = 8
 STEP_MIN = 4
 # the single run from park: the plan's lock count and window
@@ -171,7 +172,7 @@ def show(run, table, kisel):
 
 
 def transistor(run, vdd, band, f_start, kisel):
-    """The second of the loop's two runs. Started 8 LSB below the settled balance, so F must
+    """The second of the loop's two runs. Started 8 LSB below the model's balance, so F must
     climb to its own balance: every window injects with eight output cycles (the right count)
     and F rises on every decision until e first crosses its locked mean (the right sign)."""
     after = LOCKED_WINDOWS * T_REF + 0.6 * T_REF

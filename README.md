@@ -92,8 +92,9 @@ run from park to lock (`make loop-full`), the block figures, the plots and the r
 
 The closed loop at the typical corner: the bench's own block measurements, the settle run
 (behavioural line and divider fitted in the same run, every other block as transistors, the
-logic in d_cosim), the transistor run (the whole transistor deck with every load, from F 8 LSB
-below the settled balance to ten windows past the lock flag) and the model's step response
+logic in d_cosim) and, beside it, the transistor run (the whole transistor deck with every load,
+from F 8 LSB below the model's balance on the bench's own measurements to ten windows past the
+lock flag), then the model's step response
 against it. It shows which run it is in and, in the two loop runs, each reference cycle's F and
 lock flag as the logic takes them; e of every window is shown when each run ends.
 

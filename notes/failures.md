@@ -746,6 +746,22 @@ the slip against 2.51 clean, development run of 598eb85). CI's run of 42cae22 th
 the faults 24.7 minutes of it, SIGNOFF OPEN; its longest chain is still the loop bench at ff
 (79.6 minutes), and the run stays over the 45 minutes and 180 CPU-minutes it may use (ci_cpu).
 
+**CI ran out of time again (CI's run of 9989531).** On CI's own machine the loop bench took
+87.3 to 89.3 minutes a corner against 72.9 to 79.6 on this one, and at ff it passed the 90
+minutes its [[bench]] entry gives it: det_jitter had no figure at ff, the spec group failed and
+the whole run took 7194 s (SIGNOFF FAIL). Cause: each bench ran its decks one after another,
+so the loop bench's chain was the sum of its own measurements, the settle run and the
+transistor run (at ff 14, 19 and 44 minutes), and the model bench's the sum of a dozen decks
+(at ff the ISF's ten copy decks alone took 26 minutes), which the faults run again at tt.
+Attempt 4 on the loop's own share: a bench's independent decks run side by side, up to three
+ngspice runs at once (benches/spicerun.py, side_by_side): the core's run beside the logic's
+delay and, on the model bench, the band ends, the sensitivities and the noise decks (the ISF's
+kinds and copy decks beside each other); and the transistor run starts 8 LSB below the model's
+balance on the measured parameters, beside the settle run instead of after it (the settle run's
+balance had fallen within 1.5 LSB of the model's at every corner, the transistor run's 0.2 to
+10.2 LSB from both). The decks are the same, so every figure but the transistor run's start
+stays as it was; the CPU time does not change.
+
 ## The whole logic: sequencer, reference monitor, registers, band hop
 
 Found by the logic bench and the model's event cases (`lpmodel logic-bench` and `lpmodel events`
