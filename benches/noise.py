@@ -4,6 +4,7 @@ simulated sensitivities and device noise: no transient here carries a noise sour
 import math
 import os
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from codes import CODE_PORTS, code_levels  # noqa: E402
@@ -80,6 +81,10 @@ COPY_READ_PERIODS = 1.0
 # kicked copies a deck beside its free copy: a ring copy takes about 0.65 GB in ngspice (21 in
 # one deck took 14 GB, and one at ss was killed for memory)
 COPIES_PER_DECK = 4
+# such decks run one at a time in a bench (the two kinds' runs and the other decks go on beside
+# it): at ss and ff both kinds take copies, and two model benches with three decks each of
+# 3.3 GB would not fit in the machine's 24 GB beside the loop benches
+COPY_DECKS = threading.BoundedSemaphore(1)
 TRANSITION_SPAN = 0.08
 KICKS_PER_TRANSITION = 7
 KICKS_PER_LEVEL = 2
@@ -342,7 +347,8 @@ def _isf_copies(run, vdd, band, f0, ring, kind):
         name = f"isf_{kind}_copies_{g}"
         lines = ring_lines(deck_run, band, f0, stop, ring["step"], tags, saves, sources=sources)
         lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
-        deck_run.ngspice(name, lines)
+        with COPY_DECKS:
+            deck_run.ngspice(name, lines)
         read_copies = {}
         for k in group:
             tag, t, q, _ = copies[k]

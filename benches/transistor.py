@@ -21,6 +21,19 @@ FULL_LOCK_COUNT = 16
 FULL_WINDOW = 24
 # a run whose flag has not risen by then has not locked (simulated time)
 STOP_NO_LOCK = 1.2e-6
+# While parked the ring stands still and the sequencer only counts parked clk_div edges, one a
+# reference edge in eight: the reset synchroniser's two, the codes', the band's, then the
+# unpark's. The reference's first FAST_EDGES edges come at four times its rate: they hold the
+# first three parked edges whatever div8's starting state (the first came on the fourth edge
+# at ff and the fifth at tt), never the fourth, so the fourth and the unpark come on the
+# reference's own rate with at least eight 80 MHz edges before the unpark. The park took
+# 441.5 ns at ff (half the run, whose ns all cost the same at the fixed step); this takes about
+# 200.
+FAST_EDGES = 24
+FAST_PERIOD = T_REF / 4
+# the first fast edge 1.4 ns after the reset's release (6 ns), not beside it
+REF_START = 7.5e-9
+REF_EDGE = 150e-12
 
 PROBES = ["v(xmdll.refp)", "v(xmdll.refn)", "v(xmdll.s4b)", "v(xmdll.s4)", "v(xmdll.s1)",
           "v(xmdll.sel)", "v(xmdll.selb)", "v(clk_div)", "v(early)", "v(injected)", "v(parked)",
@@ -63,6 +76,22 @@ def probed_core(run):
     return path, sorted(seen)
 
 
+def reference_fast():
+    """The parked reference's FAST_EDGES pulses, high half their period, as one PWL source."""
+    points = ["0 0"]
+    high = FAST_PERIOD / 2 - REF_EDGE
+    for k in range(FAST_EDGES):
+        rise = REF_START + k * FAST_PERIOD
+        points += [f"{rise:.6g} 0", f"{rise + REF_EDGE:.6g} {{vdd}}",
+                   f"{rise + REF_EDGE + high:.6g} {{vdd}}", f"{rise + 2 * REF_EDGE + high:.6g} 0"]
+    return f"vreffast reffast 0 pwl({' '.join(points)})"
+
+
+def nominal_start():
+    """The first 80 MHz edge, one reference period after the last fast one."""
+    return REF_START + (FAST_EDGES - 1) * FAST_PERIOD + T_REF
+
+
 def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
     """The whole transistor deck from reset and park. It ends `after_flag` after the lock flag
     rises, or at `stop`."""
@@ -73,8 +102,10 @@ def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
              "vlanes vlanes 0 pwl(0 0 1n {vdd})",
              "vlog vlog 0 pwl(0 0 1n {vdd})",
              "vdrv vdrv 0 pwl(0 0 1n {vdd})",
-             "* 80 MHz reference, 150 ps edges, through a kit buffer",
-             "vrefsrc refsrc 0 pulse(0 {vdd} 3n 150p 150p 6.1n 12.5n)",
+             "* reference, 150 ps edges, through a kit buffer: FAST_EDGES edges at four times",
+             "* its rate while parked, then 80 MHz (the two sources in series add)",
+             reference_fast(),
+             f"vrefnom refsrc reffast pulse(0 {{vdd}} {nominal_start():.6g} 150p 150p 6.1n 12.5n)",
              "xrefdrv refsrc 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2",
              "* power-on reset, released at 6 ns",
              "vrst rstsrc 0 pwl(0 0 6n 0 6.1n {vdd})",

@@ -760,7 +760,15 @@ kinds and copy decks beside each other); and the transistor run starts 8 LSB bel
 balance on the measured parameters, beside the settle run instead of after it (the settle run's
 balance had fallen within 1.5 LSB of the model's at every corner, the transistor run's 0.2 to
 10.2 LSB from both). The decks are the same, so every figure but the transistor run's start
-stays as it was; the CPU time does not change.
+stays as it was; the CPU time does not change. And the transistor run's reference runs at four
+times its rate for its first 24 edges while the line is parked, so the sequencer's first three
+parked clk_div edges pass in 75 ns instead of about 300 (the ring stands still, and the last
+parked edge and the unpark still come on 80 MHz edges): the run's park fell from 441.5 to
+about 230 ns, at about 3 CPU-seconds a simulated ns. In development runs of this change
+(`signoff sim signoff/mdll.toml loop --corner C`) the first window's e moved: at tt e at the
+first window less the locked mean read -15.1 ps against -19.1 before, so model_agreement read
+27.2 % at tt against 5.9 (its cause is not measured; the off fine units' floating nodes, which
+keep a run's history, are the likely one).
 
 ## The whole logic: sequencer, reference monitor, registers, band hop
 
