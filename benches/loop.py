@@ -14,8 +14,7 @@ import core  # noqa: E402
 import ring  # noqa: E402
 import settle  # noqa: E402
 import transistor  # noqa: E402
-from spicerun import (BACKGROUND_NICE, BenchError, F_MAX_CODE, Run, T_REF, lpmodel,  # noqa: E402
-                      side_by_side)
+from spicerun import BenchError, F_MAX_CODE, Run, T_REF, lpmodel, side_by_side  # noqa: E402
 
 # The settle run starts 16 LSB on the fast side of the ring's 640 MHz code at every corner:
 # the open window holds a fast ring's own edge for the reference up to its timeout, while a
@@ -215,8 +214,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["model", "loop", "full"])
     args = parser.parse_args()
-    # the model bench's decks run at a lower priority than the loop bench's (spicerun.BACKGROUND_NICE)
-    run = Run(os.environ["SIGNOFF_DIR"], nice=BACKGROUND_NICE if args.bench == "model" else 0)
+    run = Run(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.time()

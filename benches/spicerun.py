@@ -44,9 +44,10 @@ PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 # time. Three leave room for the other benches signoff runs beside it on an eight-core machine,
 # and for memory (a deck of five ring copies takes about 3.3 GB).
 PARALLEL = 3
-# niceness of the runs that no other bench waits on (the model bench's decks, the settle run),
-# so that on a machine full of benches the loop bench's transistor run, the longest chain of
-# CI, keeps its core
+# niceness of the settle run, which runs beside the transistor run and ends first, so that on a
+# machine full of benches the transistor run, the longest chain of CI, keeps its core. (The
+# model bench's decks at this niceness took two to three times their CPU time in wall time on
+# such a machine, and the model bench at ff, which signoff starts ninth, came to its 60 minutes.)
 BACKGROUND_NICE = 5
 
 

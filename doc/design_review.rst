@@ -283,9 +283,12 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - the loop in two runs; the park cut to the sequencer's fewest parked clk_div cycles (reset
        synchroniser, one parked edge that loads the presets, one at which the band registered
-       beside F's enables reaches the line, one that unparks); the loop bench measures only its
-       own runs' parameters; the line's operating points without the failing Newton pass; the
-       model fault on the model bench at one corner (loop_bandwidth_tt)
+       beside F's enables reaches the line, one that unparks), the first three passed on a
+       reference at four times its rate while the ring stands parked; the loop bench measures
+       only its own runs' parameters; the line's operating points without the failing Newton
+       pass; the model fault on the model bench at one corner (loop_bandwidth_tt); a bench's
+       independent decks side by side (up to three ngspice runs), the transistor run beside
+       the settle run from the model's balance
      - ``.ci/run`` prints wall and CPU time, every bench its own CPU minutes
      - open (ci_cpu): see signoff/pending and notes/failures.md
    * - R14 the pull row contradicted the detector's budget, and the pull read low
