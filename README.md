@@ -42,9 +42,10 @@ integrates the detector's decisions into the fine code.
 Figures are from the schematic (hand-written netlists with junction areas and estimated wire
 loads) or from the event-driven loop model run on block parameters that its bench measures on
 the schematic; no block is drawn yet, so there are no extracted figures. Each was printed by
-CI's run of commit 42cae22 (`bash .ci/run` on a clean clone, which runs `make test` and so
-`signoff run signoff/mdll.toml`, 2026-12-24, SIGNOFF OPEN: every miss is listed in
-signoff/pending; CI's run of 6bff903 printed the same figures to the last digit). The model figures come from the model bench's own parameters of
+CI's run of commit ad02ff6 (`bash .ci/run` on a clean clone, which runs `make test` and so
+`signoff run signoff/mdll.toml`, 2026-12-25, SIGNOFF OPEN: every miss is listed in
+signoff/pending; the line, selgen, model and logic benches printed the same figures as CI's run
+of 42cae22 to the last digit). The model figures come from the model bench's own parameters of
 that run; the logic bench's from the parameters of CI's run of 55afccf in tests/cases/model. Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff
 1.89 V -40 C. The loop figures come from the loop bench's transistor run (the whole transistor
 deck, ten windows at the locked Ki past the lock flag), lock also from its settle run.
@@ -57,13 +58,13 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
 | lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
 | lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
-| det_jitter | at most 25 ps | 15.4 ps | 26.8 ps, missed | 42.2 ps, missed | loop, transistor run (schematic) |
-| injection_pull (project row) | within +-5 ps | +7.3 ps, missed | -9.9 ps, missed | +45.3 ps, missed | loop, transistor run (schematic) |
+| det_jitter | at most 25 ps | 17.6 ps | 25.6 ps, missed | 40.7 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +7.1 ps, missed | -9.4 ps, missed | +42.2 ps, missed | loop, transistor run (schematic) |
 | power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
 | rand_jitter | at most 10 ps | 1.96 ps | 3.13 ps | 1.38 ps | model (estimate from simulated sensitivities) |
 | loop_bandwidth | at most 4 MHz | 2.51 MHz | 1.95 MHz | 3.56 MHz | model |
 | loop_bandwidth_tt (project row) | at most 4 MHz at tt | 2.51 MHz | | | model (the model fault's row) |
-| model_agreement | within 20 % | 5.9 % | 37.8 %, missed | 51.5 %, missed | loop (model against the transistor run) |
+| model_agreement | within 20 % | 27.2 %, missed | 40.7 %, missed | 83.9 %, missed | loop (model against the transistor run) |
 | window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
 | window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
 | window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |
@@ -77,13 +78,19 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | phase_spacing, flow rows | | not built yet | | | |
 
 The loop locks at every corner in both runs. The settle run balances at F 170.4, 314.0 and
-72.3 and the transistor run at 175.5, 324.2 and 72.5 at tt, ss and ff; the transistor run starts
-13.5, 18.2 and 8.5 LSB below its own balance and its flag rises at window 24, 29 and 14. The
-injection pulls the free ring back every reference cycle (+7.3, -9.9 and +45.3 ps), which
-sets most of the deterministic jitter; the deterministic jitter is a noiseless transient's
-time-interval error, not random jitter. The model's noiseless run reads a TIE of 9.3, 26.6
-and 39.9 ps and a pull of +7.1, -27.3 and +39.4 ps beside the transistor run's 15.4, 26.8 and
-42.2 ps and +7.3, -9.9 and +45.3 ps. CI's run took 6354 s of wall time and 510.5 CPU-minutes, against 45 minutes and 180 CPU-minutes (signoff/pending, ci_cpu): the loop bench 72.9, 73.8 and 79.6 minutes at tt, ss and ff, the model bench 23.8, 37.7 and 50.4, the line 15.0, 14.4 and 46.1, selgen 7.4, 7.3 and 8.4, the logic bench 0.9 and the faults 24.7 (each bench's wall time, first to last file written, eight benches side by side on eight cores). `signoff/pending` lists every open row
+72.3 and the transistor run at 175.5, 324.5 and 71.5 at tt, ss and ff; the transistor run starts
+8 LSB below the model's balance on the bench's own measurements (F 163, 305 and 66), 12.5, 19.5
+and 5.5 LSB below its own balance, and its flag rises at window 19, 29 and 14. The injection
+pulls the free ring back every reference cycle (+7.1, -9.4 and +42.2 ps), which sets most of
+the deterministic jitter; the deterministic jitter is a noiseless transient's time-interval
+error, not random jitter. The model's noiseless run reads a TIE of 8.2, 25.2 and 37.9 ps and a
+pull of +7.1, -26.7 and +37.6 ps beside the transistor run's 17.6, 25.6 and 40.7 ps and +7.1,
+-9.4 and +42.2 ps. CI's run took 5414 s of wall time and 605.3 CPU-minutes, against 45 minutes and
+180 CPU-minutes (signoff/pending, ci_cpu): the loop bench 63.1, 68.9 and 68.0 minutes at tt, ss
+and ff, the model bench 23.1, 40.8 and 43.3, the line 24.6, 23.9 and 68.3, selgen 11.5, 10.1 and
+11.3, the logic bench 1.5 and the faults 18.4 (each bench's wall time, first to last file
+written, eight benches side by side on eight cores, each bench with up to three ngspice runs of
+its own). `signoff/pending` lists every open row
 with its reason, and `doc/datasheet.md` gives the model's parameters, the two runs, the single
 run from park to lock (`make loop-full`), the block figures, the plots and the runs behind them;
 `doc/design_review.rst` keeps the review's cases and what covers them.

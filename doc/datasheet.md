@@ -14,8 +14,9 @@ block is drawn yet, so there are no extracted figures. Corners: tt (tt, 1.80 V, 
 
 ### Model bench
 
-The model bench in CI's run of 42cae22 (`signoff sim signoff/mdll.toml model --corner C`, make
-model-tt at tt, runs the same bench alone; CI's run of 6bff903 printed the same figures). Every figure is the
+The model bench in CI's run of ad02ff6 (`signoff sim signoff/mdll.toml model --corner C`, make
+model-tt at tt, runs the same bench alone; CI's runs of 42cae22 and 6bff903 printed the same
+figures, its decks then running one after another). Every figure is the
 model's, on parameters the bench measured on the schematic in its own run folder. Random jitter
 is an estimate from simulated sensitivities (the ISF of the stage's output and inner node from
 small charge kicks, device noise from .noise at the cycle's bias points, the buffers' and the
@@ -59,35 +60,44 @@ leaves out that growth between injections (notes/failures.md; signoff/pending, r
 ### The loop in two runs
 
 The loop bench (`signoff sim signoff/mdll.toml loop --corner C`, make loop-tt at tt) measures the
-640 MHz code, the fine curve and the open-loop core in its own run, then runs the settle run
-(behavioural line and div8 fitted in the same run; transistor refbuf, selgen, bbpd and the tap
-buffers they read; the logic in d_cosim) from the fast side to lock and 24 cycles beyond, and
-the transistor run (the whole transistor deck with every load) from F 8 LSB below the settled
-balance, a short park, the lock count register at 8, and ten windows at the locked Ki past the
-flag. det_jitter, power, mean e, d_inj and the injection pull come from the transistor run's
-flagged windows. Figures from CI's run of 42cae22 (schematic; each figure names its run; CI's
-run of 6bff903 printed the same figures).
+640 MHz code, the fine curve and the open-loop core in its own run (the core's run beside the
+logic's delay), then runs two runs side by side: the settle run (behavioural line and div8
+fitted in the same run; transistor refbuf, selgen, bbpd and the tap buffers they read; the logic
+in d_cosim) from the fast side to lock and 24 cycles beyond, and the transistor run (the whole
+transistor deck with every load) from F 8 LSB below the model's balance on the bench's own
+measurements, a short park whose first three parked clk_div edges pass on a reference at four
+times its rate (the ring stands still; the last parked edge and the unpark come on 80 MHz edges),
+the lock count register at 8, and ten windows at the locked Ki past the flag. det_jitter, power,
+mean e, d_inj and the injection pull come from the transistor run's flagged windows. Figures
+from CI's run of ad02ff6 (schematic; each figure names its run).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | settle run: locked / F start / balance / e at the first window / mean e | 1 / 155 / 170.4 / -23.1 ps / +3.68 ps | 1 / 297 / 314.0 / -30.3 ps / +11.76 ps | 1 / 58 / 72.3 / -36.4 ps / -7.38 ps |
-| transistor run: locked / F start / balance / step / flag at window | 1 / 162 / 175.5 / -13.5 LSB / 24 | 1 / 306 / 324.2 / -18.2 LSB / 29 | 1 / 64 / 72.5 / -8.5 LSB / 14 |
-| transistor run: worst phase's TIE, flagged windows (det_jitter) | 15.4 ps (ph7; ph0 to ph6 8.3 to 10.6) | 26.8 ps (ph7; 9.8 to 11.4) | 42.2 ps (ph4; 35.9 to 42.1) |
-| transistor run: mean e / d_inj / mean e + d_inj / injection pull | +4.91 / -4.33 / +0.58 / +7.28 ps | +11.00 / -21.30 / -10.30 / -9.93 ps | -2.06 / +18.77 / +16.71 / +45.34 ps |
-| transistor run: free period in lock / phase spacing error, mean / single interval | 1563.4 ps / 1.20 / 11.13 ps | 1561.3 ps / 0.98 / 14.90 ps | 1568.2 ps / 2.88 / 21.81 ps |
-| transistor run: window opens before / closes after the own edge | 121.0 / 301.5 ps | 104.9 / 351.6 ps | 141.2 / 256.1 ps |
-| transistor run: reference pair at the mux, rising / falling | +8.40 / -10.46 ps | +17.44 / -22.36 ps | -0.44 / -3.53 ps |
-| power by block: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.68 / 8.67 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.005 mW | 8.81 / 5.82 / 1.93 / 0.40 / 0.40 / 0.17 / 0.07 / 0.005 mW | 15.25 / 12.17 / 1.98 / 0.46 / 0.37 / 0.19 / 0.07 / 0.006 mW |
-| model against the transistor run (R11): e at the first window less the locked mean | -19.9 against -19.1 ps | +38.0 against +61.2 ps | -36.5 against -24.1 ps |
-| model against the transistor run: windows until e first crosses the mean | 16 against 17 | 22 against 22 | 12 against 11 |
-| model_agreement (limit 20 %) | 5.9 % | 37.8 %, missed | 51.5 %, missed |
-| model's noiseless run in the bench: balance / TIE / pull | 171.0 / 9.3 ps / +7.1 ps | 313.4 / 26.6 ps / -27.3 ps | 73.8 / 39.9 ps / +39.4 ps |
-| CPU time: settle run / whole bench (its own count, eight benches side by side) | 13.9 / 71.3 min | 12.9 / 72.3 min | 18.6 / 78.1 min |
+| transistor run: locked / F start / balance / step / flag at window | 1 / 163 / 175.5 / -12.5 LSB / 19 | 1 / 305 / 324.5 / -19.5 LSB / 29 | 1 / 66 / 71.5 / -5.5 LSB / 14 |
+| transistor run: worst phase's TIE, flagged windows (det_jitter) | 17.6 ps (ph7; ph0 to ph6 9.6 to 11.8) | 25.6 ps (ph7; 8.9 to 10.1) | 40.7 ps (ph5; 34.6 to 40.7) |
+| transistor run: mean e / d_inj / mean e + d_inj / injection pull | +4.30 / -4.28 / +0.02 / +7.08 ps | +11.72 / -21.53 / -9.81 / -9.37 ps | -4.43 / +18.81 / +14.38 / +42.25 ps |
+| transistor run: free period in lock / phase spacing error, mean / single interval | 1563.4 ps / 1.13 / 11.13 ps | 1561.3 ps / 0.97 / 14.30 ps | 1567.8 ps / 2.80 / 21.14 ps |
+| transistor run: window opens before / closes after the own edge | 121.1 / 302.2 ps | 104.6 / 351.1 ps | 141.1 / 258.2 ps |
+| transistor run: reference pair at the mux, rising / falling | +8.25 / -10.42 ps | +17.40 / -22.33 ps | -0.73 / -3.72 ps |
+| power by block: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.68 / 8.67 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.005 mW | 8.81 / 5.82 / 1.93 / 0.40 / 0.40 / 0.17 / 0.06 / 0.005 mW | 15.24 / 12.16 / 1.98 / 0.46 / 0.37 / 0.20 / 0.07 / 0.006 mW |
+| model against the transistor run (R11): e at the first window less the locked mean | -19.2 against -15.1 ps | +34.8 against +58.7 ps | -22.4 against -12.2 ps |
+| model against the transistor run: windows until e first crosses the mean | 15 against 16 | 23 against 23 | 9 against 8 |
+| model_agreement (limit 20 %) | 27.2 %, missed | 40.7 %, missed | 83.9 %, missed |
+| model's noiseless run in the bench: balance / TIE / pull | 171.0 / 8.2 ps / +7.1 ps | 313.4 / 25.2 ps / -26.7 ps | 73.8 / 37.9 ps / +37.6 ps |
+| CPU time: settle run / whole bench (its own count, eight benches side by side) | 19.8 / 75.3 min | 19.0 / 80.1 min | 26.3 / 86.7 min |
 
-The transistor run takes 44 to 47 CPU-minutes of the bench (its 918 ns at tt, half of them
-parked, at the fixed step of T/90), the bench's own measurements 14 to 17. The settle run
-balances 5.1 and 10.2 LSB below the transistor run at tt and ss and 0.2 below it at ff: the off
-tri-state units' floating nodes keep the history of a run's start (notes/failures.md).
+The transistor run takes 37 to 43 CPU-minutes of the bench (about 625, 745 and 530 ns at tt, ss
+and ff, of which about 230 parked, at the fixed step of T/90) and runs 41 to 46 minutes beside
+the settle run; the bench's own measurements take 18 to 22 CPU-minutes before them, so the bench
+runs 63, 69 and 68 minutes at tt, ss and ff in CI. The settle run balances 5.1 and 10.5 LSB below the transistor run at tt and ss and 0.8
+above it at ff: the off tri-state units' floating nodes keep the history of a run's start
+(notes/failures.md). In CI's run of 42cae22 the transistor run started 8 LSB below the settle
+run's balance after it, from a park of 441.5 ns on the 80 MHz reference (F 162, 306 and 64; TIE
+15.4, 26.8 and 42.2 ps; pull +7.3, -9.9 and +45.3 ps; model_agreement 5.9, 37.8 and 51.5 %):
+with the same circuits, the start and the park moved e at the first window less the locked mean
+by 4.0 ps at tt (-19.1 to -15.1 ps), which the model, whose unpark comes from the core run's park
+of a few ns, does not follow.
 
 ### The single run from park to lock (make loop-full)
 
@@ -176,8 +186,9 @@ line outside CI on the netlists of commit bfc7013; run once and recorded). Every
 
 ## Rows of the specification
 
-From the benches named, in CI's run of commit 42cae22 (`bash .ci/run` on a clean clone, which
-runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-24, SIGNOFF OPEN); the model
+From the benches named, in CI's run of commit ad02ff6 (`bash .ci/run` on a clean clone, which
+runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-25, SIGNOFF OPEN; the line,
+selgen, model and logic benches printed the same figures as in CI's run of 42cae22); the model
 rows on the model bench's own parameters of that run, the logic bench's on those of CI's run of
 55afccf (tests/cases/model).
 
@@ -189,13 +200,13 @@ rows on the model bench's own parameters of that run, the logic bench's on those
 | fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
 | lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
 | lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
-| det_jitter | at most 25 ps | 15.4 ps | 26.8 ps, missed | 42.2 ps, missed | loop, transistor run (schematic) |
-| injection_pull (project row) | within +-5 ps | +7.3 ps, missed | -9.9 ps, missed | +45.3 ps, missed | loop, transistor run (schematic) |
+| det_jitter | at most 25 ps | 17.6 ps | 25.6 ps, missed | 40.7 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +7.1 ps, missed | -9.4 ps, missed | +42.2 ps, missed | loop, transistor run (schematic) |
 | power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
 | rand_jitter | at most 10 ps | 1.96 ps | 3.13 ps | 1.38 ps | model (estimate from simulated sensitivities) |
 | loop_bandwidth | at most 4 MHz | 2.51 MHz | 1.95 MHz | 3.56 MHz | model |
 | loop_bandwidth_tt (project row) | at most 4 MHz at tt | 2.51 MHz | | | model (the model fault's row) |
-| model_agreement | within 20 % | 5.9 % | 37.8 %, missed | 51.5 %, missed | loop (model against the transistor run) |
+| model_agreement | within 20 % | 27.2 %, missed | 40.7 %, missed | 83.9 %, missed | loop (model against the transistor run) |
 | window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
 | window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
 | window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |

@@ -769,6 +769,11 @@ about 230 ns, at about 3 CPU-seconds a simulated ns. In development runs of this
 first window less the locked mean read -15.1 ps against -19.1 before, so model_agreement read
 27.2 % at tt against 5.9 (its cause is not measured; the off fine units' floating nodes, which
 keep a run's history, are the likely one).
+CI's run of ad02ff6 then took 5414 s (SIGNOFF OPEN, 605.3 CPU-minutes): the loop bench 63 to
+69 minutes, the model bench at ff 43.3, the faults 18.4. A first CI run of 68882d4, with the
+model bench's decks at nice 5, was stopped at 63 minutes: beside the loop benches those decks
+took two to three times their CPU time in wall time, and the model bench at ff, which signoff
+starts ninth, was about to pass its 60 minutes; the model bench runs at normal priority since.
 
 ## The whole logic: sequencer, reference monitor, registers, band hop
 
