@@ -27,8 +27,8 @@ STOP_NO_LOCK = 1.2e-6
 # first three parked edges whatever div8's starting state (the first came on the fourth edge
 # at ff and the fifth at tt), never the fourth, so the fourth and the unpark come on the
 # reference's own rate with at least eight 80 MHz edges before the unpark. The park took
-# 441.5 ns at ff (half the run, whose ns all cost the same at the fixed step); this takes about
-# 200.
+# 441.5 ns at ff (half the run, whose ns all cost the same at the fixed step); this takes 229 to
+# 242 ns (unpark in the transistor runs of ad02ff6).
 FAST_EDGES = 24
 FAST_PERIOD = T_REF / 4
 # the first fast edge 1.4 ns after the reset's release (6 ns), not beside it
