@@ -829,3 +829,82 @@ development runs before cda076d).
   period inside one (clamp cases, -50 mV with +20 K while parked, the hop from band 13) has no
   band; the logic moves bands and recounts, and the cases stay listed misses of logic_bench and
   relock until the stage revision closes the gaps (band_overlap).
+
+## Stage revision 4 (in progress)
+
+**ph7 carried the detector's kickback.** The StrongARM's input pair sat on the replica pass
+nodes themselves, so each evaluation kicked back through the replica's always-on pass onto t4b.
+Measured on the bbpd bench's own tt deck (its chain of loaded stages, one transient each, the
+own edge moved so that e at the mux is about 0; development runs of 42cae22, branch rev4):
+against t4b with the taps' dummy pass in place of the detector, ph7's phase buffer output came
+2.4 ps later on its rising edge and 4.8 ps later on its falling edge (184.2 against 181.8 ps,
+213.5 against 208.7 ps after s4b). Attempt 1 (det_jitter): the input pair on a second inverter
+past each replica's input inverter (data, clock, and refn's replica alike), the clock three
+inverters past refn's tap instead of one. Same deck: 182.8 and 210.1 ps, within 1 ps of the
+detector-free tap; the bbpd bench's zero unchanged at tt and ss, 0.3 ps at ff. In the loop
+(development runs of the loop bench on branch rev4, against CI's run of 42cae22): at tt the
+transistor run balanced at F 176.4 (175.5), mean e +6.71 ps (+4.91), pull +9.8 ps (+7.3), and
+ph7's TIE read 17.3 ps against ph0 to ph6's 10.7 to 13.2 ps (before 15.4 against 8.3 to 10.6);
+at ff nothing moved (TIE 42.3 ps, ph7 36.1, pull +45.2 ps); at ss the transistor run stopped at
+553 ns on ngspice's "timestep too small" at selgen's node injdb (a static NAND3: inj, low,
+idle). Not kept: the kickback is not the whole of ph7's excess (below).
+
+**First cut of the injection zero: selgen's output pair replaced by a copy of the stage.**
+Attempt 2 (injection_pull): the output pair (8/5 um) and its cross pair gave way to one dstage
+instance (feedback pass on, the band's keepers from the coarse code, the fine bank at its middle
+code, the 64 LSB unit on), driven by the splitter (spb into side a for refp, spa into side b).
+Study runs of the analog core's open-loop run alone at the codes of CI's run of 42cae22
+(`signoff sim benches/study.toml core_only --corner C` on branch rev4-selgen): refp rose in 75 /
+77 / 74 ps and fell in 90 / 84 / 93 ps at tt / ss / ff (s4b 70 / 71 / 85 and 84 / 86 / 74 ps;
+before, refp 83 / 104 / 64 and 34 / 44 / 29 ps), so the edges followed the ring at tt and ss but
+not at ff, where band 13's output rises slower than it falls and the copy's did the reverse;
+refn fell in 118 / 91 / 129 ps (the splitter's inverter and pass gate drive the copy's two sides
+unequally). d_inj read +8.2 / -36.2 / +13.6 ps (before -4.2 / -27.1 / +19.1). The copy added
+about 190 ps to the reference's way to the mux (d_ref 187.7 ps at tt), so the core deck's
+schedule put the first on-time windows late at ss (three windows skipped), and selgen's refdl
+and its idle sample, timed against the old path, would need the same delay. Not kept as is: the
+copy's inputs need a matched pair (not the splitter), its fine bank the loop's balance code, and
+selgen's timing the longer path.
+
+**What an injection does to the ring, cycle by cycle.** Read from the transistor run's
+waveforms of CI's run of ad02ff6 (closedloop.dat of the loop bench at each corner: rising
+crossings of s4b, s1 and the phase buffer outputs after 300 ns, each s4b edge numbered k by the
+cycles since the last one that came with the select high). Means over the run's windows, tt /
+ss / ff:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| s4b's edge in the window cycle (k = 0) against ph6's, less the free cycles' | -9.2 ps | -8.8 ps | -8.4 ps |
+| s4b's period ending at k = 0, less the free period | -9.6 ps | -9.3 ps | -10.3 ps |
+| s4b to ph7 (tap buffer and phase buffer), k = 0 less free | -4.3 ps | -5.2 ps | -1.8 ps |
+| s4b to s1, k = 0 (the injected edge) less free (195.8 / 195.3 / 195.7 ps) | +4.6 ps | +18.9 ps | -13.9 ps |
+| s4b's period ending at k = 1, less free | +7.1 ps | +28.7 ps | -32.1 ps |
+
+Three separate causes show. (1) s4b comes about 9 ps early in every window cycle at every
+corner: while the select is high, stage 0's feedback pass is off, so s4b drives the pass's
+junctions alone and not the mux node behind it (the input inverter's 10.7 um of gate and the
+other passes' junctions, roughly a fifth of the ring node's load). ph7 is the tap of s4b and
+its rising edge is the one that meets the window, so ph7 alone carries this step: ph6 to ph7
+reads 184.4 / 183.6 / 186.7 ps in the window cycle against 197.6 / 197.4 / 197.2 ps in the others
+(ph2 to ph3, whose rising edge comes half a period later, 195.2 / 194.9 / 195.2 ps). (2) The tap
+path from s4b to ph7 is 2 to 5 ps faster in the window cycle: the detector's evaluation, once a
+reference cycle, kicks t4b through the data replica (attempt 1 moved this part). (3) The
+injected edge reaches s1 later than an own edge at tt and ss and earlier at ff, and with e =
+t_own - t_ref at the mux (mean e +4.3 / +11.7 / -4.4 ps in those windows) the reference path to
+s1 reads 8.9 / 30.6 ps slower and 18.3 ps faster than the own path: refp's edges (rising 83 / 104
+/ 64 ps) against s4b's (71 / 71 / 86 ps) and refn's lag behind refp (ref_pair_skew). s1 then
+leaves the injection -9.6 - e - d_inj from where a free cycle would have put it (-5.0 / +9.6 /
+-24.2 ps), and the cycle after adds an after-effect of its own (the ring's other edge, half a
+period away, is not re-timed). The pull follows the sum: +7.1 / -9.4 / +42.2 ps. So the
+architecture's bound on |mean e + d_inj| alone does not hold the pull: at tt mean e + d_inj (on
+the model bench's core run) is +0.1 ps and the pull +7.1 ps, the window's load step making up
+most of it.
+
+Consequences for the revision. The load step is a circuit matter of the mux: a complementary
+dummy pass on s4 and s4b (on while the window is open, into a copy of the mux node) would hold
+their load, but it adds an off pass's junctions (about 3 to 4 fF) to those two nodes for good,
+about 7 to 9 ps on stage 3 at ss against the phase spacing's systematic budget of 2 ps, or, to
+keep the stages equal, on every ring node, which the fastest band at ss (162.1 ps against
+stage_fast's 168.9) does not have room for. The step therefore waits for a faster stage (room
+for the drawing) or a lighter mux. The edge mismatch is selgen's output stage (attempt 2 above).
+Not changed in the circuits in this note: the figures are read from CI's waveforms.
