@@ -881,7 +881,8 @@ ss / ff:
 | s4b's period ending at k = 1, less free | +7.1 ps | +28.7 ps | -32.1 ps |
 
 Three separate causes show. (1) s4b comes about 9 ps early in every window cycle at every
-corner: while the select is high, stage 0's feedback pass is off, so s4b drives the pass's
+corner. The likely cause, not yet separated by a run from the select edge's coupling through
+the pass: while the select is high, stage 0's feedback pass is off, so s4b drives the pass's
 junctions alone and not the mux node behind it (the input inverter's 10.7 um of gate and the
 other passes' junctions, roughly a fifth of the ring node's load). ph7 is the tap of s4b and
 its rising edge is the one that meets the window, so ph7 alone carries this step: ph6 to ph7
