@@ -909,3 +909,38 @@ keep the stages equal, on every ring node, which the fastest band at ss (162.1 p
 stage_fast's 168.9) does not have room for. The step therefore waits for a faster stage (room
 for the drawing) or a lighter mux. The edge mismatch is selgen's output stage (attempt 2 above).
 Not changed in the circuits in this note: the figures are read from CI's waveforms.
+
+**The injected pair against the ring's own pair.** The ring's two sides do not cross together:
+in the same waveforms s4b rises 17.1 / 33.7 ps after s4 falls at tt / ss and 38.3 ps before it
+at ff (free cycles; the rising and falling edges' keepers balance differently with temperature,
+as dstage's header records), while refp rises 8.5 / 19.9 ps before refn falls at tt / ss and
+0.7 ps after it at ff. So with refp on time against s4b, refn reaches side b 25.6 / 53.6 ps
+later than s4 would at tt / ss and 39.0 ps earlier at ff, and side b's late or early edge drags
+s1 through stage 0's cross pair: the reference path's excess at s1 (+8.9 / +30.6 / -18.3 ps,
+above) is 0.35 to 0.57 of that mismatch, with its sign at every corner. The plan's bound on the
+pair (ref_pair_skew, 2 ps) therefore serves the injection zero only with a ring whose own pair
+is aligned too; with refp and refn aligned and the ring as it is, the mismatch would still be
+-17 / -34 / +38 ps. Both are now studied: the ring's side skew against its cross pair and
+keepers (stage study), and the reference pair on the selgen bench's netlist cut after its
+on-time case (`signoff sim benches/study.toml skew --corner C`, which reads the bench's skew to
+0.3 ps of CI's selgen bench: -9.35 / -25.47 / +0.11 ps rising, +10.44 / +22.33 / +3.78 ps falling).
+
+Reference pair attempts on that study (refp less refn at VDD/2, rising / falling, tt, ss, ff;
+development runs of dd6d33c with the change below; not kept):
+
+| selgen change | tt | ss | ff |
+|---|---|---|---|
+| as built | -9.4 / +10.4 | -25.5 / +22.3 | +0.1 / +3.8 |
+| splitter cross pair 3/3 um (from 0.42 um at L 0.3) | +0.6 / +3.5 | -11.1 / +11.1 | +5.9 / -0.8 |
+| and the output cross pair doubled (3/6 um) | +12.3 / -10.2 | +3.9 / -4.2 | +13.9 / -11.2 |
+| splitter cross pair 3/3 um, spb an inverter on qn (1.5/3 um) in place of the pass gate | +0.5 / -9.0 | -10.0 / -8.3 | +3.7 / -10.7 |
+
+The last keeps the falling skew within 2.4 ps across the corners (an offset the sizing can
+take), but every version leaves the rising skew at ss 10 to 14 ps below tt and ff: the pass
+gate or the single inverter against the inverter pair does not track the hot, low-supply
+corner. Given the ring's own pair above, no version is taken into the loop.
+
+A third way was considered and not built: stage 0's side b keeps its feedback pass on, so only
+side a is injected and the ring's own pair sets side b. The pair skews then no longer meet, but
+the injection re-times the ring only in part (the cross pair holds s1 back by s1b's own edge),
+which the loop model's full re-timing and the plan's d_inj do not describe.
