@@ -922,11 +922,11 @@ pair (ref_pair_skew, 2 ps) therefore serves the injection zero only with a ring 
 is aligned too; with refp and refn aligned and the ring as it is, the mismatch would still be
 -17 / -34 / +38 ps. Both are now studied: the ring's side skew against its cross pair and
 keepers (stage study), and the reference pair on the selgen bench's netlist cut after its
-on-time case (`signoff sim benches/study.toml skew --corner C`, which reads the bench's skew to
-0.3 ps of CI's selgen bench: -9.35 / -25.47 / +0.11 ps rising, +10.44 / +22.33 / +3.78 ps falling).
+on-time case (`signoff sim benches/study.toml skew --corner C`, which reads the bench's skew within
+0.35 ps of CI's selgen bench: -9.35 / -25.47 / +0.11 ps rising, +10.44 / +22.33 / +3.78 ps falling).
 
 Reference pair attempts on that study (refp less refn at VDD/2, rising / falling, tt, ss, ff;
-development runs of dd6d33c with the change below; not kept):
+the study of commit 4f760fa with each change below in selgen.spice; not kept):
 
 | selgen change | tt | ss | ff |
 |---|---|---|---|
