@@ -304,3 +304,34 @@ schematics with estimated wire loads; each names the run that printed it.
        windows, then ten windows at the locked Ki; TIE, pull and power over flagged windows only
      - the transistor run prints the flag's window and the Ki of every window it reads
      - det_jitter is read over the ten windows past the flag at Ki = 1/8 at every corner
+   * - R16 the window's load step: s4b comes early in every window cycle
+     - high
+     - open: a complementary dummy pass on s4 and s4b (on while the window is open, into a copy
+       of the mux node) would hold their load; it adds an off pass's junctions to a ring node,
+       so to keep the stages equal every ring node carries one, about 2 to 2.6 ps a stage at ss
+       by the wire study's 0.65 ps per fF on the output (datasheet, the stage's wire at ss)
+     - cycle-by-cycle read of the transistor run's waveforms: s4b's edge, its tap path to ph7
+       and s1 in the window cycle against the free cycles (notes/failures.md, stage revision 4)
+     - open: s4b comes 9.2, 8.8 and 8.4 ps early and ph7's tap path is 4.3, 5.2 and 1.8 ps
+       faster in the window cycle at tt, ss and ff (CI's run of ad02ff6); ph7's interval from
+       ph6 reads 184.4, 183.6 and 186.7 ps there against about 197 ps; at tt mean e + d_inj is
+       +0.1 ps while the pull reads +7.1 ps
+   * - R17 the injected pair does not cross as the ring's own pair does
+     - high
+     - open: the ring's side skew (s4b rising against s4 falling) is +17.1, +33.7 and -38.3 ps at
+       tt, ss and ff, the reference pair's -8.5, -19.9 and +0.7 ps; an aligned reference pair
+       (ref_pair_skew) serves only with an aligned ring, so the ring's side skew and the pair
+       are taken up together
+     - the reference pair study (``signoff sim benches/study.toml skew --corner C``) and the
+       ring's side skew against its cross pair and keepers (stage study)
+     - open: the reference path's excess at s1 is 0.35 to 0.57 of the pair mismatch, with its
+       sign, at every corner (notes/failures.md); three reference pair attempts leave the
+       rising skew at ss 10 to 14 ps from tt and ff
+   * - R18 the drawing's room at ss
+     - high
+     - the wire study puts the planned wiring (6 fF on each output with the abutment, 1.5 fF on
+       the mux node, 1 fF on y) in place of the schematic's estimates
+     - stage wire study at ss (``make stage-wires``)
+     - 164.0 ps a stage at ss against stage_fast's 168.9 with the planned wiring in place of the
+       estimates, 170.9 ps on top of them (datasheet, the stage's wire at ss); the extracted
+       stage will say which holds
