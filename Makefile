@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 
-.PHONY: all test unit loop-tt loop-full model-tt line-tt stage-study stage-loads signoff pending clean
+.PHONY: all test unit bench-test loop-tt loop-full model-tt line-tt stage-study stage-loads stage-wires signoff pending clean
 
 all: measure logic model
 
@@ -13,7 +13,7 @@ include mk/model.mk
 # Short tests of the project's own code, then the whole sign-off run.
 test: unit signoff
 
-unit: measure-test logic-test model-test
+unit: measure-test logic-test model-test bench-test
 
 signoff: all
 	@echo "--- signoff/pending"
@@ -38,12 +38,20 @@ line-tt: all
 	$(SIGNOFF) sim signoff/mdll.toml line --corner tt
 
 # Design studies (benches/study.toml; no row reads them and CI does not run them): stage delay
-# and side skew for every band at each corner, and the fastest band's load split at ss.
+# and side skew for every band at each corner, the fastest band's load split at ss, and its cost
+# of wire on each node kind at ss.
 stage-study: all
 	for corner in tt ss ff; do $(SIGNOFF) sim benches/study.toml stage --corner $$corner || exit 1; done
 
 stage-loads: all
 	$(SIGNOFF) sim benches/study.toml stage_loads --corner ss
+
+stage-wires: all
+	$(SIGNOFF) sim benches/study.toml stage_wires --corner ss
+
+# The benches' own measurements (no simulator runs).
+bench-test:
+	python3 tests/benches/test_stage_wires.py
 
 clean:
 	rm -rf build
