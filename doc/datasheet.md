@@ -120,6 +120,48 @@ circuits, logic and loop benches are those of CI's run: the whole transistor dec
 The deterministic jitter of these runs is a noiseless transient's time-interval error, not
 random jitter.
 
+### The stage's wire at ss
+
+Cost of wire to the fastest band (band 0, F 0) at ss: the stage deck's ring of the line with
+kit capacitance (sky130_fd_pr__cap_mim_m3_1 to vss) added on both sides of every stage, one
+node kind at a time (schematic; `make stage-wires`, which runs `signoff sim benches/study.toml
+stage_wires --corner ss`, on commit b6e1c3e; 6.2 CPU-minutes for ten rings). The bench measures
+each capacitor's fF at the corner in a check deck of its own (AC, 1 MHz): at ss the kit
+capacitor gives 2.23 fF/um^2 with each edge grown by 0.245 um, so a 1 um square is 3.46 fF and
+a 0.5 um square 1.24 fF (2.65 and 0.85 fF at tt). The schematic's wire estimates therefore
+carry 6.91 fF on each ring node at ss (3.46 in the stage and 3.46 in the line), 1.24 fF on the
+mux node and none on y. Each added capacitor is a square sized to its fF from that fit and
+measured again (within 0.1 %).
+
+| node, both sides of every stage | fF added | stage delay | slope |
+|---|---|---|---|
+| none (full ring) | 0 | 160.58 ps | |
+| out, outb (the ring node, with the abutment to the next stage's mux) | 2 / 4 / 6 | 161.88 / 163.21 / 164.50 ps | 0.65 ps/fF |
+| ya, yb (inner node) | 1 / 2 | 161.94 / 163.29 ps | 1.35 ps/fF |
+| ma, mb (mux node) | 1 / 2 | 162.47 / 164.46 ps | 1.94 ps/fF |
+
+The slope is the least-squares line through the full ring and the node's points; every point
+lies on it within 0.04 ps. Per fF, the mux node costs three times the output and y twice; the
+2.3 ps per fF of the revision-4 plan study counted the inner nodes' capacitance with the
+output's (its 2 fF on the output with 1 fF on y and on the mux node comes to 4.6 ps by these
+slopes, as it measured: 166.7 against 162.1 ps).
+
+The planned wiring (architecture, section 8, Wiring budget: 6 fF on each output with the
+abutment to the next stage's mux counted, 1.5 fF on the mux node, 1 fF on y), in two readings.
+This ring reads 160.58 ps where the line bench reads 162.1 to 162.7 ps (architecture, section
+8; 162.7 ps in the block figures, d995ee2), so the increment is also carried to the line
+bench's slower figure:
+
+| planned wiring | stage delay (ring) | increment | on the line bench's 162.7 ps | against stage_fast, 168.9 ps |
+|---|---|---|---|---|
+| in place of the schematic's estimates (the extracted stage loses them) | 161.85 ps | +1.27 ps | 164.0 ps | 4.9 ps to spare |
+| on top of the estimates | 168.75 ps | +8.17 ps | 170.9 ps | 2.0 ps over |
+
+The slopes predict both increments within 0.02 ps (in place: -0.91 fF on the output, +0.26 fF
+on the mux node, +1 fF on y). By the slopes, with 1.5 fF on the mux node and 1 fF on y, the
+line bench's figure reaches 168.9 ps at about 13.5 fF of wire on each output (past the
+largest point run, 12.9 fF).
+
 ## Revision 3: the stage and its loads
 
 Revision 3 moves the keepers' gates onto a keeper driver, takes the detector's and selgen's
@@ -278,7 +320,8 @@ against the 180 CPU-minutes CI may use: the loop 144.9 (46.5, 38.7 and 59.7 at t
 its own count, against 25), the line 54.8 (12.2, 12.0 and 30.6, against 10), the faults 5.3. The
 same line bench took 8.7, 8.3 and 23.3 CPU-minutes in development runs with fewer runs side by
 side; CI's nine benches share eight cores, and CPU time grows with the load. The stage studies
-(`make stage-study`, `make stage-loads`) are not run by CI. notes/failures.md records the
+(`make stage-study`, `make stage-loads`, `make stage-wires`) are not run by CI.
+notes/failures.md records the
 attempts and why the loop run stays over (signoff/pending, ci_cpu).
 
 ## Plots
