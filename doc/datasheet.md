@@ -321,8 +321,7 @@ its own count, against 25), the line 54.8 (12.2, 12.0 and 30.6, against 10), the
 same line bench took 8.7, 8.3 and 23.3 CPU-minutes in development runs with fewer runs side by
 side; CI's nine benches share eight cores, and CPU time grows with the load. The stage studies
 (`make stage-study`, `make stage-loads`, `make stage-wires`) are not run by CI.
-notes/failures.md records the
-attempts and why the loop run stays over (signoff/pending, ci_cpu).
+notes/failures.md records the attempts and why the loop run stays over (signoff/pending, ci_cpu).
 
 ## Plots
 
