@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 
-.PHONY: all test unit loop-tt loop-full model-tt line-tt stage-study stage-loads signoff pending clean
+.PHONY: all test unit loop-tt loop-full model-tt line-tt stage-study stage-loads side-skew signoff pending clean
 
 all: measure logic model
 
@@ -44,6 +44,11 @@ stage-study: all
 
 stage-loads: all
 	$(SIGNOFF) sim benches/study.toml stage_loads --corner ss
+
+# Side skew of the free ring at each corner's 640 MHz code, for the stage as drawn and for
+# variants of its cross pair and n keepers, with the tight range end (band 0 at ss, band 15 at ff)
+side-skew: all
+	for corner in tt ss ff; do $(SIGNOFF) sim benches/study.toml side_skew --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -45,11 +45,13 @@ LANES = 0
 PROBES = ["v(t1)", "v(s1)", "v(s4)", "v(s4b)", "v(ph0)"]
 
 
-def ring_deck(run, name, schedule, stop, vdd, probes, lanes=(), step=STEP_TRACK, temp=None, uic=True):
+def ring_deck(run, name, schedule, stop, vdd, probes, lanes=(), step=STEP_TRACK, temp=None, uic=True,
+              behavioural=(), parts=()):
     """The ring (line with its taps and tap copies, eight phase buffers) kicked by a reference
     pulse pair through kit buffers, its codes stepped through kit inverters by schedule
-    [(time, band, F)]; lane loads on the phases listed in lanes."""
-    lines = [f"* ring {name}", *includes(run)]
+    [(time, band, F)]; lane loads on the phases listed in lanes. A study's variant of a cell is
+    one of parts, with the cell's name in behavioural (left out of the cells' netlist)."""
+    lines = [f"* ring {name}", *includes(run, behavioural, parts)]
     if temp is not None:
         # after the header's own .temp: ngspice takes the last
         lines.append(f".temp {temp:g}")
