@@ -829,3 +829,14 @@ development runs before cda076d).
   period inside one (clamp cases, -50 mV with +20 K while parked, the hop from band 13) has no
   band; the logic moves bands and recounts, and the cases stay listed misses of logic_bench and
   relock until the stage revision closes the gaps (band_overlap).
+
+## Stage revision 4: side skew
+
+- *n keepers 1.1x to centre the ring's side skew.* S_rise (s4b's rising crossing less s4's
+  falling one, free ring at the 640 MHz codes) is +16.8 ps at tt, +34.0 at ss and -38.3 at ff;
+  1.1 times both n devices of every keeper stack brought tt to +0.6 ps but ss only to +29.2, and
+  at ff the ring ran 16 % slower at its code with S_rise -104.6 ps, band 15 at 362.9 ps a stage
+  (267.5 drawn) with S_rise -472 ps. Cause: the keepers shift S by their strength at the band in
+  use, not with temperature; ss's code (band 4) has one n keeper on, while ff's bands hold the n
+  keepers near their latch point. Fix: not taken; the cross pair cuts S at every corner (2x:
+  +10.7, +15.0, -13.5 ps, the fastest band at ss 167.60 ps a stage against 168.9).
