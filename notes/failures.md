@@ -944,3 +944,17 @@ A third way was considered and not built: stage 0's side b keeps its feedback pa
 side a is injected and the ring's own pair sets side b. The pair skews then no longer meet, but
 the injection re-times the ring only in part (the cross pair holds s1 back by s1b's own edge),
 which the loop model's full re-timing and the plan's d_inj do not describe.
+
+**The ring's side skew against its cross pair and keepers** (free ring of the line at each
+corner's 640 MHz code, `make side-skew`, commit 75375f3; it reads the loop's S within 0.3 ps).
+S_rise (s4b's rising crossing less s4's falling one) is +16.8 / +34.0 / -38.3 ps at tt / ss / ff
+and S_fall its negative: the offset is between the rising and the falling edges, not between
+the sides. The cross pair 1.5 times (4.5/2.25 um) reads +12.7 / +21.3 / -21.5 ps for 3.6 ps a
+stage more at ss band 0 (163.8 against 160.1 ps on this ring), twice (6.0/3.0 um) +10.7 / +15.0
+/ -13.5 ps for 7.5 ps more (167.6 ps), leaving no room for the planned wiring. The n keepers
+1.1 times brought tt to +0.6 ps but ss only to +29.2, and at ff the ring ran 16 % slower at its
+code with S_rise -104.6 ps, band 15 at 362.9 ps a stage (267.5 as drawn) with S_rise -472 ps:
+the keepers shift S by their strength at the band in use, not with temperature (ss's band 4
+has one n keeper on, while ff's bands hold the n keepers near their latch point). Neither is
+taken: the cross pair halves the largest skew at most within the room there is, and the
+keepers cannot follow temperature.
