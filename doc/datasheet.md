@@ -120,6 +120,31 @@ circuits, logic and loop benches are those of CI's run: the whole transistor dec
 The deterministic jitter of these runs is a noiseless transient's time-interval error, not
 random jitter.
 
+### The injection, cycle by cycle
+
+Read from the transistor run's waveforms of CI's run of ad02ff6 (closedloop.dat of the loop
+bench at each corner: rising crossings of VDD/2 on s4b, s1 and the phase buffer outputs after
+300 ns, each s4b edge numbered by the cycles since the last one that came with the select
+high; schematic). The window cycle is the one whose own edge meets the open window.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| s4b's edge in the window cycle against the free cycles (from ph6) | -9.2 ps | -8.8 ps | -8.4 ps |
+| s4b to ph7 in the window cycle against the free cycles | -4.3 ps | -5.2 ps | -1.8 ps |
+| ph6 to ph7, window cycle / free cycles | 184.4 / 197.6 ps | 183.6 / 197.4 ps | 186.7 / 197.2 ps |
+| s4b to s1, window cycle (the injected edge) / free cycles | 200.4 / 195.8 ps | 214.2 / 195.3 ps | 181.8 / 195.7 ps |
+| the ring's side skew, s4b rising less s4 falling (free cycles) | +17.1 ps | +33.7 ps | -38.3 ps |
+| the reference pair, refp rising less refn falling (window cycles) | -8.5 ps | -19.9 ps | +0.7 ps |
+
+ph7 is the tap of s4b, and its rising edge is the one that meets the open window, so the
+window cycle's early s4b (stage 0's feedback pass is off while the select is high, so s4b no
+longer drives the mux node behind it) and the detector's kickback on t4b show on ph7 alone. The
+reference path reaches s1 later than an own edge at tt and ss and earlier at ff, by 0.35 to 0.57
+of the difference between the reference pair's skew and the ring's own: side b's injected edge
+comes late or early against the edge it replaces and drags s1 through stage 0's cross pair.
+The causes, the attempts on them and what they leave are in notes/failures.md (stage revision
+4) and doc/design_review.rst (R16, R17).
+
 ### The stage's wire at ss
 
 Cost of wire to the fastest band (band 0, F 0) at ss: the stage deck's ring of the line with
@@ -161,6 +186,48 @@ The slopes predict both increments within 0.02 ps (in place: -0.91 fF on the out
 on the mux node, +1 fF on y). By the slopes, with 1.5 fF on the mux node and 1 fF on y, the
 line bench's figure reaches 168.9 ps at about 13.5 fF of wire on each output (past the
 largest point run, 12.9 fF).
+
+### Side skew of the free ring at 640 MHz (study)
+
+S_rise is the time from s4's falling crossing of VDD/2 to s4b's rising one, S_fall from s4's
+rising crossing to s4b's falling one, each the mean over eight read cycles after three settling
+ones, in the loop benches' free ring (line with tap buffers, window taps and tap-load copies,
+phase buffers, the closed loop's step limit of 17.36 ps) at the code the closed loop held at
+640 MHz in CI's run of ad02ff6. Schematic; `make side-skew`, which runs `signoff sim
+benches/study.toml side_skew --corner C` at tt, ss and ff, on commit 75375f3; 17.7 CPU-minutes
+(tt 3.0, ss 4.4, ff 10.4). The variants' stages are written into the run folder; the tree's stage
+is the drawn one.
+
+The drawn ring's S_rise is +16.8 ps at tt, +34.0 at ss and -38.3 at ff, against +17.1, +34.0
+and -38.3 in the closed loop's cycles away from the injection in the same CI run (its last 30 %;
+the injected cycle reads +16.8, +31.2 and -36.8): the free ring gives the loop's S within
+0.3 ps. In every case S_fall is -S_rise within 0.2 ps, and s1/s1b read within 1.2 ps of s4/s4b
+for the drawn ring at the 640 MHz codes (within 2.1 ps in every case): the offset lies between
+the rising and the falling edges, not between the sides (at tt and ss each rising edge comes S
+after the falling edge it pairs with; at ff, before it). Per-cycle S settles within the three
+settling cycles (second half of the read less its first half: at most 0.15 ps).
+
+| stage | tt, band 10 F 175: period, S_rise / S_fall | ss, band 4 F 325 | ff, band 13 F 72 | ss, band 0 F 0: stage delay | ff, band 15 F 0: stage delay, S_rise |
+|---|---|---|---|---|---|
+| drawn (cross pair 3.0/1.5 um) | 1563.9 ps, +16.8 / -16.8 ps | 1561.4 ps, +34.0 / -34.0 ps | 1565.3 ps, -38.3 / +38.3 ps | 160.14 ps | 267.5 ps, -113.9 ps |
+| cross pair 1.5x (4.5/2.25 um) | 1606.8, +12.7 / -12.7 | 1595.4, +21.3 / -21.4 | 1619.4, -21.5 / +21.5 | 163.77 (+3.63) | 280.6, -64.9 |
+| cross pair 2x (6.0/3.0 um) | 1657.4, +10.7 / -10.6 | 1633.6, +15.0 / -15.1 | 1691.1, -13.5 / +13.5 | 167.60 (+7.46) | 299.7, -42.6 |
+| n keepers 1.1x (both devices of each stack) | 1619.9, +0.6 / -0.6 | 1573.9, +29.2 / -29.2 | 1816.2, -104.6 / +104.7 | 160.57 (+0.43) | 362.9, -472.2 |
+
+The cross pair shrinks S at every corner, most where it is largest: at 2x the largest |S| at the
+640 MHz codes is 15.0 ps (ss) against 38.3 (ff), and the fastest band at ss runs 167.60 ps a
+stage, 1.3 ps inside the 168.9 ps the drawn stage may take there; at 1.5x, 21.5 ps and 163.77 ps.
+Both slow the ring at the same code (2x: +6.0 % at tt, +4.6 % at ss, +8.0 % at ff), so the loop
+would hold other codes, where S differs (at ss it grows with the band: +3.5 ps at band 0, +34.0
+at band 4); the table reads every variant at the drawn ring's codes. The 160.14 ps of the drawn
+ring's fastest band is read at the closed loop's step; the stage deck, at 50 steps a period,
+reads 161.4 ps. A uniform keeper balance moves S by the keepers' strength at the band, not by
+temperature: n keepers 1.1x centre tt (+0.6 ps) but move ss, where band 4 has a single n keeper
+on, by only 4.8 ps, and at ff, whose bands hold the n keepers near their latch point, they slow
+the 640 MHz code by 16 % and band 15 to 362.9 ps a stage with S_rise -472 ps (notes/failures.md,
+stage revision 4). The other direction loses range at ff: the stage's sizing comments
+record band 15 at 223 ps a stage there for 0.9 of the n widths (286 ps for 1.0 then, 267.5 ps
+now), 560 MHz against range_low's 540 MHz.
 
 ## Revision 3: the stage and its loads
 
@@ -225,48 +292,6 @@ line outside CI on the netlists of commit bfc7013; run once and recorded). Every
 |---|---|---|
 | slow and cold: ss devices, -40 C, 1.71 V | 154.3 ps, skew -66.5 ps | 453.1 ps, skew +270.5 ps |
 | fast and hot at low supply: ff devices, 125 C, 1.71 V | 118.6 ps, skew +7.3 ps | 330.9 ps, skew -97.8 ps |
-
-### Side skew of the free ring at 640 MHz (study)
-
-S_rise is the time from s4's falling crossing of VDD/2 to s4b's rising one, S_fall from s4's
-rising crossing to s4b's falling one, each the mean over eight read cycles after three settling
-ones, in the loop benches' free ring (line with tap buffers, window taps and tap-load copies,
-phase buffers, the closed loop's step limit of 17.36 ps) at the code the closed loop held at
-640 MHz in CI's run of ad02ff6. Schematic; `make side-skew`, which runs `signoff sim
-benches/study.toml side_skew --corner C` at tt, ss and ff, on commit 75375f3; 17.7 CPU-minutes
-(tt 3.0, ss 4.4, ff 10.4). The variants' stages are written into the run folder; the tree's stage
-is the drawn one.
-
-The drawn ring's S_rise is +16.8 ps at tt, +34.0 at ss and -38.3 at ff, against +17.1, +34.0
-and -38.3 in the closed loop's cycles away from the injection in the same CI run (its last 30 %;
-the injected cycle reads +16.8, +31.2 and -36.8): the free ring gives the loop's S within
-0.3 ps. In every case S_fall is -S_rise within 0.2 ps, and s1/s1b read within 1.2 ps of s4/s4b
-for the drawn ring at the 640 MHz codes (within 2.1 ps in every case): the offset lies between
-the rising and the falling edges, not between the sides (at tt and ss each rising edge comes S
-after the falling edge it pairs with; at ff, before it). Per-cycle S settles within the three
-settling cycles (second half of the read less its first half: at most 0.15 ps).
-
-| stage | tt, band 10 F 175: period, S_rise / S_fall | ss, band 4 F 325 | ff, band 13 F 72 | ss, band 0 F 0: stage delay | ff, band 15 F 0: stage delay, S_rise |
-|---|---|---|---|---|---|
-| drawn (cross pair 3.0/1.5 um) | 1563.9 ps, +16.8 / -16.8 ps | 1561.4 ps, +34.0 / -34.0 ps | 1565.3 ps, -38.3 / +38.3 ps | 160.14 ps | 267.5 ps, -113.9 ps |
-| cross pair 1.5x (4.5/2.25 um) | 1606.8, +12.7 / -12.7 | 1595.4, +21.3 / -21.4 | 1619.4, -21.5 / +21.5 | 163.77 (+3.63) | 280.6, -64.9 |
-| cross pair 2x (6.0/3.0 um) | 1657.4, +10.7 / -10.6 | 1633.6, +15.0 / -15.1 | 1691.1, -13.5 / +13.5 | 167.60 (+7.46) | 299.7, -42.6 |
-| n keepers 1.1x (both devices of each stack) | 1619.9, +0.6 / -0.6 | 1573.9, +29.2 / -29.2 | 1816.2, -104.6 / +104.7 | 160.57 (+0.43) | 362.9, -472.2 |
-
-The cross pair shrinks S at every corner, most where it is largest: at 2x the largest |S| at the
-640 MHz codes is 15.0 ps (ss) against 38.3 (ff), and the fastest band at ss runs 167.60 ps a
-stage, 1.3 ps inside the 168.9 ps the drawn stage may take there; at 1.5x, 21.5 ps and 163.77 ps.
-Both slow the ring at the same code (2x: +6.0 % at tt, +4.6 % at ss, +8.0 % at ff), so the loop
-would hold other codes, where S differs (at ss it grows with the band: +3.5 ps at band 0, +34.0
-at band 4); the table reads every variant at the drawn ring's codes. The 160.14 ps of the drawn
-ring's fastest band is read at the closed loop's step; the stage deck, at 50 steps a period,
-reads 161.4 ps. A uniform keeper balance moves S by the keepers' strength at the band, not by
-temperature: n keepers 1.1x centre tt (+0.6 ps) but move ss, where band 4 has a single n keeper
-on, by only 4.8 ps, and at ff, whose bands hold the n keepers near their latch point, they slow
-the 640 MHz code by 16 % and band 15 to 362.9 ps a stage with S_rise -472 ps (Design failures,
-Stage revision 4: side skew). The other direction loses range at ff: the stage's sizing comments
-record band 15 at 223 ps a stage there for 0.9 of the n widths (286 ps for 1.0 then, 267.5 ps
-now), 560 MHz against range_low's 540 MHz.
 
 ## Rows of the specification
 
