@@ -315,7 +315,10 @@ schematics with estimated wire loads; each names the run that printed it.
      - open: s4b comes 9.2, 8.8 and 8.4 ps early and ph7's tap path is 4.3, 5.2 and 1.8 ps
        faster in the window cycle at tt, ss and ff (CI's run of ad02ff6); ph7's interval from
        ph6 reads 184.4, 183.6 and 186.7 ps there against about 197 ps; at tt mean e + d_inj is
-       +0.1 ps while the pull reads +7.1 ps
+       +0.1 ps while the pull reads +7.1 ps. With the dummy passes (study branch rev4-muxdum,
+       development run at tt only) both steps go, ph7's TIE reads 8.09 ps among 7.66 to 8.96,
+       det_jitter 8.96 ps, and the pull -7.42 ps; the selgen bench's typed codes must follow
+       the slower ring before it is merged
    * - R17 the injected pair does not cross as the ring's own pair does
      - high
      - open: the ring's side skew (s4b rising against s4 falling) is +17.1, +33.7 and -38.3 ps at

@@ -958,3 +958,25 @@ the keepers shift S by their strength at the band in use, not with temperature (
 has one n keeper on, while ff's bands hold the n keepers near their latch point). Neither is
 taken: the cross pair halves the largest skew at most within the room there is, and the
 keepers cannot follow temperature.
+
+**The window's load step held by a mirrored pass** (attempt 2 on det_jitter, study branch
+rev4-muxdum, commit 750c0bd there; development run `signoff sim signoff/mdll.toml loop --corner
+tt`). A leaf muxdum on s4 and s4b (a pass as stage 0's feedback pass but on while the select is
+high, into a copy of the mux node: a second pass's junctions, the stage's input inverter
+7.5/3.2 um, the mux node's wire; the copy held at vss on s4b and vdd on s4 while the select is
+low, the levels those nodes have when a window opens) and a leaf passdum (an off pass's
+junctions) on the other six ring nodes, so the eight stages stay equal. At tt the transistor run
+locked from F 69 at F 81.0 (the added junctions slow the ring: the 640 MHz code moved from
+F 174 to F 96 in band 10), mean e +2.43 ps, and the worst phase's TIE fell from 17.80 to 8.96 ps,
+ph7 reading 8.09 ps among ph0 to ph6's 7.66 to 8.96; power 11.676 mW (11.701 without). Read
+cycle by cycle as above: s4b in the window cycle now comes 1.7 ps late against ph6 (9.2 ps
+early before), and s4b to ph7 is 224.77 against 224.75 ps, so the tap path's step went with the
+load step: both parts of ph7's excess were the load step. The pull turned from +7.12 to -7.42
+ps: with s4b on time, the injected edge's own excess (s4b to s1 in the window cycle 203.2
+against 195.4 ps, mean e +2.4 ps) is left, which is the pair mismatch (R17). model_agreement
+read 793 % there: the transistor run's first window came within 1.5 ps of its locked mean, so
+the relative figure divides by almost nothing (the model read -13.1 ps). Not merged yet: the
+selgen bench runs the ring at codes and ring periods typed for the present ring (ff band 13,
+F 43), and with the slower ring its on-time case came 142 ps early at ff (window_close read
+129 ps); its codes must first come from the bench's own run (bench_chain_loads), and the loop
+at ss and ff, the line's range at ss and the detector bench's chain want the same loads.
