@@ -980,3 +980,27 @@ selgen bench runs the ring at codes and ring periods typed for the present ring 
 F 43), and with the slower ring its on-time case came 142 ps early at ff (window_close read
 129 ps); its codes must first come from the bench's own run (bench_chain_loads), and the loop
 at ss and ff, the line's range at ss and the detector bench's chain want the same loads.
+
+**The selgen bench's operating point at ff.** At ff the bench reaches its operating point only
+by ngspice's transient start (Newton, both gmin steppings and source stepping fail), and the
+sign-off notes it. No node of selgen floats: with the bench's reset inputs every gate output
+has a channel to a rail (only 19 nodes inside series stacks sit between off devices), and
+100 MOhm to 100 TOhm from every node to ground leaves selgen alone, and the line alone, failing
+as before. The cause is the kit's nfet at the cold corner: one nfet_01v8 (l 0.15 um, w 0.84 to
+8 um) on against a 100 kOhm resistor fails direct Newton at ff from -20 C down and converges at
+0 C (widths 0.42 and 0.6 um and l 0.5 um converge; the lvt nfet fails from 0.6 um; no pfet
+fails), and no iteration limit, gmin, tolerance, solver or compatibility setting moves it; so
+every block (selgen, a stage, the line, div8, the detector) fails Newton alone at ff -40 C, and
+selgen alone converges at ff 27 C. Diagnosis decks of the bench's ff deck (development runs of
+0c4ae88; about 110 CPU-minutes). What the start does move is the line's off tri-state units,
+which float their output and inner nodes by design: from the DC point (source stepping with the
+core's nets set to their reset levels) the leads read 9 to 16 ps higher, the window's close
+9.5 ps shorter and the edge latch 3.8 ps slower than from the transient start, all of it from
+106 line nodes (set to their DC values, they alone turn one result into the other within
+0.2 ps), and the detector's NOR latch starts at its balance (0.89 V), which no real start gives.
+Nodesets of every node (809) or of the 368 low ones let Newton converge directly; of the 26
+core nets at reset levels, source stepping; but the last lands on that DC point. Not changed:
+the transient start is kept and the bench's deck says why; an off tri-state unit's floating
+nodes are the stage revision's (fine_step). The loop bench's core run at ff reaches its
+operating point by source stepping, so its start differs from the selgen bench's, which by the
+figures above could move selgen's ff times by up to 16 ps between the two (not run).
