@@ -52,27 +52,27 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 
 | row | limit | tt | ss | ff | bench (source) |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 393.5 MHz | 279.8 MHz | 422.3 MHz | line (schematic) |
-| range_high | at least 740 MHz | 1028 MHz | 770.9 MHz | 1360 MHz | line (schematic) |
-| band_overlap | at least 3 % | -1.09 %, missed | -3.54 %, missed | -7.17 %, missed | line (schematic) |
-| fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
+| range_low | at most 540 MHz | 393.9 MHz | 279.7 MHz | 422.5 MHz | line (schematic) |
+| range_high | at least 740 MHz | 1028 MHz | 770.7 MHz | 1360 MHz | line (schematic) |
+| band_overlap | at least 3 % | -1.24 %, missed | -3.52 %, missed | -7.29 %, missed | line (schematic) |
+| fine_step (project row) | at most 1.5 mean steps | 3.59, missed | 5.13, missed | 1.64, missed | line (schematic) |
 | lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
 | lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
-| det_jitter | at most 25 ps | 17.6 ps | 25.6 ps, missed | 40.7 ps, missed | loop, transistor run (schematic) |
-| injection_pull (project row) | within +-5 ps | +7.1 ps, missed | -9.4 ps, missed | +42.2 ps, missed | loop, transistor run (schematic) |
-| power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
-| rand_jitter | at most 10 ps | 1.96 ps | 3.13 ps | 1.38 ps | model (estimate from simulated sensitivities) |
-| loop_bandwidth | at most 4 MHz | 2.51 MHz | 1.95 MHz | 3.56 MHz | model |
-| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 2.51 MHz | | | model (the model fault's row) |
-| model_agreement | within 20 % | 27.2 %, missed | 40.7 %, missed | 83.9 %, missed | loop (model against the transistor run) |
-| window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
-| window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
-| window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |
-| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
+| det_jitter | at most 25 ps | 17.8 ps | 26.4 ps, missed | 41.7 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +7.1 ps, missed | -10.1 ps, missed | +43.7 ps, missed | loop, transistor run (schematic) |
+| power | at most 12 mW at tt | 11.70 mW | | | loop, transistor run (schematic) |
+| rand_jitter | at most 10 ps | 2.07 ps | 3.16 ps | 1.42 ps | model (estimate from simulated sensitivities) |
+| loop_bandwidth | at most 4 MHz | 3.82 MHz | 2.10 MHz | 3.69 MHz | model |
+| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 3.82 MHz | | | model (the model fault's row) |
+| model_agreement | within 20 % | 7.4 % | 41.0 %, missed | 41.5 %, missed | loop (model against the transistor run) |
+| window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 139.9 ps | selgen (schematic) |
+| window_close (project row) | 250 to 450 ps | 357.0 ps | 413.8 ps | 316.9 ps | selgen (schematic) |
+| window_timeout (project row) | 250 to 650 ps | 424.4 ps | 601.3 ps | 283.6 ps | selgen (schematic) |
+| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.1 % | selgen (schematic) |
 | cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| relock | at most 20 us | 15.9 us | 15.5 us | 100 (one case does not relock: band gap), missed | model (events) |
-| min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.2 %, missed | model (events) |
+| relock | at most 20 us | 15.6 us | 15.9 us | 100 (one case does not relock: band gap), missed | model (events) |
+| min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.0 %, missed | model (events) |
 | logic_bench_tt (project row) | 0 failures at tt's parameters | 0 of 32 | | | logic (the logic fault's row) |
 | logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters of CI's run of 55afccf) |
 | phase_spacing, flow rows | | not built yet | | | |

@@ -14,9 +14,11 @@ block is drawn yet, so there are no extracted figures. Corners: tt (tt, 1.80 V, 
 
 ### Model bench
 
-The model bench in CI's run of ad02ff6 (`signoff sim signoff/mdll.toml model --corner C`, make
-model-tt at tt, runs the same bench alone; CI's runs of 42cae22 and 6bff903 printed the same
-figures, its decks then running one after another). Every figure is the
+The model bench in CI's run of 5943fb2 (`signoff sim signoff/mdll.toml model --corner C`, make
+model-tt at tt, runs the same bench alone). Since CI's run of ad02ff6 the detector's replica
+input (bbpd_pass, also on every tap as its copy) copies the stage's input inverter of today, and
+with it the curve's points near the 640 MHz code moved by 0.2 to 0.6 ps; loop_bandwidth at tt
+moved from 2.51 to 3.82 MHz (below). Every figure is the
 model's, on parameters the bench measured on the schematic in its own run folder. Random jitter
 is an estimate from simulated sensitivities (the ISF of the stage's output and inner node from
 small charge kicks, device noise from .noise at the cycle's bias points, the buffers' and the
@@ -25,35 +27,37 @@ the noiseless run's tones removed; it is not a noise simulation of the transisto
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rand_jitter, rms, 100 kHz to 40 MHz (limit 10 ps) | 1.96 ps | 3.13 ps | 1.38 ps |
-| of it: ring / reference buffer / phase buffer / detector / dither | 0.46 / 0.55 / 1.87 / 0.38 / 0.33 ps | 0.43 / 0.92 / 3.01 / 0.40 / 0.47 ps | 0.88 / 0.60 / 1.02 / 0.59 / 0.59 ps |
-| loop_bandwidth, the integral loop's (limit 4 MHz) | 2.51 MHz | 1.95 MHz | 3.56 MHz |
+| rand_jitter, rms, 100 kHz to 40 MHz (limit 10 ps) | 2.07 ps | 3.16 ps | 1.42 ps |
+| of it: ring / reference buffer / phase buffer / detector / dither | 0.75 / 0.83 / 1.87 / 0.71 / 0.73 ps | 0.47 / 0.92 / 3.02 / 0.44 / 0.43 ps | 0.89 / 0.65 / 1.04 / 0.64 / 0.78 ps |
+| loop_bandwidth, the integral loop's (limit 4 MHz) | 3.82 MHz | 2.10 MHz | 3.69 MHz |
 | the injection's zero-order hold, printed beside it (R12) | 35.4 MHz | 35.4 MHz | 35.4 MHz |
-| model's noiseless run: locked / balance F / TIE p-p / injection pull | 1 / 171.0 / 8.2 ps / +7.1 ps | 1 / 313.4 / 26.6 ps / -27.3 ps | 1 / 73.8 / 34.6 ps / +38.1 ps |
-| CPU time of the bench (its own count, eight benches side by side) | 22.7 min | 36.8 min | 48.2 min |
+| model's noiseless run: locked / balance F / TIE p-p / injection pull | 1 / 171.3 / 8.9 ps / +6.9 ps | 1 / 314.6 / 24.2 ps / -25.6 ps | 1 / 73.1 / 35.2 ps / +35.4 ps |
+| CPU time of the bench (its own count, eight benches side by side) | 36.3 min | 44.4 min | 48.3 min |
 
 The model's parameters as the bench measured them (schematic, same runs):
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | 640 MHz code (ring search) | band 10 | band 4 | band 13 |
-| d_inj, injected edge against an own edge at the mux | -4.22 ps | -27.10 ps | +19.12 ps |
-| the cycle after an injection, against a free cycle | -6.23 ps | +10.40 ps | -20.60 ps |
-| first period after an unpark, excess | +6.83 ps | +86.56 ps | +0.20 ps |
-| detector's zero | -4.41 ps | -10.53 ps | +2.09 ps |
-| detector's input-referred noise | 0.70 ps | 0.64 ps | 0.72 ps |
-| window: opening lead / close / timeout | 121.1 / 306.5 / 424.2 ps | 105.1 / 364.4 / 601.3 ps | 141.1 / 254.5 / 280.9 ps |
-| tap buffer / div8 / logic clock / phase buffer delays | 115 / 293 / 562 / 222 ps | 141 / 400 / 646 / 279 ps | 96 / 219 / 517 / 179 ps |
-| supply and temperature sensitivity of the period | -1222 ps/V, +0.78 ps/K | -1358 ps/V, +0.77 ps/K | -1187 ps/V, -1.37 ps/K |
-| white jitter of a stage traversal | 0.067 ps | 0.051 ps | 0.158 ps |
-| flicker of the fractional period, h (S_y = h/f) | 8.8e-11 | 6.8e-11 | 2.2e-11 |
-| reference buffer / phase buffer additive jitter | 0.51 / 5.09 ps | 0.94 / 8.18 ps | 0.26 / 2.80 ps |
-| ISF runs (output node / inner node) | spread kicks / spread kicks | own copies / own copies | own copies / own copies |
+| d_inj, injected edge against an own edge at the mux | -4.20 ps | -26.50 ps | +19.11 ps |
+| the cycle after an injection, against a free cycle | -6.27 ps | +9.60 ps | -20.27 ps |
+| first period after an unpark, excess | +6.99 ps | +83.93 ps | +0.11 ps |
+| detector's zero | -4.77 ps | -10.84 ps | +2.10 ps |
+| detector's input-referred noise | 0.72 ps | 0.66 ps | 0.74 ps |
+| window: opening lead / close / timeout | 121.1 / 306.7 / 424.3 ps | 105.0 / 363.6 / 601.1 ps | 141.1 / 254.6 / 280.9 ps |
+| tap buffer / div8 / logic clock / phase buffer delays | 115 / 294 / 562 / 223 ps | 142 / 400 / 646 / 280 ps | 97 / 220 / 517 / 180 ps |
+| supply and temperature sensitivity of the period | -1222 ps/V, +0.81 ps/K | -1358 ps/V, +0.77 ps/K | -1188 ps/V, -1.38 ps/K |
+| white jitter of a stage traversal | 0.066 ps | 0.051 ps | 0.148 ps |
+| flicker of the fractional period, h (S_y = h/f) | 8.6e-11 | 6.6e-11 | 2.9e-11 |
+| reference buffer / phase buffer additive jitter | 0.51 / 5.11 ps | 0.94 / 8.25 ps | 0.26 / 2.84 ps |
+| ISF runs (output node / inner node) | own copies / spread kicks | own copies / own copies | own copies / spread kicks |
 
 The phase buffer's figure is an upper estimate: its .noise is integrated over 1 kHz to 10 GHz.
-At ss and ff the spread kicks (all in one kicked copy, half a period apart) failed the ISF's own
-linearity check (6.1 and 8.2 % on the output node, 10.1 and 5.2 % on the inner node, against
-5 %), and the bench ran each kick in a ring copy of its own (then 0.13 and 0.11 %, 2.7 and 0.6 %). At ff the free ring's cycle is unstable
+In this run the spread kicks (all in one kicked copy, half a period apart) failed the ISF's own
+linearity check on the output node at every corner (7.5, 7.3 and 11.0 % at tt, ss and ff,
+against 5 %; at tt the output node passed in CI's run of ad02ff6) and on the inner node at ss
+(13.1 %), and the bench ran those kicks each in a ring copy of its own (then 0.07, 0.16 and
+0.12 % on the output node, 1.27 % on the inner node at ss). At ff the free ring's cycle is unstable
 in one direction: the difference a kick makes grows about 7 % a period, so the figure at ff
 leaves out that growth between injections (notes/failures.md; signoff/pending, ring_mode_ff).
 
@@ -69,30 +73,33 @@ measurements, a short park whose first three parked clk_div edges pass on a refe
 times its rate (the ring stands still; the last parked edge and the unpark come on 80 MHz edges),
 the lock count register at 8, and ten windows at the locked Ki past the flag. det_jitter, power,
 mean e, d_inj and the injection pull come from the transistor run's flagged windows. Figures
-from CI's run of ad02ff6 (schematic; each figure names its run).
+from CI's run of 5943fb2 (schematic; each figure names its run); the development runs of
+dd6d33c, the same circuits, printed the same transistor-run figures.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| settle run: locked / F start / balance / e at the first window / mean e | 1 / 155 / 170.4 / -23.1 ps / +3.68 ps | 1 / 297 / 314.0 / -30.3 ps / +11.76 ps | 1 / 58 / 72.3 / -36.4 ps / -7.38 ps |
-| transistor run: locked / F start / balance / step / flag at window | 1 / 163 / 175.5 / -12.5 LSB / 19 | 1 / 305 / 324.5 / -19.5 LSB / 29 | 1 / 66 / 71.5 / -5.5 LSB / 14 |
-| transistor run: worst phase's TIE, flagged windows (det_jitter) | 17.6 ps (ph7; ph0 to ph6 9.6 to 11.8) | 25.6 ps (ph7; 8.9 to 10.1) | 40.7 ps (ph5; 34.6 to 40.7) |
-| transistor run: mean e / d_inj / mean e + d_inj / injection pull | +4.30 / -4.28 / +0.02 / +7.08 ps | +11.72 / -21.53 / -9.81 / -9.37 ps | -4.43 / +18.81 / +14.38 / +42.25 ps |
-| transistor run: free period in lock / phase spacing error, mean / single interval | 1563.4 ps / 1.13 / 11.13 ps | 1561.3 ps / 0.97 / 14.30 ps | 1567.8 ps / 2.80 / 21.14 ps |
-| transistor run: window opens before / closes after the own edge | 121.1 / 302.2 ps | 104.6 / 351.1 ps | 141.1 / 258.2 ps |
-| transistor run: reference pair at the mux, rising / falling | +8.25 / -10.42 ps | +17.40 / -22.33 ps | -0.73 / -3.72 ps |
-| power by block: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.68 / 8.67 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.005 mW | 8.81 / 5.82 / 1.93 / 0.40 / 0.40 / 0.17 / 0.06 / 0.005 mW | 15.24 / 12.16 / 1.98 / 0.46 / 0.37 / 0.20 / 0.07 / 0.006 mW |
-| model against the transistor run (R11): e at the first window less the locked mean | -19.2 against -15.1 ps | +34.8 against +58.7 ps | -22.4 against -12.2 ps |
-| model against the transistor run: windows until e first crosses the mean | 15 against 16 | 23 against 23 | 9 against 8 |
-| model_agreement (limit 20 %) | 27.2 %, missed | 40.7 %, missed | 83.9 %, missed |
-| model's noiseless run in the bench: balance / TIE / pull | 171.0 / 8.2 ps / +7.1 ps | 313.4 / 25.2 ps / -26.7 ps | 73.8 / 37.9 ps / +37.6 ps |
-| CPU time: settle run / whole bench (its own count, eight benches side by side) | 19.8 / 75.3 min | 19.0 / 80.1 min | 26.3 / 86.7 min |
+| settle run: locked / F start / balance / e at the first window / mean e | 1 / 155 / 171.2 / -21.0 ps / +4.09 ps | 1 / 299 / 315.3 / -26.4 ps / +12.18 ps | 1 / 57 / 72.0 / -38.3 ps / -8.06 ps |
+| transistor run: locked / F start / balance / step / flag at window | 1 / 163 / 175.5 / -12.5 LSB / 19 | 1 / 307 / 324.3 / -17.3 LSB / 24 | 1 / 65 / 72.0 / -7.0 LSB / 14 |
+| transistor run: worst phase's TIE, flagged windows (det_jitter) | 17.8 ps (ph7; ph0 to ph6 9.6 to 12.1) | 26.4 ps (ph7; 9.6 to 11.0) | 41.7 ps (ph5; 35.3 to 41.7) |
+| transistor run: mean e / d_inj / mean e + d_inj / injection pull | +4.29 / -4.32 / -0.03 / +7.12 ps | +10.56 / -21.19 / -10.63 / -10.06 ps | -2.76 / +18.79 / +16.03 / +43.68 ps |
+| transistor run: free period in lock / phase spacing error, mean / single interval | 1563.4 ps / 1.14 / 11.31 ps | 1561.2 ps / 0.99 / 15.12 ps | 1568.0 ps / 3.18 / 21.50 ps |
+| transistor run: window opens before / closes after the own edge | 121.0 / 302.5 ps | 104.9 / 352.0 ps | 141.1 / 256.9 ps |
+| transistor run: reference pair at the mux, rising / falling | +8.29 / -10.48 ps | +17.54 / -22.33 ps | -0.66 / -3.87 ps |
+| power by block: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.70 / 8.69 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.005 mW | 8.83 / 5.84 / 1.93 / 0.40 / 0.40 / 0.17 / 0.07 / 0.005 mW | 15.28 / 12.19 / 1.98 / 0.46 / 0.37 / 0.20 / 0.08 / 0.006 mW |
+| model against the transistor run (R11): e at the first window less the locked mean | -13.3 against -14.4 ps | +38.5 against +65.2 ps | -25.8 against -18.3 ps |
+| model against the transistor run: windows until e first crosses the mean | 15 against 15 | 21 against 20 | 10 against 10 |
+| model_agreement (limit 20 %) | 7.4 % | 41.0 %, missed | 41.5 %, missed |
+| model's noiseless run in the bench: balance / TIE / pull | 171.3 / 7.5 ps / +6.4 ps | 314.6 / 23.5 ps / -24.6 ps | 73.6 / 34.8 ps / +37.5 ps |
+| CPU time: settle run / whole bench (its own count, eight benches side by side) | 19.9 / 74.7 min | 18.9 / 74.8 min | 27.4 / 85.5 min |
 
 The transistor run takes 37 to 43 CPU-minutes of the bench (about 625, 745 and 530 ns at tt, ss
 and ff, of which about 230 parked, at the fixed step of T/90) and runs 41 to 46 minutes beside
 the settle run; the bench's own measurements take 18 to 22 CPU-minutes before them, so the bench
-runs 63, 69 and 68 minutes at tt, ss and ff in CI. The settle run balances 5.1 and 10.5 LSB below the transistor run at tt and ss and 0.8
-above it at ff: the off tri-state units' floating nodes keep the history of a run's start
-(notes/failures.md). In CI's run of 42cae22 the transistor run started 8 LSB below the settle
+runs 62.5, 63.9 and 68.9 minutes at tt, ss and ff in CI (first to last file written). The settle
+run balances 4.3 and 9.0 LSB below the transistor run at tt and ss and level with it at ff: the
+off tri-state units' floating nodes keep the history of a run's start (notes/failures.md). In
+CI's run of ad02ff6, before the detector's replica input changed, the transistor run read TIE
+17.6, 25.6 and 40.7 ps and a pull of +7.1, -9.4 and +42.2 ps. In CI's run of 42cae22 the transistor run started 8 LSB below the settle
 run's balance after it, from a park of 441.5 ns on the 80 MHz reference (F 162, 306 and 64; TIE
 15.4, 26.8 and 42.2 ps; pull +7.3, -9.9 and +45.3 ps; model_agreement 5.9, 37.8 and 51.5 %):
 with the same circuits, the start and the park moved e at the first window less the locked mean
@@ -295,35 +302,34 @@ line outside CI on the netlists of commit bfc7013; run once and recorded). Every
 
 ## Rows of the specification
 
-From the benches named, in CI's run of commit ad02ff6 (`bash .ci/run` on a clean clone, which
-runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-25, SIGNOFF OPEN; the line,
-selgen, model and logic benches printed the same figures as in CI's run of 42cae22); the model
+From the benches named, in CI's run of commit 5943fb2 (`bash .ci/run` on a clean clone, which
+runs `make test` and so `signoff run signoff/mdll.toml`, 2026-12-25, SIGNOFF OPEN); the model
 rows on the model bench's own parameters of that run, the logic bench's on those of CI's run of
 55afccf (tests/cases/model).
 
 | row | limit | tt | ss | ff | bench (source) |
 |---|---|---|---|---|---|
-| range_low | at most 540 MHz | 393.5 MHz | 279.8 MHz | 422.3 MHz | line (schematic) |
-| range_high | at least 740 MHz | 1028 MHz | 770.9 MHz | 1360 MHz | line (schematic) |
-| band_overlap | at least 3 % | -1.09 %, missed | -3.54 %, missed | -7.17 %, missed | line (schematic) |
-| fine_step (project row) | at most 1.5 mean steps | 3.42, missed | 5.18, missed | 1.64, missed | line (schematic) |
+| range_low | at most 540 MHz | 393.9 MHz | 279.7 MHz | 422.5 MHz | line (schematic) |
+| range_high | at least 740 MHz | 1028 MHz | 770.7 MHz | 1360 MHz | line (schematic) |
+| band_overlap | at least 3 % | -1.24 %, missed | -3.52 %, missed | -7.29 %, missed | line (schematic) |
+| fine_step (project row) | at most 1.5 mean steps | 3.59, missed | 5.13, missed | 1.64, missed | line (schematic) |
 | lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) |
 | lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) |
-| det_jitter | at most 25 ps | 17.6 ps | 25.6 ps, missed | 40.7 ps, missed | loop, transistor run (schematic) |
-| injection_pull (project row) | within +-5 ps | +7.1 ps, missed | -9.4 ps, missed | +42.2 ps, missed | loop, transistor run (schematic) |
-| power | at most 12 mW at tt | 11.68 mW | | | loop, transistor run (schematic) |
-| rand_jitter | at most 10 ps | 1.96 ps | 3.13 ps | 1.38 ps | model (estimate from simulated sensitivities) |
-| loop_bandwidth | at most 4 MHz | 2.51 MHz | 1.95 MHz | 3.56 MHz | model |
-| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 2.51 MHz | | | model (the model fault's row) |
-| model_agreement | within 20 % | 27.2 %, missed | 40.7 %, missed | 83.9 %, missed | loop (model against the transistor run) |
-| window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 140.1 ps | selgen (schematic) |
-| window_close (project row) | 250 to 450 ps | 357.0 ps | 413.9 ps | 317.3 ps | selgen (schematic) |
-| window_timeout (project row) | 250 to 650 ps | 424.7 ps | 601.2 ps | 282.0 ps | selgen (schematic) |
-| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.3 % | selgen (schematic) |
+| det_jitter | at most 25 ps | 17.8 ps | 26.4 ps, missed | 41.7 ps, missed | loop, transistor run (schematic) |
+| injection_pull (project row) | within +-5 ps | +7.1 ps, missed | -10.1 ps, missed | +43.7 ps, missed | loop, transistor run (schematic) |
+| power | at most 12 mW at tt | 11.70 mW | | | loop, transistor run (schematic) |
+| rand_jitter | at most 10 ps | 2.07 ps | 3.16 ps | 1.42 ps | model (estimate from simulated sensitivities) |
+| loop_bandwidth | at most 4 MHz | 3.82 MHz | 2.10 MHz | 3.69 MHz | model |
+| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 3.82 MHz | | | model (the model fault's row) |
+| model_agreement | within 20 % | 7.4 % | 41.0 %, missed | 41.5 %, missed | loop (model against the transistor run) |
+| window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 139.9 ps | selgen (schematic) |
+| window_close (project row) | 250 to 450 ps | 357.0 ps | 413.8 ps | 316.9 ps | selgen (schematic) |
+| window_timeout (project row) | 250 to 650 ps | 424.4 ps | 601.3 ps | 283.6 ps | selgen (schematic) |
+| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.1 % | selgen (schematic) |
 | cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) |
-| relock | at most 20 us | 15.9 us | 15.5 us | 100 (one case does not relock: band gap), missed | model (events) |
-| min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.2 %, missed | model (events) |
+| relock | at most 20 us | 15.6 us | 15.9 us | 100 (one case does not relock: band gap), missed | model (events) |
+| min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.0 %, missed | model (events) |
 | logic_bench_tt (project row) | 0 failures at tt's parameters | 0 of 32 | | | logic (the logic fault's row) |
 | logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters of CI's run of 55afccf) |
 | phase_spacing, flow rows | | not built yet | | | |

@@ -1004,3 +1004,16 @@ the transient start is kept and the bench's deck says why; an off tri-state unit
 nodes are the stage revision's (fine_step). The loop bench's core run at ff reaches its
 operating point by source stepping, so its start differs from the selgen bench's, which by the
 figures above could move selgen's ff times by up to 16 ps between the two (not run).
+
+**loop_bandwidth at tt moved by half with parameters that moved by a few tenths of a ps.** In
+CI's run of 5943fb2 the model bench read 3.82 MHz at tt against 2.51 in CI's run of ad02ff6
+(ss 1.95 to 2.10, ff 3.56 to 3.69), while the bench's parameters moved little: the curve's
+points near the 640 MHz code by 0.2 to 0.6 ps, the detector's zero by 0.36 ps and its noise by
+3 % (the detector's replica input, on every tap as its copy, now copies the stage's input
+inverter of today). The same lpmodel on the two parameter files with noise seeds 2 to 5 reads
+2.35 to 2.51 MHz against 3.67 to 3.82 MHz, so it is not the seed; with only the curve taken from
+the later file the figure reads 3.21 MHz, with everything but the curve 2.51: the bang-bang
+loop's gain follows the local steps of the curve around the balance, which the binary units'
+carries make uneven (fine_step). Not changed: the row is met at every corner, but at tt it
+now sits 4.4 % inside its 4 MHz, and a change that moves the carries near the balance can move
+it past; the fine steps (R7) are the cause to mend.
