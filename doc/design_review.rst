@@ -276,9 +276,10 @@ schematics with estimated wire loads; each names the run that printed it.
      - row loop_bandwidth at every corner; model test of a loop with a known integral bandwidth
        (tests/model, ``make model-test``), which doubles with t_f; fault fine_unit_wide on
        the row's tt copy loop_bandwidth_tt, so the fault runs the model bench at one corner
-     - 2.51, 1.95 and 3.56 MHz at tt, ss and ff, the zero-order hold's 35.4 MHz beside it (CI's
-       run of 42cae22); with fine_unit_wide planted the tt bench reads 4.44 MHz (development
-       run of 598eb85, ``signoff sim signoff/mdll.toml model --corner tt`` on a patched copy)
+     - 3.82, 2.10 and 3.69 MHz at tt, ss and ff, the zero-order hold's 35.4 MHz beside it (CI's
+       run of 5943fb2; 2.51, 1.95 and 3.56 MHz in CI's run of 42cae22: at tt the figure follows
+       the curve's local steps near the balance, notes/failures.md); with fine_unit_wide
+       planted the tt bench reads 4.70 MHz (the same CI run's fault phase)
    * - R13 CI's CPU budget did not close
      - high
      - the loop in two runs; the park cut to the sequencer's fewest parked clk_div cycles (reset

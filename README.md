@@ -42,10 +42,9 @@ integrates the detector's decisions into the fine code.
 Figures are from the schematic (hand-written netlists with junction areas and estimated wire
 loads) or from the event-driven loop model run on block parameters that its bench measures on
 the schematic; no block is drawn yet, so there are no extracted figures. Each was printed by
-CI's run of commit ad02ff6 (`bash .ci/run` on a clean clone, which runs `make test` and so
+CI's run of commit 5943fb2 (`bash .ci/run` on a clean clone, which runs `make test` and so
 `signoff run signoff/mdll.toml`, 2026-12-25, SIGNOFF OPEN: every miss is listed in
-signoff/pending; the line, selgen, model and logic benches printed the same figures as CI's run
-of 42cae22 to the last digit). The model figures come from the model bench's own parameters of
+signoff/pending). The model figures come from the model bench's own parameters of
 that run; the logic bench's from the parameters of CI's run of 55afccf in tests/cases/model. Corners: tt 1.80 V 25 C, ss 1.71 V 125 C, ff
 1.89 V -40 C. The loop figures come from the loop bench's transistor run (the whole transistor
 deck, ten windows at the locked Ki past the lock flag), lock also from its settle run.
@@ -77,18 +76,21 @@ deck, ten windows at the locked Ki past the lock flag), lock also from its settl
 | logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32 (band gaps), missed | logic (the logic's cases around the model at each corner's parameters of CI's run of 55afccf) |
 | phase_spacing, flow rows | | not built yet | | | |
 
-The loop locks at every corner in both runs. The settle run balances at F 170.4, 314.0 and
-72.3 and the transistor run at 175.5, 324.5 and 71.5 at tt, ss and ff; the transistor run starts
-8 LSB below the model's balance on the bench's own measurements (F 163, 305 and 66), 12.5, 19.5
-and 5.5 LSB below its own balance, and its flag rises at window 19, 29 and 14. The injection
-pulls the free ring back every reference cycle (+7.1, -9.4 and +42.2 ps), which sets most of
+The loop locks at every corner in both runs. The settle run balances at F 171.2, 315.3 and
+72.0 and the transistor run at 175.5, 324.3 and 72.0 at tt, ss and ff; the transistor run starts
+8 LSB below the model's balance on the bench's own measurements (F 163, 307 and 65), 12.5, 17.3
+and 7.0 LSB below its own balance, and its flag rises at window 19, 24 and 14. The injection
+pulls the free ring back every reference cycle (+7.1, -10.1 and +43.7 ps), which sets most of
 the deterministic jitter; the deterministic jitter is a noiseless transient's time-interval
-error, not random jitter. The model's noiseless run reads a TIE of 8.2, 25.2 and 37.9 ps and a
-pull of +7.1, -26.7 and +37.6 ps beside the transistor run's 17.6, 25.6 and 40.7 ps and +7.1,
--9.4 and +42.2 ps. CI's run took 5414 s of wall time and 605.3 CPU-minutes, against 45 minutes and
-180 CPU-minutes (signoff/pending, ci_cpu): the loop bench 63.1, 68.9 and 68.0 minutes at tt, ss
-and ff, the model bench 23.1, 40.8 and 43.3, the line 24.6, 23.9 and 68.3, selgen 11.5, 10.1 and
-11.3, the logic bench 1.5 and the faults 18.4 (each bench's wall time, first to last file
+error, not random jitter. The model's noiseless run reads a TIE of 7.5, 23.5 and 34.8 ps and a
+pull of +6.4, -24.6 and +37.5 ps beside the transistor run's 17.8, 26.4 and 41.7 ps and +7.1,
+-10.1 and +43.7 ps. Read cycle by cycle, ph7's excess at tt and ss is the window cycle's: s4b
+drives less load while stage 0's feedback pass is off and comes about 9 ps early, and the pull
+follows the injected reference pair's skew against the ring's own side skew (doc/datasheet.md,
+the injection cycle by cycle). CI's run took 5404 s of wall time and 585.2 CPU-minutes, against 45 minutes and
+180 CPU-minutes (signoff/pending, ci_cpu): the loop bench 62.5, 63.9 and 68.9 minutes at tt, ss
+and ff, the model bench 29.4, 37.6 and 33.0, the line 22.2, 21.2 and 69.5, selgen 11.0, 11.3 and
+12.1, the logic bench 1.4 and the faults 18.2 (each bench's wall time, first to last file
 written, eight benches side by side on eight cores, each bench with up to three ngspice runs of
 its own). `signoff/pending` lists every open row
 with its reason, and `doc/datasheet.md` gives the model's parameters, the two runs, the single
