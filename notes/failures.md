@@ -980,6 +980,15 @@ selgen bench runs the ring at codes and ring periods typed for the present ring 
 F 43), and with the slower ring its on-time case came 142 ps early at ff (window_close read
 129 ps); its codes must first come from the bench's own run (bench_chain_loads), and the loop
 at ss and ff, the line's range at ss and the detector bench's chain want the same loads.
+The same loop at ss and ff on the study branch, started at nice 19 beside CI's run of 5943fb2,
+came to the bench's 90 minutes before its transistor runs ended; what it printed first: at ff
+the 640 MHz code fell to band 13 F 3 (F 70 without the dummy passes), the model's balance to
+about F 5 and the transistor run's start to F -3, below the band, and the settle run sat at F 3
+to 6 against band 13's fast end; at ss the code moved to band 4 F 238, the core run read d_inj
+-52.1 ps (-26.5 without) and the detector's zero -4.4 ps, and the settle run drifted from F 172
+to F 142 by 861 ns without the lock flag. So the held load costs the ff band plan its margin
+(band_overlap), and at ss, with s4b no longer early, the pair mismatch (R17) is left alone and
+larger: the dummy passes come with the pair's mend, not before it.
 
 **The selgen bench's operating point at ff.** At ff the bench reaches its operating point only
 by ngspice's transient start (Newton, both gmin steppings and source stepping fail), and the
