@@ -989,8 +989,8 @@ to 6 against band 13's fast end; at ss the code moved to band 4 F 238, the core 
 to F 142 by 861 ns without the lock flag. So the held load costs the ff band plan its margin
 (band_overlap), and at ss, with s4b no longer early, the pair mismatch (R17) is left alone and
 larger: the dummy passes come with the pair's mend, not before it. A second run at ss alone
-(`signoff sim signoff/mdll.toml loop --corner ss` on the study branch, after CI; stopped by hand
-at 612 ns of its transistor run for the session's time): its own measurements read as above
+(`signoff sim signoff/mdll.toml loop --corner ss` on the study branch, after CI; cut off at
+612 ns of its transistor run, before the run's own stop at 1.2 us): its own measurements read as above
 (code band 4 F 238, d_inj -52.1 ps); the settle run, whose fitted line took d_inj -97.5 ps, did
 not lock (F from 172 to 120.5, mean e +51.0 ps); the transistor run, from F 180, read early in
 every window and had moved F to 207 by 612 ns without the flag.
