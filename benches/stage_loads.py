@@ -329,16 +329,20 @@ def simulate(tag, lines):
     return figures
 
 
-def main():
+def study_setting():
+    """The corner's supply and run folder from signoff's environment, and the tree's stage and
+    line: what every study of the stage's ring starts from."""
     for key in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD'):
         if key not in os.environ:
             raise RuntimeError('missing ' + key)
-    vdd = float(os.environ['SIGNOFF_VDD'])
-    d = os.environ['SIGNOFF_DIR']
-    began = time.time()
-
     stage = read_lines(os.path.join(ROOT, 'spice', 'dstage.spice'))
     line = read_lines(os.path.join(ROOT, 'spice', 'line.spice'))
+    return float(os.environ['SIGNOFF_VDD']), os.environ['SIGNOFF_DIR'], stage, line
+
+
+def main():
+    vdd, d, stage, line = study_setting()
+    began = time.time()
     ports = line_ports(line)
 
     # which loads this tree has

@@ -150,15 +150,8 @@ def add_caps(stage, added, sides):
 
 
 def main():
-    for key in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD'):
-        if key not in os.environ:
-            raise RuntimeError('missing ' + key)
-    vdd = float(os.environ['SIGNOFF_VDD'])
-    d = os.environ['SIGNOFF_DIR']
+    vdd, d, stage, line = sl.study_setting()
     began = time.time()
-
-    stage = sl.read_lines(os.path.join(ROOT, 'spice', 'dstage.spice'))
-    line = sl.read_lines(os.path.join(ROOT, 'spice', 'line.spice'))
     ports = sl.line_ports(line)
     originals = sl.ring_copies(line)
 
