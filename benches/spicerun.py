@@ -41,9 +41,10 @@ PIN_WIRE = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 
 # ngspice runs a bench keeps going at once, each on one thread: a bench's independent decks run
 # side by side (side_by_side), so its longest chain, not the sum of its decks, sets its wall
-# time. Three leave room for the other benches signoff runs beside it on an eight-core machine,
-# and for memory (a deck of five ring copies takes about 3.3 GB).
-PARALLEL = 3
+# time. signoff runs the three corners of a bench side by side with other benches, so a bench
+# takes a quarter of the cores nproc counts (two on eight, one on two): a 2-core machine is
+# never oversubscribed, and memory stays bounded (a deck of five ring copies takes about 3.3 GB).
+PARALLEL = max(1, len(os.sched_getaffinity(0)) // 4)
 # niceness of the settle run, which runs beside the transistor run and ends first, so that on a
 # machine full of benches the transistor run, the longest chain of CI, keeps its core. (The
 # model bench's decks at this niceness took two to three times their CPU time in wall time on
