@@ -134,8 +134,9 @@ high; schematic). The window cycle is the one whose own edge meets the open wind
 | the reference pair, refp rising less refn falling (window cycles) | -8.5 ps | -19.9 ps | +0.7 ps |
 
 ph7 is the tap of s4b, and its rising edge is the one that meets the open window, so the
-window cycle's early s4b (stage 0's feedback pass is off while the select is high, so s4b no
-longer drives the mux node behind it) and the detector's kickback on t4b show on ph7 alone. The
+window cycle's early s4b and the faster path from s4b to ph7 show on ph7 alone: both are the
+window's load step (stage 0's feedback pass is off while the select is high, so the ring node's
+load changes with sel). The
 reference path reaches s1 later than an own edge at tt and ss and earlier at ff, by 0.35 to 0.57
 of the difference between the reference pair's skew and the ring's own: side b's injected edge
 comes late or early against the edge it replaces and drags s1 through stage 0's cross pair.
@@ -193,20 +194,20 @@ phase buffers, the closed loop's step limit of 17.36 ps) at the code the closed 
 640 MHz in CI's run of ad02ff6. Schematic; `make side-skew`, which runs `signoff sim
 benches/study.toml side_skew --corner C` at tt, ss and ff, on commit 75375f3; 17.7 CPU-minutes
 (tt 3.0, ss 4.4, ff 10.4). The variants' stages are written into the run folder; the tree's stage
-is the drawn one.
+is the schematic one.
 
-The drawn ring's S_rise is +16.8 ps at tt, +34.0 at ss and -38.3 at ff, against +17.1, +34.0
+The schematic ring's S_rise is +16.8 ps at tt, +34.0 at ss and -38.3 at ff, against +17.1, +34.0
 and -38.3 in the closed loop's cycles away from the injection in the same CI run (its last 30 %;
 the injected cycle reads +16.8, +31.2 and -36.8): the free ring gives the loop's S within
 0.3 ps. In every case S_fall is -S_rise within 0.2 ps, and s1/s1b read within 1.2 ps of s4/s4b
-for the drawn ring at the 640 MHz codes (within 2.1 ps in every case): the offset lies between
+for the schematic ring at the 640 MHz codes (within 2.1 ps in every case): the offset lies between
 the rising and the falling edges, not between the sides (at tt and ss each rising edge comes S
 after the falling edge it pairs with; at ff, before it). Per-cycle S settles within the three
 settling cycles (second half of the read less its first half: at most 0.15 ps).
 
 | stage | tt, band 10 F 175: period, S_rise / S_fall | ss, band 4 F 325 | ff, band 13 F 72 | ss, band 0 F 0: stage delay | ff, band 15 F 0: stage delay, S_rise |
 |---|---|---|---|---|---|
-| drawn (cross pair 3.0/1.5 um) | 1563.9 ps, +16.8 / -16.8 ps | 1561.4 ps, +34.0 / -34.0 ps | 1565.3 ps, -38.3 / +38.3 ps | 160.14 ps | 267.5 ps, -113.9 ps |
+| schematic (cross pair 3.0/1.5 um) | 1563.9 ps, +16.8 / -16.8 ps | 1561.4 ps, +34.0 / -34.0 ps | 1565.3 ps, -38.3 / +38.3 ps | 160.14 ps | 267.5 ps, -113.9 ps |
 | cross pair 1.5x (4.5/2.25 um) | 1606.8, +12.7 / -12.7 | 1595.4, +21.3 / -21.4 | 1619.4, -21.5 / +21.5 | 163.77 (+3.63) | 280.6, -64.9 |
 | cross pair 2x (6.0/3.0 um) | 1657.4, +10.7 / -10.6 | 1633.6, +15.0 / -15.1 | 1691.1, -13.5 / +13.5 | 167.60 (+7.46) | 299.7, -42.6 |
 | n keepers 1.1x (both devices of each stack) | 1619.9, +0.6 / -0.6 | 1573.9, +29.2 / -29.2 | 1816.2, -104.6 / +104.7 | 160.57 (+0.43) | 362.9, -472.2 |
@@ -216,7 +217,7 @@ The cross pair shrinks S at every corner, most where it is largest: at 2x the la
 stage, 1.3 ps inside the 168.9 ps the drawn stage may take there; at 1.5x, 21.5 ps and 163.77 ps.
 Both slow the ring at the same code (2x: +6.0 % at tt, +4.6 % at ss, +8.0 % at ff), so the loop
 would hold other codes, where S differs (at ss it grows with the band: +3.5 ps at band 0, +34.0
-at band 4); the table reads every variant at the drawn ring's codes. The 160.14 ps of the drawn
+at band 4); the table reads every variant at the schematic ring's codes. The 160.14 ps of the schematic
 ring's fastest band is read at the closed loop's step; the stage deck, at 50 steps a period,
 reads 161.4 ps. A uniform keeper balance moves S by the keepers' strength at the band, not by
 temperature: n keepers 1.1x centre tt (+0.6 ps) but move ss, where band 4 has a single n keeper
