@@ -5,8 +5,10 @@
 * the fastest band about 1.4x. The keepers' gates hang on a keeper driver (two small inverters
 * from the output), not on the output itself: their 17 um of gate and their junctions cost the
 * fastest band 34 ps a stage at ss when they loaded the ring node.
-* Keeper weights are binary in strength. The n keepers are about a quarter of the p width (the
-* nfet is about three times stronger), so both edges slow alike and neither side latches first.
+* The p keeper stacks are 1 : 2.83 : 5.65 : 11.3 in width, not binary, so the bands step
+* unevenly. The n stacks do not follow them: k1 to k3 are about a fifth of their p in W/L, k0's
+* keeper nfet is long (L 0.8, about a seventh), and k2 and k3's keeper nfets are trimmed below
+* their gate nfets for the side skew at band 15.
 * Binary DCVs are NOR gates whose enable pfet sits at the supply and whose long input pfet
 * sits beside the unit output; a unit turned off has its enable node held low by the enable
 * nfet, so the input pfet's channel stays off. Floating there, the node crept down for hundreds
@@ -37,19 +39,19 @@ xma_d2n kda kxa vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 * side a: hysteresis segments, gated keepers from the driver onto y. Widths 1.18 (p) and 1.06 (n)
 * times the revision-2 keepers: the driver's delay weakens their hold, and at ff band 15 the n
 * keepers are near the latch point (0.9 of these n widths gave 223 ps a stage, 1.0 gave 286)
-xma_k0_p kpa0 kda vdd vdd sky130_fd_pr__pfet_01v8 w=0.7644 l=0.15 ad=0.2217 as=0.2217 pd=2.109 ps=2.109 $ keeper, weight 1
+xma_k0_p kpa0 kda vdd vdd sky130_fd_pr__pfet_01v8 w=0.7644 l=0.15 ad=0.2217 as=0.2217 pd=2.109 ps=2.109 $ keeper k0, width 1
 xma_k0_pg ya cb0 kpa0 vdd sky130_fd_pr__pfet_01v8 w=0.7644 l=0.15 ad=0.2217 as=0.2217 pd=2.109 ps=2.109 $ cb gate beside y: one junction on y
-xma_k0_n kna0 kda vss vss sky130_fd_pr__nfet_01v8 w=0.5586 l=0.8 ad=0.162 as=0.162 pd=1.697 ps=1.697 $ long: a quarter of the p
+xma_k0_n kna0 kda vss vss sky130_fd_pr__nfet_01v8 w=0.5586 l=0.8 ad=0.162 as=0.162 pd=1.697 ps=1.697 $ long: a seventh of the p in W/L
 xma_k0_ng ya c0 kna0 vss sky130_fd_pr__nfet_01v8 w=0.5586 l=0.15 ad=0.162 as=0.162 pd=1.697 ps=1.697 $ c gate beside y
-xma_k1_p kpa1 kda vdd vdd sky130_fd_pr__pfet_01v8 w=2.1603 l=0.15 ad=0.6265 as=0.6265 pd=4.901 ps=4.901 $ weight 2
+xma_k1_p kpa1 kda vdd vdd sky130_fd_pr__pfet_01v8 w=2.1603 l=0.15 ad=0.6265 as=0.6265 pd=4.901 ps=4.901 $ k1, width 2.83
 xma_k1_pg ya cb1 kpa1 vdd sky130_fd_pr__pfet_01v8 w=2.1603 l=0.15 ad=0.6265 as=0.6265 pd=4.901 ps=4.901
 xma_k1_n kna1 kda vss vss sky130_fd_pr__nfet_01v8 w=0.5586 l=0.19 ad=0.162 as=0.162 pd=1.697 ps=1.697
 xma_k1_ng ya c1 kna1 vss sky130_fd_pr__nfet_01v8 w=0.5586 l=0.15 ad=0.162 as=0.162 pd=1.697 ps=1.697
-xma_k2_p kpa2 kda vdd vdd sky130_fd_pr__pfet_01v8 w=4.3218 l=0.15 ad=1.253 as=1.253 pd=9.224 ps=9.224 $ weight 4
+xma_k2_p kpa2 kda vdd vdd sky130_fd_pr__pfet_01v8 w=4.3218 l=0.15 ad=1.253 as=1.253 pd=9.224 ps=9.224 $ k2, width 5.65
 xma_k2_pg ya cb2 kpa2 vdd sky130_fd_pr__pfet_01v8 w=4.3218 l=0.15 ad=1.253 as=1.253 pd=9.224 ps=9.224
-xma_k2_n kna2 kda vss vss sky130_fd_pr__nfet_01v8 w=0.9044 l=0.15 ad=0.2623 as=0.2623 pd=2.389 ps=2.389 $ n keepers of weights 4 and 8 trimmed from 0.912 and 1.837: band 15's skew +69 -> +39 ps at tt, +146 -> +115 at ff, -124 -> -145 at ss
+xma_k2_n kna2 kda vss vss sky130_fd_pr__nfet_01v8 w=0.9044 l=0.15 ad=0.2623 as=0.2623 pd=2.389 ps=2.389 $ k2 and k3 keeper nfets 0.93 and 0.87 of their gate nfets: in revision 2 this took band 15's skew +69 -> +39 ps at tt, +146 -> +115 at ff, -124 -> -145 at ss
 xma_k2_ng ya c2 kna2 vss sky130_fd_pr__nfet_01v8 w=0.9704 l=0.15 ad=0.2814 as=0.2814 pd=2.521 ps=2.521
-xma_k3_p kpa3 kda vdd vdd sky130_fd_pr__pfet_01v8 w=8.6436 l=0.15 ad=2.507 as=2.507 pd=17.87 ps=17.87 $ weight 8
+xma_k3_p kpa3 kda vdd vdd sky130_fd_pr__pfet_01v8 w=8.6436 l=0.15 ad=2.507 as=2.507 pd=17.87 ps=17.87 $ k3, width 11.3
 xma_k3_pg ya cb3 kpa3 vdd sky130_fd_pr__pfet_01v8 w=8.6436 l=0.15 ad=2.507 as=2.507 pd=17.87 ps=17.87
 xma_k3_n kna3 kda vss vss sky130_fd_pr__nfet_01v8 w=1.7024 l=0.15 ad=0.4937 as=0.4937 pd=3.985 ps=3.985
 xma_k3_ng ya c3 kna3 vss sky130_fd_pr__nfet_01v8 w=1.9546 l=0.15 ad=0.5668 as=0.5668 pd=4.489 ps=4.489
@@ -116,7 +118,7 @@ xmb_d1p kxb outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmb_d1n kxb outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb_d2p kdb kxb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb_d2n kdb kxb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* side b: hysteresis segments, gated keepers from out onto y
+* side b: hysteresis segments, gated keepers from the driver onto y
 xmb_k0_p kpb0 kdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.7644 l=0.15 ad=0.2217 as=0.2217 pd=2.109 ps=2.109
 xmb_k0_pg yb cb0 kpb0 vdd sky130_fd_pr__pfet_01v8 w=0.7644 l=0.15 ad=0.2217 as=0.2217 pd=2.109 ps=2.109
 xmb_k0_n knb0 kdb vss vss sky130_fd_pr__nfet_01v8 w=0.5586 l=0.8 ad=0.162 as=0.162 pd=1.697 ps=1.697
