@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan of the MDLL was reviewed twice: once before any circuit existed, and again after the
-first closed loop, when the stage, the detector's clocking, selgen's timing and the CPU budget
+The plan of the MDLL was reviewed before any circuit existed and again at each revision after
+the first closed loop, as the stage, the detector's clocking, selgen's timing and the CPU budget
 changed. Each fault found was fixed in the plan. The table keeps each case with its severity,
 the fix (or the reason for none), the test or run that covers it, and where that test stands.
 Cases P1 to P4 were found in the loop runs and ring studies of the second revision, not in a review; R6
-to R10 are the third revision's review.
+to R10 are the third revision's review, R11 to R15 the fourth's, and R16 to R18 were found in the
+loop runs and studies of the fourth revision. R19 to R32 come from the Design review of the MDLL plan,
+Revision 5. Of those, R26, R27 and R29 to R31 set the direction for the injection and the bands,
+which is built once the specification's parts all stand, and a case marked "in work" is being
+built now.
 
 Severity is *high* where the case stops the loop or misses a row of the specification, and
 *medium* where it costs margin or a figure. "Loop run" is the ``loop`` bench of
@@ -339,3 +343,97 @@ schematics with estimated wire loads; each names the run that printed it.
      - 164.0 ps a stage at ss against stage_fast's 168.9 with the planned wiring in place of the
        estimates, 170.9 ps on top of them (datasheet, the stage's wire at ss); the extracted
        stage will say which holds
+   * - R19 a failed calibration's retry drops a working lock
+     - high
+     - the periodic retry of a failed calibration runs only while not locked (today it also
+       runs in LOCKED and restarts the search every 2^16 clk_div cycles without lock_lost)
+     - a logic bench case that locks after a failed calibration and stays locked
+     - open until the logic repairs are built; no case yet (calibration_fails_retry and
+       calibration_fails_host_rearm never lock, so they cannot show it)
+   * - R20 a reference lost during PARK is never flagged
+     - high
+     - the reference monitor's loss counts in PARK too, sets ref_lost and, before calibration,
+       restarts the search
+     - a logic bench case stopping the reference in PARK, before and after calibration
+     - open until the logic repairs are built; no case yet (every stop case starts from lock)
+   * - R21 a loss during the neighbour band's count loses the calibrated codes
+     - medium
+     - the count's trial codes never replace the frozen codes
+     - a logic bench case with the reference lost during the band-step count
+     - open until the logic repairs are built; no case yet
+   * - R22 a re-arm leaves the recount's divider busy
+     - medium
+     - a re-arm clears the divider's state
+     - a logic bench case with a host re-arm during a recount's division
+     - open until the logic repairs are built; no case yet
+   * - R23 the band hop's trim reads a stale decision, and the logic misses its clock at ss
+     - high
+     - the trim uses the decision of the cycle that ran the trial codes; the reference
+       monitor's count difference is registered before the search's compare (52 logic levels,
+       about 19 ns at the slow corner before sizing, against 5 ns); the flow reads the logic
+       with slang
+     - the band-hop case in the logic bench; the flow's setup row
+     - open until the logic repairs are built. The band-hop case exists today
+       (band_hop_under_drift): it passes at tt and ss and fails at ff on a band gap (CI's run of
+       5943fb2), with the stale decision still in the logic. The flow is not built
+       (flow_setup)
+   * - R24 model agreement compared one window, the unpark's
+     - high
+     - the RMS difference of e over the windows from the step to the first crossing, over the
+       RMS of the transistor run's e deviation from its mean in those windows, with the crossing
+       window beside it
+     - row model_agreement at every corner
+     - in work
+   * - R25 CI's budget was read on a loaded machine, and would not fit two cores
+     - high
+     - the lean benches (architecture and budgets, section 6, Lean benches), parallelism from
+       nproc, faults on rows that run at tt alone, the transistor run's warm start
+     - ``.ci/run``'s printed CPU and wall time on a clean clone with nothing else running
+     - in work
+   * - R26 the detector's zero sits far from the injection's, and path matching cannot hold it
+     - high
+     - the pull measured by withheld injections and nulled by a slow trim of the detector's
+       replica; the reference pair through a stage copy; a mux whose ring input is a gate
+     - rows injection_pull and det_jitter at every corner; the model's noiseless pull
+       converging within 2 ps
+     - open until the revision of the injection and the bands is built (it follows once the
+       specification's parts all stand)
+   * - R27 the coarse weights are not what the cell says, and the fine range cannot follow them
+     - high
+     - weights for equal percent steps, fine units on y, two 32 LSB units for the 64, defined
+       levels on off units
+     - rows band_overlap and fine_step at every corner; relock and logic_bench at ff
+     - open until the revision of the injection and the bands is built
+   * - R28 a lock count of 4 rises on the ramp
+     - high
+     - the transistor run's lock count is 8 (6 or more rules out a 1 LSB ramp)
+     - the transistor run prints the flag's window and e's crossing before it
+     - in work
+   * - R29 the transistor run has no source for a calibrated trim
+     - high
+     - the run measures the pull over its first TRACK windows and writes the trim through the
+       host port before any row is read
+     - row injection_pull at every corner in the transistor run; the model's noiseless
+       convergence
+     - open until the revision of the injection and the bands is built
+   * - R30 with the pull at zero, an unpark at ss falls outside the window
+     - high
+     - every unpark from frozen or stored codes starts F 20 LSB on the fast side; withheld
+       windows are exempt from the skip rules
+     - relock and min_pulse from calibrated codes in the model; the warm start's logic bench
+       case
+     - open until the revision of the injection and the bands is built
+   * - R31 the DJ budget had no term for the injection's own step
+     - high
+     - the budget splits 25 ps as limit cycle 8, pull 5 (2 once calibrated), the injection's
+       step 5, load step 3 and supply 4; a project row holds that step within 5 ps at every
+       corner
+     - the new project row, from the loop bench's core run
+     - open until the revision of the injection and the bands is built
+   * - R32 the lean table was about 100 CPU-minutes short
+     - high
+     - the code by a two-run secant on the unloaded ring, the fine step under mismatch on 4
+       samples at tt on the unloaded deck, faults 16, line ff 14, model 15 CPU-minutes: about
+       175 with the build, and the sum is the bar
+     - ``.ci/run``'s printed CPU time on a clean clone with nothing else running
+     - in work
