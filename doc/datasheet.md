@@ -122,21 +122,21 @@ two ff bands (band_overlap). The stretch rows, which gate nothing, are left out.
 
 ### Delay stage and line
 
-Each stage is a pair of latch-type Schmitt-trigger hysteresis delay cells joined by a cross pair.
-Each cell has an input inverter, an output inverter and keepers that hold the input inverter's
-node, so the input must overpower the keepers that the coarse code enables. The keepers' gates
-hang on a keeper driver, two small inverters from the output, so they do not load the ring node.
-The p keeper stacks are 1 : 2.83 : 5.65 : 11.3 in width and the n keepers do not follow them in
-proportion, so the bands do not step evenly. The fine bank switches four binary NOR-form units
-(8, 16, 32 and 64 LSB) and seven 1 LSB tri-state units on each output, and the logic spreads F
-over the four stages' codes. The ring is one loop of eight
-non-inverting cells carrying a rising and a falling edge that only the cross pairs hold half a
-loop apart, so the output inverter is sized for equal rising and falling edges.
+Each stage is a pair of latch-type Schmitt-trigger hysteresis delay cells joined by a cross
+pair. Each cell has an input inverter, an output inverter and keepers that hold the input
+inverter's node, so the input must overpower the keepers that the coarse code enables. The
+keepers' gates hang on a keeper driver, two small inverters from the output, so they do not load
+the ring node. The p keeper stacks are 1 : 2.83 : 5.65 : 11.3 in width and the n keepers do not
+follow them in proportion, so the bands do not step evenly. The fine bank switches four binary
+NOR-form units (8, 16, 32 and 64 LSB) and seven 1 LSB tri-state units on each output, and the
+logic spreads F over the four stages' codes. The ring is one loop of eight non-inverting cells
+carrying a rising and a falling edge that only the cross pairs hold half a loop apart, so the
+output inverter is sized for equal rising and falling edges.
 
 The line bench in CI 5943fb2 gives the range and fine-step rows above. At ff the top bands step
 12 to 20 % against a fine range of 10 to 11 %, which leaves gaps of 2.1, 5.2 and 7.5 % between
 bands 12 to 15 (ring study of commit bfc7013). The binary units outweigh the seven tri-state
-units at their carries, hence fine_step.
+units at their carries, which sets the fine_step figures.
 
 Stage delay (the free ring's period over eight) and side skew (s1's high time less half the
 period) by band, from the stage deck (`make stage-study`, which runs `signoff sim
