@@ -60,7 +60,8 @@ schematics with estimated wire loads; each names the run that printed it.
      - medium
      - the step is F_start - F_lock of the transistor run, repeated from the model's own lock
      - row model_agreement
-     - not built: the model is pending
+     - row model_agreement reads 7.4, 41.0 and 41.5 % at tt, ss and ff (CI's run of 5943fb2);
+       the comparison moves to the whole step response (R24)
    * - L1 window opened T/4 early
      - high
      - window opens 100 to 150 ps before the own edge
@@ -86,7 +87,7 @@ schematics with estimated wire loads; each names the run that printed it.
      - asynchronous reset into park, release synchronised to clk_div; flow timed at 5 ns
      - row logic_reset (Icarus, clk_div held still); flow rows
      - partial: logic_reset is met (no unknown output, park asserted with clk_div still); the
-       register block and the flow are not built yet
+       register block is built (rtl/registers.sv) and the flow is not built yet
    * - L5 no way out at the ends of the codes
      - medium
      - calibrated bit, band hop, retry, F clamped
