@@ -8,8 +8,8 @@ sky130_fd_pr__nfet_01v8, _lvt and pfet_01v8 subcircuit draws its own AGAUSS(0,1,
 (sw_mm_vth0_* / sqrt(l w mult): 3.356, 5.456 and 5.856 mV um for nfet, nfet lvt and pfet,
 scaled up by the nfet's size factors), and every cap_mim_m3_1 its own on carea (0.47 % um).
 Oxide mismatch is commented out in the kit, and the resistors here have none. Each device
-instance gets its own draw, the same in every run of a sample, so the secant's runs and the
-loaded run see one die."""
+instance gets its own draw, taken in instance order from one stream seeded by the sample, so
+the decks of a sample share their first instances (the line and its drivers) and see one die."""
 
 import math
 import os
@@ -97,18 +97,25 @@ def carry_codes(c):
     return list(range(4 * c - STAGES, 4 * c + 1))
 
 
-def fine_steps(periods):
-    """Steps of consecutive periods (ps) over their mean step (from the range's ends): the
-    list, in mean steps; the mean must be positive."""
+def fine_steps(periods, mean):
+    """Steps of consecutive periods (ps), in mean steps (ps); the mean must be positive."""
     if len(periods) < 2:
         raise BenchError("a fine step needs at least two periods")
-    for p in periods:
-        if not (isinstance(p, float) and math.isfinite(p) and p > 0):
-            raise BenchError(f"period {p!r} is not a positive number")
-    mean = (periods[-1] - periods[0]) / (len(periods) - 1)
+    for p in list(periods) + [mean]:
+        if not (isinstance(p, float) and math.isfinite(p)):
+            raise BenchError(f"{p!r} is not a number")
+    if min(periods) <= 0:
+        raise BenchError("a period is not positive")
     if not mean > 0:
-        raise BenchError(f"the mean step {mean:.4g} ps is not positive: the codes run no slower")
-    return [(b - a) / mean for a, b in zip(periods, periods[1:])], mean
+        raise BenchError(f"the mean step {mean:.4g} ps is not positive")
+    return [(b - a) / mean for a, b in zip(periods, periods[1:])]
+
+
+def largest_step(steps):
+    """The largest step's size, either sign (mean steps)."""
+    if not steps:
+        raise BenchError("no fine step")
+    return max(abs(step) for step in steps)
 
 
 def mean_period(edges, cycles):
@@ -155,6 +162,11 @@ class Bench:
                  "xksb selsrc 0 0 vlog vlog selb sky130_fd_sc_hd__inv_1",
                  "xline refp refn sel selb s1 s2 s3 s4 s1b s2b s3b s4b t1 t2 t3 t4 t1b t2b t3b "
                  "t4b topen s1n s4bn " + " ".join(code_levels(0, 0)) + f" {SUPPLY} 0 line"]
+        band, f_code = cases[0]
+        lines += static_codes(code_levels(band, f_code))
+        # ngspice draws each device's mismatch in instance order from one seeded stream, so
+        # every deck of a sample puts the same instances first and the loaded deck's own last:
+        # one more instance ahead of the line would give the line another die
         if loaded:
             lines.append("* phase buffers, each with 50 fF of wire and four lane samplers")
             for phase, tap in enumerate(TAPS):
@@ -165,8 +177,6 @@ class Bench:
                       "xkpre selsrc 0 0 vlog vlog pre sky130_fd_sc_hd__buf_1",
                       f"xdiv8 t1 pre st7 clk_div {SUPPLY} 0 div8",
                       f"xbbpd refp refn t4b early {SUPPLY} 0 bbpd"]
-        band, f_code = cases[0]
-        lines += static_codes(code_levels(band, f_code))
         lines += [".option klu" + (f" reltol={reltol:g}" if reltol else ""),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save " + " ".join(probes)]
@@ -176,9 +186,9 @@ class Bench:
             if index:
                 for port, level in code_levels(band, f_code).items():
                     lines.append(f"alter vk_{port} dc={0 if level else self.vdd:g}")
-            # each read signal's first edge comes within a period of start; the window's end
-            # keeps the next phase's edge after the last read edge (a quarter period)
-            stop = start + (cycles + 1 + 3 / 8) * period * END_MARGIN
+            # each read signal's first edge comes within a period of start; the loaded run's
+            # window also keeps the next phase's edge after the last read edge
+            stop = start + (cycles + 1 + (3 / 8 if loaded else 0)) * period * END_MARGIN
             tmax = period / step
             data = f"{name}_{index}.dat"
             lines += [f"tran {tmax / 2:.6g} {stop:.6g} 0 {tmax:.6g} uic",
@@ -196,8 +206,9 @@ class Bench:
         return mean_period(edges, cycles)
 
     def find_code(self):
-        """Band and F of 640 MHz for this sample: a secant through two runs of the unloaded
-        line, in the corner's known band or the one next to it."""
+        """Band and F of 640 MHz for this sample, and the mean step (ps) between the points: a
+        secant through two runs of the unloaded line, in the corner's known band or the one next
+        to it."""
         band, known = KNOWN_CODES[self.corner]
         for attempt in range(2):
             f_a = max(0, known - SECANT_SPAN)
@@ -211,7 +222,7 @@ class Bench:
                   f"secant F {f_exact:.1f}")
             move = band_step(f_exact)
             if not move:
-                return band, int(round(f_exact)), f_exact
+                return band, int(round(f_exact)), f_exact, (p_b - p_a) / (f_b - f_a)
             if attempt:
                 break
             band += move
@@ -243,14 +254,13 @@ class Bench:
                              f"{worst:.3f} ps: an interval paired the wrong edge")
         return period, intervals, each, figures
 
-    def fine(self, band, f_code):
+    def fine(self, band, f_code, mean):
         c, distance = nearest_carry(f_code)
         codes = carry_codes(c)
         files = self.deck("fine", [(band, f) for f in codes], FINE_STEPS, RELEASE, FINE_CYCLES,
                           reltol=1e-4)
         periods = [self.period(data, "v(s1)", RELEASE, FINE_CYCLES) for data, _ in files]
-        steps, mean = fine_steps(periods)
-        return c, distance, codes, periods, steps, mean
+        return c, distance, codes, periods, fine_steps(periods, mean)
 
 
 def main():
@@ -269,21 +279,26 @@ def main():
     print("note: " + MISMATCH_NOTE)
     print(f"note: sample seed {os.environ['SIGNOFF_SEED']}")
 
-    band, f_code, f_exact = bench.find_code()
+    band, f_code, f_exact, slope = bench.find_code()
     print(f"note: 640 MHz code band {band} F {f_code} (secant {f_exact:.2f})")
     print(f"code_band = {band}")
     print(f"code_f = {f_code}")
 
     if fine:
-        c, distance, codes, periods, steps, mean = bench.fine(band, f_code)
+        # the mean step is the secant's slope, over 96 LSB with three binary carries in it as
+        # a band has one in 32: the carry's own four steps are all carries, and their mean
+        # is no mean step (at ff it is negative, where the carry steps back)
+        mean = slope
+        c, distance, codes, periods, steps = bench.fine(band, f_code, mean)
         print(f"note: carry into stage code {c} at F {codes[1]} to {codes[-1]}, "
               f"{distance} LSB from the code")
         for f, p in zip(codes, periods):
             print(f"note: F {f} period {p:.4f} ps")
         print(f"fine_mean_step_ps = {mean:.4f}")
-        for f, s in zip(codes[1:], steps):
-            print(f"fine_step_f{f}_lsb = {s:.4f}")
-        print(f"fine_step_mismatch_lsb = {max(steps):.4f}")
+        for f, step in zip(codes[1:], steps):
+            print(f"note: F {f - 1} to {f}: {step:+.3f} mean steps")
+        # a step back is as far from one mean step as its size says: the loop dithers across it
+        print(f"fine_step_mismatch_lsb = {largest_step(steps):.4f}")
         print(f"fine_carry_distance_lsb = {distance}")
     else:
         period, intervals, each, figures = bench.spacing(band, f_code)
