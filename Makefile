@@ -52,6 +52,7 @@ stage-wires: all
 # The benches' own measurements (no simulator runs).
 bench-test:
 	python3 tests/benches/test_stage_wires.py
+	python3 tests/benches/test_phases.py
 
 # Side skew of the free ring at each corner's 640 MHz code, for the stage as drawn and for
 # variants of its cross pair and n keepers, with the tight range end (band 0 at ss, band 15 at ff)

@@ -47,8 +47,9 @@ SECANT_CYCLES = 1
 SPACING_CYCLES = 2
 # a period this far from 1562.5 ps is not the ring's one-edge mode
 MODE_TOLERANCE = 0.15
-# steps a cycle, the same in the secant's runs and the spacing run, since the ring's period
-# moves with the step
+# Steps a cycle, the same in the secant's runs and the spacing run, since the ring's period
+# moves with the step. At 200 the period read 2.2 ps shorter and the spacing error 0.03 and
+# 0.26 ps larger (tt samples 1 and 2), for 15 CPU-seconds more a sample.
 SECANT_STEPS = 90
 SPACING_STEPS = 90
 

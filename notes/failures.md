@@ -1031,3 +1031,52 @@ loop's gain follows the local steps of the curve around the balance, which the b
 carries make uneven (fine_step). Not changed: the row is met at every corner, but at tt it
 now sits 4.4 % inside its 4 MHz, and a change that moves the carries near the balance can move
 it past; the fine steps (R7) are the cause to mend.
+
+## Phases bench
+
+**The phase intervals paired a phase's last edge with the lap before.** The first spacing run at
+tt failed its own cross-check: lpmeasure spacing read 4.72 ps while the eight intervals from
+lpmeasure pairs gave 317 ps. pairs takes the nearest edge of the next phase, and at the window's
+end the last edge of ph k had no ph k+1 edge after it, so the nearest was the one 7/8 of a
+period earlier. Fix: both read a window that ends a quarter period before the run, and the bench
+fails when the two disagree by more than 0.05 ps.
+
+**Mismatch draws follow instance order.** In a two-deck check with the kit's models, one more
+nfet ahead of three others gave each of them the draw of the one before (ngspice takes every
+AGAUSS from one stream seeded by `.option seed`, in instance order), so two decks of a sample
+are one die only where they share their first instances. The loaded deck had its phase buffers,
+lanes, div8 and detector ahead of the code inverters (behind the line, so only those inverters
+drew apart). Fix: every deck puts the kick buffers, the
+line and the code inverters first, and the loaded deck's own instances last.
+
+**The secant's code is up to 20 ps off 640 MHz at ff.** At ff sample 1 the secant through F 24
+and F 120 (band 13) gave F 35, where the loaded ring ran 1549.5 ps against 1558.9 ps for the
+unloaded line at F 24: the span holds three binary carries, and at ff a carry steps back
+(fine_step), so the line through the two points is not the curve. Over 16 samples the loaded
+period reads 1555.8 to 1573.1 ps at tt, 1558.0 to 1571.3 at ss and 1542.1 to 1577.7 at ff
+(the secant's error and the loads together). Not changed: a third run would cost a sixth
+more, and a period 1.3 % off moves an eighth of it by 0.25 ps and the intervals' deviations by
+far less; the bench prints the loaded period beside the spacing.
+
+**The carry's own range gave no mean step.** The first fine-step read took the mean step from
+the ends of F 4c - 4 to 4c; all four steps there are the stages' carries, and at ff their mean
+was -1.60 and -1.10 ps (samples 1 and 2). Fix: the mean step is the secant's slope over its 96
+LSB (three binary carries, as a band has one in 32).
+
+**The fine step at the default tolerance moved by a mean step.** At reltol 1e-3 the four carry
+steps of tt sample 2 read -0.608, -0.487, -0.192 and -0.426 ps against -0.459, -0.526, -0.497
+and -0.434 ps at 1e-4 (90 steps a cycle both). Fix: the fine deck runs at reltol 1e-4, 54 to 60
+CPU-seconds a sample against 33 at 1e-3.
+
+**fine_step_mismatch is missed at tt.** The largest step into the binary carry nearest each
+sample's code is 1.91, 1.93, 3.54 and 3.49 mean steps at tt samples 1 to 4 (seeds 1 to 4,
+development run of 6955bed, `signoff sim signoff/mdll.toml phases_fine --corner tt --samples
+4`), against 1.5. Every carry read steps back: stage code 48 at -1.6 to -1.9 mean steps in each
+of the four stages (samples 1 and 2), 40 at -3.3 to -3.5 (sample 3), 32 at -2.8 to -3.5
+(sample 4). The four stages agree within 0.7 mean steps, so the units' matching is not what
+sets it: the binary units weigh less than the seven tri-state units they replace, as in the
+nominal sweep (fine_step). These runs read 1 to 3 ns after a start from all nodes at 0 V, where
+the off tri-state units' floating nodes still sit where the start left them; the line bench's
+sweep starts from a DC point, and the two were not run on one die. No binary carry lies within
+8 LSB of tt's codes (F 138 to 184 over 16 samples; carries at F 157 to 160 and 189 to 192), so
+the bench reads the nearest one, 5 to 13 LSB away. Left to the stage revision with fine_step.
