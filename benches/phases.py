@@ -22,7 +22,7 @@ from spicerun import (F_MAX_CODE, SUPPLY, T_OUT, BenchError, Run, includes, lane
 
 MISMATCH_NOTE = ("mismatch: signoff's header sets MC_MM_SWITCH=1 and .option seed; every kit "
                  "fet draws its own delvto (sw_mm_vth0 / sqrt(l w)) and every MIM cap its own "
-                 "carea; no oxide or resistor mismatch")
+                 "carea, in instance order from the seeded stream; no oxide or resistor mismatch")
 
 TAPS = ["1", "2", "3", "4", "1b", "2b", "3b", "4b"]
 
