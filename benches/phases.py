@@ -17,7 +17,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from codes import STAGES, code_levels  # noqa: E402
-from spicerun import (F_MAX_CODE, SUPPLY, T_OUT, BenchError, Run, includes, lane_loads,  # noqa: E402
+from spicerun import (BANDS, F_MAX_CODE, SUPPLY, T_OUT, BenchError, Run, includes, lane_loads,  # noqa: E402
                       lpmeasure, static_codes)
 
 MISMATCH_NOTE = ("mismatch: signoff's header sets MC_MM_SWITCH=1 and .option seed; every kit "
@@ -74,9 +74,9 @@ def band_step(f_exact):
     """+1 (a slower band) where the secant's F passes the band's slow end, -1 past its fast
     end, 0 where the band holds it."""
     if f_exact > F_MAX_CODE:
-        return -1
-    if f_exact < 0:
         return 1
+    if f_exact < 0:
+        return -1
     return 0
 
 
@@ -227,6 +227,8 @@ class Bench:
             if attempt:
                 break
             band += move
+            if not 0 <= band < BANDS:
+                break
             known = F_MAX_CODE // 2
             print(f"note: F outside its band's range, band {band} next")
         raise BenchError(f"no band holds 1562.5 ps at F 0 to {F_MAX_CODE} (secant F {f_exact:.1f})")

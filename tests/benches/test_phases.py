@@ -34,10 +34,11 @@ class Secant(unittest.TestCase):
 
 class Bands(unittest.TestCase):
     def test_steps(self):
+        # a higher F and a higher band run slower: past F 508 the next slower band
         self.assertEqual(ph.band_step(0.0), 0)
         self.assertEqual(ph.band_step(508.0), 0)
-        self.assertEqual(ph.band_step(-0.5), 1)
-        self.assertEqual(ph.band_step(508.5), -1)
+        self.assertEqual(ph.band_step(-0.5), -1)
+        self.assertEqual(ph.band_step(508.5), 1)
 
 
 class Carries(unittest.TestCase):

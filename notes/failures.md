@@ -1058,6 +1058,11 @@ period reads 1555.8 to 1573.1 ps at tt, 1558.0 to 1571.3 at ss and 1542.1 to 157
 more, and a period 1.3 % off moves an eighth of it by 0.25 ps and the intervals' deviations by
 far less; the bench prints the loaded period beside the spacing.
 
+**The band step pointed the wrong way.** Where the secant's F passes F 508 the bench must try the
+next slower band (band + 1, higher bands run slower), but it took band - 1; the test of its
+arithmetic had the same sign. No sample at tt, ss or ff needed another band, so no figure
+moved. Fix: the sign, and a test that says which way is slower.
+
 **The carry's own range gave no mean step.** The first fine-step read took the mean step from
 the ends of F 4c - 4 to 4c; all four steps there are the stages' carries, and at ff their mean
 was -1.60 and -1.10 ps (samples 1 and 2). Fix: the mean step is the secant's slope over its 96
@@ -1075,8 +1080,10 @@ development run of 6955bed, `signoff sim signoff/mdll.toml phases_fine --corner 
 of the four stages (samples 1 and 2), 40 at -3.3 to -3.5 (sample 3), 32 at -2.8 to -3.5
 (sample 4). The four stages agree within 0.7 mean steps, so the units' matching is not what
 sets it: the binary units weigh less than the seven tri-state units they replace, as in the
-nominal sweep (fine_step). These runs read 1 to 3 ns after a start from all nodes at 0 V, where
-the off tri-state units' floating nodes still sit where the start left them; the line bench's
-sweep starts from a DC point, and the two were not run on one die. No binary carry lies within
+nominal sweep (fine_step). These runs read 1 to 3 ns after a start from all nodes at 0 V, where the
+off tri-state units' floating nodes still sit near where the start left them; read 12 laps
+later instead, from 20.5 ns (samples 1 and 2, 242 and 266 CPU-seconds), the same steps are -1.4
+to -2.1 mean steps and the figure 2.12 and 1.86, so the step back is not the start's. The line
+bench's sweep starts from a DC point, and the two were not run on one die. No binary carry lies within
 8 LSB of tt's codes (F 138 to 184 over 16 samples; carries at F 157 to 160 and 189 to 192), so
 the bench reads the nearest one, 5 to 13 LSB away. Left to the stage revision with fine_step.
