@@ -60,3 +60,9 @@ side-skew: all
 
 clean:
 	rm -rf build
+
+# selgen's cases that no row reads (edge latch, cut pulses, park and unpark) at each corner,
+# outside CI (benches/selgen_cases.toml); the selgen bench runs only the cases its rows read.
+.PHONY: selgen-cases
+selgen-cases: all
+	for corner in tt ss ff; do $(SIGNOFF) sim benches/selgen_cases.toml selgen_cases --corner $$corner || exit 1; done
