@@ -89,5 +89,7 @@ echo "refbuf_ps = $&refbuf_ps"
 echo "refbuf_fall_ps = $&refbuf_fall_ps"
 echo "ref_edge_ps = $&ref_edge_ps"
 echo "refbuf_mw = $&refbuf_mw"
+* wall time, not CPU: ngspice 45 as built here times its runs by the clock
+rusage totalcputime
 .endc
 .end

@@ -120,5 +120,7 @@ echo "fnb0_start_code = $&fnb0_start"
 echo "fnb0_end_code = $&fnb0_end"
 echo "lock_time_ns = $&lock_ns"
 echo "smoke_ok = $&ok"
+* wall time, not CPU: ngspice 45 as built here times its runs by the clock
+rusage totalcputime
 .endc
 .end

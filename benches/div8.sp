@@ -193,5 +193,7 @@ echo "errors_fast = $&errors_fast"
 echo "edges_fast = $&edges_fast"
 
 echo "fast_ok = $&fast_ok"
+* wall time, not CPU: ngspice 45 as built here times its runs by the clock
+rusage totalcputime
 .endc
 .end

@@ -166,5 +166,10 @@ def deck(code_lines=None, sweep=SWEEP, bisections=BISECTIONS, bracket=False):
 
 if __name__ == "__main__":
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    lines = deck()
+    # the bench's run time in its log; ngspice 45 as built here times runs by the clock, not CPU
+    end = lines.index(".endc")
+    lines[end:end] = ["* wall time of every run so far, not CPU: ngspice 45 as built here times by the clock",
+                      "rusage totalcputime"]
     with open(os.path.join(root, "bbpd.sp"), "w") as handle:
-        handle.write("\n".join(deck()) + "\n")
+        handle.write("\n".join(lines) + "\n")

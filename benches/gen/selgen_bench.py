@@ -438,7 +438,11 @@ C += [f"meas tran inj2 min v(injected) {window}",
       f"meas tran latex2 max v(late) {window}",
       "let inj_ok = 1",
       "if (inj2 lt hi) or (latex2 gt lo) or (arm_lead lt 0)", "  let inj_ok = 0", "end"]
-for name in ["win_open_ps = $&win_open", "win_close_ps = $&win_close", "win_timeout_ps = $&win_timeout",
+# a close with a refp edge in its window is no timeout: the row's figure is then left out, and
+# the row fails for want of it
+C += ["if timeout_ok eq 1", '  echo "win_timeout_ps = $&win_timeout"', "else",
+      '  echo "error: refp rose in a window with no reference edge; no timeout figure"', "end"]
+for name in ["win_open_ps = $&win_open", "win_close_ps = $&win_close",
              "arm_room_pct = $&arm_room", "inj_ok = $&inj_ok", "timeout_ok = $&timeout_ok",
              "win_timeout_first_ps = $&timeout_t1",
              "skew_rise_ps = $&skew_rise", "skew_fall_ps = $&skew_fall", "arm_lead_ps = $&arm_lead",

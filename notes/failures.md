@@ -1031,3 +1031,32 @@ loop's gain follows the local steps of the curve around the balance, which the b
 carries make uneven (fine_step). Not changed: the row is met at every corner, but at tt it
 now sits 4.4 % inside its 4 MHz, and a change that moves the carries near the balance can move
 it past; the fine steps (R7) are the cause to mend.
+
+## Lean selgen bench
+
+**A timeout read one window after an injection moved the row by 0.58 ps.** The selgen bench was
+cut to the cases its rows read (the start to the on-time case 2 unchanged, then one window with
+no reference edge), so it ran 55 ns in place of 171 ns; the on-time figures read as before to
+the printed digit (window_open 120.48 ps, window_close 357.03 ps, window_arming 36.9754 % at
+tt), but window_timeout read 424.98 ps at tt against 424.40 ps from the whole deck's case 8
+(selgen bench of a5dba8f), past the 0.5 ps the change may move a row. Cause: successive
+timeouts in one run scatter by up to 0.65 ps with where the time step falls on their edges, not
+with the circuit: three windows with no reference edge in a row after case 2 read 424.98,
+424.33 and 424.79 ps at tt, 601.41 and 601.30 ps at ss, 283.48, 283.68 and 283.06 ps at ff,
+and the whole deck's cases 7 and 8 (both without a reference edge at the mux at tt and ss) read
+424.8 and 424.4 ps at tt, 602.1 and 601.3 ps at ss. Fix: the bench runs two windows with no
+reference edge and its row reads the second, which, like case 8, follows a window closed by its
+own timeout: 424.33, 601.30 and 283.68 ps at tt, ss and ff (development runs of 3c08947,
+`signoff sim signoff/mdll.toml selgen --corner C`) against case 8's 424.40, 601.30 and 283.60 ps
+(the selgen bench of a5dba8f at tt, the cases deck of 3c08947, the same deck, at ss and ff); the first
+is printed beside it (win_timeout_first_ps, no row reads it). The second window costs about
+12.5 ns of the run.
+
+**A deck bench can't print its own CPU time with this ngspice.** `rusage totalcputime` and
+`rusage time` in ngspice 45 as built here print wall-clock time ("Total elapsed time
+(seconds)", "Total analysis time (seconds)"): two copies of one deck pinned to one core each
+read 22.7 s, twice the CPU each got. The decks (selgen, its cases, div8, bufs, bbpd,
+cosim_smoke) print the elapsed line at their end, marked in the deck as wall time; on a machine
+with a core for each run it sits within a second of the process's CPU time (279.5 s against
+279.2 s user for the cases deck at ff here), and above it on a loaded one. ngspice leaves the
+figure in no vector, so it is not printed as a figure under a name.
