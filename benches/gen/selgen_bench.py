@@ -438,8 +438,8 @@ C += [f"meas tran inj2 min v(injected) {window}",
       f"meas tran latex2 max v(late) {window}",
       "let inj_ok = 1",
       "if (inj2 lt hi) or (latex2 gt lo) or (arm_lead lt 0)", "  let inj_ok = 0", "end"]
-# a close with a refp edge in its window is no timeout: the row's figure is then left out, and
-# the row fails for want of it
+# a close with a refp edge in its window is no timeout: an error in place of the figure voids
+# the run
 C += ["if timeout_ok eq 1", '  echo "win_timeout_ps = $&win_timeout"', "else",
       '  echo "error: refp rose in a window with no reference edge; no timeout figure"', "end"]
 for name in ["win_open_ps = $&win_open", "win_close_ps = $&win_close",
