@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 
-.PHONY: all test unit bench-test loop-tt loop-full model-tt line-tt stage-study stage-loads stage-wires side-skew signoff pending clean
+.PHONY: all test unit bench-test loop-tt loop-full model-tt line-tt line-study line-checks stage-study stage-loads stage-wires side-skew signoff pending clean
 
 all: measure logic model
 
@@ -29,34 +29,46 @@ loop-tt: all
 model-tt: all
 	SIGNOFF=$(SIGNOFF) bash benches/follow.sh model tt
 
-# The single run from park to lock on transistors alone at each corner (benches/study.toml),
+# The single run from park to lock on transistors alone at each corner (studies/study.toml),
 # outside CI; its figures are recorded in doc/datasheet.md.
 loop-full: all
-	for corner in tt ss ff; do SIGNOFF=$(SIGNOFF) CONFIG=benches/study.toml bash benches/follow.sh loop_full $$corner || exit 1; done
+	for corner in tt ss ff; do SIGNOFF=$(SIGNOFF) CONFIG=studies/study.toml bash benches/follow.sh loop_full $$corner || exit 1; done
 
 line-tt: all
 	$(SIGNOFF) sim signoff/mdll.toml line --corner tt
 
-# Design studies (benches/study.toml; no row reads them and CI does not run them): stage delay
+# The line bench's sweep band ends with the phase buffers, wire and lane samplers, and the
+# starts from all nodes at 0 V (studies/line_study.py), at tt; CORNER=ss or ff for the others.
+CORNER ?= tt
+line-study: all
+	$(SIGNOFF) sim studies/study.toml line_study --corner $(CORNER)
+
+# What the line bench's lean settings give up (ring-state start and two cycles, the carry
+# sweep's step), recorded in notes/bench_checks.md; run at each corner.
+line-checks: all
+	for corner in tt ss ff; do $(SIGNOFF) sim studies/study.toml line_checks --corner $$corner || exit 1; done
+
+# Design studies (studies/study.toml; no row reads them and CI does not run them): stage delay
 # and side skew for every band at each corner, the fastest band's load split at ss, and its cost
 # of wire on each node kind at ss.
 stage-study: all
-	for corner in tt ss ff; do $(SIGNOFF) sim benches/study.toml stage --corner $$corner || exit 1; done
+	for corner in tt ss ff; do $(SIGNOFF) sim studies/study.toml stage --corner $$corner || exit 1; done
 
 stage-loads: all
-	$(SIGNOFF) sim benches/study.toml stage_loads --corner ss
+	$(SIGNOFF) sim studies/study.toml stage_loads --corner ss
 
 stage-wires: all
-	$(SIGNOFF) sim benches/study.toml stage_wires --corner ss
+	$(SIGNOFF) sim studies/study.toml stage_wires --corner ss
 
-# The benches' own measurements (no simulator runs).
+# The benches' and studies' own measurements (no simulator runs).
 bench-test:
-	python3 tests/benches/test_stage_wires.py
+	python3 tests/benches/test_line.py
+	python3 tests/studies/test_stage_wires.py
 
 # Side skew of the free ring at each corner's 640 MHz code, for the stage as drawn and for
 # variants of its cross pair and n keepers, with the tight range end (band 0 at ss, band 15 at ff)
 side-skew: all
-	for corner in tt ss ff; do $(SIGNOFF) sim benches/study.toml side_skew --corner $$corner || exit 1; done
+	for corner in tt ss ff; do $(SIGNOFF) sim studies/study.toml side_skew --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Line tuning bench: the four-stage ring with its tap buffers and window taps."""
+"""Line tuning bench: the four-stage ring with its tap buffers and window taps. Every band at
+both ends of F, and the sweep band across every binary carry; the start cases and the loaded
+ring are in the line study (studies/line_study.py)."""
 import csv
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -21,9 +23,9 @@ RELEASE = 0.25e-9
 # rising edges of t1 skipped as settling before the measured cycles
 SETTLE_EDGES = 1
 # band cases: 50 steps a period, at least this many whole cycles (the noiseless ring repeats
-# its period once settled; three cycles instead of four save a sixth of each case)
+# its period once settled)
 STEPS_PER_PERIOD = 50
-CYCLES = 3
+CYCLES = 2
 # carry sweep: steps of a tenth of a picosecond, the same cycles in every case; its figures
 # move by less than 0.04 LSB from 2 to 4 cycles at tt (a single step by up to 0.15)
 CARRY_STEPS = 200
@@ -37,10 +39,10 @@ CARRY_MARGIN = 1.02
 FIRST_GUESS = 8 * 200e-12
 # band 0's fine range, before its slow end is known
 FIRST_RANGE = 1.5
-# reference-driven start: select falls at 4.45 ns; the free start reads from 3 ns on
-START_FROM = 4.45e-9
-DEAD_FROM = 3e-9
-DEAD_EDGES = 3
+# the ring state every band case starts from (uic): the line at rest with select high, band 0,
+# F 0, from one operating point a deck
+STATE_BAND = 0
+STATE_F = 0
 
 
 def line_ports():
@@ -69,11 +71,12 @@ def count_devices(netlist):
     return count
 
 
-def netlist(vdd, lanes=False):
+def netlist(vdd, lanes=False, state=None):
     """The ring in its line level; every case alters the code and start sources.
     The phase buffers, their wire and the lane samplers load the tap buffer outputs, two
     inverters from the ring: they are left out (lanes=False) and the period is read on tap
-    buffer t1. The sweep band's two ends run again with them to show what they move."""
+    buffer t1; the line study runs the sweep band's ends with them. state: node voltages the
+    transients start from (uic), or None for an operating point a case."""
     out = []
     out.append('* lanephase line tuning')
     out.append('.include %s' % os.environ['SIGNOFF_HEADER'])
@@ -112,6 +115,8 @@ def netlist(vdd, lanes=False):
             out.append('xwire%d ph%d lane%d vss wire50f' % (k, k, k))
             for lane in range(4):
                 out.append('xsampler%d_%d lane%d supply vss lanesampler' % (k, lane, k))
+    if state:
+        out += ['.ic v(%s)=%.9g' % (node, volts) for node, volts in sorted(state.items())]
     # noopiter: Newton from the last case's end ran its 500 iterations and failed in nearly every
     # case (1 s a case at tt); the gmin stepping that followed finds the same point without it.
     # KLU: 0.58 of Sparse 1.3's analysis time, with the same iterations and the same period to
@@ -135,18 +140,19 @@ cpu_seconds = {}
 
 
 def simulate(tag, lines):
-    """Writes and runs one deck; any ngspice error fails the bench."""
+    """Writes and runs one deck; any ngspice error fails the bench. Its CPU time is its own
+    process's, so decks may run side by side."""
     d = os.environ['SIGNOFF_DIR']
     path = os.path.join(d, tag + '.sp')
     with open(path, 'w') as handle:
         handle.write('\n'.join(lines + ['quit', '.endc', '.end']) + '\n')
     log = os.path.join(d, tag + '.log')
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, 'w') as handle:
-        result = subprocess.run(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=d)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds[tag] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
+        child = subprocess.Popen(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=d)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    cpu_seconds[tag] = usage.ru_utime + usage.ru_stime
+    if child.returncode != 0:
         raise RuntimeError('ngspice failed on %s (see %s)' % (tag, log))
     with open(log) as handle:
         text = handle.read()
@@ -154,15 +160,75 @@ def simulate(tag, lines):
     text = re.sub(r'^Error: measure .*$', '', text, flags=re.M)
     if re.search(r'^Error|simulation interrupted|aborted|timestep too small', text, re.M | re.I):
         raise RuntimeError('ngspice error in %s (see %s)' % (tag, log))
+    return text
 
 
-def band_run(cases, vdd):
+def side_by_side(decks):
+    """Decks (tag, lines) two at a time, each on its own thread; the first failure fails all."""
+    errors = []
+
+    def run(deck):
+        try:
+            simulate(*deck)
+        except Exception as error:  # noqa: BLE001 - reported below
+            errors.append(error)
+    for k in range(0, len(decks), 2):
+        threads = [threading.Thread(target=run, args=(deck,)) for deck in decks[k:k + 2]]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+    if errors:
+        raise errors[0]
+
+
+def parse_state(text):
+    """Node voltages of an operating point from ngspice's 'print all' lines (name = volts);
+    device-internal nodes (name#...) and branch currents are left out. A line of any other
+    form, or a state without the ring's nodes, fails."""
+    state = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.match(r'^\s*(\S+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$', line)
+        if not match:
+            raise RuntimeError('ring state: unparsed line %r' % line)
+        name, value = match.group(1), float(match.group(2))
+        if '#' in name:
+            continue
+        if name in state:
+            raise RuntimeError('ring state: %s twice' % name)
+        state[name] = value
+    for node in ('s1', 's1b', 's4', 's4b', 't1', 'sel', 'xline.xstage1.ya', 'xline.xstage1.ta0'):
+        if node not in state:
+            raise RuntimeError('ring state: no node %s' % node)
+    return state
+
+
+def ring_state(vdd, tag='state'):
+    """The line at rest with select high (band STATE_BAND, F STATE_F): every node of one
+    operating point. Every band case starts from it with uic: at ff each case's own operating
+    point took 4 to 6 s of true gmin stepping. It holds the off fine units' floating nodes at
+    an operating point's levels; at F 0 no code port differs from it, and an on unit's nodes
+    are driven, so each case's codes settle in the 200 ps before select falls."""
+    d = os.environ['SIGNOFF_DIR']
+    path = os.path.join(d, tag + '.txt')
+    if os.path.exists(path):
+        os.remove(path)
+    simulate(tag, netlist(vdd) + ['.control', 'set num_threads=1'] + set_codes(STATE_BAND, STATE_F, vdd)
+             + ['op', 'print all > %s' % path])
+    with open(path) as handle:
+        return parse_state(handle.read())
+
+
+def band_run(cases, vdd, state=None, cycles=CYCLES):
     """Free-running cases, (name, band, f, guess): guess is a period in seconds, or a
     (scale, case, case, case) product scale * p1 * p2 / p3 of periods of earlier cases of
     this run. Each case runs to the predicted end of its last measured cycle, and every
-    whole cycle it has is read."""
+    whole cycle it has is read. state: node voltages every case starts from (uic), or None
+    for an operating point a case."""
     d = os.environ['SIGNOFF_DIR']
-    out = netlist(vdd) + control_head(vdd)
+    out = netlist(vdd, state=state) + control_head(vdd)
     # from release to the first edge, in periods; the control script learns it case by case
     out.append('set lag = 1')
     for name, band, f, guess in cases:
@@ -172,10 +238,10 @@ def band_run(cases, vdd):
             out.append('let guess = %g*$p_%s*$p_%s/$p_%s' % (MARGIN * scale, a, b, c))
         else:
             out.append('let guess = %g' % (MARGIN * guess))
-        out.append('let tstop = %g + ($lag + %d)*guess' % (RELEASE, SETTLE_EDGES + CYCLES))
+        out.append('let tstop = %g + ($lag + %d)*guess' % (RELEASE, SETTLE_EDGES + cycles))
         out.append('let tmax = guess/%d' % STEPS_PER_PERIOD)
         out.append('let tstep = tmax/2')
-        out.append('tran $&tstep $&tstop 0 $&tmax')
+        out.append('tran $&tstep $&tstop 0 $&tmax%s' % (' uic' if state else ''))
         out.append('wrdata %s v(t1)' % os.path.join(d, name + '.txt'))
         # this case's period and lag, or the guess where it has too few edges
         out.append('let ta = 0')
@@ -195,35 +261,9 @@ def band_run(cases, vdd):
     return out
 
 
-def start_cases(vdd, name):
-    """Supply ramp from all nodes at 0 V, band SWEEP_BAND at F = 0, run after the band
-    case name: the reference-driven start (two reference pulses with select high, then
-    select low) and the free start, which no edge of the ring starts."""
-    d = os.environ['SIGNOFF_DIR']
-    out = set_codes(SWEEP_BAND, 0, vdd)
-    out.append('alter @vsupply[pwl] = [ 0 0 1e-9 %g 1 %g ]' % (vdd, vdd))
-    out.append('alter @vselsrc[pwl] = [ 0 0 1e-9 %g 4.4e-9 %g 4.45e-9 0 1 0 ]' % (vdd, vdd))
-    out.append('alter @vrefsrc[pwl] = [ 0 0 1.5e-9 0 1.55e-9 %g 2.3e-9 %g 2.35e-9 0 3.1e-9 0 '
-               '3.15e-9 %g 3.9e-9 %g 3.95e-9 0 1 0 ]' % (vdd, vdd, vdd, vdd))
-    out.append('let guess = %g*$p_%s' % (MARGIN, name))
-    out.append('let tmax = guess/%d' % STEPS_PER_PERIOD)
-    out.append('let tstop = %g + %g*guess' % (START_FROM, CYCLES + 1.5))
-    out.append('tran $&tmax $&tstop 0 $&tmax uic')
-    out.append('wrdata %s v(t1)' % os.path.join(d, 'start_ramp.txt'))
-    out.append('destroy all')
-    out.append('alter @vselsrc[pwl] = [ 0 0 1 0 ]')
-    out.append('alter @vrefsrc[pwl] = [ 0 0 1 0 ]')
-    out.append('let guess = %g*$p_%s' % (MARGIN, name))
-    out.append('let tmax = guess/%d' % STEPS_PER_PERIOD)
-    out.append('let tstop = %g + %g*guess' % (DEAD_FROM, DEAD_EDGES + 0.5))
-    out.append('tran $&tmax $&tstop 0 $&tmax uic')
-    out.append('wrdata %s v(t1)' % os.path.join(d, 'start_dead.txt'))
-    return out
-
-
-def carry_run(cases, vdd, lanes=False):
+def carry_run(cases, vdd, lanes=False, steps=None):
     """Cases (name, band, f, period, lag) of steps of a tenth of a picosecond: each runs at
-    CARRY_STEPS a period and reltol 1e-4 to just past its rising edge SETTLE_EDGES +
+    steps (CARRY_STEPS) a period and reltol 1e-4 to just past its rising edge SETTLE_EDGES +
     CARRY_CYCLES, the last it reads, from its predicted period and lag."""
     d = os.environ['SIGNOFF_DIR']
     out = netlist(vdd, lanes)
@@ -232,7 +272,7 @@ def carry_run(cases, vdd, lanes=False):
     for name, band, f, period, lag in cases:
         out += set_codes(band, f, vdd)
         tstop = RELEASE + (lag + SETTLE_EDGES + CARRY_CYCLES + 0.2) * CARRY_MARGIN * period
-        tmax = period / CARRY_STEPS
+        tmax = period / (steps or CARRY_STEPS)
         out.append('tran %g %g 0 %g' % (tmax / 2, tstop, tmax))
         out.append('wrdata %s v(t1)' % os.path.join(d, name + '.txt'))
         out.append('destroy all')
@@ -315,19 +355,19 @@ class Case:
                                % (self.name, 1e9 * self.rising[-1], 1e9 * self.end))
         return not self.rising
 
-    def mean_period(self, cycles):
+    def mean_period(self, cycles, least=CYCLES):
         """Mean of the cycles from rising edge SETTLE_EDGES on: cycles of them, or every
-        whole cycle with cycles=None (at least CYCLES)."""
+        whole cycle with cycles=None (at least least)."""
         if self.stopped():
             raise RuntimeError('case %s: the ring never ran' % self.name)
-        want = CYCLES if cycles is None else cycles
+        want = least if cycles is None else cycles
         if self.cycles < want:
             return None
         last = len(self.rising) - 1 if cycles is None else SETTLE_EDGES + cycles
         return (self.rising[last] - self.rising[SETTLE_EDGES]) / (last - SETTLE_EDGES)
 
 
-def band_cases():
+def band_cases(prefix='band'):
     """Every band at both ends of F, in order, each guessed from the cases before it: F = 0
     from the last band's slow end and the step from the band before it to the last (the same
     overlap or gap again; band 1 from band 0's slow end alone), the slow end from the last
@@ -335,18 +375,18 @@ def band_cases():
     and ran again."""
     cases = []
     for band in range(16):
-        fast = 'band%02d_f%03d' % (band, 0)
-        slow = 'band%02d_f%03d' % (band, F_MAX)
+        fast = prefix + '%02d_f%03d' % (band, 0)
+        slow = prefix + '%02d_f%03d' % (band, F_MAX)
         if band == 0:
             cases.append((fast, band, 0, FIRST_GUESS))
             cases.append((slow, band, F_MAX, (FIRST_RANGE, fast, fast, fast)))
         else:
-            last_fast = 'band%02d_f%03d' % (band - 1, 0)
-            last_slow = 'band%02d_f%03d' % (band - 1, F_MAX)
+            last_fast = prefix + '%02d_f%03d' % (band - 1, 0)
+            last_slow = prefix + '%02d_f%03d' % (band - 1, F_MAX)
             if band == 1:
                 cases.append((fast, band, 0, (1, last_slow, last_slow, last_slow)))
             else:
-                before_slow = 'band%02d_f%03d' % (band - 2, F_MAX)
+                before_slow = prefix + '%02d_f%03d' % (band - 2, F_MAX)
                 cases.append((fast, band, 0, (1, last_slow, last_fast, before_slow)))
             cases.append((slow, band, F_MAX, (1, fast, last_slow, last_fast)))
     return cases
@@ -358,71 +398,66 @@ def sweep_codes():
     return sorted(set([0, F_MAX] + [f for carry in CARRIES for f in range(4 * carry - 4, 4 * carry + 1)]))
 
 
-def main():
-    for key in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD', 'SIGNOFF_CORNER'):
-        if key not in os.environ:
-            raise RuntimeError('missing ' + key)
-    vdd = float(os.environ['SIGNOFF_VDD'])
-    d = os.environ['SIGNOFF_DIR']
-    began = time.time()
-
-    devices = count_devices(os.environ['SIGNOFF_NETLIST'])
-
-    cases = band_cases()
-    names = {(band, f): name for name, band, f, _ in cases}
-    simulate('tuning', band_run(cases, vdd) + start_cases(vdd, names[(SWEEP_BAND, 0)]))
-
-    # a case cut short by a low guess, with its ring still running at the end, runs again longer
+def band_periods(vdd, state, tag='tuning', cycles=CYCLES, cases=None):
+    """Band cases (every case of band_cases() by default), read on every whole cycle (at least
+    cycles): periods and lags by (band, f). A case cut short by a low guess, with its ring still
+    running at the end, runs again longer. Also the cases themselves, to read again."""
+    cases = cases or band_cases()
+    simulate(tag, band_run(cases, vdd, state, cycles))
     periods = {}
     lags = {}
     short = []
     for name, band, f, _ in cases:
         case = Case(name, vdd)
-        period = case.mean_period(None)
+        period = case.mean_period(None, cycles)
         if period is None:
-            guess = case.period or 2 * (case.end - RELEASE) / (1 + SETTLE_EDGES + CYCLES)
+            guess = case.period or 2 * (case.end - RELEASE) / (1 + SETTLE_EDGES + cycles)
             short.append((name, band, f, guess))
         else:
             periods[(band, f)] = period
             lags[(band, f)] = case.lag
     if short:
-        simulate('tuning_again', band_run(short, vdd))
+        simulate(tag + '_again', band_run(short, vdd, state, cycles))
         for name, band, f, _ in short:
             case = Case(name, vdd)
-            period = case.mean_period(None)
+            period = case.mean_period(None, cycles)
             if period is None:
-                raise RuntimeError('case %s: %d cycles, %d wanted' % (name, case.cycles, CYCLES))
+                raise RuntimeError('case %s: %d cycles, %d wanted' % (name, case.cycles, cycles))
             periods[(band, f)] = period
             lags[(band, f)] = case.lag
+    return periods, lags, cases
 
-    # the carry sweep and the ends of the sweep band's neighbours that meet it, so that its DNL
-    # and its two overlaps compare runs of the same accuracy
+
+def precise_cases(periods, lags, prefix='precise'):
+    """The carry sweep and the ends of the sweep band's neighbours that meet it, so that its
+    DNL and its two overlaps compare runs of the same accuracy: (name, band, f, period, lag),
+    the period predicted from the band cases."""
     lag = lags[(SWEEP_BAND, 0)]
     fast = periods[(SWEEP_BAND, 0)]
     slow = periods[(SWEEP_BAND, F_MAX)]
-    precise = [('precise%02d_f%03d' % (SWEEP_BAND - 1, F_MAX), SWEEP_BAND - 1, F_MAX,
-                periods[(SWEEP_BAND - 1, F_MAX)], lag),
-               ('precise%02d_f%03d' % (SWEEP_BAND + 1, 0), SWEEP_BAND + 1, 0,
-                periods[(SWEEP_BAND + 1, 0)], lag)]
-    precise += [('precise%02d_f%03d' % (SWEEP_BAND, f), SWEEP_BAND, f, fast + (slow - fast) * f / F_MAX, lag)
-                for f in sweep_codes()]
-    # the sweep band's ends again with the phase buffers, wire and lane samplers
-    loaded = [('loaded%02d_f%03d' % (SWEEP_BAND, f), SWEEP_BAND, f, period, lag)
-              for f, period in ((0, fast), (F_MAX, slow))]
-    simulate('carries', carry_run(precise, vdd))
-    simulate('loaded', carry_run(loaded, vdd, lanes=True))
-    for name, band, f, _, _ in precise:
+    cases = [('%s%02d_f%03d' % (prefix, SWEEP_BAND - 1, F_MAX), SWEEP_BAND - 1, F_MAX,
+              periods[(SWEEP_BAND - 1, F_MAX)], lag),
+             ('%s%02d_f%03d' % (prefix, SWEEP_BAND + 1, 0), SWEEP_BAND + 1, 0,
+              periods[(SWEEP_BAND + 1, 0)], lag)]
+    cases += [('%s%02d_f%03d' % (prefix, SWEEP_BAND, f), SWEEP_BAND, f, fast + (slow - fast) * f / F_MAX, lag)
+              for f in sweep_codes()]
+    return cases
+
+
+def carry_periods(vdd, cases):
+    """Periods by (band, f) of a carry run's cases, CARRY_CYCLES cycles each."""
+    periods = {}
+    for name, band, f, _, _ in cases:
         period = Case(name, vdd).mean_period(CARRY_CYCLES)
         if period is None:
             raise RuntimeError('case %s: fewer than %d cycles' % (name, CARRY_CYCLES))
         periods[(band, f)] = period
-    lanes = {}
-    for name, band, f, _, _ in loaded:
-        lanes[f] = Case(name, vdd).mean_period(CARRY_CYCLES)
-        if lanes[f] is None:
-            raise RuntimeError('case %s: fewer than %d cycles' % (name, CARRY_CYCLES))
+    return periods
 
-    csv_path = os.path.join(d, 'tuning.csv')
+
+def tuning_figures(periods, tag='tuning'):
+    """lpmeasure's tuning figures over periods by (band, f)."""
+    csv_path = os.path.join(os.environ['SIGNOFF_DIR'], tag + '.csv')
     with open(csv_path, 'w', newline='') as handle:
         writer = csv.writer(handle)
         writer.writerow(['band', 'fine', 'freq_mhz'])
@@ -432,19 +467,36 @@ def main():
     for key in ('f_min_mhz', 'f_max_mhz', 'overlap_min_pct', 't_f_ps', 'dnl_min_lsb', 'step_max_lsb'):
         if key not in figures:
             raise RuntimeError('lpmeasure tuning gave no ' + key)
+    return figures
 
-    # the reference-driven start must run to the end; the free start is its own figure
-    ramp = Case('start_ramp', vdd, start=START_FROM)
-    startup_ok = 0 if ramp.stopped() or len(ramp.rising) < CYCLES + 1 else 1
-    dead = crossings(os.path.join(d, 'start_dead.txt'), vdd)
-    dead_start = 0 if len([t for t in dead if t > DEAD_FROM]) >= DEAD_EDGES else 1
+
+def check_environment():
+    for key in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD', 'SIGNOFF_CORNER'):
+        if key not in os.environ:
+            raise RuntimeError('missing ' + key)
+    return float(os.environ['SIGNOFF_VDD'])
+
+
+def print_cpu():
+    for tag, seconds in cpu_seconds.items():
+        print('note: deck %s %.2f CPU-minutes' % (tag, seconds / 60))
+    print('cpu_minutes = %.2f' % (sum(cpu_seconds.values()) / 60))
+
+
+def main():
+    vdd = check_environment()
+    began = time.time()
+    devices = count_devices(os.environ['SIGNOFF_NETLIST'])
+
+    periods, lags, _ = band_periods(vdd, ring_state(vdd))
+    precise = precise_cases(periods, lags)
+    simulate('carries', carry_run(precise, vdd))
+    periods.update(carry_periods(vdd, precise))
+    figures = tuning_figures(periods)
 
     print('note: phase buffers, wire and lane samplers left out, period read on tap buffer t1')
-    for f in sorted(lanes):
-        bare = periods[(SWEEP_BAND, f)]
-        print('note: band %d F %d with them %.3f ps, without %.3f ps (%+.1f ppm)'
-              % (SWEEP_BAND, f, 1e12 * lanes[f], 1e12 * bare, 1e6 * (lanes[f] / bare - 1)))
-    span = periods[(SWEEP_BAND, F_MAX)] - periods[(SWEEP_BAND, 0)]
+    print('note: band cases from one ring state with uic (band %d, F %d at rest), %d cycles read; '
+          'carry sweep at %d steps a period' % (STATE_BAND, STATE_F, CYCLES, CARRY_STEPS))
     for key in ('f_min_mhz', 'f_max_mhz', 'overlap_min_pct', 't_f_ps', 'dnl_min_lsb'):
         print('%s = %.4g' % (key, figures[key]))
     # largest fine step of the carry sweep, in mean steps (a limit cycle across it sets the DJ)
@@ -452,16 +504,9 @@ def main():
     # a period is two passes of the four stages
     print('fastest_stage_ps = %.4g' % (1e6 / (2 * STAGES * figures['f_max_mhz'])))
     print('slowest_stage_ps = %.4g' % (1e6 / (2 * STAGES * figures['f_min_mhz'])))
-    # what the loads move: the period, and the band's fine span (t_f)
-    print('lanes_period_ppm = %.3g' % max(1e6 * abs(lanes[f] / periods[(SWEEP_BAND, f)] - 1) for f in lanes))
-    print('lanes_t_f_pct = %.3g' % (100 * ((lanes[F_MAX] - lanes[0]) / span - 1)))
     print('devices = %d' % devices)
-    print('startup_ok = %d' % startup_ok)
-    print('dead_start = %d' % dead_start)
     print('run_minutes = %.2f' % ((time.time() - began) / 60))
-    for tag, seconds in cpu_seconds.items():
-        print('note: deck %s %.2f CPU-minutes' % (tag, seconds / 60))
-    print('cpu_minutes = %.2f' % (sum(cpu_seconds.values()) / 60))
+    print_cpu()
 
 
 if __name__ == '__main__':

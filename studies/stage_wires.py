@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Wire loads on the fastest band: the stage deck's ring at band 0, F 0 (as in
-benches/stage_loads.py) with kit capacitance added on each side of every stage, one node kind at
+studies/stage_loads.py) with kit capacitance added on each side of every stage, one node kind at
 a time, and the planned layout's wiring.
 
 Node kinds of dstage: out (out, outb: the ring node, with the abutment to the next stage's mux),

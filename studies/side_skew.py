@@ -25,7 +25,8 @@ import sys
 import threading
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+# the loop benches' free ring and run helpers
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from ring import RING_FREE, ring_deck  # noqa: E402
 from spicerun import ROOT, BenchError, Run, STEP_TRACK, T_OUT, lpmeasure, side_by_side  # noqa: E402
 

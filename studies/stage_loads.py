@@ -13,7 +13,7 @@ into the run folder as variants with the instance lines of one kind of load dele
   taps     the tap buffers (xtap* in line) with what hangs on their outputs: the tap loads'
            copies (xtd* in line) and the bench's phase buffers
   bare     all of the above
-Each ring starts as in benches/stage.sp (supply ramp, select high to 1.5 ns with the reference
+Each ring starts as in studies/stage.sp (supply ramp, select high to 1.5 ns with the reference
 pair into stage 0 through kit buffers, then the feedback) and is read as there: crossings of
 VDD/2 on s1, two settling cycles, then six read ones, 50 steps a period. A load's share is the
 full ring's stage delay (period / 8) less the stage delay without it.
@@ -26,7 +26,8 @@ import subprocess
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+# the benches' code map
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'benches'))
 from codes import code_levels  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Short tests of the wire-load study's own measurements (benches/stage_wires.py): the check
+"""Short tests of the wire-load study's own measurements (studies/stage_wires.py): the check
 deck's reading, the kit capacitor's square fit and the slope. No simulator runs."""
 import os
 import sys
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'benches'))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'studies'))
 import stage_wires as sw  # noqa: E402
 
 # the kit's mim capacitor at ss: 2.231 fF/um^2, each edge grown by 0.245 um
