@@ -7,8 +7,8 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from codes import STAGES, STAGE_MAX_CODE as FINE_MAX, code_levels  # noqa: E402
@@ -39,8 +39,8 @@ CARRY_MARGIN = 1.02
 FIRST_GUESS = 8 * 200e-12
 # band 0's fine range, before its slow end is known
 FIRST_RANGE = 1.5
-# the ring state every band case starts from (uic): the line at rest with select high, band 0,
-# F 0, from one operating point a deck
+# the ring state every band case's Newton starts from (nodesets): the line at rest with select
+# high, band 0, F 0, from one operating point a deck
 STATE_BAND = 0
 STATE_F = 0
 
@@ -75,8 +75,8 @@ def netlist(vdd, lanes=False, state=None):
     """The ring in its line level; every case alters the code and start sources.
     The phase buffers, their wire and the lane samplers load the tap buffer outputs, two
     inverters from the ring: they are left out (lanes=False) and the period is read on tap
-    buffer t1; the line study runs the sweep band's ends with them. state: node voltages the
-    transients start from (uic), or None for an operating point a case."""
+    buffer t1; the line study runs the sweep band's ends with them. state: node voltages each
+    case's operating point starts from (nodesets, then Newton), or None for gmin stepping."""
     out = []
     out.append('* lanephase line tuning')
     out.append('.include %s' % os.environ['SIGNOFF_HEADER'])
@@ -115,13 +115,16 @@ def netlist(vdd, lanes=False, state=None):
             out.append('xwire%d ph%d lane%d vss wire50f' % (k, k, k))
             for lane in range(4):
                 out.append('xsampler%d_%d lane%d supply vss lanesampler' % (k, lane, k))
-    if state:
-        out += ['.ic v(%s)=%.9g' % (node, volts) for node, volts in sorted(state.items())]
     # noopiter: Newton from the last case's end ran its 500 iterations and failed in nearly every
     # case (1 s a case at tt); the gmin stepping that followed finds the same point without it.
     # KLU: 0.58 of Sparse 1.3's analysis time, with the same iterations and the same period to
     # the last digit (ff, band 1, F 0, 50 and 200 steps a period)
-    out.append('.option method=trap itl1=500 klu noopiter')
+    if state:
+        # Newton from the ring state, held there first, then released
+        out += ['.nodeset v(%s)=%.9g' % (node, volts) for node, volts in sorted(state.items())]
+        out.append('.option method=trap itl1=500 klu')
+    else:
+        out.append('.option method=trap itl1=500 klu noopiter')
     return out
 
 
@@ -164,22 +167,11 @@ def simulate(tag, lines):
 
 
 def side_by_side(decks):
-    """Decks (tag, lines) two at a time, each on its own thread; the first failure fails all."""
-    errors = []
-
-    def run(deck):
-        try:
-            simulate(*deck)
-        except Exception as error:  # noqa: BLE001 - reported below
-            errors.append(error)
-    for k in range(0, len(decks), 2):
-        threads = [threading.Thread(target=run, args=(deck,)) for deck in decks[k:k + 2]]
-        for thread in threads:
-            thread.start()
-        for thread in threads:
-            thread.join()
-    if errors:
-        raise errors[0]
+    """Decks (tag, lines), two at a time, each the next in turn as one ends; the first
+    failure fails all."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for future in [pool.submit(simulate, *deck) for deck in decks]:
+            future.result()
 
 
 def parse_state(text):
@@ -207,10 +199,13 @@ def parse_state(text):
 
 def ring_state(vdd, tag='state'):
     """The line at rest with select high (band STATE_BAND, F STATE_F): every node of one
-    operating point. Every band case starts from it with uic: at ff each case's own operating
-    point took 4 to 6 s of true gmin stepping. It holds the off fine units' floating nodes at
-    an operating point's levels; at F 0 no code port differs from it, and an on unit's nodes
-    are driven, so each case's codes settle in the 200 ps before select falls."""
+    operating point, by gmin stepping. Each band case's operating point starts from it: nodes
+    held there, then Newton, which converges in a few iterations where at ff gmin stepping
+    took 4 to 6 s a case. The off fine units' floating nodes start at an operating point's
+    levels, so each case lands where its own gmin stepping would (notes/bench_checks.md).
+    A transient with uic from these voltages is no such start: the devices' internal drain,
+    source and body nodes can't take an initial condition, start at 0 V, and the first step
+    pulls every node toward mid-supply, the floating nodes with them."""
     d = os.environ['SIGNOFF_DIR']
     path = os.path.join(d, tag + '.txt')
     if os.path.exists(path):
@@ -225,8 +220,8 @@ def band_run(cases, vdd, state=None, cycles=CYCLES):
     """Free-running cases, (name, band, f, guess): guess is a period in seconds, or a
     (scale, case, case, case) product scale * p1 * p2 / p3 of periods of earlier cases of
     this run. Each case runs to the predicted end of its last measured cycle, and every
-    whole cycle it has is read. state: node voltages every case starts from (uic), or None
-    for an operating point a case."""
+    whole cycle it has is read. state: node voltages each case's Newton starts from, or None
+    for gmin stepping a case."""
     d = os.environ['SIGNOFF_DIR']
     out = netlist(vdd, state=state) + control_head(vdd)
     # from release to the first edge, in periods; the control script learns it case by case
@@ -241,7 +236,7 @@ def band_run(cases, vdd, state=None, cycles=CYCLES):
         out.append('let tstop = %g + ($lag + %d)*guess' % (RELEASE, SETTLE_EDGES + cycles))
         out.append('let tmax = guess/%d' % STEPS_PER_PERIOD)
         out.append('let tstep = tmax/2')
-        out.append('tran $&tstep $&tstop 0 $&tmax%s' % (' uic' if state else ''))
+        out.append('tran $&tstep $&tstop 0 $&tmax')
         out.append('wrdata %s v(t1)' % os.path.join(d, name + '.txt'))
         # this case's period and lag, or the guess where it has too few edges
         out.append('let ta = 0')
@@ -495,8 +490,8 @@ def main():
     figures = tuning_figures(periods)
 
     print('note: phase buffers, wire and lane samplers left out, period read on tap buffer t1')
-    print('note: band cases from one ring state with uic (band %d, F %d at rest), %d cycles read; '
-          'carry sweep at %d steps a period' % (STATE_BAND, STATE_F, CYCLES, CARRY_STEPS))
+    print('note: band cases from the ring state of band %d, F %d at rest (nodesets, Newton), %d cycles '
+          'read; carry sweep at %d steps a period' % (STATE_BAND, STATE_F, CYCLES, CARRY_STEPS))
     for key in ('f_min_mhz', 'f_max_mhz', 'overlap_min_pct', 't_f_ps', 'dnl_min_lsb'):
         print('%s = %.4g' % (key, figures[key]))
     # largest fine step of the carry sweep, in mean steps (a limit cycle across it sets the DJ)

@@ -9,20 +9,19 @@ and the two starts from all nodes at 0 V with a supply ramp: the reference-drive
 reference pulses with select high, then select low; startup_ok) and the free start, which no
 edge of the ring starts (dead_start).
 
-checks: what the bench's lean settings give up, on the same decks at the corner run. The band
-cases from each case's own operating point read on every whole cycle of three (the bench
-before its ring-state start) against the ring-state start read on two; and the carry sweep at
-200, 100 and 50 steps a period, each on the ring-state band ends."""
+checks: what the bench's lean settings give up, at the corner run. The bench's band cases
+(ring-state start, two cycles), then the same cases at the same steps and length (three cycles)
+from each case's own operating point, as the bench had them, and from the ring state; and the
+carry sweep at 200 and 100 steps a period, each on the bench's band ends."""
 import os
 import sys
-import threading
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'benches'))
 import line  # noqa: E402
 from line import (CARRY_CYCLES, F_MAX, MARGIN, STEPS_PER_PERIOD, SWEEP_BAND, Case,  # noqa: E402
                   band_periods, carry_periods, carry_run, crossings, netlist, precise_cases,
-                  ring_state, set_codes, side_by_side, simulate, tuning_figures)
+                  ring_state, set_codes, side_by_side, tuning_figures)
 
 # reference-driven start: select falls at 4.45 ns; the free start reads from 3 ns on
 START_FROM = 4.45e-9
@@ -31,7 +30,7 @@ DEAD_FROM = 3e-9
 DEAD_EDGES = 3
 # the bench's band cases before its ring-state start, and the carry sweep's steps compared
 OLD_CYCLES = 3
-STEP_SETTINGS = (200, 100, 50)
+STEP_SETTINGS = (200, 100)
 
 
 def start_deck(vdd, period):
@@ -92,26 +91,6 @@ def lanes(vdd):
     print('dead_start = %d' % dead_start)
 
 
-def both(first, second):
-    """Two functions of the bench on threads of their own (each runs its decks in turn)."""
-    results = [None, None]
-    errors = []
-
-    def run(k, function):
-        try:
-            results[k] = function()
-        except Exception as error:  # noqa: BLE001 - reported below
-            errors.append(error)
-    threads = [threading.Thread(target=run, args=(k, f)) for k, f in enumerate((first, second))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors:
-        raise errors[0]
-    return results
-
-
 def worst(new, old):
     """Largest |new/old - 1| over the keys of old, in percent, and its key."""
     if set(new) != set(old):
@@ -121,35 +100,44 @@ def worst(new, old):
 
 
 def checks(vdd):
-    # the band cases, each from its own operating point (three cycles) and from the ring state
-    # (two), side by side
-    old_cases = line.band_cases('opband')
-    (old, _, _), (new, new_lags, _) = both(
-        lambda: band_periods(vdd, None, 'tuning_op', OLD_CYCLES, old_cases),
-        lambda: band_periods(vdd, ring_state(vdd), 'tuning_state'))
-    # the same operating-point start read on its first two cycles
-    old_two = {(band, f): Case(name, vdd).mean_period(2) for name, band, f, _ in old_cases}
-    if None in old_two.values():
-        raise RuntimeError('an operating-point case has fewer than two cycles')
-
-    # the carry sweep at each step setting, on the ring-state band ends
+    # the bench's band cases: from the ring state, two cycles, each guessed from those before it
+    state = ring_state(vdd)
+    new, new_lags, _ = band_periods(vdd, state, 'tuning_state')
+    # the same cases at the same steps and length from each case's own operating point (the
+    # bench before) and from the ring state, run to three cycles
+    fixed = lambda prefix: [('%s%02d_f%03d' % (prefix, band, f), band, f, period)  # noqa: E731
+                            for (band, f), period in sorted(new.items())]
     runs = {}
-    decks = []
+    decks = [('fixed_op', line.band_run(fixed('opband'), vdd, None, OLD_CYCLES)),
+             ('fixed_state', line.band_run(fixed('stateband'), vdd, state, OLD_CYCLES))]
+    # the carry sweep at each step setting, on the bench's band ends
     for steps in STEP_SETTINGS:
         runs[steps] = precise_cases(new, new_lags, 'p%03d_' % steps)
         decks.append(('carries%03d' % steps, carry_run(runs[steps], vdd, steps=steps)))
     side_by_side(decks)
     sweeps = {steps: carry_periods(vdd, runs[steps]) for steps in STEP_SETTINGS}
+    read = {}
+    for prefix in ('opband', 'stateband'):
+        for cycles in (2, OLD_CYCLES):
+            read[(prefix, cycles)] = {}
+            for name, band, f, _ in fixed(prefix):
+                period = Case(name, vdd).mean_period(None if cycles == OLD_CYCLES else cycles, cycles)
+                if period is None:
+                    raise RuntimeError('case %s: fewer than %d cycles' % (name, cycles))
+                read[(prefix, cycles)][(band, f)] = period
 
-    for label, ends in (('op3', old), ('op2', old_two), ('state2', new)):
+    for label, ends in (('op3', read[('opband', 3)]), ('op2', read[('opband', 2)]),
+                        ('state2', read[('stateband', 2)]), ('bench', new)):
         periods = dict(ends)
         periods.update(sweeps[200])
         figures = tuning_figures(periods, 'tuning_' + label)
         for key in ('f_min_mhz', 'f_max_mhz', 'overlap_min_pct'):
             print('%s_%s = %.5g' % (label, key, figures[key]))
-    for label, reference in (('op2', old_two), ('op3', old)):
-        move, (band, f) = worst(new, reference)
-        print('note: largest period move state2 against %s: band %d F %d' % (label, band, f))
+    for label, now, before in (('start2', read[('stateband', 2)], read[('opband', 2)]),
+                               ('start3', read[('stateband', 3)], read[('opband', 3)]),
+                               ('bench', new, read[('opband', 3)])):
+        move, (band, f) = worst(now, before)
+        print('note: largest period move %s: band %d F %d' % (label, band, f))
         print('period_move_%s_pct = %.4g' % (label, move))
     for steps in STEP_SETTINGS:
         periods = dict(new)
@@ -159,7 +147,7 @@ def checks(vdd):
             name = 'step_max_lsb' if key == 'fine_step_max_lsb' else key
             print('steps%03d_%s = %.4g' % (steps, key, figures[name]))
         print('steps%03d_cpu_minutes = %.2f' % (steps, line.cpu_seconds['carries%03d' % steps] / 60))
-    for tag in ('tuning_op', 'tuning_state'):
+    for tag in ('tuning_state', 'fixed_op', 'fixed_state'):
         print('%s_cpu_minutes = %.2f' % (tag, (line.cpu_seconds.get(tag, 0) + line.cpu_seconds.get(tag + '_again', 0)) / 60))
 
 
