@@ -43,8 +43,8 @@ CORNER ?= tt
 line-study: all
 	$(SIGNOFF) sim studies/study.toml line_study --corner $(CORNER)
 
-# What the line bench's lean settings give up (ring-state start and two cycles, the carry
-# sweep's step), recorded in notes/bench_checks.md; run at each corner.
+# What the line bench's lean settings give up (two cycles a band case, the carry sweep's step)
+# and a faster start it does not take, recorded in notes/bench_checks.md; at each corner.
 line-checks: all
 	for corner in tt ss ff; do $(SIGNOFF) sim studies/study.toml line_checks --corner $$corner || exit 1; done
 
@@ -62,7 +62,7 @@ stage-wires: all
 
 # The benches' and studies' own measurements (no simulator runs).
 bench-test:
-	python3 tests/benches/test_line.py
+	python3 tests/studies/test_line_study.py
 	python3 tests/studies/test_stage_wires.py
 
 # Side skew of the free ring at each corner's 640 MHz code, for the stage as drawn and for

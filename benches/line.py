@@ -39,10 +39,6 @@ CARRY_MARGIN = 1.02
 FIRST_GUESS = 8 * 200e-12
 # band 0's fine range, before its slow end is known
 FIRST_RANGE = 1.5
-# the ring state every band case's Newton starts from (nodesets): the line at rest with select
-# high, band 0, F 0, from one operating point a deck
-STATE_BAND = 0
-STATE_F = 0
 
 
 def line_ports():
@@ -76,7 +72,8 @@ def netlist(vdd, lanes=False, state=None):
     The phase buffers, their wire and the lane samplers load the tap buffer outputs, two
     inverters from the ring: they are left out (lanes=False) and the period is read on tap
     buffer t1; the line study runs the sweep band's ends with them. state: node voltages each
-    case's operating point starts from (nodesets, then Newton), or None for gmin stepping."""
+    case's operating point starts from (nodesets, then Newton; the line checks study), or None
+    for gmin stepping, the bench's start."""
     out = []
     out.append('* lanephase line tuning')
     out.append('.include %s' % os.environ['SIGNOFF_HEADER'])
@@ -172,48 +169,6 @@ def side_by_side(decks):
     with ThreadPoolExecutor(max_workers=2) as pool:
         for future in [pool.submit(simulate, *deck) for deck in decks]:
             future.result()
-
-
-def parse_state(text):
-    """Node voltages of an operating point from ngspice's 'print all' lines (name = volts);
-    device-internal nodes (name#...) and branch currents are left out. A line of any other
-    form, or a state without the ring's nodes, fails."""
-    state = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = re.match(r'^\s*(\S+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$', line)
-        if not match:
-            raise RuntimeError('ring state: unparsed line %r' % line)
-        name, value = match.group(1), float(match.group(2))
-        if '#' in name:
-            continue
-        if name in state:
-            raise RuntimeError('ring state: %s twice' % name)
-        state[name] = value
-    for node in ('s1', 's1b', 's4', 's4b', 't1', 'sel', 'xline.xstage1.ya', 'xline.xstage1.ta0'):
-        if node not in state:
-            raise RuntimeError('ring state: no node %s' % node)
-    return state
-
-
-def ring_state(vdd, tag='state'):
-    """The line at rest with select high (band STATE_BAND, F STATE_F): every node of one
-    operating point, by gmin stepping. Each band case's operating point starts from it: nodes
-    held there, then Newton, which converges in a few iterations where at ff gmin stepping
-    took 4 to 6 s a case. The off fine units' floating nodes start at an operating point's
-    levels, so each case lands where its own gmin stepping would (notes/bench_checks.md).
-    A transient with uic from these voltages is no such start: the devices' internal drain,
-    source and body nodes can't take an initial condition, start at 0 V, and the first step
-    pulls every node toward mid-supply, the floating nodes with them."""
-    d = os.environ['SIGNOFF_DIR']
-    path = os.path.join(d, tag + '.txt')
-    if os.path.exists(path):
-        os.remove(path)
-    simulate(tag, netlist(vdd) + ['.control', 'set num_threads=1'] + set_codes(STATE_BAND, STATE_F, vdd)
-             + ['op', 'print all > %s' % path])
-    with open(path) as handle:
-        return parse_state(handle.read())
 
 
 def band_run(cases, vdd, state=None, cycles=CYCLES):
@@ -483,15 +438,17 @@ def main():
     began = time.time()
     devices = count_devices(os.environ['SIGNOFF_NETLIST'])
 
-    periods, lags, _ = band_periods(vdd, ring_state(vdd))
+    # each case's operating point by gmin stepping, as before: Newton from one ring state
+    # (nodesets) saved 4.5 CPU-minutes at ff but moved periods by up to 0.26 % there
+    # (notes/bench_checks.md)
+    periods, lags, _ = band_periods(vdd, None)
     precise = precise_cases(periods, lags)
     simulate('carries', carry_run(precise, vdd))
     periods.update(carry_periods(vdd, precise))
     figures = tuning_figures(periods)
 
     print('note: phase buffers, wire and lane samplers left out, period read on tap buffer t1')
-    print('note: band cases from the ring state of band %d, F %d at rest (nodesets, Newton), %d cycles '
-          'read; carry sweep at %d steps a period' % (STATE_BAND, STATE_F, CYCLES, CARRY_STEPS))
+    print('note: band cases %d cycles read; carry sweep at %d steps a period' % (CYCLES, CARRY_STEPS))
     for key in ('f_min_mhz', 'f_max_mhz', 'overlap_min_pct', 't_f_ps', 'dnl_min_lsb'):
         print('%s = %.4g' % (key, figures[key]))
     # largest fine step of the carry sweep, in mean steps (a limit cycle across it sets the DJ)

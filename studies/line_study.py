@@ -10,10 +10,12 @@ reference pulses with select high, then select low; startup_ok) and the free sta
 edge of the ring starts (dead_start).
 
 checks: what the bench's lean settings give up, at the corner run. The bench's band cases
-(ring-state start, two cycles), then the same cases at the same steps and length (three cycles)
-from each case's own operating point, as the bench had them, and from the ring state; and the
-carry sweep at 200 and 100 steps a period, each on the bench's band ends."""
+(two cycles), then the same cases at the same steps and length (three cycles) from each case's
+own operating point, as the bench starts them, and by Newton from one ring state (nodesets), a
+start the bench does not take; and the carry sweep at 200 and 100 steps a period, each on the
+bench's band ends."""
 import os
+import re
 import sys
 import time
 
@@ -21,7 +23,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import line  # noqa: E402
 from line import (CARRY_CYCLES, F_MAX, MARGIN, STEPS_PER_PERIOD, SWEEP_BAND, Case,  # noqa: E402
                   band_periods, carry_periods, carry_run, crossings, netlist, precise_cases,
-                  ring_state, set_codes, side_by_side, tuning_figures)
+                  set_codes, side_by_side, tuning_figures)
 
 # reference-driven start: select falls at 4.45 ns; the free start reads from 3 ns on
 START_FROM = 4.45e-9
@@ -31,6 +33,52 @@ DEAD_EDGES = 3
 # the bench's band cases before its ring-state start, and the carry sweep's steps compared
 OLD_CYCLES = 3
 STEP_SETTINGS = (200, 100)
+# the ring state a band case's Newton can start from (nodesets): the line at rest with select
+# high, band 0, F 0, from one operating point a deck
+STATE_BAND = 0
+STATE_F = 0
+
+
+def parse_state(text):
+    """Node voltages of an operating point from ngspice's 'print all' lines (name = volts);
+    device-internal nodes (name#...) and branch currents are left out. A line of any other
+    form, or a state without the ring's nodes, fails."""
+    state = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.match(r'^\s*(\S+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$', line)
+        if not match:
+            raise RuntimeError('ring state: unparsed line %r' % line)
+        name, value = match.group(1), float(match.group(2))
+        if '#' in name:
+            continue
+        if name in state:
+            raise RuntimeError('ring state: %s twice' % name)
+        state[name] = value
+    for node in ('s1', 's1b', 's4', 's4b', 't1', 'sel', 'xline.xstage1.ya', 'xline.xstage1.ta0'):
+        if node not in state:
+            raise RuntimeError('ring state: no node %s' % node)
+    return state
+
+
+def ring_state(vdd, tag='state'):
+    """The line at rest with select high (band STATE_BAND, F STATE_F): every node of one
+    operating point, by gmin stepping. A band case's operating point can start from it: nodes
+    held there, then Newton, which converges in a few iterations where at ff gmin stepping
+    took 4 to 6 s a case. The off fine units' floating nodes start at an operating point's
+    levels, but not at the levels each case's own gmin stepping finds (notes/bench_checks.md).
+    A transient with uic from these voltages is no such start: the devices' internal drain,
+    source and body nodes can't take an initial condition, start at 0 V, and the first step
+    pulls every node toward mid-supply, the floating nodes with them."""
+    d = os.environ['SIGNOFF_DIR']
+    path = os.path.join(d, tag + '.txt')
+    if os.path.exists(path):
+        os.remove(path)
+    line.simulate(tag, netlist(vdd) + ['.control', 'set num_threads=1'] + set_codes(STATE_BAND, STATE_F, vdd)
+             + ['op', 'print all > %s' % path])
+    with open(path) as handle:
+        return parse_state(handle.read())
 
 
 def start_deck(vdd, period):
@@ -55,11 +103,11 @@ def start_deck(vdd, period):
 
 
 def sweep_band_ends(vdd):
-    """The sweep band's two band cases, from the bench's ring state."""
+    """The sweep band's two band cases, as the bench runs them."""
     cases = [case for case in line.band_cases() if case[1] == SWEEP_BAND]
     fast, slow = cases[0][0], cases[1][0]
     cases = [(fast, SWEEP_BAND, 0, line.FIRST_GUESS), (slow, SWEEP_BAND, F_MAX, (line.FIRST_RANGE, fast, fast, fast))]
-    return band_periods(vdd, ring_state(vdd), cases=cases)
+    return band_periods(vdd, None, cases=cases)
 
 
 def lanes(vdd):
@@ -100,11 +148,11 @@ def worst(new, old):
 
 
 def checks(vdd):
-    # the bench's band cases: from the ring state, two cycles, each guessed from those before it
+    # the bench's band cases: two cycles, each guessed from those before it
+    new, new_lags, _ = band_periods(vdd, None, 'tuning_bench')
+    # the same cases at the same steps and length, run to three cycles, from each case's own
+    # operating point (the bench's start) and by Newton from one ring state
     state = ring_state(vdd)
-    new, new_lags, _ = band_periods(vdd, state, 'tuning_state')
-    # the same cases at the same steps and length from each case's own operating point (the
-    # bench before) and from the ring state, run to three cycles
     fixed = lambda prefix: [('%s%02d_f%03d' % (prefix, band, f), band, f, period)  # noqa: E731
                             for (band, f), period in sorted(new.items())]
     runs = {}
@@ -147,7 +195,7 @@ def checks(vdd):
             name = 'step_max_lsb' if key == 'fine_step_max_lsb' else key
             print('steps%03d_%s = %.4g' % (steps, key, figures[name]))
         print('steps%03d_cpu_minutes = %.2f' % (steps, line.cpu_seconds['carries%03d' % steps] / 60))
-    for tag in ('tuning_state', 'fixed_op', 'fixed_state'):
+    for tag in ('tuning_bench', 'fixed_op', 'fixed_state'):
         print('%s_cpu_minutes = %.2f' % (tag, (line.cpu_seconds.get(tag, 0) + line.cpu_seconds.get(tag + '_again', 0)) / 60))
 
 

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Short tests of the line bench's reading of its ring state (benches/line.py, parse_state):
-the node voltages of ngspice's 'print all' after an operating point. No simulator runs."""
+"""Short tests of the line checks study's reading of its ring state (studies/line_study.py,
+parse_state): the node voltages of ngspice's 'print all' after an operating point. No simulator
+runs."""
 import os
 import sys
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'benches'))
-import line  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'studies'))
+import line_study as line  # noqa: E402
 
 RING = ('s1', 's1b', 's4', 's4b', 't1', 'sel', 'xline.xstage1.ya', 'xline.xstage1.ta0')
 
