@@ -68,9 +68,9 @@ def ring_state(vdd, tag='state'):
     held there, then Newton, which converges in a few iterations where at ff gmin stepping
     took 4 to 6 s a case. The off fine units' floating nodes start at an operating point's
     levels, but not at the levels each case's own gmin stepping finds (notes/bench_checks.md).
-    A transient with uic from these voltages is no such start: the devices' internal drain,
-    source and body nodes can't take an initial condition, start at 0 V, and the first step
-    pulls every node toward mid-supply, the floating nodes with them."""
+    A transient with uic from these voltages is no such start: the devices' internal body
+    nodes can't take an initial condition, start at 0 V, and the first step pulls every node
+    toward mid-supply, the floating nodes with them."""
     d = os.environ['SIGNOFF_DIR']
     path = os.path.join(d, tag + '.txt')
     if os.path.exists(path):

@@ -1031,3 +1031,39 @@ loop's gain follows the local steps of the curve around the balance, which the b
 carries make uneven (fine_step). Not changed: the row is met at every corner, but at tt it
 now sits 4.4 % inside its 4 MHz, and a change that moves the carries near the balance can move
 it past; the fine steps (R7) are the cause to mend.
+
+## Revision 5: the line bench's lean shape
+
+Two more attempts on the line bench's operating points at ff (attempts 5 and 6 above, and
+design review R32, were the first two), each compared with each case's own gmin stepping on the
+same cases at the same steps (line checks study, `make line-checks`; figures in
+notes/bench_checks.md):
+
+7. *Every band case from one ring state with uic.* The line at rest with select high (band 0,
+   F 0) from one operating point, all 551 of its node voltages as .ic, and every case's
+   transient from it with uic. Not kept: ngspice sets only the circuit's own nodes; the
+   devices' internal body nodes (2652 at tt: body, dbody and sbody) take no .ic and start at
+   0 V, and the first step pulled every node toward mid-supply (t1 from 0 to 1.03 V,
+   s1 to 0.91 V, an off tri-state unit's floating output from 1.73 to 0.70 V, settling at
+   1.05 V). Every F 0 case, whose units all float, then read 0.25 to 0.47 % short at tt (band 12
+   F 0 the most; commit 7f002fc, tt). ngspice also still runs its operating point before a uic
+   transient; only its result is dropped.
+8. *Newton from one ring state.* The same state as .nodeset instead, Newton allowed (no
+   noopiter): each case's operating point converges from it in a few iterations, with no gmin
+   stepping at any corner. At tt every case read within 0.088 % of its own gmin stepping
+   (development run on the code of 8459767), but at ff within 0.26 % only (band 15 F 0; band 4
+   F 0 +0.13 % on every cycle, the floating nodes' levels from band 0's point and not its own;
+   band 13 F 508, where nothing floats, +0.24 %), so the overlap moved from -7.17 to -7.34 %.
+   It saved 4.5 of the ff band cases' 11.9 CPU-minutes (three cycles, commit 8459767). Not
+   kept: the bench keeps each case's gmin stepping. The start it keeps is no steadier: the
+   same ff cases at the same steps, run in a deck of eight (bands 4, 7, 13 and 15) instead of
+   after the cases before them in the bench's order, read 0.34 to 2.05 % long (band 15 F 0
+   2136.2 against 2179.9 ps; development run of the bench's band deck, code of 8459767): the cases run before
+   each are the only difference, and gmin stepping starts from the last case's end. A bound
+   of 0.1 % against today's start is finer than today's start repeats at ff.
+
+**Fewer steps a period made the carry sweep dearer.** At 100 and 50 steps a period instead of
+200 the carry deck took 3.91 and 4.78 CPU-minutes against 3.68 at tt (9.25 against 9.03 at
+ff): at reltol 1e-4 the truncation error, not the step limit, sets the step, and a longer limit
+only adds rejected steps. fine_step also moved by +0.31 and +0.41 LSB at tt. The sweep stays at
+200 (notes/bench_checks.md).
