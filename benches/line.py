@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from codes import STAGES, STAGE_MAX_CODE as FINE_MAX, code_levels  # noqa: E402
+from spicerun import PARALLEL  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -164,9 +165,9 @@ def simulate(tag, lines):
 
 
 def side_by_side(decks):
-    """Decks (tag, lines), two at a time, each the next in turn as one ends; the first
-    failure fails all."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    """Decks (tag, lines), as many at a time as the benches take cores (PARALLEL), each the
+    next in turn as one ends; the first failure fails all."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         for future in [pool.submit(simulate, *deck) for deck in decks]:
             future.result()
 

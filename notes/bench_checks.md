@@ -1,0 +1,69 @@
+# Bench checks
+
+## Line bench: the carry sweep's time step
+
+What the line bench's lean settings give up, from the line checks study (studies/line_study.py,
+`signoff sim studies/study.toml line_checks --corner C`, or `make line-checks` for all three),
+schematic, one run a corner. Each run first runs the bench's own band cases (two cycles, each
+case's operating point by gmin stepping), then on the same cases at the same steps and run
+length: each case from its own operating point and from one ring state (Newton from nodesets,
+a start the bench does not take), both to three cycles; and the carry sweep at 200 and at 100
+steps a period from the bench's band ends, the same deck but for its step limit. CPU is each
+ngspice process's own user + system time, on this machine shared with five other benches'
+runs (load average 3 to 6 on 8 cores).
+
+Runs: tt on commit 7f002fc (it also ran 50 steps a period; its band cases then started from
+the ring state with uic, attempt 7 in notes/failures.md, and its carry sweep, each case from its
+own operating point as now, took its periods and lags from them); ff on commit 8459767 (its
+band cases by Newton from the ring state, attempt 8); ss on commit 420fce6 (the bench as it
+stands). The carry decks are the bench's at every commit.
+
+### The step (fine_step_max_lsb, the largest fine step of the sweep in mean steps)
+
+| corner | 200 steps | 100 steps | 50 steps | CPU 200 / 100 / 50 (CPU-minutes) |
+|---|---|---|---|---|
+| tt | 3.450 | 3.762 (+0.31) | 3.862 (+0.41) | 3.68 / 3.91 / 4.78 |
+| ss | SS200 | SS100 | not run | SSCPU |
+| ff | 1.639 | 1.638 (-0.001) | not run | 9.03 / 9.25 |
+
+dnl_min_lsb at 200 / 100 (/ 50): tt -2.533 / -2.617 / -2.783, ss SSDNL, ff -8.918 / -8.461;
+t_f_ps moved by at most 0.4 %. At tt 100 steps moves fine_step by 0.31 LSB, so the sweep keeps
+200 steps a period at every corner. No coarser step saves CPU: at reltol 1e-4 the truncation
+error sets the step, and a longer step limit adds rejected steps (3.91 and 4.78 CPU-minutes
+against 3.68 at tt).
+
+The figure itself moves by about 0.1 LSB with the steps' placement alone: each carry case's
+step limit is its predicted period over 200, and the prediction comes from the band ends. At
+tt, with the same carry deck: 3.589 in the bench before (band ends on three cycles, run of
+1e02c7a's bench on a5dba8f), 3.450 in the check above, 3.468 in the bench now (two cycles, run
+on a2d2b12).
+
+### Two cycles a band case
+
+Periods of the same operating-point runs read on their first two cycles against every whole
+cycle of three (same cases, same steps):
+
+| corner | f_min_mhz 3 / 2 cycles | f_max_mhz 3 / 2 | overlap_min_pct 3 / 2 |
+|---|---|---|---|
+| tt | 393.88 / 394.25 (+0.09 %) | 1028.2 / 1028.5 (+0.03 %) | -1.241 / -1.156 (+0.085 points) |
+| ss | SSCYC | | |
+| ff | 422.25 / 422.12 (-0.03 %) | 1370 / 1370 (0) | -7.165 / -7.127 (+0.039 points) |
+
+The bench's own figures, before (three cycles, run on a5dba8f) and after (two cycles, run on
+a2d2b12), `signoff sim signoff/mdll.toml line --corner C`:
+
+| corner | f_min_mhz | f_max_mhz | overlap_min_pct | fine_step_max_lsb | CPU-minutes |
+|---|---|---|---|---|---|
+| tt before | 393.9 | 1028 | -1.241 | 3.589 | 6.92 (tuning 2.60 with the start cases, carries 3.73, loaded 0.59) |
+| tt after | 394.3 (+0.10 %) | 1028 (0) | -1.156 (+0.085 points) | 3.468 | 4.74 (tuning 1.82, carries 2.91) |
+AFTERROWS
+
+### The start of the band cases
+
+Each case from its own operating point (gmin stepping, the bench's start) against Newton from
+one ring state (band 0, F 0 at rest), same cases, same steps, first two cycles: tt within
+0.088 % (band 12 F 0; development run on the code of 8459767, the cases' own periods as
+guesses), SSSTART, ff within 0.256 % (band 15 F 0; 0.279 % on three cycles, band 13 F 0), the
+overlap -7.127 against -7.341 %. Over 0.1 % at ff, so the bench keeps its start (notes/failures.md,
+attempts 7 and 8). The ring-state start cost 7.43 CPU-minutes at ff against 11.89 for the same
+cases from their own operating points.
