@@ -23,14 +23,15 @@ stands). The carry decks are the bench's at every commit.
 | corner | 200 steps | 100 steps | 50 steps | CPU 200 / 100 / 50 (CPU-minutes) |
 |---|---|---|---|---|
 | tt | 3.450 | 3.762 (+0.31) | 3.862 (+0.41) | 3.68 / 3.91 / 4.78 |
-| ss | SS200 | SS100 | not run | SSCPU |
+| ss | 5.145 | 5.318 (+0.17) | not run | 3.74 / 3.59 |
 | ff | 1.639 | 1.638 (-0.001) | not run | 9.03 / 9.25 |
 
-dnl_min_lsb at 200 / 100 (/ 50): tt -2.533 / -2.617 / -2.783, ss SSDNL, ff -8.918 / -8.461;
-t_f_ps moved by at most 0.4 %. At tt 100 steps moves fine_step by 0.31 LSB, so the sweep keeps
-200 steps a period at every corner. No coarser step saves CPU: at reltol 1e-4 the truncation
-error sets the step, and a longer step limit adds rejected steps (3.91 and 4.78 CPU-minutes
-against 3.68 at tt).
+dnl_min_lsb at 200 / 100 (/ 50): tt -2.533 / -2.617 / -2.783, ss -0.409 / -0.651, ff -8.918 /
+-8.461; t_f_ps moved by at most 0.4 %. At tt and ss 100 steps moves fine_step by 0.31 and 0.17
+LSB, so the sweep keeps 200 steps a period at every corner. No coarser step saves much CPU: at
+reltol 1e-4 the truncation error sets the step, and a longer step limit adds rejected steps
+(3.91 and 4.78 CPU-minutes against 3.68 at tt; 3.59 against 3.74 at ss, 9.25 against 9.03 at
+ff).
 
 The figure itself moves by about 0.1 LSB with the steps' placement alone: each carry case's
 step limit is its predicted period over 200, and the prediction comes from the band ends. At
@@ -46,24 +47,38 @@ cycle of three (same cases, same steps):
 | corner | f_min_mhz 3 / 2 cycles | f_max_mhz 3 / 2 | overlap_min_pct 3 / 2 |
 |---|---|---|---|
 | tt | 393.88 / 394.25 (+0.09 %) | 1028.2 / 1028.5 (+0.03 %) | -1.241 / -1.156 (+0.085 points) |
-| ss | SSCYC | | |
+| ss | 279.80 / 280.00 (+0.07 %) | 773.81 / 773.92 (+0.01 %) | -3.576 / -3.620 (-0.044 points) |
 | ff | 422.25 / 422.12 (-0.03 %) | 1370 / 1370 (0) | -7.165 / -7.127 (+0.039 points) |
 
-The bench's own figures, before (three cycles, run on a5dba8f) and after (two cycles, run on
-a2d2b12), `signoff sim signoff/mdll.toml line --corner C`:
+The bench's own figures, before (three cycles, run on a5dba8f) and after (two cycles; tt run
+on a2d2b12, ss and ff on 8a6d950, the same bench), `signoff sim signoff/mdll.toml line --corner C`:
 
 | corner | f_min_mhz | f_max_mhz | overlap_min_pct | fine_step_max_lsb | CPU-minutes |
 |---|---|---|---|---|---|
 | tt before | 393.9 | 1028 | -1.241 | 3.589 | 6.92 (tuning 2.60 with the start cases, carries 3.73, loaded 0.59) |
 | tt after | 394.3 (+0.10 %) | 1028 (0) | -1.156 (+0.085 points) | 3.468 | 4.74 (tuning 1.82, carries 2.91) |
-AFTERROWS
+| ss after | 279.6 | 770.6 | -3.606 | 5.145 | 5.06 (tuning 1.56, its rerun of a short case 0.09, carries 3.42) |
+| ff after | 422.4 | 1360 | -7.141 | 1.636 | 15.61 (tuning 7.86, carries 7.75) |
+
+No run before the change at ss and ff here; CI's clean-clone run of 1e02c7a on an idle 8-core
+machine spent 41 CPU-minutes on the bench over the three corners (the carry sweep 19, the ff
+band ends 13.3). The bench's ss and ff figures against the same decks' three-cycle figures are
+in the table above; f_max_mhz reads 0.4 to 0.6 % below the check's fixed-step op3 at ss and ff
+because the bench's first case (band 0, F 0) runs from an eight-stage guess of 1.6 ns, about 23
+steps a period at ff, as it did before.
+
+At ff the bench stays 1.6 CPU-minutes over its 14: each of the 32 band cases still takes its
+operating point by gmin stepping (30 of them fail dynamic gmin stepping, 20 true gmin stepping
+and 10 source stepping as well, by the deck's log), about 4.5 of the band deck's 7.9
+CPU-minutes (the check's two starts at ff differ by 4.5), and the carry sweep at 200 steps takes 7.8 with its own 24
+operating points. The start that would save them moved periods by over 0.1 % (below).
 
 ### The start of the band cases
 
 Each case from its own operating point (gmin stepping, the bench's start) against Newton from
 one ring state (band 0, F 0 at rest), same cases, same steps, first two cycles: tt within
 0.088 % (band 12 F 0; development run on the code of 8459767, the cases' own periods as
-guesses), SSSTART, ff within 0.256 % (band 15 F 0; 0.279 % on three cycles, band 13 F 0), the
-overlap -7.127 against -7.341 %. Over 0.1 % at ff, so the bench keeps its start (notes/failures.md,
-attempts 7 and 8). The ring-state start cost 7.43 CPU-minutes at ff against 11.89 for the same
+guesses), ss within 0.176 % (band 15 F 508; overlap -3.620 against -3.522 %), ff within
+0.256 % (band 15 F 0; 0.279 % on three cycles, band 13 F 0), the overlap -7.127 against
+-7.341 %. Over 0.1 % at ff, so the bench keeps its start (notes/failures.md, attempts 7 and 8). The ring-state start cost 7.43 CPU-minutes at ff against 11.89 for the same
 cases from their own operating points.

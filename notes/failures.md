@@ -1067,3 +1067,10 @@ notes/bench_checks.md):
 ff): at reltol 1e-4 the truncation error, not the step limit, sets the step, and a longer limit
 only adds rejected steps. fine_step also moved by +0.31 and +0.41 LSB at tt. The sweep stays at
 200 (notes/bench_checks.md).
+
+**The line bench at ff stays over its CPU target.** With two cycles a band case and the loaded
+ring and start cases moved to the line study, the bench takes 4.74, 5.06 and 15.61 CPU-minutes
+at tt, ss and ff (development runs of a2d2b12 and 8a6d950, shared machine) against 5, 5 and 14:
+at ff each case's gmin stepping (about 4.5 CPU-minutes) and the carry sweep at 200 steps (7.8)
+remain, and neither a coarser step nor a ring-state start (attempts 7 and 8) kept the figures.
+Not fixed.
