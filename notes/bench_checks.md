@@ -82,3 +82,11 @@ guesses), ss within 0.176 % (band 15 F 508; overlap -3.620 against -3.522 %), ff
 0.256 % (band 15 F 0; 0.279 % on three cycles, band 13 F 0), the overlap -7.127 against
 -7.341 %. Over 0.1 % at ff, so the bench keeps its start (notes/failures.md, attempts 7 and 8). The ring-state start cost 7.43 CPU-minutes at ff against 11.89 for the same
 cases from their own operating points.
+
+### The line study (studies/line_study.py, `make line-study`)
+
+The loaded deck and the two starts, as the bench ran them before, at tt on commit 8a6d950 (1.00
+CPU-minutes): band 7 F 0 1270.593 ps with the phase buffers, wire and lane samplers against
+1270.555 ps without (+29.6 ppm), F 508 1370.830 against 1370.785 ps (+32.7 ppm);
+lanes_period_ppm 32.7, lanes_t_f_pct 0.00731, startup_ok 1, dead_start 1 (in the bench before,
+run on a5dba8f: 26.8 ppm, -0.0041 %, 1, 1).
