@@ -1,9 +1,9 @@
-"""Writes studies/study_skew.sp: the selgen bench's netlist (benches/selgen.sp, itself written by
+"""Writes studies/study_skew.sp: the selgen cases deck's netlist (benches/selgen_cases.sp, written by
 selgen_bench.py) run only to the end of its on-time case (case 2), with the reference pair's
 crossings and 20-80 % times at the mux and the splitter's (spa, spb). A study of the pair's skew,
 run by `signoff sim studies/study.toml skew --corner C`; no row reads it.
 
-usage: python3 studies/selgen_skew_study.py benches/selgen.sp studies/study_skew.sp"""
+usage: python3 studies/selgen_skew_study.py benches/selgen_cases.sp studies/study_skew.sp"""
 import sys, re
 src = open(sys.argv[1]).read()
 net = src.split('.control')[0]
@@ -63,6 +63,6 @@ echo "edges refp r $&refp_rise f $&refp_fall refn r $&refn_rise f $&refn_fall"
 .endc
 .end
 '''
-head = ('* study deck written by studies/selgen_skew_study.py from benches/selgen.sp: '
+head = ('* study deck written by studies/selgen_skew_study.py from benches/selgen_cases.sp: '
         'edit the generator, not this deck\n')
 open(sys.argv[2], 'w').write(head + net + ctl)
