@@ -889,7 +889,9 @@ its rising edge is the one that meets the window, so ph7 alone carries this step
 reads 184.4 / 183.6 / 186.7 ps in the window cycle against 197.6 / 197.4 / 197.2 ps in the others
 (ph2 to ph3, whose rising edge comes half a period later, 195.2 / 194.9 / 195.2 ps). (2) The tap
 path from s4b to ph7 is 2 to 5 ps faster in the window cycle: the detector's evaluation, once a
-reference cycle, kicks t4b through the data replica (attempt 1 moved this part). (3) The
+reference cycle, kicks t4b through the data replica (attempt 1 moved this part). Attempt 2
+below corrects this reading: with the window's load step held by a dummy pass the tap path's
+step went too (s4b to ph7 224.77 against 224.75 ps at tt), so both parts are the load step. (3) The
 injected edge reaches s1 later than an own edge at tt and ss and earlier at ff, and with e =
 t_own - t_ref at the mux (mean e +4.3 / +11.7 / -4.4 ps in those windows) the reference path to
 s1 reads 8.9 / 30.6 ps slower and 18.3 ps faster than the own path: refp's edges (rising 83 / 104
