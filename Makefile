@@ -66,7 +66,7 @@ bench-test:
 	python3 tests/studies/test_line_study.py
 	python3 tests/studies/test_stage_wires.py
 
-# Side skew of the free ring at each corner's 640 MHz code, for the stage as drawn and for
+# Side skew of the free ring at each corner's 640 MHz code, for the stage as it stands and for
 # variants of its cross pair and n keepers, with the tight range end (band 0 at ss, band 15 at ff)
 side-skew: all
 	for corner in tt ss ff; do $(SIGNOFF) sim studies/study.toml side_skew --corner $$corner || exit 1; done
