@@ -1760,6 +1760,38 @@ void test_slewrate() {
 
 }  // namespace
 
+// Step responses: tests/cases/measure/step_transistor.csv (mean 0 over its flag, crossing at
+// window 4) and step_model.csv (mean 10, crossing at window 5). Over windows 1 to 4 the
+// transistor run's deviations are -20, -16, -8, 2 (RMS sqrt(181)) and the model's -16, -20,
+// -10, -4, a difference of 4, -4, -2, -6 (RMS sqrt(18)). Swapped, the span is 1 to 5: own
+// deviations -16, -20, -10, -4, 4 (mean square 157.6), differences -4, 4, 2, 6, -3 (16.2).
+void test_stepagree() {
+    const std::string model = cases + "/step_model.csv";
+    const std::string transistor = cases + "/step_transistor.csv";
+    const Run r = run({"stepagree", "--model", model, "--transistor", transistor});
+    check_figure(r, "step_agree_pct", 100 * std::sqrt(18.0 / 181.0), 1e-4,
+                 "RMS difference over the transistor run's own RMS, windows 1 to 4");
+    check_figure(r, "diff_rms_ps", std::sqrt(18.0), 1e-4, "difference of the deviations");
+    check_figure(r, "own_rms_ps", std::sqrt(181.0), 1e-4, "the transistor run's own deviation");
+    check_figure(r, "model_mean_ps", 10, 1e-9, "model's mean over its flagged windows");
+    check_figure(r, "transistor_mean_ps", 0, 1e-9, "transistor run's mean over its flag");
+    check_figure(r, "model_cross", 5, 0, "model crosses its mean at window 5");
+    check_figure(r, "transistor_cross", 4, 0, "transistor run crosses at window 4");
+    check_figure(r, "windows", 4, 0, "windows 1 to 4: window 0, the unpark's, left out");
+    const Run swapped = run({"stepagree", "--model", transistor, "--transistor", model});
+    check_figure(swapped, "step_agree_pct", 100 * std::sqrt(16.2 / 157.6), 1e-4,
+                 "swapped: the span and the own RMS are the other run's");
+    check_figure(swapped, "windows", 5, 0, "swapped: windows 1 to 5");
+    check_fails(run({"stepagree", "--model", cases + "/step_no_locked.csv", "--transistor",
+                     transistor}),
+                "a run without its lock flag column fails");
+    check_fails(run({"stepagree", "--model", model, "--transistor", cases + "/step_empty.csv"}),
+                "an empty run fails");
+    check_fails(run({"stepagree", "--model", model}), "no transistor run is a usage error");
+    check_fails(run({"stepagree", "--model", model, "--transistor", cases + "/absent.csv"}),
+                "a missing file fails");
+}
+
 int main(int argc, char** argv) {
     if (argc != 3) {
         std::cerr << "usage: lpmeasure-test CASES_DIR SCRATCH_DIR\n";
@@ -1771,6 +1803,7 @@ int main(int argc, char** argv) {
         {"frequency", test_frequency}, {"edges", test_edges},       {"tie", test_tie},
         {"detector", test_detector},   {"pairs", test_pairs},         {"power", test_power},       {"cycles", test_cycles},
         {"tuning", test_tuning},       {"lockcheck", test_lockcheck},
+        {"stepagree", test_stepagree},
         {"pull", test_pull},           {"dinj", test_dinj},
         {"periods", test_periods},     {"periods of signals", test_periods_of_signals},
         {"spacing", test_spacing},     {"steps", test_steps},

@@ -62,6 +62,15 @@ const char* const usage =
     "      f_min_mhz, f_max_mhz, overlap_min_pct (adjacent bands, negative = gap),\n"
     "      linearity_band (the band with most fine points, lowest on a tie), t_f_ps,\n"
     "      dnl_min_lsb, step_max_lsb (the largest fine step in mean steps, 1 + DNL max)\n"
+    "  stepagree --model CSV --transistor CSV\n"
+    "      two step responses, CSV header with cycle (0 the first window after the unpark,\n"
+    "      one row a window in order), e_ps and locked (the lock flag). Each run's mean is\n"
+    "      its mean e from its first flagged row on; its crossing the first window from 2\n"
+    "      on where e - mean changes sign against window 2's. step_agree_pct = 100 x RMS\n"
+    "      over windows 1 to the transistor run's crossing of the difference of the two\n"
+    "      deviations from their means, over the RMS of the transistor run's own (window 0,\n"
+    "      the unpark's, left out); also diff_rms_ps, own_rms_ps, model_mean_ps,\n"
+    "      transistor_mean_ps, model_cross, transistor_cross, windows\n"
     "  lockcheck CSV --last N --f-start F --f-step S --back-min LSB --early-min PCT\n"
     "        --early-max PCT --max-dev PS\n"
     "      CSV header cycle,injected,out_cycles,lock_flag,early,f,e_ps (early: 1 if that\n"
@@ -437,6 +446,20 @@ Figures lockcheck_command(const Command& c) {
             {"e_dev_max_ps", f.e_dev_max_ps},
             {"early_pct", f.early_pct},
             {"f_back_min_lsb", static_cast<double>(f.f_back_min_lsb)}};
+}
+
+Figures stepagree_command(const Command& c) {
+    want_positional(c, 0, "no file but --model and --transistor");
+    const auto a = step_agreement(step_rows(read_csv(c.text("--model"))),
+                                  step_rows(read_csv(c.text("--transistor"))));
+    return {{"step_agree_pct", a.agree_pct},
+            {"diff_rms_ps", a.diff_rms_ps},
+            {"own_rms_ps", a.own_rms_ps},
+            {"model_mean_ps", a.model_mean_ps},
+            {"transistor_mean_ps", a.transistor_mean_ps},
+            {"model_cross", static_cast<double>(a.model_cross)},
+            {"transistor_cross", static_cast<double>(a.transistor_cross)},
+            {"windows", static_cast<double>(a.windows)}};
 }
 
 Figures spacing_command(const Command& c) {
@@ -864,6 +887,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
         {"tuning", {tuning_command, {}, {}}},
         {"lockcheck", {lockcheck_command, {"--last", "--f-start", "--f-step", "--back-min",
                                            "--early-min", "--early-max", "--max-dev"}, {}}},
+        {"stepagree", {stepagree_command, {"--model", "--transistor"}, {}}},
         {"spacing", {spacing_command, {"--vdd", "--period", "--from", "--to"}, {}}},
         {"pull", {pull_command, {"--vdd", "--ref", "--out", "--period", "--skip", "--from", "--to"}, {}}},
         {"dinj", {dinj_command, {"--vdd", "--ref", "--own", "--out", "--from", "--to"}, {}}},

@@ -318,6 +318,66 @@ LockFigures lock_check(const std::vector<LockRow>& rows, const LockLimits& limit
     return fig;
 }
 
+std::vector<StepRow> step_rows(const Table& csv) {
+    const auto& cycle = csv.column("cycle");
+    const auto& e = csv.column("e_ps");
+    const auto& locked = csv.column("locked");
+    if (csv.rows() == 0) throw Failure(csv.source + ": no rows");
+    std::vector<StepRow> rows;
+    for (std::size_t r = 0; r < csv.rows(); ++r) {
+        const std::string row = csv.source + " row " + std::to_string(r + 1);
+        const int flag = whole(locked[r], row + " locked");
+        if (flag != 0 && flag != 1) throw Failure(row + " locked is not 0 or 1");
+        const int k = whole(cycle[r], row + " cycle");
+        if (k != static_cast<int>(r)) throw Failure(row + ": cycle " + std::to_string(k) +
+                                                    ", not " + std::to_string(r));
+        rows.push_back({k, e[r], flag});
+    }
+    return rows;
+}
+
+double locked_mean(const std::vector<StepRow>& rows) {
+    const auto first = std::find_if(rows.begin(), rows.end(),
+                                    [](const StepRow& r) { return r.locked == 1; });
+    if (first == rows.end()) throw Failure("the lock flag never rose");
+    double sum = 0;
+    for (auto r = first; r != rows.end(); ++r) sum += r->e_ps;
+    return sum / static_cast<double>(rows.end() - first);
+}
+
+int mean_crossing(const std::vector<StepRow>& rows, double mean) {
+    if (rows.size() < 3) throw Failure("fewer than three windows");
+    const bool above = rows[2].e_ps > mean;
+    for (std::size_t k = 3; k < rows.size(); ++k)
+        if ((rows[k].e_ps > mean) != above) return rows[k].cycle;
+    throw Failure("e never crossed its locked mean");
+}
+
+StepAgreement step_agreement(const std::vector<StepRow>& model,
+                             const std::vector<StepRow>& transistor) {
+    StepAgreement a{};
+    a.model_mean_ps = locked_mean(model);
+    a.transistor_mean_ps = locked_mean(transistor);
+    a.model_cross = mean_crossing(model, a.model_mean_ps);
+    a.transistor_cross = mean_crossing(transistor, a.transistor_mean_ps);
+    const int last = a.transistor_cross;
+    if (static_cast<int>(model.size()) <= last)
+        throw Failure("the model run has no window " + std::to_string(last));
+    double diff = 0, own = 0;
+    for (int k = 1; k <= last; ++k) {
+        const double t = transistor[k].e_ps - a.transistor_mean_ps;
+        const double m = model[k].e_ps - a.model_mean_ps;
+        diff += (m - t) * (m - t);
+        own += t * t;
+    }
+    a.windows = last;
+    a.diff_rms_ps = std::sqrt(diff / last);
+    a.own_rms_ps = std::sqrt(own / last);
+    if (!(a.own_rms_ps > 0)) throw Failure("the transistor run's e does not move from its mean");
+    a.agree_pct = 100 * a.diff_rms_ps / a.own_rms_ps;
+    return a;
+}
+
 Spacing phase_spacing(const std::vector<std::vector<double>>& rising, double period) {
     const std::size_t n = rising.size();
     if (n < 2) throw Failure("spacing needs at least two phases");

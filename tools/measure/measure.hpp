@@ -129,6 +129,34 @@ struct LockFigures {
 std::vector<LockRow> lock_rows(const Table& csv);
 LockFigures lock_check(const std::vector<LockRow>& rows, const LockLimits& limits);
 
+// Two closed-loop runs' step responses compared (the model against the transistor run):
+// rows of cycle (the window after the unpark, 0 the first), e_ps and locked (the lock flag).
+// Each run's locked mean is its mean e from its first flagged row to its end; its crossing is
+// the first window from window 2 on (the logic integrates from there) where e - mean changes
+// sign against window 2's. Over windows 1 to the transistor run's crossing (window 0 carries
+// the unpark's excess, not the loop's response): the RMS of the difference of the two
+// deviations (e - own mean), over the RMS of the transistor run's own deviation.
+struct StepRow {
+    int cycle;
+    double e_ps;
+    int locked;
+};
+struct StepAgreement {
+    double agree_pct;
+    double diff_rms_ps;
+    double own_rms_ps;      // the transistor run's deviation over the windows compared
+    double model_mean_ps;
+    double transistor_mean_ps;
+    int model_cross;
+    int transistor_cross;
+    int windows;            // compared: 1 to transistor_cross
+};
+std::vector<StepRow> step_rows(const Table& csv);
+double locked_mean(const std::vector<StepRow>& rows);
+int mean_crossing(const std::vector<StepRow>& rows, double mean);
+StepAgreement step_agreement(const std::vector<StepRow>& model,
+                             const std::vector<StepRow>& transistor);
+
 // Eight phases in order: mean of each interval ph[k] -> ph[k+1] (ph7 -> ph0 one cycle
 // later) over the window; the largest |mean - period/8|, and the largest of any single one.
 struct Spacing {
