@@ -395,6 +395,55 @@ CaseResult band_hop_case(const Params& params, const StageDelays& delays) {
     });
 }
 
+// The warm start: a cold start's locked band and F stored, then a power-up from them with
+// start_preset. The reset synchroniser takes two parked clk_div edges, the codes load at the
+// third and reach the line with the unpark at the fourth: no more may pass parked. Then TRACK,
+// and the lock at the stored band with no search.
+constexpr int warm_parked_edges = 4;
+
+CaseResult warm_start_case(const Params& params, const StageDelays& delays) {
+    return run_case("warm_start_stored_codes", [&](CaseResult& r, const Check& check) {
+        LoopConfig cold = base(f_max / 2, 97);
+        cold.start_preset = false;
+        Loop first(params, delays, cold);
+        const double t_cold = run_to_lock(first, 0, 1000 * us, 4 * us);
+        check(t_cold >= 0, "the cold start that stores the codes did not lock");
+        if (t_cold < 0) return;
+        const Logic::Outputs stored = last_tick_before(first, first.now() + 1)->out;
+        Params at_band = params;
+        at_band.band = stored.band;
+        Loop loop(at_band, delays, base(stored.code(), 98));
+        const double t_lock = run_to_lock(loop, 0, 100 * us, 2 * us);
+        check(!loop.unparks().empty(), "never unparked");
+        if (loop.unparks().empty()) return;
+        const double t_unpark = loop.unparks().front();
+        const int parked = static_cast<int>(std::count_if(
+            loop.ticks().begin(), loop.ticks().end(),
+            [&](const Tick& k) { return k.t < t_unpark && k.parked; }));
+        check(parked <= warm_parked_edges, std::to_string(parked) + " parked clk_div edges before "
+              "the unpark, more than " + std::to_string(warm_parked_edges));
+        const Tick* after = first_tick(loop, t_unpark, [](const Tick&) { return true; });
+        check(after && after->out.state == Logic::track && !after->out.park,
+              "the first clk_div edge after the unpark is not in TRACK");
+        check(t_lock >= 0, "no lock within 100 us of the warm start");
+        const bool searched = std::any_of(loop.ticks().begin(), loop.ticks().end(), [](const Tick& k) {
+            return k.out.state == Logic::acq_coarse || k.out.state == Logic::acq_fine ||
+                   k.out.state == Logic::recount;
+        });
+        check(!searched, "the warm start searched or recounted");
+        check(loop.unparks().size() == 1, std::to_string(loop.unparks().size()) + " unparks, not one");
+        if (t_lock < 0) return;
+        const Tick* end = last_tick_before(loop, loop.now() + 1);
+        check(end->out.locked && end->out.band == stored.band,
+              "not locked in the stored band " + std::to_string(stored.band));
+        check(skipped_between(loop, t_unpark, loop.now()) == 0, "a skipped window after the unpark");
+        r.note = "stored band " + std::to_string(stored.band) + " F " + std::to_string(stored.code()) +
+                 ", " + std::to_string(parked) + " parked clk_div edges, unpark at " +
+                 text(t_unpark / 1e3, 1) + " ns, lock " + text((t_lock - t_unpark) / us, 2) + " us after it at F " +
+                 std::to_string(end->out.code());
+    });
+}
+
 // a reset in mid run parks at once and the loop locks again from the presets
 CaseResult reset_case(const Params& params, const StageDelays& delays) {
     return run_case("reset_mid_run", [&](CaseResult& r, const Check& check) {
@@ -561,6 +610,7 @@ LogicBench logic_bench(const Params& params, const StageDelays& delays) {
     cases.push_back(band_hop_case(params, delays));
     cases.push_back(reset_case(params, delays));
     cases.push_back(host_case(params, delays));
+    cases.push_back(warm_start_case(params, delays));
     return bench;
 }
 

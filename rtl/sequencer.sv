@@ -47,7 +47,8 @@ module sequencer
 
   // --- park and unpark -----------------------------------------------------------------
   logic [1:0] loaded;          // parked edges seen, up to 2: the codes set at the first reach
-                               // the line (through its output flops) at the second
+                               // the line (through its output flops) at the second, where a
+                               // warm start unparks
   logic       preset_pending;  // reset's codes still to load
   logic       next_track;      // the unpark enters TRACK (else the search)
   logic       rearm_pending;
@@ -311,7 +312,9 @@ module sequencer
                 next_track <= 1'b0;
               end
             end
-            if (parked && loaded == 2'd2) begin
+            // the warm start (reset's codes with start_preset) unparks at the second parked
+            // edge, as its codes reach the line: the fewest parked cycles
+            if (parked && (loaded == 2'd2 || (loaded == 2'd1 && preset_pending && start_preset))) begin
               preset_pending <= 1'b0;
               unpark(next_track);
             end

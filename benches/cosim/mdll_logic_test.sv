@@ -108,15 +108,14 @@ module mdll_logic_test;
   endfunction
 
   // reset, release, a park cycle that loads the presets, one that takes the band to the line
-  // and one that unparks; parked falls
-  // before the next edge
+  // and unparks; parked falls before the next edge but one
   task automatic start(input int fine, input logic [1:0] ks);
     preset_fine = 9'(fine); kisel = ks; parked = 1'b1;
     rst_n = 1'b0; #1000 rst_n = 1'b1;
     repeat (2) cycle(0, 0, 0);    // reset release
     cycle(0, 0, 0);               // park seen: presets
-    cycle(0, 0, 0);               // the band reaches the line
-    cycle(0, 0, 0);               // unpark
+    cycle(0, 0, 0);               // the band reaches the line: unpark
+    cycle(0, 0, 0);               // parked still high
     parked = 1'b0;
     cycle(1, 1, 0);               // first edge with parked = 0: ignored
     cycle(1, 1, 0);               // the first window's decision: ignored
@@ -136,7 +135,7 @@ module mdll_logic_test;
     finish_test("reset_clock_still");
 
     // after release the first edge that sees parked loads the presets, the next takes the
-    // band to the line, the third unparks
+    // band to the line and unparks (the warm start's fewest parked edges)
     rst_n = 1'b1;
     parked = 1'b0;
     repeat (2) cycle(0, 0, 0);
@@ -151,9 +150,7 @@ module mdll_logic_test;
     expect_true(park && !inj, "unparked at the edge that loaded the presets");
     cycle(0, 0, 0);
     expect_true(c == 4'd5 && cb == 4'd10, "preset band not at the line at the second parked edge");
-    expect_true(park && !inj, "unparked before the band reached the line");
-    cycle(0, 0, 0);
-    expect_true(!park && inj, "not unparked with injection at the third parked edge");
+    expect_true(!park && inj, "the warm start did not unpark with injection as its band reached the line");
     cycle(1, 1, 0);               // parked still 1: no update
     expect_true(f_int() == 100, "update while parked");
     parked = 1'b0;
