@@ -14,7 +14,7 @@ import core  # noqa: E402
 import ring  # noqa: E402
 import settle  # noqa: E402
 import transistor  # noqa: E402
-from spicerun import BenchError, F_MAX_CODE, Run, T_REF, lpmodel, side_by_side  # noqa: E402
+from spicerun import BenchError, F_MAX_CODE, Run, T_REF, lpmeasure, lpmodel, side_by_side  # noqa: E402
 
 # The settle run starts 16 LSB on the fast side of the ring's 640 MHz code at every corner:
 # the open window holds a fast ring's own edge for the reference up to its timeout, while a
@@ -137,6 +137,7 @@ def show_cases(run, path):
 
 def loop_bench(run, corner, vdd):
     values, periods, extra = measure(run, vdd, whole=False)
+    cpu_measure = run.cpu_seconds
     params = write_params(run, corner, values, periods)
     band, f0 = values["band"], extra["f0"]
     table = lpmodel_stages(params)
@@ -147,28 +148,31 @@ def loop_bench(run, corner, vdd):
     if predicted["locked"] != 1:
         raise BenchError("the model does not lock on the measured parameters")
     f_settle = min(max(round(predicted["f_balance"]) + SETTLE_STEP, 0), F_MAX_CODE)
-    # The transistor run starts 8 LSB below the same balance, beside the settle run: in CI's run
-    # of 42cae22 the settle run's balance fell within 1.5 LSB of the model's at every corner
-    # (170.4 / 314.0 / 72.3 against 171 / 313 / 74, rounded, at tt / ss / ff), while the transistor
-    # run's own sat 5.1 / 10.2 / 0.2 LSB from the settle run's, so waiting for the settle run
-    # gave the transistor run no better start and cost 13 to 19 minutes of the bench's chain.
-    f_start = round(predicted["f_balance"]) - transistor.STEP_LSB
-    run.progress(f"settle run (folder settle): behavioural line and div8, from F {f_settle}; "
-                 f"transistor run beside it from F {f_start}")
+    run.progress(f"settle run (folder settle): behavioural line and div8, band {band}, from F {f_settle}")
     # the behavioural stage 0 takes an injected edge in D_0 - d_inj; the cycles after it run
     # after_injection_ps longer than free ones, so it lumps both into its injected edge
-    done, _ = side_by_side(run, [
+    done, cpu = side_by_side(run, [
         ("settle", settle.settle,
          (vdd, band, f_settle, table, values["d_inj_ps"] - values["after_injection_ps"],
           {"rise_ps": extra["curve"]["rise_s4b_ps"], "fall_ps": extra["curve"]["fall_s4b_ps"]},
-          values["div8_ps"], KISEL, SETTLE_LOCK_COUNT), True),
-        ("transistor", transistor.transistor, (vdd, band, f_start, KISEL), False)],
-        background=("settle",))
+          values["div8_ps"], KISEL, SETTLE_LOCK_COUNT), True)])
     settled, _ = done["settle"]
-    tran, _ = done["transistor"]
     run.progress(f"settle run: locked {settled['locked']}, balance F {settled['f_balance']:.2f}, "
                  f"mean e {settled['e_mean_ps']:+.2f} ps, {settled['cpu_minutes']:.1f} CPU-min")
     figures = {f"settle_{key}": value for key, value in settled.items() if not isinstance(value, (list, dict))}
+    figures["cpu_measure_minutes"] = cpu_measure / 60
+    figures["cpu_settle_minutes"] = cpu["settle"] / 60
+    if settled["locked"] != 1:
+        figures["locked"] = 0
+        run.progress("settle run not locked: no warm start for the transistor run")
+        return figures
+    # the warm start at the settle run's band, F STEP_LSB below its balance
+    f_start = min(max(round(settled["f_balance"]) - transistor.STEP_LSB, 0), F_MAX_CODE)
+    run.progress(f"transistor run: warm start at band {band}, F {f_start} ({transistor.STEP_LSB} LSB "
+                 f"below the settle run's balance)")
+    done, cpu = side_by_side(run, [("transistor", transistor.transistor, (vdd, band, f_start, KISEL), False)])
+    tran, _ = done["transistor"]
+    figures["cpu_transistor_minutes"] = cpu["transistor"] / 60
     figures |= {f"tr_{key}": value for key, value in tran.items()}
     locked = int(settled["locked"] == 1 and tran.get("locked", 0) == 1)
     figures["locked"] = locked
@@ -176,16 +180,28 @@ def loop_bench(run, corner, vdd):
         figures["tie_pp_ps"] = tran["tie_pp_ps"]
         figures["power_mw"] = tran["power_mw"]
         figures["injection_pull_ps"] = tran["injection_pull_ps"]
+        figures["fit_error_lsb"] = tran["f_balance"] - settled["f_balance"]
+        # the model takes the same step from its own lock; the comparison runs over the windows
+        # from the step to the transistor run's first crossing, window 0 (the unpark's) left out
+        model_csv = run.path("model_step.csv")
         step = lpmodel("step", params, "--step", f"{tran['step_lsb']:.4f}", "--kisel", KISEL,
-                       "--lock-count", transistor.LOCK_COUNT, "--seed", 4)
-        e_rel = abs(step["e_first_rel_ps"] - tran["e_first_rel_ps"]) / abs(tran["e_first_rel_ps"])
-        cycles = abs(step["cross_cycles"] - tran["cross_windows"]) / tran["cross_windows"]
-        figures["step_agree_pct"] = 100 * max(e_rel, cycles)
+                       "--lock-count", transistor.LOCK_COUNT, "--seed", 4, "--csv", model_csv)
+        agree = lpmeasure("stepagree", "--model", model_csv, "--transistor", run.path("windows.csv"))
+        figures["step_agree_pct"] = agree["step_agree_pct"]
+        figures["step_diff_rms_ps"] = agree["diff_rms_ps"]
+        figures["step_own_rms_ps"] = agree["own_rms_ps"]
+        figures["step_windows"] = agree["windows"]
+        figures["model_cross_windows"] = agree["model_cross"]
+        figures["tr_step_cross_windows"] = agree["transistor_cross"]
         figures["model_e_first_rel_ps"] = step["e_first_rel_ps"]
-        figures["model_cross_windows"] = step["cross_cycles"]
         figures["model_f_balance"] = step["f_balance_model"]
         figures["model_tie_pp_ps"] = step["tie_pp_ps"]
         figures["model_pull_ps"] = step["pull_ps"]
+        run.progress(f"model against the transistor run over windows 1 to {agree['windows']:.0f}: "
+                     f"RMS difference {agree['diff_rms_ps']:.2f} ps over the transistor run's own "
+                     f"{agree['own_rms_ps']:.2f} ps, {agree['step_agree_pct']:.1f} %; first crossing "
+                     f"at window {agree['model_cross']:.0f} (model) and {agree['transistor_cross']:.0f} "
+                     f"(transistor)")
     return figures
 
 
@@ -222,6 +238,12 @@ def main():
     bench = {"model": model_bench, "loop": loop_bench, "full": full_bench}[args.bench]
     figures = bench(run, corner, vdd)
     figures["cpu_minutes"] = run.cpu_seconds / 60
+    if args.bench == "loop":
+        split = ", ".join(f"{part} {figures[key]:.1f}" if key in figures else f"{part} not run"
+                          for part, key in (("measurements", "cpu_measure_minutes"),
+                                            ("settle", "cpu_settle_minutes"),
+                                            ("transistor", "cpu_transistor_minutes")))
+        run.progress(f"loop bench CPU-minutes: {split}")
     figures["run_minutes"] = (time.time() - started) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -8,6 +8,7 @@ from spicerun import (BenchError, CODE_PORTS, F_MAX_CODE, ROOT, STEP_TRACK, SUPP
                       includes, join_windows, last_time, logic_lines, lpmeasure, pwl_codes,
                       window_table)
 import codes
+from transistor import reference_lines
 
 BEHAV_LINE = os.path.join(ROOT, "benches", "behav", "dstage.spice")
 BEHAV_DIV8 = os.path.join(ROOT, "benches", "behav", "digital.spice")
@@ -19,9 +20,10 @@ TRAVEL_MIN = 8
 # reference cycles run after the lock flag, and the last of them the lock test reads
 AFTER_FLAG = 24
 LAST = 20
-# a run whose flag has not risen by then has not locked (simulated time: park and unpark take
-# about 350 ns, TRACK about a cycle a LSB of the start's offset)
-PARK_TIME = 0.45e-6
+# a run whose flag has not risen by then has not locked (simulated time: the warm start's park
+# on the fast parked reference takes about 150 ns, TRACK about a cycle a LSB of the start's
+# offset)
+PARK_TIME = 0.25e-6
 SETTLE_CYCLES = 48
 
 # step limit of the run. The behavioural line's delays hold at any step, but at T/50 (tt,
@@ -135,9 +137,7 @@ def deck(run, vdd, band, f_start, stages, d_inj_ps, edges, div8_ps, kisel, lock_
              f"vsupply {SUPPLY} 0 pwl(0 0 1n {{vdd}})",
              "vlog vlog 0 pwl(0 0 1n {vdd})",
              "vdrv vdrv 0 pwl(0 0 1n {vdd})",
-             "* 80 MHz reference, 150 ps edges, through a kit buffer",
-             "vrefsrc refsrc 0 pwl(0 0 3n 0 3.15n {vdd} 9.25n {vdd} 9.4n 0 15.5n 0) r=3n",
-             "xrefdrv refsrc 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2",
+             *reference_lines(),
              "* power-on reset, released at 6 ns",
              "vrst rstsrc 0 pwl(0 0 6n 0 6.1n {vdd})",
              "xrstb rstsrc 0 0 vlog vlog rstb sky130_fd_sc_hd__buf_1",

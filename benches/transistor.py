@@ -7,13 +7,12 @@ import os
 from spicerun import (BenchError, CODE_PORTS, ROOT, STEP_TRACK, SUPPLY, T_OUT, T_REF,
                       includes, lane_loads, last_time, logic_lines, lpmeasure, window_table)
 
-# lock count register of the transistor run: the flag rises about the 14th window of a start
-# 8 LSB off at Ki = 1
+# lock count register of the transistor run: a count of 4 rises on the 1 LSB a window ramp of
+# Ki = 1 itself (four windows move F 3 LSB, inside the lock band of +-4), 6 or more can't
 LOCK_COUNT = 8
 # windows read at the locked Ki after the flag
 LOCKED_WINDOWS = 10
-# start below the model's balance on the bench's measured parameters (the fast side), and the
-# least step the run must show
+# start below the settle run's balance (the fast side), and the least step the run must show
 STEP_LSB = 8
 STEP_MIN = 4
 # the single run from park: the plan's lock count and window
@@ -22,13 +21,13 @@ FULL_WINDOW = 24
 # a run whose flag has not risen by then has not locked (simulated time)
 STOP_NO_LOCK = 1.2e-6
 # While parked the ring stands still and the sequencer only counts parked clk_div edges, one a
-# reference edge in eight: the reset synchroniser's two, the codes', the band's, then the
-# unpark's. The reference's first FAST_EDGES edges come at four times its rate: they hold the
-# first three parked edges whatever div8's starting state (the first came on the fourth edge
-# at ff and the fifth at tt), never the fourth, so the fourth and the unpark come on the
-# reference's own rate with at least eight 80 MHz edges before the unpark. The park took
-# 441.5 ns at ff (half the run, whose ns all cost the same at the fixed step); this takes 229 to
-# 242 ns (unpark in the transistor runs of ad02ff6).
+# reference edge in eight. The warm start takes four: the reset synchroniser's two, the codes',
+# then the one that takes them to the line and unparks. The reference's first FAST_EDGES edges
+# come at four times its rate: with div8's first edge anywhere in the first eight, they hold
+# the first three parked edges, never the fourth, so the unpark comes on an 80 MHz edge at
+# least one reference period after the last fast one. The park took 441.5 ns at ff on the
+# reference's own rate with five parked edges, 229 to 242 ns with these fast edges (transistor
+# runs of ad02ff6), and ends one clk_div period (eight reference edges) sooner with four.
 FAST_EDGES = 24
 FAST_PERIOD = T_REF / 4
 # the first fast edge 1.4 ns after the reset's release (6 ns), not beside it
@@ -92,6 +91,15 @@ def nominal_start():
     return REF_START + (FAST_EDGES - 1) * FAST_PERIOD + T_REF
 
 
+def reference_lines():
+    """The bench's reference through a kit buffer to ref_in: the fast parked edges, then 80 MHz."""
+    return ["* reference, 150 ps edges, through a kit buffer: FAST_EDGES edges at four times",
+            "* its rate while parked, then 80 MHz (the two sources in series add)",
+            reference_fast(),
+            f"vrefnom refsrc reffast pulse(0 {{vdd}} {nominal_start():.6g} 150p 150p 6.1n 12.5n)",
+            "xrefdrv refsrc 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2"]
+
+
 def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
     """The whole transistor deck from reset and park. It ends `after_flag` after the lock flag
     rises, or at `stop`."""
@@ -102,11 +110,7 @@ def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
              "vlanes vlanes 0 pwl(0 0 1n {vdd})",
              "vlog vlog 0 pwl(0 0 1n {vdd})",
              "vdrv vdrv 0 pwl(0 0 1n {vdd})",
-             "* reference, 150 ps edges, through a kit buffer: FAST_EDGES edges at four times",
-             "* its rate while parked, then 80 MHz (the two sources in series add)",
-             reference_fast(),
-             f"vrefnom refsrc reffast pulse(0 {{vdd}} {nominal_start():.6g} 150p 150p 6.1n 12.5n)",
-             "xrefdrv refsrc 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2",
+             *reference_lines(),
              "* power-on reset, released at 6 ns",
              "vrst rstsrc 0 pwl(0 0 6n 0 6.1n {vdd})",
              "xrstb rstsrc 0 0 vlog vlog rstb sky130_fd_sc_hd__buf_1",
@@ -135,7 +139,7 @@ def cycle_table(run, vdd, data):
     """One row per window after the unpark (spicerun.window_table), also in windows.csv."""
     table, unpark = window_table(run, vdd, data, "v(xmdll.refp)", "v(xmdll.s4b)", "transistor")
     with open(run.path("windows.csv"), "w") as handle:
-        handle.write("window,t_ref_ns,e_ps,out_cycles,early,injected,lock_flag,f,f_exact\n")
+        handle.write("cycle,t_ref_ns,e_ps,out_cycles,early,injected,locked,f,f_exact\n")
         for r in table:
             handle.write(f"{r['window']},{r['t_ref_ns']:.3f},{r['e_ps']:.3f},{r['out_cycles']},"
                          f"{r['early']},{r['injected']},{r['locked']},{r['f']},{r['f_exact']:.4f}\n")
@@ -203,9 +207,10 @@ def show(run, table, kisel):
 
 
 def transistor(run, vdd, band, f_start, kisel):
-    """The second of the loop's two runs. Started 8 LSB below the model's balance, so F must
-    climb to its own balance: every window injects with eight output cycles (the right count)
-    and F rises on every decision until e first crosses its locked mean (the right sign)."""
+    """The second of the loop's two runs, a warm start at the settle run's band, 8 LSB below
+    its balance, so F must climb to its own balance: every window injects with eight output
+    cycles (the right count) and F rises on every decision until e first crosses its locked
+    mean (the right sign)."""
     after = LOCKED_WINDOWS * T_REF + 0.6 * T_REF
     lines, blocks = deck(run, vdd, band, f_start, kisel, LOCK_COUNT, after, STOP_NO_LOCK)
     run.progress(f"transistor run: band {band}, F {f_start}, lock count {LOCK_COUNT}, "
@@ -256,6 +261,11 @@ def transistor(run, vdd, band, f_start, kisel):
                          f"its own balance {f_lock:.2f}): under {STEP_MIN} LSB or on the slow side")
     fig["sign_band_ps"] = band
     fig["locked"] = int(right_count and right_sign and cross > 0)
+    fig["cross_before_flag"] = int(0 < cross < fig["flag_window"])
+    fig["unpark_ns"] = unpark * 1e9
+    run.progress(f"transistor run: unpark at {unpark * 1e9:.1f} ns; e first crossed its locked mean "
+                 f"at window {cross}, the flag rose at window {fig['flag_window']}"
+                 + ("" if fig["cross_before_flag"] else " (not after the crossing)"))
     run.progress(f"transistor run: flag at window {fig['flag_window']}, balance F {f_lock:.2f}, "
                  f"step {step:+.2f} LSB, mean e {e_mean:+.2f} ps, TIE {fig['tie_pp_ps']:.2f} ps, "
                  f"pull {fig['injection_pull_ps']:+.2f} ps, power {fig['power_mw']:.3f} mW")
