@@ -226,17 +226,33 @@ def full_bench(run, corner, vdd):
     return figures
 
 
+def steps_check(run, corner, vdd, band, f_start, steps):
+    """The transistor run alone from a given warm start at `steps` steps an output cycle: the
+    record that the loop's fixed step gives the TIE and pull of 200 (notes/bench_checks.md)."""
+    from spicerun import T_OUT
+    tran, _ = transistor.transistor(run, vdd, band, f_start, KISEL, T_OUT / steps)
+    return {key: value for key, value in tran.items()}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", "loop", "full"])
+    parser.add_argument("bench", choices=["model", "loop", "full", "steps"])
+    parser.add_argument("--band", type=int, help="steps: the warm start's band")
+    parser.add_argument("--f-start", type=int, help="steps: the warm start's F")
+    parser.add_argument("--steps", type=int, help="steps: time steps an output cycle")
     args = parser.parse_args()
+    if args.bench == "steps" and None in (args.band, args.f_start, args.steps):
+        parser.error("steps needs --band, --f-start and --steps")
     run = Run(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.time()
     run.progress(f"{args.bench} bench at {corner} ({vdd} V, {os.environ['SIGNOFF_TEMP']} C)")
-    bench = {"model": model_bench, "loop": loop_bench, "full": full_bench}[args.bench]
-    figures = bench(run, corner, vdd)
+    if args.bench == "steps":
+        figures = steps_check(run, corner, vdd, args.band, args.f_start, args.steps)
+    else:
+        bench = {"model": model_bench, "loop": loop_bench, "full": full_bench}[args.bench]
+        figures = bench(run, corner, vdd)
     figures["cpu_minutes"] = run.cpu_seconds / 60
     if args.bench == "loop":
         split = ", ".join(f"{part} {figures[key]:.1f}" if key in figures else f"{part} not run"

@@ -95,7 +95,7 @@ class Run:
     def follow_logic(self, done):
         """Copies each clk_div edge of the logic's log into the progress file while a deck runs."""
         path = self.path("mdll_logic.log")
-        names = {"0": "PARK", "1": "TRACK", "2": "LOCKED"}
+        names = {"0": "PARK", "3": "TRACK", "4": "LOCKED", "5": "RECOUNT", "6": "HOLD"}
         seen = 0
         while True:
             finished = done.wait(2.0)

@@ -100,9 +100,9 @@ def reference_lines():
             "xrefdrv refsrc 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2"]
 
 
-def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
-    """The whole transistor deck from reset and park. It ends `after_flag` after the lock flag
-    rises, or at `stop`."""
+def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop, step=STEP_TRACK):
+    """The whole transistor deck from reset and park, at one step limit throughout. It ends
+    `after_flag` after the lock flag rises, or at `stop`."""
     probed, blocks = probed_core(run)
     currents = [f"i(v.xmdll.vprobe_{block})" for block in blocks] + ["i(vsupply)", "i(vlanes)"]
     lines = ["* closed loop from park", *includes(run, parts=[probed]), f".param vdd={vdd}",
@@ -122,7 +122,7 @@ def deck(run, vdd, band, f_start, kisel, lock_count, after_flag, stop):
     lines += [".option klu", ".control", "set num_threads=1", "set xtrtol=7",
               "save " + " ".join(PROBES + currents),
               f"stop when v(locked) > {0.8 * vdd:.4g} when time > 50n",
-              f"tran 10p {stop:.4g} 0 {STEP_TRACK:.4g} uic",
+              f"tran 10p {stop:.4g} 0 {step:.4g} uic",
               "let t_last = time[length(time)-1]",
               f"if t_last < {stop - 1e-9:.4g}",
               "  delete all",
@@ -146,11 +146,11 @@ def cycle_table(run, vdd, data):
     return table, unpark
 
 
-def check_steps(data, t_from, t_to):
+def check_steps(data, t_from, t_to, step=STEP_TRACK):
     steps = lpmeasure("steps", data, "--from", t_from, "--to", t_to)
-    if steps["step_max_ps"] > STEP_TRACK * 1e12 * 1.001:
+    if steps["step_max_ps"] > step * 1e12 * 1.001:
         raise BenchError(f"the run took steps up to {steps['step_max_ps']:.2f} ps, "
-                         f"not {STEP_TRACK * 1e12:.3f}")
+                         f"not {step * 1e12:.3f}")
     return steps
 
 
@@ -206,15 +206,16 @@ def show(run, table, kisel):
                      f"out {r['out_cycles']} lock {r['locked']} Ki {ki_of(r, kisel):g}")
 
 
-def transistor(run, vdd, band, f_start, kisel):
+def transistor(run, vdd, band, f_start, kisel, step=STEP_TRACK):
     """The second of the loop's two runs, a warm start at the settle run's band, 8 LSB below
     its balance, so F must climb to its own balance: every window injects with eight output
     cycles (the right count) and F rises on every decision until e first crosses its locked
     mean (the right sign)."""
     after = LOCKED_WINDOWS * T_REF + 0.6 * T_REF
-    lines, blocks = deck(run, vdd, band, f_start, kisel, LOCK_COUNT, after, STOP_NO_LOCK)
+    lines, blocks = deck(run, vdd, band, f_start, kisel, LOCK_COUNT, after, STOP_NO_LOCK, step)
     run.progress(f"transistor run: band {band}, F {f_start}, lock count {LOCK_COUNT}, "
-                 f"{LOCKED_WINDOWS} windows after the flag")
+                 f"{LOCKED_WINDOWS} windows after the flag, step limit {step * 1e12:.3f} ps "
+                 f"({T_OUT / step:.0f} an output cycle)")
     run.ngspice("closedloop", lines, logic=True)
     data = run.path("closedloop.dat")
     table, unpark = cycle_table(run, vdd, data)
@@ -228,7 +229,7 @@ def transistor(run, vdd, band, f_start, kisel):
         return fig, table
     t_from = flagged[0]["t_ref_ns"] * 1e-9
     t_to = min(flagged[-1]["t_ref_ns"] * 1e-9 + T_REF, last_time(data))
-    check_steps(data, unpark, t_to)
+    check_steps(data, unpark, t_to, step)
     fig |= flagged_figures(run, vdd, data, blocks, t_from, t_to)
     f_lock = sum(r["f_exact"] for r in flagged) / len(flagged)
     e_mean = sum(r["e_ps"] for r in flagged) / len(flagged)
