@@ -1031,3 +1031,28 @@ loop's gain follows the local steps of the curve around the balance, which the b
 carries make uneven (fine_step). Not changed: the row is met at every corner, but at tt it
 now sits 4.4 % inside its 4 MHz, and a change that moves the carries near the balance can move
 it past; the fine steps (R7) are the cause to mend.
+
+## Revision 5: the lean loop bench
+
+**The transistor run's fixed step of T/90 does not read the TIE and pull of 200 steps.** The
+check on the same deck at tt (warm start at band 10, F 163; notes/bench_checks.md) read every
+phase's TIE 0.6 to 2.5 ps lower at T/200 and the pull 0.77 ps lower, against 0.5, and the ring
+locked 8 LSB higher (F 175.49 against 183.51): the ring's period depends on the step, so the
+step is part of what the loop locks. Cause: trap at 90 steps an output cycle still shortens the
+simulated ring's cycle against 200; ngspice 45 can't change tmax on a resume, so a run can't
+take 200 only over its flagged windows. Not changed yet: 200 steps from the start cost 29.2
+CPU-minutes at tt against 16.1, and the settle run and the ring runs it is fitted to must take
+the same step, or the warm start's 8 LSB grows to 16 (the item loop_tie_steps stays open).
+
+**The warm-started transistor run still takes 16.1 and 16.4 CPU-minutes at tt and ss against
+its target of 11; the settle run 5.6 and 5.3 against 4.** Loop bench runs of 8a837dd (tt) and
+8c22982 (ss), load average 5 to 6 on 8 cores. The warm start's park now ends at 143 ns (four
+parked clk_div edges on the fast parked reference, against 229 to 242 ns with five), but the
+park was less of the run than the 230 ns read: the real step is 12.5 and 17.3 LSB (the settle
+run's balance sits 4.3 and 9.0 LSB below the transistor run's own, as R28 found), F climbs 1 LSB
+a window, it overshoots by 2 LSB and the count of 8 starts after the turn, so the flag rises at
+window 19 and 24 and the run ends at window 29 and 34 (520 and 580 ns at T/90). The rest is the
+fit's error and the count; a start nearer the transistor run's own balance (the settle run's
+fit error taken out) is what would cut it. The settle run parks the same four edges (unpark at
+131 and 143 ns, against about 460 ns); its 57 windows are its 16 LSB start, its lock count of
+16 and the 24 cycles after the flag.
