@@ -1056,3 +1056,9 @@ fit's error and the count; a start nearer the transistor run's own balance (the 
 fit error taken out) is what would cut it. The settle run parks the same four edges (unpark at
 131 and 143 ns, against about 460 ns); its 57 windows are its 16 LSB start, its lock count of
 16 and the 24 cycles after the flag.
+
+At ff the same bench (run of 8c22982) read transistor 14.9 and settle 7.9 CPU-minutes (targets
+11 and 4): the real step was 8.4 LSB (the settle run's balance sat 0.4 LSB below the transistor
+run's), the flag rose at window 14 and the run ended at window 24; the settle run's 57 windows
+are slower per ns there (behavioural line at ff's faster edges). The measurements took 8.5, 6.2
+and 7.6 CPU-minutes at tt, ss and ff with today's measure().
