@@ -1060,5 +1060,5 @@ fit error taken out) is what would cut it. The settle run parks the same four ed
 At ff the same bench (run of 8c22982) read transistor 14.9 and settle 7.9 CPU-minutes (targets
 11 and 4): the real step was 8.4 LSB (the settle run's balance sat 0.4 LSB below the transistor
 run's), the flag rose at window 14 and the run ended at window 24; the settle run's 57 windows
-are slower per ns there (behavioural line at ff's faster edges). The measurements took 8.5, 6.2
+cost more per ns there (its cause not read). The measurements took 8.5, 6.2
 and 7.6 CPU-minutes at tt, ss and ff with today's measure().
