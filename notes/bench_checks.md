@@ -1,5 +1,7 @@
 # Bench checks
 
+Checks that let a bench take a coarser setting than the plan's, each with its run and figures.
+
 ## Line bench: the carry sweep's time step
 
 What the line bench's lean settings give up, from the line checks study (studies/line_study.py,
@@ -90,7 +92,6 @@ CPU-minutes): band 7 F 0 1270.593 ps with the phase buffers, wire and lane sampl
 1270.555 ps without (+29.6 ppm), F 508 1370.830 against 1370.785 ps (+32.7 ppm);
 lanes_period_ppm 32.7, lanes_t_f_pct 0.00731, startup_ok 1, dead_start 1 (in the bench before,
 run on a5dba8f: 26.8 ppm, -0.0041 %, 1, 1).
-Checks that let a bench take a coarser setting than the plan's, each with its run and figures.
 
 ## Loop bench: the transistor run's time step
 
