@@ -8,8 +8,8 @@ xclk clk_src 0 0 vdd vdd clk_div sky130_fd_sc_hd__buf_1
 * the reference, 80 MHz, for the logic's reference monitor
 vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 6.2n 12.5n)
 xref ref_src 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_1
-* reset released at 36 ns; the presets load at 67.5 ns, reach the line at 80 ns and unpark at
-* 92.5 ns; parked falls at 98 ns, after the unpark
+* reset released at 36 ns; the presets load at 67.5 ns and reach the line at 80 ns, where the
+* warm start unparks; parked falls at 98 ns, after the unpark
 vrst rst_n 0 pwl(0 0 36n 0 36.05n {vdd})
 vpark parked 0 pwl(0 {vdd} 98n {vdd} 98.05n 0)
 * early for 1 us (F ramps up), then alternating (F dithers, lock)
