@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "gen
 import codes  # noqa: E402
 from codes import CODE_PORTS  # noqa: E402
 from spicerun import (BANDS, BenchError, F_MID, LOGIC_INPUTS, PIN_WIRE, STEP_TRACK,  # noqa: E402
-                      SUPPLY, T_OUT, T_REF, includes, lane_loads, lpmeasure, static_codes)
+                      SUPPLY, T_OUT, T_REF, includes, lpmeasure, static_codes)
 
 PS = 1e-12
 NS = 1e-9
@@ -20,9 +20,9 @@ OWN, OWNB, S1, T1 = "v(xmdll.s4b)", "v(xmdll.s4)", "v(xmdll.s1)", "v(xmdll.t1)"
 # --- one open-loop transient of the whole core ---------------------------------------------
 
 # Reference edges after the unpark, each eight ring periods after the one before plus an
-# offset (ps, later positive): the window after the park, then two on time. After a park the
+# offset (ps, later positive): the window after the park, then one on time. After a park the
 # ring's first own edge comes up to 100 ps late (ss), so that window's edge comes 50 ps late.
-FIXED_OFFSETS_PS = [50, 0, 0]
+FIXED_OFFSETS_PS = [50, 0]
 # The on-time e is -13, +28 and -61 ps at tt, ss and ff, so no one schedule brackets the
 # detector's flip at every corner. The run pauses after each window and places the next edge
 # at an e chosen from the decisions so far: 40 ps past the largest e read early while none was
@@ -68,6 +68,24 @@ def rising_points(at, edge=LOGIC_EDGE):
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+# Lane samplers behind the phase that is read only: ph0 (phase_ps). The ring sees each phase
+# buffer's input, whose Miller part follows the buffer's output edge; the wire's near end sets
+# that edge and the samplers behind its 250 ohm do not, so every phase keeps its 50 fF wire.
+# Free ring at tt, band 10, F 174, 16 cycles from 6.55 ns: 1563.742 ps with every lane,
+# 1563.742 with the wires alone on ph1 to ph7, 1563.600 with nothing on them.
+LANE_PHASES = (0,)
+
+
+def phase_loads():
+    lines = ["* the phase wires (50 fF) on every phase; four sampler clock inputs on the one read"]
+    for phase in range(8):
+        lines.append(f"xwire{phase} ph{phase} phf{phase} 0 wire50f")
+        if phase in LANE_PHASES:
+            for lane in range(4):
+                lines.append(f"xlane{phase}_{lane} phf{phase} {SUPPLY} 0 lanesampler")
+    return lines
 
 
 def logic_input_loads():
@@ -183,7 +201,7 @@ def core_deck(run, vdd, band, f0, period_ps):
              f"xwinj inj 0 {PIN_WIRE}",
              "xmdll ref_in rstb park inj " + " ".join(CODE_PORTS)
              + f" ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div early injected parked late {SUPPLY} 0 mdll"]
-    lines += lane_loads()
+    lines += phase_loads()
     lines += logic_input_loads()
     lines += static_codes(codes.code_levels(band, f0))
     lines += [".option klu"] + search_control(points, rises[2:], vdd, stop)

@@ -132,15 +132,21 @@ def _kick_source(name, target, kicks):
             f"{name} 0 {target} pwl({' '.join(points)})"]
 
 
-def ring_lines(run, band, f0, stop, step, tags, saves, kicks=None, kicked=None, sources=None):
+def ring_lines(run, band, f0, stop, step, tags, saves, kicks=None, kicked=None, sources=None,
+               state=None):
     """A deck of ring copies from one start; kicks into the node `kicked`, and each of
-    `sources` (name, node, kicks) into its own node."""
+    `sources` (name, node, kicks) into its own node. With state (free_state's), every copy
+    starts from the free ring's saved state instead, its time counted from that instant."""
+    if state is None:
+        start = ["* a reference pulse pair through kit buffers starts each ring differentially",
+                 "vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd})",
+                 f"vsel selsrc 0 pwl(0 {{vdd}} {SELECT_RELEASE:.4g} {{vdd}} "
+                 f"{SELECT_RELEASE + 50e-12:.4g} 0)"]
+    else:
+        start = ["* restarted: the kick and select sources at their levels after the start",
+                 "vkick kick 0 {vdd}", "vsel selsrc 0 0"]
     lines = [f"* rings at band {band}, F {f0}", *includes(run),
-             f"vsupply {SUPPLY} 0 {{vdd}}", "vlog vlog 0 {vdd}",
-             "* a reference pulse pair through kit buffers starts each ring differentially",
-             "vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd})",
-             f"vsel selsrc 0 pwl(0 {{vdd}} {SELECT_RELEASE:.4g} {{vdd}} "
-             f"{SELECT_RELEASE + 50e-12:.4g} 0)",
+             f"vsupply {SUPPLY} 0 {{vdd}}", "vlog vlog 0 {vdd}", *start,
              "* code levels, each copy's ports through its own kit inverters"]
     levels = code_levels(band, f0)
     for port in CODE_PORTS:
@@ -151,9 +157,93 @@ def ring_lines(run, band, f0, stop, step, tags, saves, kicks=None, kicked=None, 
         lines += _kick_source("ikick", kicked, kicks)
     for name, target, copy_kicks in sources or []:
         lines += _kick_source(name, target, copy_kicks)
+    if state is not None:
+        lines += state_ic(state, tags)
+    # A restart starts every node at its saved voltage with uic; the devices' internal body
+    # nodes, out of .ic's reach, start at 0 V and settle through their body resistances at
+    # once (at tt the restarted ring's edges met the uninterrupted ring's within 0.35 ps, the
+    # two time grids' difference). An operating point held by the .ic lines sets them too,
+    # but took 20 CPU-seconds a deck of six copies, as long as the deck's transient.
     lines += [".option klu", ".control", "set num_threads=1", f"save {_wave_names(saves)}",
               f"tran 10p {stop:.6e} 0 {step:.4g} uic",
               "set wr_singlescale", "set wr_vecnames"]
+    return lines
+
+
+# --- the free ring's state, for the copy decks' restart ----------------------------------------
+
+# The state deck's copy tag: it appears in no other node or instance name, so each copy's names
+# are the state's with the tag replaced.
+STATE_TAG = "zq"
+# the copy decks start this share of a period before the free ring's second reference edge:
+# the fit wants two edges each way of every stage output between the restart and a read's
+# end, KICK_CLEAR + (SETTLE_PERIODS + COPY_READ_PERIODS) periods after that edge at the
+# soonest (at 0.25 a kick near the edge had one falling edge of s3 there)
+RESTART_LEAD = 0.7
+# a copy's kick comes at least this long after that edge, which the fit takes as its phase
+# reference (lpmeasure isf wants a reference edge a half-width before every kick)
+KICK_CLEAR = 2 * KICK_HALF_WIDTH
+# the restarted free copy's reference edge against the uninterrupted free ring's: two runs on
+# different time grids differ by up to about 0.4 ps (above), a lost state by tens of ps
+RESTART_PHASE_LIMIT = 1e-12
+
+
+def free_state(run, band, f0, ring, at):
+    """Every node voltage of the free ring at time `at`: the free ring's deck again to `at`,
+    with everything saved over its last steps only, written as an ASCII raw file. The devices'
+    internal body nodes are left out (.ic can't name them). {name: volts}, names with
+    STATE_TAG for the copy's tag."""
+    step = ring["step"]
+    lines = ring_lines(run, band, f0, at, step, [STATE_TAG], [])
+    # everything saved, over the last three steps only
+    lines = [line for line in lines if not line.startswith("save ")]
+    lines = [f"save all\ntran 10p {at:.9e} {at - 3 * step:.9e} {step:.4g} uic"
+             if line.startswith("tran ") else line for line in lines]
+    lines += ["set filetype=ascii", "write free_state.raw", ".endc", ".end"]
+    run.ngspice("free_state", lines)
+    return read_state(run.path("free_state.raw"), at)
+
+
+def read_state(path, at):
+    """Node voltages at the last point of an ASCII raw file, which must be at time `at`."""
+    try:
+        with open(path) as handle:
+            text = handle.read().splitlines()
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        names = [text[text.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+        values, point = [], []
+        for line in text[text.index("Values:") + 1:]:
+            words = line.split()
+            if len(words) == 2:
+                point = [float(words[1])]
+                values.append(point)
+            elif len(words) == 1:
+                point.append(float(words[0]))
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{os.path.basename(path)}: unparsed raw file ({error})")
+    if not values or len(values[-1]) != count or names[0] != "time":
+        raise BenchError(f"{os.path.basename(path)}: no whole last point")
+    last = values[-1]
+    if abs(last[0] - at) > 1e-15:
+        raise BenchError(f"{os.path.basename(path)} ends at {last[0] * 1e9:.6f} ns, not "
+                         f"{at * 1e9:.6f} ns")
+    state = {}
+    for name, value in zip(names[1:], last[1:]):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            state[name[2:-1]] = value
+    if not any(STATE_TAG in name for name in state):
+        raise BenchError(f"{os.path.basename(path)} holds no node of the ring copy")
+    return state
+
+
+def state_ic(state, tags):
+    """.ic lines: the shared nodes once, each copy's nodes under its own tag."""
+    lines = [f"* every copy from the free ring's state ({len(state)} nodes)"]
+    for name, value in state.items():
+        if STATE_TAG in name:
+            lines += [f".ic v({name.replace(STATE_TAG, tag)})={value:.9g}" for tag in tags]
+        else:
+            lines.append(f".ic v({name})={value:.9g}")
     return lines
 
 
@@ -316,17 +406,25 @@ def _isf_spread(run, vdd, band, f0, ring, kind):
             "copies": False, "cpu_seconds": run.cpu_seconds - cpu}
 
 
-def _isf_copies(run, vdd, band, f0, ring, kind):
-    """Each kick in a kicked copy of its own, in the period after the free ring's first whole
-    one, COPIES_PER_DECK copies a deck beside a free copy; each read over COPY_READ_PERIODS
-    after its settle time. The kicks nearest the transitions' centres are repeated at twice
-    the charge in two more copies, at the same instant."""
+def _isf_copies(run, vdd, band, f0, ring, kind, state):
+    """Each kick in a kicked copy of its own, COPIES_PER_DECK copies a deck beside a free copy;
+    each read over COPY_READ_PERIODS after its settle time. Every deck restarts from the free
+    ring's state (free_state) a little before its second reference edge, t_b, and each kick
+    comes at its phase in the period after t_b (KICK_CLEAR on). The kicks nearest the
+    transitions' centres are repeated at twice the charge in two more copies, at the same
+    instant. The first deck also holds a copy kicked with no charge, which must read as the
+    free copy within the fit's tolerance, and every deck's free copy must meet the
+    uninterrupted free ring's t_b within RESTART_PHASE_LIMIT."""
     period = ring["period"]
     phases = kick_phases(ring, kind)
     repeated = _repeated_phases(ring, kind, phases)
+    # times from here on are the restarted decks' own, counted from the saved state's instant
+    restart = state["at"]
+    t_ref = ring["t_b"] - restart
     copies = []  # (tag, t, q, the copy it repeats or -1)
     for k, (tau, sign) in enumerate(phases):
-        copies.append((f"k{k}", ring["t_b"] + tau, sign * KICK_CHARGE[kind], -1))
+        t = t_ref + KICK_CLEAR + (tau - KICK_CLEAR) % period
+        copies.append((f"k{k}", t, sign * KICK_CHARGE[kind], -1))
     for k, phase in enumerate(phases):
         if phase in repeated:
             copies.append((f"k{len(copies)}", copies[k][1], 2 * copies[k][2], k))
@@ -334,21 +432,39 @@ def _isf_copies(run, vdd, band, f0, ring, kind):
     # decks of a free copy and COPIES_PER_DECK kicked ones, in the order of their kicks
     order = sorted(range(len(copies)), key=lambda k: copies[k][1])
     groups = [order[g:g + COPIES_PER_DECK] for g in range(0, len(order), COPIES_PER_DECK)]
+    # the zero-charge copy, at the first deck's first kick (its source's corners on the grid)
+    zero = ("z", copies[groups[0][0]][1], 0.0, -1)
     cpu = run.cpu_seconds
 
     def one_deck(deck_run, g, group):
         """A free copy and the group's kicked copies in one deck, each kicked copy read."""
-        members = [copies[k] for k in group]
+        members = [copies[k] for k in group] + ([zero] if g == 0 else [])
         stop = max(t for _, t, _, _ in members) + read + 0.1 * period
         tags = ["f"] + [tag for tag, _, _, _ in members]
         saves = [node(tag, x) for tag in tags for x in STAGE_NODES]
         sources = [(f"ikick_{tag}", KINDS[kind]["ring"](tag), [(t, q, -1)])
                    for tag, t, q, _ in members]
         name = f"isf_{kind}_copies_{g}"
-        lines = ring_lines(deck_run, band, f0, stop, ring["step"], tags, saves, sources=sources)
+        lines = ring_lines(deck_run, band, f0, stop, ring["step"], tags, saves, sources=sources,
+                           state=state["nodes"])
         lines += [f"wrdata {name}.dat {_wave_names(saves)}", ".endc", ".end"]
         with COPY_DECKS:
             deck_run.ngspice(name, lines)
+        data = deck_run.path(f"{name}.dat")
+        edges = _crossings(data, node("f", PHASE_REFERENCE), vdd / 2, False, 0, stop)
+        if not edges:
+            raise BenchError(f"{name}: the free copy has no reference edge")
+        phase = min(edges, key=lambda t: abs(t - t_ref)) - t_ref
+        if abs(phase) > RESTART_PHASE_LIMIT:
+            raise BenchError(f"{name}: the restarted free copy's reference edge is "
+                             f"{phase * 1e12:+.2f} ps off the free ring's: the state was not "
+                             "carried over")
+        checks = {"restart_phase_ps": phase * 1e12}
+        if g == 0:
+            checks["zero_charge_ps"] = _zero_copy(data, vdd, stop) * 1e12
+            if checks["zero_charge_ps"] > FIT_TOLERANCE * 1e12:
+                raise BenchError(f"{name}: the copy kicked with no charge reads "
+                                 f"{checks['zero_charge_ps']:.3f} ps off the free copy")
         read_copies = {}
         for k in group:
             tag, t, q, _ = copies[k]
@@ -356,19 +472,24 @@ def _isf_copies(run, vdd, band, f0, ring, kind):
             with open(kicks_csv, "w") as handle:
                 handle.write(f"t_ns,q_fc,twin\n{t * 1e9:.7f},{q * 1e15:.6g},-1\n")
             pairs = [f"{node(tag, x)}:{node('f', x)}" for x in STAGE_NODES]
-            read_copies[k] = lpmeasure("isf", deck_run.path(f"{name}.dat"), "--vdd", vdd, "--kicks",
+            read_copies[k] = lpmeasure("isf", data, "--vdd", vdd, "--kicks",
                                        kicks_csv, "--ref", node(tag, PHASE_REFERENCE), "--settle",
                                        SETTLE_PERIODS * period, "--half-width", KICK_HALF_WIDTH,
-                                       "--tolerance", FIT_TOLERANCE, "--from",
-                                       ring["t_a"] - period / 2, "--to", t + read, *pairs)
-        return read_copies
+                                       "--tolerance", FIT_TOLERANCE, "--from", 0,
+                                       "--to", t + read, *pairs)
+        return read_copies, checks
 
     # the decks side by side, up to the bench's ngspice slots
     done, _ = side_by_side(run, [(f"copies_{g}", one_deck, (g, group), False)
                                  for g, group in enumerate(groups)])
-    found = {}
-    for read_copies in done.values():
+    found, phases_off, zero_off = {}, [], None
+    for read_copies, checks in done.values():
         found |= read_copies
+        phases_off.append(checks["restart_phase_ps"])
+        zero_off = checks.get("zero_charge_ps", zero_off)
+    run.log(f"isf {kind}: restarted {restart * 1e9:.4f} ns; free copies' reference edge "
+            f"{min(phases_off):+.3f} to {max(phases_off):+.3f} ps off the free ring's; the "
+            f"zero-charge copy {zero_off:.5f} ps off the free copy at most")
     points, rows, rms, worst, periods = [], [], [], 0.0, []
     for k, (tag, t, q, _) in enumerate(copies):
         figures = found[k]
@@ -389,7 +510,23 @@ def _isf_copies(run, vdd, band, f0, ring, kind):
             "period_ps": sum(periods) / len(periods),
             "residual_rms_ps": math.sqrt(sum(r * r for r in rms) / len(rms)),
             "residual_max_ps": worst, "kicks": len(copies), "copies": True,
-            "cpu_seconds": run.cpu_seconds - cpu}
+            "restart_ns": restart * 1e9, "restart_phase_ps": max(phases_off, key=abs),
+            "zero_charge_ps": zero_off, "cpu_seconds": run.cpu_seconds - cpu}
+
+
+def _zero_copy(data, vdd, stop):
+    """The largest difference of any stage output's edge (both ways) between the copy kicked
+    with no charge (z) and the free copy (f), in s."""
+    worst = 0.0
+    for name in STAGE_NODES:
+        for falling in (False, True):
+            free = _crossings(data, node("f", name), vdd / 2, falling, 0, stop)
+            copy = _crossings(data, node("z", name), vdd / 2, falling, 0, stop)
+            if len(free) != len(copy) or not free:
+                raise BenchError(f"the zero-charge copy's {name} has {len(copy)} edges, the free "
+                                 f"copy's {len(free)}")
+            worst = max([worst] + [abs(a - b) for a, b in zip(free, copy)])
+    return worst
 
 
 def isf(run, vdd, band, f0, period_ps, ring=None):
@@ -401,21 +538,31 @@ def isf(run, vdd, band, f0, period_ps, ring=None):
     again with each kick in a copy of its own. An estimate from simulated sensitivities."""
     if ring is None:
         ring = free_ring(run, vdd, band, f0, period_ps)
-    done, _ = side_by_side(run, [(kind, _isf_kind, (vdd, band, f0, ring, kind), False)
+    # the free ring's saved state, made once for both kinds, when a kind first needs it
+    shared = {"lock": threading.Lock(), "state": None}
+
+    def state(kind_run):
+        with shared["lock"]:
+            if shared["state"] is None:
+                at = ring["t_b"] - RESTART_LEAD * ring["period"]
+                shared["state"] = {"at": at, "nodes": free_state(kind_run, band, f0, ring, at)}
+            return shared["state"]
+
+    done, _ = side_by_side(run, [(kind, _isf_kind, (vdd, band, f0, ring, kind, state), False)
                                  for kind in KINDS])
     return {"ring": ring, "kinds": {kind: done[kind] for kind in KINDS}}
 
 
-def _isf_kind(run, vdd, band, f0, ring, kind):
+def _isf_kind(run, vdd, band, f0, ring, kind, state):
     """One node kind's ISF: the kicks spread over one kicked copy, or, where its twins fail the
-    linearity check, each kick in a copy of its own."""
+    linearity check, each kick in a copy of its own, restarted from the free ring's state."""
     data = _isf_spread(run, vdd, band, f0, ring, kind)
     run.log(f"isf {kind}: {data['kicks']} kicks, residual rms {data['residual_rms_ps']:.3f} "
             f"ps, linearity {data['linearity_err_pct']:.2f} %")
     if data["linearity_err_pct"] > LINEARITY_LIMIT_PCT:
         run.log(f"isf {kind}: linearity {data['linearity_err_pct']:.2f} %, run again with "
                 "each kick in a copy of its own")
-        data = _isf_copies(run, vdd, band, f0, ring, kind)
+        data = _isf_copies(run, vdd, band, f0, ring, kind, state(run))
         run.log(f"isf {kind}: {data['kicks']} copies, residual rms "
                 f"{data['residual_rms_ps']:.3f} ps, linearity "
                 f"{data['linearity_err_pct']:.2f} %")
