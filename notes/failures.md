@@ -1031,3 +1031,60 @@ loop's gain follows the local steps of the curve around the balance, which the b
 carries make uneven (fine_step). Not changed: the row is met at every corner, but at tt it
 now sits 4.4 % inside its 4 MHz, and a change that moves the carries near the balance can move
 it past; the fine steps (R7) are the cause to mend.
+
+## Lean model bench (revision 5)
+
+The model bench took 72 CPU-minutes over three corners in a clean-clone CI of 1e02c7a (the ISF
+30, its copy decks 5.4 / 10.4 / 5.8 at tt / ss / ff), against 15 a corner. Development runs on
+branch lean-measure, `signoff sim signoff/mdll.toml model --corner C`, on a machine shared with
+other benches (load 4 to 7 on 8 cores): before the changes the bench read 16.95 CPU-minutes at
+tt (commit a5dba8f, load about 5), the core's run 261.8 CPU-seconds, the ISF's five copy decks
+289.5, the two spread decks 126.4.
+
+1. *Lanes on ph0 alone in the core's run.* The ring sees each phase buffer's input, so a lane
+   load past the buffer should not move it; checked on one ring deck (tt, band 10, F 174,
+   16 cycles from 6.55 ns): 1563.742 ps with every lane, 1563.600 ps with ph0's alone, 0.14 ps
+   apart, over the 0.1 ps allowed: the buffer's Miller part follows its output edge, which the
+   wire's near 25 fF sets. With the 50 fF wire on every phase and the samplers on ph0 alone it
+   read 1563.742 ps (a kit capacitor for the samplers beside it changed nothing). Kept: wires
+   on every phase, samplers on ph0; the core's run took 195.4 CPU-seconds against 261.8.
+2. *One on-time window* in the core's run instead of two (the unpark's window and the six
+   search windows stay). At tt the figures moved by at most 0.19 ps (after_injection -6.27 to
+   -6.16, unpark +6.99 to +6.81, z_det -4.77 to -4.87 ps); part of it is the lanes' 0.14 ps a
+   period above, which the curve (read with ph0's lanes alone) does not carry either.
+3. *The ISF's copy decks restarted from the free ring's state.* This ngspice has no savesnap.
+   A state deck runs the free ring to 0.7 of a period before its second reference edge with
+   everything saved over its last three steps (ASCII raw, about 3300 vectors), and every copy
+   of every copy deck starts from those voltages by .ic lines. Faults on the way:
+   - the restart's select source restarted from its start level (high for 0.6 ns), and the
+     restarted ring ran 414 ps late in its first cycle: a restart's kick and select sources now
+     sit at their levels after the start;
+   - .ic can't name the devices' internal body nodes (2700 a copy, "IC on non-existent node");
+     without uic the operating point held by the .ic lines sets them, but it took about 20
+     CPU-seconds a deck of six copies (8 iterations), and the first deck 122.7 CPU-seconds
+     against 55 before. With uic they start at 0 V and settle at once: the restarted free
+     copy's reference edge met the uninterrupted free ring's within 0.33 ps (0.25 and 0.31 ps
+     on a two-copy test deck, -0.326 ps in the bench at tt), the two time grids' difference;
+   - restarted 0.25 of a period before the edge, the read window held one falling edge of s3
+     for a kick near the edge, and lpmeasure isf stopped ("too few edges"): the fit wants two
+     edges each way of every output, so the restart comes 0.7 of a period before it.
+   The first copy deck holds a copy kicked with 0 C beside its free copy: it read 0.00000 ps off
+   the free copy at tt (the fit's tolerance is 0.2 ps), and each deck's free copy must meet the
+   free ring's edge within 1 ps or the bench fails. At tt the copy decks took 215.3
+   CPU-seconds with the state deck (5.4) against 289.5; each deck still parses six ring copies
+   (about 15 CPU-seconds of its 38 to 48) and reads about 2.1 periods. rand_jitter 2.0707 to
+   2.0728 ps, the out kind's linearity 0.07 % as before.
+
+The bench read 14.54 CPU-minutes at tt after them (commit 324cf14, load 2 to 6), every model row
+figure within its run-to-run spread of before (loop_bw 3.823 to 3.822 MHz, relock 15.569 us,
+min_pulse 42.54 %). At ss it read 15.98 and at ff 16.19 CPU-minutes (same commit, load 3 to 4):
+over the 15 by about one minute each. Where it goes at ss (CPU-seconds): the ISF 496 (both kinds
+fail the spread deck's linearity check, 7.3 and 13.1 %, so their two spread decks, 105, feed no
+figure; the ten restarted copy decks 387 against about 620 in CI's run of 1e02c7a), the core's
+run 140, band ends 101, the curve 93, finding the code 73, supply and temperature 35. At ff: the
+ISF 400 (spread decks 149, the out kind at 11.0 % and inner at 4.5 %; five copy decks 247), the
+core's run 191, the curve 113, band ends 112, finding the code 67, supply and temperature 53.
+What is left: the spread deck of a kind whose twins fail is spent for nothing; at every corner
+the out kind failed it (7.5, 7.3 and 11.0 %), so that kind could go straight to its copies
+(about 50 to 75 CPU-seconds a corner), but the choice would then rest on these runs, not on a
+check made in the run; and each copy deck parses six ring copies for about 15 CPU-seconds.
