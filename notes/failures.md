@@ -1088,3 +1088,8 @@ What is left: the spread deck of a kind whose twins fail is spent for nothing; a
 the out kind failed it (7.5, 7.3 and 11.0 %), so that kind could go straight to its copies
 (about 50 to 75 CPU-seconds a corner), but the choice would then rest on these runs, not on a
 check made in the run; and each copy deck parses six ring copies for about 15 CPU-seconds.
+The model fault (tests/faults/fine_unit_wide.patch on a copy of 324cf14) is still caught: the
+model bench at tt read loop_bw 4.66 MHz against 4 (10.6 CPU-minutes; its out kind passed the
+spread deck's check there, 2.38 %, so no copy deck ran). The loop bench's own measurements
+(measure without the model bench's rest) took 343 CPU-seconds at tt in a run of 324cf14 stopped
+after them (finding the code 66, the curve 97, the core's run 173, the logic's delay 7).
