@@ -63,6 +63,7 @@ stage-wires: all
 # The benches' and studies' own measurements (no simulator runs).
 bench-test:
 	python3 tests/benches/test_phases.py
+	python3 tests/benches/test_noise_state.py
 	python3 tests/studies/test_line_study.py
 	python3 tests/studies/test_stage_wires.py
 
