@@ -9,8 +9,7 @@ Cases P1 to P4 were found in the loop runs and ring studies of the second revisi
 to R10 are the third revision's review, R11 to R15 the fourth's, and R16 to R18 were found in the
 loop runs and studies of the fourth revision. R19 to R32 come from the Design review of the MDLL plan,
 Revision 5. Of those, R26, R27 and R29 to R31 set the direction for the injection and the bands,
-which is built once the specification's parts all stand, and a case marked "in work" is being
-built now.
+which is built once the specification's parts all stand.
 
 Severity is *high* where the case stops the loop or misses a row of the specification, and
 *medium* where it costs margin or a figure. "Loop run" is the ``loop`` bench of
@@ -384,13 +383,17 @@ schematics with estimated wire loads; each names the run that printed it.
        RMS of the transistor run's e deviation from its mean in those windows, with the crossing
        window beside it
      - row model_agreement at every corner
-     - in work
+     - built: lpmeasure stepagree with its tests. CI's run of 8b73357 reads 13.9, 37.4 and
+       19.6 % at tt, ss and ff (RMS difference 2.17, 9.11 and 3.65 ps over 15.60, 24.36 and
+       18.69 ps; first crossings equal at 15, 23 and 11 windows), so ss stays open
    * - R25 CI's budget was read on a loaded machine, and would not fit two cores
      - high
      - the lean benches (architecture and budgets, section 6, Lean benches), parallelism from
        nproc, faults on rows that run at tt alone, the transistor run's warm start
      - ``.ci/run``'s printed CPU and wall time on a clean clone with nothing else running
-     - in work
+     - partly met: parallelism from nproc, the selgen faults on tt rows and the warm start are
+       built. CI's run of 8b73357 on a clean clone took 2866 s and 234.0 CPU-minutes (ci_cpu
+       stays open)
    * - R26 the detector's zero sits far from the injection's, and path matching cannot hold it
      - high
      - the pull measured by withheld injections and nulled by a slow trim of the detector's
@@ -409,7 +412,8 @@ schematics with estimated wire loads; each names the run that printed it.
      - high
      - the transistor run's lock count is 8 (6 or more rules out a 1 LSB ramp)
      - the transistor run prints the flag's window and e's crossing before it
-     - in work
+     - built: lock count 8. In CI's run of 8b73357 e first crosses its locked mean at window 15,
+       23 and 11 and the flag rises at window 19, 29 and 14 at tt, ss and ff
    * - R29 the transistor run has no source for a calibrated trim
      - high
      - the run measures the pull over its first TRACK windows and writes the trim through the
@@ -437,4 +441,6 @@ schematics with estimated wire loads; each names the run that printed it.
        samples at tt on the unloaded deck, faults 16, line ff 14, model 15 CPU-minutes: about
        175 with the build, and the sum is the bar
      - ``.ci/run``'s printed CPU time on a clean clone with nothing else running
-     - in work
+     - partly met: the phases bench takes 8.9, 6.2 and 7.7 CPU-minutes for 16 samples a corner
+       and 4.7 for the fine step at tt, the line's ff 21.2 and the model 16.0 to 20.1 in CI's
+       run of 8b73357, 234.0 in all (ci_cpu stays open)
