@@ -62,31 +62,32 @@ in `signoff/pending`. A single bench at one corner is `signoff sim signoff/mdll.
 
 | row | limit | tt | ss | ff | bench (source) | run |
 |---|---|---|---|---|---|---|
-| range_low | at most 540 MHz | 393.9 MHz | 279.7 MHz | 422.5 MHz | line (schematic) | CI 5943fb2 |
-| range_high | at least 740 MHz | 1028 MHz | 770.7 MHz | 1360 MHz | line (schematic) | CI 5943fb2 |
-| band_overlap | at least 3 % | -1.24 %, missed | -3.52 %, missed | -7.29 %, missed | line (schematic) | CI 5943fb2 |
-| fine_step (project row) | at most 1.5 mean steps | 3.59, missed | 5.13, missed | 1.64, missed | line (schematic) | CI 5943fb2 |
-| phase_spacing | at most 12 ps | not built | not built | not built | phases (schematic) | none |
-| lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) | CI 5943fb2 |
-| lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) | CI 5943fb2 |
-| det_jitter | at most 25 ps | 17.8 ps | 26.4 ps, missed | 41.7 ps, missed | loop, transistor run (schematic) | CI 5943fb2 |
-| injection_pull (project row) | within +-5 ps | +7.1 ps, missed | -10.1 ps, missed | +43.7 ps, missed | loop, transistor run (schematic) | CI 5943fb2 |
-| power | at most 12 mW at tt | 11.70 mW | | | loop, transistor run (schematic) | CI 5943fb2 |
+| range_low | at most 540 MHz | 394.3 MHz | 279.6 MHz | 422.4 MHz | line (schematic) | CI 8b73357 |
+| range_high | at least 740 MHz | 1028 MHz | 770.6 MHz | 1360 MHz | line (schematic) | CI 8b73357 |
+| band_overlap | at least 3 % | -1.16 %, missed | -3.61 %, missed | -7.14 %, missed | line (schematic) | CI 8b73357 |
+| fine_step (project row) | at most 1.5 mean steps | 3.47, missed | 5.15, missed | 1.64, missed | line (schematic) | CI 8b73357 |
+| phase_spacing | at most 12 ps, each of 16 mismatch samples | 5.91 ps (worst of 16) | 7.20 ps (worst of 16) | 7.54 ps (worst of 16) | phases (schematic, mismatch) | CI 8b73357 |
+| fine_step_mismatch (project row) | at most 1.5 mean steps, each of 4 samples at tt | 3.54, missed (1.91 to 3.54) | | | phases_fine (schematic, mismatch) | CI 8b73357 |
+| lock_tt | 1 at tt | 1 | | | loop, settle and transistor runs (schematic) | CI 8b73357 |
+| lock | 1 | 1 | 1 | 1 | loop, settle and transistor runs (schematic) | CI 8b73357 |
+| det_jitter | at most 25 ps | 16.9 ps | 25.8 ps, missed | 42.8 ps, missed | loop, transistor run (schematic) | CI 8b73357 |
+| injection_pull (project row) | within +-5 ps | +7.3 ps, missed | -9.4 ps, missed | +45.6 ps, missed | loop, transistor run (schematic) | CI 8b73357 |
+| power | at most 12 mW at tt | 11.70 mW | | | loop, transistor run (schematic) | CI 8b73357 |
 | total power (goal: power and the routed logic's) | at most 12 mW at tt | not built | | | flow (routed logic) | none |
-| rand_jitter | at most 10 ps rms | 2.07 ps | 3.16 ps | 1.42 ps | model (estimate from simulated sensitivities) | CI 5943fb2 |
-| loop_bandwidth | at most 4 MHz | 3.82 MHz | 2.10 MHz | 3.69 MHz | model | CI 5943fb2 |
-| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 3.82 MHz | | | model | CI 5943fb2 |
-| relock | at most 20 us | 15.6 us | 15.9 us | 100 us, missed (one case does not relock) | model (events) | CI 5943fb2 |
-| min_pulse | at least 40 % | 42.5 % | 42.7 % | 39.0 %, missed | model (events) | CI 5943fb2 |
-| model_agreement | within 20 % | 7.4 % | 41.0 %, missed | 41.5 %, missed | loop (model against the transistor run) | CI 5943fb2 |
-| window_open (project row) | 100 to 150 ps | 120.5 ps | 108.3 ps | 139.9 ps | selgen (schematic) | CI 5943fb2 |
-| window_close (project row) | 250 to 450 ps | 357.0 ps | 413.8 ps | 316.9 ps | selgen (schematic) | CI 5943fb2 |
-| window_timeout (project row) | 250 to 650 ps | 424.4 ps | 601.3 ps | 283.6 ps | selgen (schematic) | CI 5943fb2 |
-| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.1 % | selgen (schematic) | CI 5943fb2 |
-| cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) | CI 5943fb2 |
-| logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) | CI 5943fb2 |
-| logic_bench_tt (project row) | 0 failures at tt's parameters | 0 of 32 | | | logic (around the model) | CI 5943fb2, model parameters of CI 55afccf |
-| logic_bench | 0 failures | 0 of 32 | 0 of 32 | 4 of 32, missed | logic (around the model at each corner's parameters) | CI 5943fb2, model parameters of CI 55afccf |
+| rand_jitter | at most 10 ps rms | 2.05 ps | 3.14 ps | 1.38 ps | model (estimate from simulated sensitivities) | CI 8b73357 |
+| loop_bandwidth | at most 4 MHz | 3.83 MHz | 1.97 MHz | 3.55 MHz | model | CI 8b73357 |
+| loop_bandwidth_tt (project row) | at most 4 MHz at tt | 3.83 MHz | | | model | CI 8b73357 |
+| relock | at most 20 us | 15.6 us | 15.6 us | 100 us, missed (one case does not relock) | model (events) | CI 8b73357 |
+| min_pulse | at least 40 % | 42.6 % | 42.7 % | 38.9 %, missed | model (events) | CI 8b73357 |
+| model_agreement | within 20 % | 13.9 % | 37.4 %, missed | 19.6 % | loop (model against the transistor run, whole step response) | CI 8b73357 |
+| window_open, window_open_tt (project rows) | 100 to 150 ps | 120.5 ps | 108.3 ps | 139.9 ps | selgen (schematic) | CI 8b73357 |
+| window_close, window_close_tt (project rows) | 250 to 450 ps | 357.0 ps | 413.8 ps | 316.9 ps | selgen (schematic) | CI 8b73357 |
+| window_timeout (project row) | 250 to 650 ps | 424.3 ps | 601.3 ps | 283.7 ps | selgen (schematic) | CI 8b73357 |
+| window_arming (project row) | at least 10 % | 37.0 % | 24.5 % | 43.1 % | selgen (schematic) | CI 8b73357 |
+| cosim_smoke (project row) | 1 | 1 | 1 | 1 | cosim_smoke (logic in d_cosim) | CI 8b73357 |
+| logic_reset | 0 unknown outputs | 0 | | | logic (Icarus) | CI 8b73357 |
+| logic_bench_tt (project row) | 0 failures at tt's parameters | 0 of 33 | | | logic (around the model) | CI 8b73357, model parameters of CI 55afccf |
+| logic_bench | 0 failures | 0 of 33 | 0 of 33 | 4 of 33, missed | logic (around the model at each corner's parameters) | CI 8b73357, model parameters of CI 55afccf |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violations | not built | | | flow (routed logic) | none |
 
 The logic bench has no process corner. It runs once and reads each corner's model parameters,
