@@ -54,11 +54,14 @@ run on block parameters that the model bench measures on the schematic at the sa
 Random jitter is an estimate from simulated sensitivities, not a noise simulation of the
 transistor deck.
 
-The run "CI 5943fb2" is `bash .ci/run` on a clean clone of commit 5943fb2 (2026-12-25), which
-runs `make test` and with it `signoff run signoff/mdll.toml`. It ended SIGNOFF OPEN after
-5404 s of wall time and 585.2 CPU-minutes on a shared machine, and every miss below is listed
-in `signoff/pending`. A single bench at one corner is `signoff sim signoff/mdll.toml BENCH
---corner C`. Rows marked "project row" are the project's own, beside the specification's.
+The run "CI 8b73357" is `CI=true bash .ci/run` on a clean clone of commit 8b73357 (2026-12-25,
+8 cores, nothing else running), which runs `make test` and with it `signoff run
+signoff/mdll.toml`. It ended SIGNOFF OPEN after 2866 s of wall time and 234.0 CPU-minutes, and
+every miss below is listed in `signoff/pending`. A single bench at one corner is `signoff sim
+signoff/mdll.toml BENCH --corner C`. Rows marked "project row" are the project's own, beside
+the specification's. Figures of earlier runs (CI 5943fb2 and older) name their run where they
+appear below. The design studies below name the commit they ran on; they then lived in
+benches/study.toml and now live in studies/study.toml, run by the same make targets.
 
 | row | limit | tt | ss | ff | bench (source) | run |
 |---|---|---|---|---|---|---|
@@ -221,6 +224,28 @@ The variants' stages are written into the run folder. In every case S_fall is -S
 A wider cross pair shrinks S at every corner but slows the ring, and a uniform keeper balance
 moves S by the keepers' strength at the band rather than by temperature (notes/failures.md).
 
+### Phase spacing under mismatch
+
+The phases bench (`signoff sim signoff/mdll.toml phases --corner C --samples 16`) runs once a
+mismatch sample. signoff's header switches the kit's mismatch on (MC_MM_SWITCH) with the
+sample's seed, and every transistor and MIM capacitor instance draws its own deviation in
+instance order, so every deck of a sample lists the line's instances first. Each sample finds
+its own 640 MHz code by a secant through two runs of the unloaded line, then runs the ring at
+that code with its tap buffers, phase buffers, lane loads, div8 and the detector, and reads the
+eight intervals between the phase-buffer outputs ph0 to ph7 against an eighth of the period.
+The phases_fine bench reads, on 4 samples at tt, the four stages' steps into the binary carry
+nearest the sample's code. Schematic with mismatch, CI 8b73357.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| spacing_err_ps over 16 samples | 2.83 to 5.91 ps | 2.69 to 7.20 ps | 2.78 to 7.54 ps |
+| worst sample (seed) and its short interval | 16, ph7 to ph0 | 16, ph7 to ph0 | 16, ph7 to ph0 |
+| CPU for 16 samples (its own count) | 8.9 min | 6.2 min | 7.7 min |
+| fine_step_mismatch, 4 samples | 1.91, 1.93, 3.54, 3.49 mean steps | | |
+
+Every carry read steps back and the four stages agree within 0.7 mean steps, so the fine step
+under mismatch is the binary units' weight (the cause of fine_step), not the units' matching.
+
 ### Reference path and select-pulse generator
 
 The reference buffer drives selgen's edge latch, which makes the matched pair refp and refn for
@@ -290,39 +315,43 @@ out (ring_mode_ff in signoff/pending).
 
 The loop bench (`signoff sim signoff/mdll.toml loop --corner C`, or `make loop-tt` at tt)
 measures the 640 MHz code, the fine curve and the open-loop core in its own run, then runs two
-ngspice runs side by side. The settle run has a behavioural line and divider fitted in the same
-run, the transistor refbuf, selgen, detector and the tap buffers they read, and the logic in
-d_cosim. It runs from the fast side to lock and 24 cycles beyond. The transistor run is the
-whole transistor deck with every load, started 8 LSB below the model's balance, parked briefly,
-with the lock count register at 8, and read over ten windows at the locked Ki past the flag.
-det_jitter, power, mean e, d_inj and the injection pull come from the transistor run's flagged
-windows, at a fixed step of T/90 (loop_tie_steps in signoff/pending). Schematic, CI 5943fb2.
+ngspice runs one after the other. The settle run has a behavioural line and divider fitted in
+the same run, the transistor refbuf, selgen, detector and the tap buffers they read, and the
+logic in d_cosim. It starts parked 16 LSB on the fast side of the model's balance and runs to
+lock and 24 cycles beyond. The transistor run is the whole transistor deck with every load. It
+warm-starts (the host's start-from-presets bit, four parked clk_div edges) at the settle run's
+band, 8 LSB below the settle run's balance, with the lock count register at 8, and is read over
+ten windows at the locked Ki past the flag. det_jitter, power, mean e, d_inj and the injection
+pull come from the transistor run's flagged windows, at a fixed step of T/90 (loop_tie_steps in
+signoff/pending, with its check in notes/bench_checks.md). model_agreement is the RMS
+difference of e between the model and the transistor run over the windows from the step to
+the transistor run's first crossing of its locked mean, each less its own mean, over the
+transistor run's own RMS deviation there. Window 0 carries the unpark's excess and is left out.
+Schematic, CI 8b73357.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| settle run: locked / F start / balance / e at the first window / mean e | 1 / 155 / 171.2 / -21.0 ps / +4.09 ps | 1 / 299 / 315.3 / -26.4 ps / +12.18 ps | 1 / 57 / 72.0 / -38.3 ps / -8.06 ps |
-| transistor run: locked / F start / balance / step / flag at window | 1 / 163 / 175.5 / -12.5 LSB / 19 | 1 / 307 / 324.3 / -17.3 LSB / 24 | 1 / 65 / 72.0 / -7.0 LSB / 14 |
-| worst phase's TIE, flagged windows (det_jitter) | 17.8 ps (ph7; ph0 to ph6 9.6 to 12.1) | 26.4 ps (ph7; 9.6 to 11.0) | 41.7 ps (ph5; 35.3 to 41.7) |
-| mean e / d_inj / mean e + d_inj / injection pull | +4.29 / -4.32 / -0.03 / +7.12 ps | +10.56 / -21.19 / -10.63 / -10.06 ps | -2.76 / +18.79 / +16.03 / +43.68 ps |
-| free period in lock / phase spacing error, mean / single interval | 1563.4 ps / 1.14 / 11.31 ps | 1561.2 ps / 0.99 / 15.12 ps | 1568.0 ps / 3.18 / 21.50 ps |
-| window opens before / closes after the own edge | 121.0 / 302.5 ps | 104.9 / 352.0 ps | 141.1 / 256.9 ps |
-| reference pair at the multiplexer, rising / falling | +8.29 / -10.48 ps | +17.54 / -22.33 ps | -0.66 / -3.87 ps |
-| power: whole / line / phase buffers / selgen / lanes / div8 / bbpd / refbuf | 11.70 / 8.69 / 1.95 / 0.43 / 0.37 / 0.18 / 0.07 / 0.005 mW | 8.83 / 5.84 / 1.93 / 0.40 / 0.40 / 0.17 / 0.07 / 0.005 mW | 15.28 / 12.19 / 1.98 / 0.46 / 0.37 / 0.20 / 0.08 / 0.006 mW |
-| model against the transistor run: e at the first window less the locked mean | -13.3 against -14.4 ps | +38.5 against +65.2 ps | -25.8 against -18.3 ps |
-| model against the transistor run: windows until e first crosses the mean | 15 against 15 | 21 against 20 | 10 against 10 |
-| model_agreement | 7.4 % | 41.0 %, missed | 41.5 %, missed |
-| CPU time: settle run / whole bench (its own count) | 19.9 / 74.7 min | 18.9 / 74.8 min | 27.4 / 85.5 min |
+| settle run: locked / F start / balance | 1 / 155 / 171.2 | 1 / 297 / 313.4 | 1 / 57 / 72.2 |
+| transistor run: locked / F start / balance / step | 1 / 163 / 175.5 / -12.5 LSB | 1 / 305 / 324.5 / -19.5 LSB | 1 / 64 / 72.4 / -8.4 LSB |
+| transistor run: e first crosses its mean / flag rises (window) | 15 / 19 | 23 / 29 | 11 / 14 |
+| TIE by phase ph0 to ph7, flagged windows | 11.64 10.74 10.20 10.05 9.85 9.73 9.83 16.94 ps | 9.10 9.17 9.60 9.46 9.96 9.95 10.31 25.76 ps | 36.59 36.72 40.93 41.43 42.80 42.77 41.91 36.95 ps |
+| mean e / d_inj / injection pull | +4.57 / -4.33 / +7.30 ps | +11.64 / -21.48 / -9.44 ps | -1.39 / +18.75 / +45.57 ps |
+| power: whole / line / phase buffers / selgen / lanes / bbpd / refbuf | 11.70 / 8.69 / 1.95 / 0.43 / 0.37 / 0.07 / 0.005 mW | 8.83 / 5.85 / 1.93 / 0.40 / 0.40 / 0.07 / 0.005 mW | 15.28 / 12.20 / 1.98 / 0.46 / 0.37 / 0.08 / 0.006 mW |
+| model against the transistor run: RMS difference / transistor run's own RMS | 2.17 / 15.60 ps | 9.11 / 24.36 ps | 3.65 / 18.69 ps |
+| first crossing, model / transistor (window) | 15 / 15 | 23 / 23 | 11 / 11 |
+| model_agreement | 13.9 % | 37.4 %, missed | 19.6 % |
+| CPU: measurements / settle run / transistor run / whole bench (its own count) | 6.6 / 6.1 / 15.3 / 28.1 min | 6.3 / 6.0 / 18.7 / 31.0 min | 8.4 / 8.8 / 14.7 / 31.8 min |
 
 The deterministic jitter is a noiseless transient's time-interval error, not random jitter. The
-settle run balances 4.3 and 9.0 LSB below the transistor run at tt and ss and level with it at
+settle run balances 4.3 and 11.1 LSB below the transistor run at tt and ss and level with it at
 ff, because the off tri-state units' floating nodes keep the history of a run's start
-(notes/failures.md). model_agreement compares one window, the first after the unpark, which
-carries the unpark's excess rather than the loop's response (Design review of the MDLL plan,
-Revision 5, R24).
+(notes/failures.md), so the transistor run's real step is 12.5 and 19.5 LSB there. The plot
+doc/lock_tt.png shows both runs at tt with the model's step response.
 
 ### The single run from park to lock
 
-`make loop-full` (benches/study.toml, bench loop_full, outside CI) runs the whole transistor deck
+`make loop-full` (studies/study.toml, bench loop_full, outside CI; the file was benches/study.toml
+at the commit named below) runs the whole transistor deck
 from park, 16 LSB on the fast side of the ring search's code, with lock count 16, to 24 windows
 past the flag. Schematic, commit c4b4177, whose circuits precede the detector replica's resizing
 in dd6d33c. The lock test reads the last 20 whole windows.
@@ -364,16 +393,17 @@ what is planned for them are in notes/failures.md and doc/design_review.rst (R16
 
 ## Plots
 
-The plots come from earlier revisions of the stage and are to be plotted again from the runs
-above.
+Each plot is written by `doc/plots.py` from the run folders of CI 8b73357
+(build/signoff/mdll/spec/BENCH/CORNER in that clone).
 
-- `doc/tuning_tt.png`: the line's tuning curves at tt (line bench, schematic, CI's run of
-  24217e6, revision 2's stage).
-- `doc/lock_tt.png`: the closed loop from park to its balance at tt (loop bench, schematic,
-  CI's run of 661e245, revision 2's stage).
+- `doc/tuning.png`: every band's tuning curve at tt, ss and ff (line bench, schematic;
+  `python3 doc/plots.py tuning tt TT/tuning.csv ss SS/tuning.csv ff FF/tuning.csv doc/tuning.png`).
+- `doc/lock_tt.png`: the loop bench's settle run and warm-started transistor run at tt, F and e
+  at each window, with the model's step response from its own lock beside the transistor run
+  (schematic and model; `python3 doc/plots.py lock LOOP_TT doc/lock_tt.png`).
 - `doc/phase_noise_tt.png`: phase noise of ph0 by source at tt (model, an estimate from
-  simulated sensitivities; the model bench's run of 3fbaf5c, `signoff sim signoff/mdll.toml
-  model --corner tt`, its model_psd.csv plotted by `python3 doc/plots.py noise`).
+  simulated sensitivities; `python3 doc/plots.py noise MODEL_TT/model_psd.csv
+  doc/phase_noise_tt.png`).
 
 ## Logic
 
