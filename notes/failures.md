@@ -1250,3 +1250,28 @@ model bench at tt read loop_bw 4.66 MHz against 4 (10.6 CPU-minutes; its out kin
 spread deck's check there, 2.38 %, so no copy deck ran). The loop bench's own measurements
 (measure without the model bench's rest) took 343 CPU-seconds at tt in a run of 324cf14 stopped
 after them (finding the code 66, the curve 97, the core's run 173, the logic's delay 7).
+
+## CI's CPU time, revision 5
+
+The lean benches together missed CI's budget in their first clean-clone run. CI's run of
+8b73357 (`CI=true bash .ci/run`, 8 cores, nothing else running) ended SIGNOFF OPEN after
+2866 s and 234.0 CPU-minutes, against 45 minutes and 180; a clean clone of 1e02c7a took
+2493 s and 274 without the phases bench. Each bench's own count, tt / ss / ff: loop 28.1 /
+31.0 / 31.8 (target 21), model 16.0 / 19.3 / 20.1 (15), line 6.0 / 6.2 / 21.2 (5 / 5 / 14),
+phases 8.9 / 6.2 / 7.7 and phases_fine 4.7 (5 and about 3), selgen about 2 a corner. The same
+benches counted 20 to 35 % less on a machine shared by fewer runs, so the counts of a full
+machine are the bar.
+
+Causes. The transistor run climbs from a settle balance that sits 4 to 11 LSB below its own,
+so the plan's 8 LSB step becomes 12.5, 19.5 and 8.4 LSB, and it runs 15 to 19 CPU-minutes a
+corner against 11. The settle run reads 57 windows from its 16 LSB start. The line's ff band
+ends still need gmin stepping, since neither ring-state start held the periods within 0.1 %.
+The model bench's spread decks of a kind that fails its linearity check feed no figure. The
+wall time grew because a bench now takes a quarter of nproc for its decks (two on eight cores,
+against three before) and the loop bench runs its settle and transistor runs in turn, 30 to
+34 minutes a corner.
+
+Fix, not yet made: start the transistor run 8 LSB below the model's balance on the loop bench's
+own curve corrected by the settle run's last offset, or shorten the settle run's tail; send a
+kind whose twins failed at its corner straight to its copies only when a check in the run says
+so. ci_cpu stays in signoff/pending with these figures.
