@@ -1192,8 +1192,8 @@ and 7.6 CPU-minutes at tt, ss and ff with today's measure().
 ## Lean model bench (revision 5)
 
 The model bench took 72 CPU-minutes over three corners in a clean-clone CI of 1e02c7a (the ISF
-30, its copy decks 5.4 / 10.4 / 5.8 at tt / ss / ff), against 15 a corner. Development runs on
-branch lean-measure, `signoff sim signoff/mdll.toml model --corner C`, on a machine shared with
+30, its copy decks 5.4 / 10.4 / 5.8 at tt / ss / ff), against 15 a corner. Development runs of
+commits 324cf14 and before, `signoff sim signoff/mdll.toml model --corner C`, on a machine shared with
 other benches (load 4 to 7 on 8 cores): before the changes the bench read 16.95 CPU-minutes at
 tt (commit a5dba8f, load about 5), the core's run 261.8 CPU-seconds, the ISF's five copy decks
 289.5, the two spread decks 126.4.
